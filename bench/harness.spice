@@ -1,0 +1,45 @@
+* ------------------------------------------------------------------------------
+* harness.spice
+* Bench sources and loads around one Duilex
+* ------------------------------------------------------------------------------
+* Parameters set by the deck: ain (peak of I_INP - I_INN), fin, vctrl, and
+* vctrl2 reached at tctl, en0 and en1 either side of the EN edge at ten. The
+* signal sources also carry ac 0.5 each way, so an .ac run drives a
+* differential 1. The source resistors are noiseless for the noise bench.
+
+* supplies
+vdd   VDD 0 {vdd}
+vss   VSS 0 0
+vbb   vbb 0 {vdd}
+
+* IBIAS from a PMOS mirror on its own supply
+ibref pref 0 20u
+xmbd  pref pref vbb vbb sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmbo  ibs  pref vbb vbb sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+vsib  ibs  IBIAS 0
+
+* Norton inputs, 50 kOhm and 50 fF to VCMI, equal and opposite
+vcmi  cmi 0 0.75
+rsp   cmi srcp 50k noisy=0
+csp   srcp 0 50f
+isp   0 srcp dc 0 ac 0.5 0 sin(0 {ain/2} {fin})
+vsinp srcp INP 0
+rsn   cmi srcn 50k noisy=0
+csn   srcn 0 50f
+isn   0 srcn dc 0 ac 0.5 180 sin(0 {-ain/2} {fin})
+vsinn srcn INN 0
+
+* rppd loads of 1 kOhm to 0.6 V
+vload load 0 0.6
+vsoutp OUTP loadp 0
+xrlp  loadp load 0 rppd w=0.5u l=1.7u
+vsoutn OUTN loadn 0
+xrln  loadn load 0 rppd w=0.5u l=1.7u
+
+* control through 10 kOhm
+vctl  ctls 0 dc {vctrl} pwl(0 {vctrl} {tctl} {vctrl} {tctl+10n} {vctrl2})
+rctl  ctls VCTRL 10k
+
+* enable through 500 Ohm, 200 ps edges
+ven   ens 0 dc {en1} pulse({en0} {en1} {ten} 200p 200p 1 2)
+ren   ens EN 500

@@ -1,0 +1,64 @@
+* thd: 8 uA peak at 10 MHz, VCTRL searched to 0 dB at 1 MHz
+* ------------------------------------------------------------------------------
+* The search bisects VCTRL on a 1 MHz .ac point, since the gain rises with it.
+* The sinks on x, na and nb are read for their least VDS over the window.
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include spice/xres.spice
+.include spice/ota.spice
+.include spice/prevga.spice
+.include spice/mapper.spice
+.include spice/bias.spice
+.include spice/atten.spice
+.include spice/duilex.spice
+.include bench/harness.spice
+
+xdut VDD VSS INP INN OUTP OUTN VCTRL EN IBIAS duilex
+
+.param vdd=1.2 ain=8u fin=10meg en0={vdd} en1={vdd} ten=0
+.param vctrl=0.5 vctrl2=0.5 tctl=1
+.option num_threads=1 reltol=1e-4 method=gear
+
+.control
+
+* search for 0 dB
+let low = 0
+let high = 1
+repeat 14
+  setplot const
+  let middle = (low + high)/2
+  alter vctl dc = $&middle
+  ac lin 1 1meg 1meg
+  let gain_db = db((i(vsoutp) - i(vsoutn))/(i(vsinp) - i(vsinn)))
+  if gain_db > 0
+    setplot const
+    let high = middle
+  else
+    setplot const
+    let low = middle
+  end
+  destroy all
+end
+setplot const
+let thd_vctrl_v = (low + high)/2
+alter vctl dc = $&thd_vctrl_v
+print thd_vctrl_v
+
+* tone
+tran 0.1n 1.5u 0 0.1n
+write thd.raw i(vsinp) i(vsinn) i(vsoutp) i(vsoutn)
+
+* least sink VDS
+meas tran vds_xp min v(xdut.xp) from=0.5u to=1.5u
+meas tran vds_xn min v(xdut.xn) from=0.5u to=1.5u
+meas tran vds_oap min v(xdut.oap) from=0.5u to=1.5u
+meas tran vds_obp min v(xdut.obp) from=0.5u to=1.5u
+meas tran vds_oan min v(xdut.oan) from=0.5u to=1.5u
+meas tran vds_obn min v(xdut.obn) from=0.5u to=1.5u
+compose sink_vds values vds_xp vds_xn vds_oap vds_obp vds_oan vds_obn
+let sink_vds_min_v = vecmin(sink_vds)
+print sink_vds_min_v
+.endc
+.end

@@ -1,0 +1,353 @@
+# ------------------------------------------------------------------------------
+# measure.py
+# Gain, gain-law, tone and wake-up measurements
+# ------------------------------------------------------------------------------
+
+import math
+from typing import NamedTuple
+
+import numpy as np
+
+from duilex import DuilexError
+
+
+class MeasureError(DuilexError):
+    pass
+
+
+class Tone(NamedTuple):
+    amplitude: float
+    phase: float
+    offset: float
+
+
+def _array(values, name, complex_ok=False):
+    array = np.asarray(values)
+    if array.ndim != 1 or array.size == 0:
+        raise MeasureError(f"{name} must be a non-empty 1-D array")
+    if np.iscomplexobj(array) and not complex_ok:
+        raise MeasureError(f"{name} must be real")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} holds NaN or inf")
+    return array
+
+
+def to_db(values, name="gain"):
+    magnitude = np.abs(_array(np.atleast_1d(values), name, complex_ok=True))
+    if np.any(magnitude == 0):
+        raise MeasureError(f"{name} is zero, so it has no value in dB")
+    return 20 * np.log10(magnitude)
+
+
+# ------------------------------------------------------------------------------
+# gain
+
+def gain(i_outp, i_outn, i_inp, i_inn):
+    """Differential current gain, (I_OUTP - I_OUTN) / (I_INP - I_INN)."""
+    arrays = [_array(np.atleast_1d(value), name, complex_ok=True)
+              for value, name in ((i_outp, "i_outp"), (i_outn, "i_outn"),
+                                  (i_inp, "i_inp"), (i_inn, "i_inn"))]
+    if len({array.size for array in arrays}) != 1:
+        raise MeasureError("the four currents differ in length")
+    outp, outn, inp, inn = arrays
+    source = inp - inn
+    if np.any(np.abs(source) == 0):
+        raise MeasureError("the differential input current is zero")
+    return (outp - outn) / source
+
+
+# ------------------------------------------------------------------------------
+# gain law
+
+class Window(NamedTuple):
+    span_db: float
+    first: int
+    last: int
+
+
+def range_db(control, gain_db, min_points=21, tolerance_db=1.5):
+    """Largest gain span over a window that stays within tolerance of its line.
+
+    The line is the least-squares fit of gain in dB against the control
+    voltage. control must be strictly increasing.
+    """
+    x = _array(control, "control").astype(float)
+    y = _array(gain_db, "gain_db").astype(float)
+    count = y.size
+    if x.size != count:
+        raise MeasureError("control and gain differ in length")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError("control values are not strictly increasing")
+    if min_points < 2 or count < min_points:
+        raise MeasureError(f"range_db needs at least {min_points} points, has {count}")
+
+    # centred sums keep the closed-form line fit well conditioned
+    x = x - x.mean()
+    y = y - y.mean()
+    best = None
+    for first in range(count - min_points + 1):
+        xs, ys = x[first:], y[first:]
+        n = np.arange(1, xs.size + 1, dtype=float)
+        sx, sy = np.cumsum(xs), np.cumsum(ys)
+        sxx, sxy = np.cumsum(xs * xs), np.cumsum(xs * ys)
+        # a one-point window divides by zero and is never used
+        with np.errstate(divide="ignore", invalid="ignore"):
+            slope = (n * sxy - sx * sy) / (n * sxx - sx * sx)
+        intercept = (sy - slope * sx) / n
+
+        # row: window end, column: point
+        residual = np.abs(ys[None, :] - (slope[:, None] * xs[None, :] + intercept[:, None]))
+        residual[np.triu_indices(xs.size, 1)] = 0.0
+        fits = residual.max(axis=1) <= tolerance_db
+        fits[:min_points - 1] = False
+
+        span = np.maximum.accumulate(ys) - np.minimum.accumulate(ys)
+        span = np.where(fits, span, -1.0)
+        end = int(np.argmax(span))
+        if span[end] >= 0 and (best is None or span[end] > best.span_db):
+            best = Window(float(span[end]), first, first + end)
+    if best is None:
+        raise MeasureError(
+            f"no window of {min_points} points lies within {tolerance_db} dB of a line")
+    return best
+
+
+def monotonic(gain_db, step_db=0.001):
+    """1 when no step lowers the gain by more than step_db, else 0."""
+    values = _array(gain_db, "gain_db")
+    if values.size < 2:
+        raise MeasureError("monotonic needs at least two points")
+    return int(np.all(np.diff(values) >= -step_db))
+
+
+def worst(values, larger_is_worse=True):
+    """The worst entry of a mapping of name to value, as (name, value)."""
+    if not values:
+        raise MeasureError("no values to choose the worst from")
+    pick = max if larger_is_worse else min
+    name = pick(values, key=values.get)
+    return name, values[name]
+
+
+# ------------------------------------------------------------------------------
+# tones on the transient grid
+
+def _window(time, signal, frequency, start, stop, harmonics):
+    """Samples of one window, with edge values interpolated, and trapezoid weights."""
+    time = _array(time, "time")
+    signal = _array(signal, "signal")
+    if time.size != signal.size:
+        raise MeasureError("time and signal differ in length")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not strictly increasing")
+    if not frequency > 0:
+        raise MeasureError(f"frequency {frequency} is not positive")
+    if not start < stop:
+        raise MeasureError(f"window {start:g}:{stop:g} is empty")
+
+    period = 1 / frequency
+    slack = 1e-6 * period
+    if start < time[0] - slack or stop > time[-1] + slack:
+        raise MeasureError(
+            f"window {start:g}:{stop:g} lies outside the data {time[0]:g}:{time[-1]:g}")
+    periods = (stop - start) * frequency
+    whole = round(periods)
+    if whole < 1 or abs(periods - whole) > 0.01:
+        raise MeasureError(f"window {start:g}:{stop:g} holds {periods:.4f} periods, not a whole number")
+
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, signal)], signal[inside],
+                             [np.interp(stop, time, signal)]))
+    step = np.diff(grid)
+    limit = period / (4 * harmonics)
+    if step.max() > limit * (1 + 1e-6):
+        raise MeasureError(
+            f"time step {step.max():.3g} s in window {start:g}:{stop:g} exceeds "
+            f"{limit:.3g} s, too coarse for harmonic {harmonics}")
+    weight = np.zeros(grid.size)
+    weight[:-1] += step / 2
+    weight[1:] += step / 2
+    return grid, values, weight
+
+
+def _fit(time, signal, frequency, start, stop, harmonics):
+    """Weighted least squares of offset and harmonics 1..N over a window.
+
+    Returns the complex amplitudes (a - jb for a cos + b sin) of each harmonic,
+    the offset and the rms of what the fit leaves.
+    """
+    grid, values, weight = _window(time, signal, frequency, start, stop, harmonics)
+
+    # Phase runs from the window start to keep the basis well conditioned far
+    # from t = 0, and is moved back to absolute time at the end.
+    angle = 2 * np.pi * frequency * (grid - start)
+    columns = [np.ones_like(grid)]
+    for order in range(1, harmonics + 1):
+        columns += [np.cos(order * angle), np.sin(order * angle)]
+    basis = np.column_stack(columns)
+    root = np.sqrt(weight)
+    scale = np.max(np.abs(values)) or 1.0
+    solution, _, rank, _ = np.linalg.lstsq(basis * root[:, None], values / scale * root, rcond=None)
+    if rank < basis.shape[1]:
+        raise MeasureError(f"window {start:g}:{stop:g} has too few points for {harmonics} harmonics")
+    solution *= scale
+    residual = values - basis @ solution
+    rms = math.sqrt(np.sum(weight * residual ** 2) / np.sum(weight))
+
+    shift = np.exp(-2j * np.pi * frequency * start * np.arange(1, harmonics + 1))
+    phasors = (solution[1::2] - 1j * solution[2::2]) * shift
+    return phasors, float(solution[0]), rms
+
+
+def tone(time, signal, frequency, start, stop):
+    """Amplitude, phase and offset of one frequency over a window.
+
+    The signal is read as offset + amplitude * cos(2 pi f t + phase), with t the
+    absolute time of the record.
+    """
+    phasors, offset, rms = _fit(time, signal, frequency, start, stop, 1)
+    amplitude = float(abs(phasors[0]))
+    if amplitude <= rms:
+        raise MeasureError(
+            f"no tone at {frequency:g} Hz in {start:g}:{stop:g} "
+            f"(amplitude {amplitude:.3g}, residual rms {rms:.3g})")
+    return Tone(amplitude, float(np.angle(phasors[0])), offset)
+
+
+def thd(time, signal, frequency, start, stop, harmonics=9):
+    """THD in percent over harmonics 2..N, and the fundamental amplitude.
+
+    Every harmonic is fitted together with the offset, so the grid need not be
+    uniform.
+    """
+    if harmonics < 2:
+        raise MeasureError("thd needs at least the second harmonic")
+    phasors, _, rms = _fit(time, signal, frequency, start, stop, harmonics)
+    amplitudes = np.abs(phasors)
+    fundamental = float(amplitudes[0])
+    if fundamental <= rms:
+        raise MeasureError(
+            f"no fundamental at {frequency:g} Hz in {start:g}:{stop:g} "
+            f"(amplitude {fundamental:.3g}, residual rms {rms:.3g})")
+    return float(100 * np.sqrt(np.sum(amplitudes[1:] ** 2)) / fundamental), fundamental
+
+
+# ------------------------------------------------------------------------------
+# wake-up
+
+def rising_edge(time, level, threshold):
+    """Time of the first crossing of threshold, which must be a rising one."""
+    time = _array(time, "time")
+    level = _array(level, "en")
+    if time.size != level.size:
+        raise MeasureError("time and en differ in length")
+    above = level >= threshold
+    if above[0]:
+        raise MeasureError(
+            f"EN starts at {level[0]:.3g} V, above {threshold:.3g} V, so it has no rising edge")
+    crossed = np.flatnonzero(above)
+    if crossed.size == 0:
+        raise MeasureError(f"EN never reaches {threshold:.3g} V")
+    index = crossed[0]
+    low, high = level[index - 1], level[index]
+    return float(time[index - 1] + (threshold - low) / (high - low) * (time[index] - time[index - 1]))
+
+
+def half_period_peaks(time, signal, start, half, count):
+    """Largest |signal| in each of count half periods from start."""
+    peaks = np.empty(count)
+    magnitude = np.abs(signal)
+    for index in range(count):
+        low = start + index * half
+        high = low + half
+        inside = (time > low) & (time < high)
+        ends = np.interp([low, high], time, signal)
+        peaks[index] = max(magnitude[inside].max(initial=0.0), np.abs(ends).max())
+    return peaks
+
+
+def wake_ns(time, en, signal, frequency, vdd, final_periods=10, band_db=1.0):
+    """Time from the EN edge to the half period from which the tone is settled.
+
+    Half periods are counted from the 50% point of the first rising EN edge.
+    The final amplitude is the mean of the half-period peaks over the last
+    final_periods of the record. The result is the start of the first half
+    period from which every peak lies within band_db of that amplitude.
+    Peaks are taken about the settled DC level, so an output offset is not
+    read as an unsettled tone.
+    """
+    time = _array(time, "time")
+    signal = _array(signal, "signal")
+    if time.size != signal.size:
+        raise MeasureError("time and signal differ in length")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not strictly increasing")
+    edge = rising_edge(time, en, vdd / 2)
+
+    period = 1 / frequency
+    half = period / 2
+    count = int(math.floor((time[-1] - edge) / half + 1e-6))
+    last = 2 * final_periods
+    if count < last + 1:
+        raise MeasureError(
+            f"record ends {1e9 * (time[-1] - edge):.1f} ns after the EN edge, too short "
+            f"for {final_periods} periods of final amplitude after the wake-up")
+    step = np.diff(time[max(np.searchsorted(time, edge) - 1, 0):]).max()
+    if step > period / 20 * (1 + 1e-6):
+        raise MeasureError(f"time step {step:.3g} s after the EN edge is too coarse for half-period peaks")
+
+    # absent tone, settled offset
+    settled = tone(time, signal, frequency, edge + (count - last) * half, edge + count * half)
+
+    peaks = half_period_peaks(time, signal - settled.offset, edge, half, count)
+    final = float(peaks[-last:].mean())
+    if not final > 0:
+        raise MeasureError("final amplitude is zero")
+    with np.errstate(divide="ignore"):
+        level = 20 * np.log10(peaks / final)
+    unsettled = np.flatnonzero(~(np.abs(level) <= band_db))
+    first = int(unsettled[-1]) + 1 if unsettled.size else 0
+    if first > count - last:
+        raise MeasureError(
+            f"tone is not within {band_db} dB of its final amplitude over the last {final_periods} periods")
+    return first * half * 1e9
+
+
+# ------------------------------------------------------------------------------
+# frequency response
+
+def _response(frequency, gain_values):
+    frequency = _array(frequency, "frequency", complex_ok=True)
+    if np.iscomplexobj(frequency):
+        if np.any(frequency.imag != 0):
+            raise MeasureError("frequency has an imaginary part")
+        frequency = frequency.real
+    level = to_db(gain_values)
+    if frequency.size != level.size or frequency.size < 2:
+        raise MeasureError("frequency and gain differ in length or hold one point")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency must be positive and increasing")
+    return frequency, level
+
+
+def bw_hz(frequency, gain_values, drop_db=3.0):
+    """First frequency where |gain| is drop_db below its lowest-frequency value.
+
+    The crossing is interpolated linearly in dB against log f.
+    """
+    frequency, level = _response(frequency, gain_values)
+    target = level[0] - drop_db
+    below = np.flatnonzero(level <= target)
+    if below.size == 0:
+        raise MeasureError(f"gain does not fall {drop_db} dB by {frequency[-1]:g} Hz")
+    index = below[0]
+    fraction = (level[index - 1] - target) / (level[index - 1] - level[index])
+    low, high = np.log(frequency[index - 1]), np.log(frequency[index])
+    return float(np.exp(low + fraction * (high - low)))
+
+
+def peaking_db(frequency, gain_values):
+    """Largest rise of |gain| over its lowest-frequency value, in dB."""
+    _, level = _response(frequency, gain_values)
+    return float(level.max() - level[0])

@@ -1,0 +1,19 @@
+* ------------------------------------------------------------------------------
+* atten.spice
+* Negative-feedback attenuator, one half
+* ------------------------------------------------------------------------------
+* Io/Iin = -Gm (R1 - R2)/(1 + Gm (R1 + R2)), with Iin entering both na and
+* nb from the two pre-VGA copies. R2 sits on na and R1 on nb, and both
+* return to vr.
+*
+* node levels       ss_cold      ss_hot
+*   na, nb, vr      0.28         0.28
+*   vg2             1.14         1.14
+
+.subckt atten vdd vss na nb vr vg1 vg2 ib en out
+xota  vdd vss na nb na nb ib en out ota
+xr2   na vr vg2 vss xres
+xr1   nb vr vg1 vss xres
+cw_na na vss 8f
+cw_nb nb vss 8f
+.ends atten

@@ -1,0 +1,60 @@
+* ------------------------------------------------------------------------------
+* ota.spice
+* Attenuator transconductor, PMOS pair with output copy
+* ------------------------------------------------------------------------------
+* The pair devices return their own drain currents to na and nb, so between
+* na and nb the pair is a floating conductance Gm = gm_a/2 with no mirror
+* inside the loop. The b devices are quarter-size copies whose currents pass
+* through two mirrors of gain 2 to out, so out carries Io = Gm (v_na - v_nb).
+* ina and inb are the pair gates; the level above ties them to na and nb,
+* which closes the attenuator loop.
+*
+* node levels       ss_cold      ss_hot
+*   na, nb          0.28         0.28
+*   tail            0.91         0.80
+*   out             0.60         0.60
+
+.subckt ota vdd vss ina inb na nb ib en out
+
+* bias from ib
+xmib   ib   ib   vdd  vdd  sg13_lv_pmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmoff  ib   en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* tail, 125 uA, 12.5 times ib
+xmt1   tail ib   vdd  vdd  sg13_lv_pmos w=25u  l=0.5u ng=6 as=8.5p  ad=8.5p  ps=50.7u pd=50.7u
+xmt2   tail ib   vdd  vdd  sg13_lv_pmos w=25u  l=0.5u ng=6 as=8.5p  ad=8.5p  ps=50.7u pd=50.7u
+
+* sink reference, 10 uA into an NMOS diode
+xmsr   nbias ib  vdd  vdd  sg13_lv_pmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmsd   nbias nbias vss vss sg13_lv_nmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsoff nbias enb vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* pair, gm/ID 14 at 50 uA, bulk on tail
+xm1a   na   ina  tail tail sg13_lv_pmos w=16u  l=0.13u ng=4 as=5.44p ad=5.44p ps=32.7u pd=32.7u
+xm2a   nb   inb  tail tail sg13_lv_pmos w=16u  l=0.13u ng=4 as=5.44p ad=5.44p ps=32.7u pd=32.7u
+
+* output copies, quarter size
+xm1b   d1   ina  tail tail sg13_lv_pmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm2b   d2   inb  tail tail sg13_lv_pmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* sinks on na and nb, 50 uA, long for output resistance
+xmna   na   nbias vss vss  sg13_lv_nmos w=10u  l=2u ng=2   as=3.4p  ad=3.4p  ps=20.7u pd=20.7u
+xmnb   nb   nbias vss vss  sg13_lv_nmos w=10u  l=2u ng=2   as=3.4p  ad=3.4p  ps=20.7u pd=20.7u
+
+* output mirrors, gain 2
+xmn1   d1   d1   vss  vss  sg13_lv_nmos w=2u   l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn1o  p1   d1   vss  vss  sg13_lv_nmos w=4u   l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp1   p1   p1   vdd  vdd  sg13_lv_pmos w=6u   l=0.3u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+xmp1o  out  p1   vdd  vdd  sg13_lv_pmos w=6u   l=0.3u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+xmn2   d2   d2   vss  vss  sg13_lv_nmos w=2u   l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn2o  out  d2   vss  vss  sg13_lv_nmos w=4u   l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp1off p1  en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* local enable inverter
+xmei_p enb  en   vdd  vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmei_n enb  en   vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* wire loads
+cw_out out vss 5f
+cw_tail tail vss 3f
+.ends ota

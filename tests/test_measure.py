@@ -1,0 +1,278 @@
+# ------------------------------------------------------------------------------
+# test_measure.py
+# Known-answer cases of the measurements
+# ------------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+import signals
+from duilex import measure
+
+F0     = 10e6
+PERIOD = 1 / F0
+SETTLE = math.log(1 / (1 - 10 ** (-1 / 20)))    # time constants to reach -1 dB
+
+
+def reference_range(control, level, min_points=21, tolerance_db=1.5):
+    """Every window fitted on its own, for comparison."""
+    best = (-1.0, 0, 0)
+    for first in range(len(level)):
+        for last in range(first + min_points - 1, len(level)):
+            x, y = control[first:last + 1], level[first:last + 1]
+            line = np.polyval(np.polyfit(x, y, 1), x)
+            span = y.max() - y.min()
+            if np.abs(y - line).max() <= tolerance_db and span > best[0]:
+                best = (span, first, last)
+    return best
+
+
+def wake_record(settle_s, edge_s=200e-9, stop_s=2.2e-6, leak=0.0, seed=1):
+    """EN edge at edge_s and a tone whose envelope reaches -1 dB settle_s later.
+
+    The tone crosses zero on the half-period boundaries counted from the edge.
+    """
+    time = signals.uneven_grid(stop_s, 0.3e-9, 2.5e-9, seed)
+    en = np.clip((time - edge_s + 10e-9) / 20e-9, 0, 1) * 1.2
+    after = np.clip(time - edge_s, 0, None)
+    envelope = 1 - (1 - leak) * np.exp(-after * SETTLE / settle_s)
+    output = 3e-6 * envelope * np.sin(2 * np.pi * F0 * (time - edge_s))
+    return time, en, output
+
+
+# ------------------------------------------------------------------------------
+# gain
+
+def test_gain_antiphase():
+    a, b = 1e-6, 3e-6
+    assert measure.gain(b, -b, a, -a)[0] == pytest.approx(3.0, rel=1e-12)
+    assert measure.gain(-b, b, a, -a)[0] == pytest.approx(-3.0, rel=1e-12)
+    assert measure.gain(4e-6, -2e-6, a, -a)[0] == pytest.approx(3.0, rel=1e-12)
+    assert measure.gain(1j * b, -1j * b, a, -a)[0] == pytest.approx(3j, rel=1e-12)
+
+
+def test_gain_without_input():
+    with pytest.raises(measure.MeasureError, match="input current is zero"):
+        measure.gain(1e-6, -1e-6, 1e-6, 1e-6)
+
+
+# ------------------------------------------------------------------------------
+# tones
+
+def test_tone_on_uneven_grid():
+    time = signals.uneven_grid(1e-6, 0.2e-9, 2.5e-9)
+    signal = 0.3e-6 + 2e-6 * np.cos(2 * np.pi * F0 * time + 0.7)
+    tone = measure.tone(time, signal, F0, 0.2e-6, 0.9e-6)
+    assert tone.amplitude == pytest.approx(2e-6, rel=1e-4)
+    assert tone.phase == pytest.approx(0.7, abs=1e-4)
+    assert tone.offset == pytest.approx(0.3e-6, rel=1e-3)
+
+
+def test_tone_gain_on_uneven_grid():
+    time = signals.uneven_grid(1e-6, 0.2e-9, 2.5e-9)
+    source = 2e-6 * np.sin(2 * np.pi * F0 * time)
+    output = 0.25 * source + 1e-8 * np.sin(2 * np.pi * 3 * F0 * time)
+    ratio = (measure.tone(time, output, F0, 0.1e-6, 0.9e-6).amplitude
+             / measure.tone(time, source, F0, 0.1e-6, 0.9e-6).amplitude)
+    assert ratio == pytest.approx(0.25, rel=1e-4)
+
+
+@pytest.mark.parametrize("window", [(0.1e-6, 0.85e-6), (0.5e-6, 1.2e-6)])
+def test_tone_bad_window(window):
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(measure.MeasureError, match="window"):
+        measure.tone(time, np.sin(2 * np.pi * F0 * time), F0, *window)
+
+
+def test_tone_absent():
+    time = np.linspace(0, 1e-6, 1001)
+    noise = np.random.default_rng(5).normal(size=time.size)
+    with pytest.raises(measure.MeasureError, match="no tone"):
+        measure.tone(time, noise, F0, 0, 1e-6)
+    with pytest.raises(measure.MeasureError, match="no tone"):
+        measure.tone(time, np.zeros(time.size), F0, 0, 1e-6)
+
+
+def test_thd_known_harmonics():
+    time = signals.uneven_grid(1.2e-6, 0.2e-9, 2.5e-9)
+    angle = 2 * np.pi * F0 * time
+    signal = 1e-7 + 8e-6 * (np.sin(angle) + 0.01 * np.cos(2 * angle + 0.3)
+                            + 0.005 * np.sin(3 * angle - 1.1))
+    percent, fundamental = measure.thd(time, signal, F0, 0.2e-6, 1.2e-6)
+    assert percent == pytest.approx(100 * math.hypot(0.01, 0.005), abs=2e-4)
+    assert percent == pytest.approx(1.118, abs=1e-3)
+    assert fundamental == pytest.approx(8e-6, rel=1e-4)
+
+
+def test_thd_pure_tone():
+    time = signals.uneven_grid(1e-6, 0.2e-9, 2.5e-9)
+    percent, _ = measure.thd(time, np.sin(2 * np.pi * F0 * time), F0, 0, 1e-6)
+    assert percent < 1e-3
+
+
+def test_thd_coarse_grid():
+    time = np.linspace(0, 1e-6, 201)
+    with pytest.raises(measure.MeasureError, match="too coarse"):
+        measure.thd(time, np.sin(2 * np.pi * F0 * time), F0, 0, 1e-6)
+
+
+# ------------------------------------------------------------------------------
+# gain law
+
+def test_range_straight_line():
+    control = np.linspace(0, 1, 101)
+    best = measure.range_db(control, -20 + 30 * control)
+    assert best.span_db == pytest.approx(30, abs=1e-9)
+    assert (best.first, best.last) == (0, 100)
+
+
+def test_range_fits_against_control():
+    # A straight line in VCTRL on a squared grid is a parabola against the index.
+    control = np.linspace(0, 1, 41) ** 2
+    best = measure.range_db(control, 40 * control)
+    assert best.span_db == pytest.approx(40, abs=1e-9)
+    assert (best.first, best.last) == (0, 40)
+
+
+def test_range_steep_end():
+    control = np.linspace(0, 1, 101)
+    k = 0.99 - 0.89 * control
+    level = 20 * np.log10((1 / k) * (1 - k) / (1 + k))
+    best = measure.range_db(control, level)
+    assert (best.span_db, best.first, best.last) == pytest.approx(reference_range(control, level), abs=1e-9)
+    assert best.first > 0
+    assert best.last - best.first + 1 >= 21
+    assert best.span_db < level[-1] - level[0] - 10
+    window = slice(best.first, best.last + 1)
+    line = np.polyval(np.polyfit(control[window], level[window], 1), control[window])
+    assert np.abs(level[window] - line).max() <= 1.5
+
+
+def test_range_null_beside_two_points():
+    control = np.linspace(0, 1, 101)
+    level = 20 * np.log10(np.abs(control - 0.505))
+    assert level.max() - min(level[50], level[51]) > 35
+    best = measure.range_db(control, level)
+    assert (best.span_db, best.first, best.last) == pytest.approx(reference_range(control, level), abs=1e-9)
+    assert not best.first <= 50 <= best.last
+    assert best.last - best.first + 1 >= 21
+    assert best.span_db < 15
+
+
+def test_range_no_window():
+    level = np.where(np.arange(101) % 2, 5.0, -5.0)
+    with pytest.raises(measure.MeasureError, match="no window"):
+        measure.range_db(np.linspace(0, 1, 101), level)
+
+
+def test_range_too_few_points():
+    with pytest.raises(measure.MeasureError, match="at least 21"):
+        measure.range_db(np.linspace(0, 1, 20), np.zeros(20))
+
+
+@pytest.mark.parametrize("dip, expected", [(0.002, 0), (0.0005, 1)])
+def test_monotonic(dip, expected):
+    level = np.linspace(-20, 10, 101)
+    level[50] = level[49] - dip
+    assert measure.monotonic(level) == expected
+
+
+# ------------------------------------------------------------------------------
+# frequency response
+
+FREQUENCY = np.logspace(5, 10, 401)
+
+
+def test_bw_one_pole():
+    gain = 10 / (1 + 1j * FREQUENCY / 150e6)
+    assert measure.bw_hz(FREQUENCY, gain) == pytest.approx(150e6, rel=0.01)
+    assert measure.peaking_db(FREQUENCY, gain) == pytest.approx(0, abs=1e-12)
+
+
+def test_bw_two_poles():
+    first, second = 50e6, 400e6
+    gain = -1 / ((1 + 1j * FREQUENCY / first) * (1 + 1j * FREQUENCY / second))
+    a, b = first ** 2, second ** 2
+    square = (-(1 / a + 1 / b) + math.sqrt((1 / a + 1 / b) ** 2 + 4 / (a * b))) * a * b / 2
+    assert measure.bw_hz(FREQUENCY, gain) == pytest.approx(math.sqrt(square), rel=0.01)
+
+    double = 1 / (1 + 1j * FREQUENCY / 100e6) ** 2
+    assert measure.bw_hz(FREQUENCY, double) == pytest.approx(100e6 * math.sqrt(math.sqrt(2) - 1), rel=0.01)
+
+
+def second_order(quality, natural=100e6):
+    ratio = FREQUENCY / natural
+    return 1 / (1 - ratio ** 2 + 1j * ratio / quality)
+
+
+def test_peaking_second_order():
+    quality = 2.0
+    peak = 20 * math.log10(quality / math.sqrt(1 - 1 / (4 * quality ** 2)))
+    frequency = np.logspace(5, 10, 4001)
+    ratio = frequency / 100e6
+    gain = 1 / (1 - ratio ** 2 + 1j * ratio / quality)
+    assert measure.peaking_db(frequency, gain) == pytest.approx(peak, abs=0.01)
+
+
+def test_butterworth():
+    gain = second_order(1 / math.sqrt(2))
+    assert measure.bw_hz(FREQUENCY, gain) == pytest.approx(100e6, rel=0.01)
+    assert measure.peaking_db(FREQUENCY, gain) == pytest.approx(0, abs=1e-9)
+
+
+def test_bw_never_falls():
+    with pytest.raises(measure.MeasureError, match="does not fall"):
+        measure.bw_hz(FREQUENCY, 1 / (1 + 1j * FREQUENCY / 1e11))
+
+
+# ------------------------------------------------------------------------------
+# wake-up
+
+@pytest.mark.parametrize("settle_s", [100e-9, 300e-9, 450e-9])
+def test_wake_exponential(settle_s):
+    time, en, output = wake_record(settle_s)
+    assert measure.wake_ns(time, en, output, F0, 1.2) == pytest.approx(1e9 * settle_s, abs=1e-6)
+
+
+def test_wake_leak_before_edge():
+    time, en, output = wake_record(200e-9, leak=0.05)
+    assert measure.wake_ns(time, en, output, F0, 1.2) == pytest.approx(200, abs=1e-6)
+
+
+def test_wake_output_offset():
+    time, en, output = wake_record(200e-9)
+    shifted = output + 0.5 * np.abs(output).max()
+    assert measure.wake_ns(time, en, shifted, F0, 1.2) == pytest.approx(200, abs=1e-6)
+
+
+def test_wake_edge_threshold_from_vdd():
+    # EN only reaches 1.2 V, so half of a 2.6 V supply is never crossed.
+    time, en, output = wake_record(200e-9)
+    with pytest.raises(measure.MeasureError, match="never reaches"):
+        measure.wake_ns(time, en, output, F0, 2.6)
+
+
+def test_wake_falling_edge():
+    time, en, output = wake_record(200e-9)
+    with pytest.raises(measure.MeasureError, match="no rising edge"):
+        measure.wake_ns(time, 1.2 - en, output, F0, 1.2)
+
+
+def test_wake_no_tone():
+    time, en, output = wake_record(200e-9)
+    with pytest.raises(measure.MeasureError, match="no tone"):
+        measure.wake_ns(time, en, 0 * output, F0, 1.2)
+
+
+def test_wake_never_settles():
+    time, en, output = wake_record(200e-9)
+    output = output * np.exp(time / 0.5e-6)
+    with pytest.raises(measure.MeasureError, match="not within 1.0 dB"):
+        measure.wake_ns(time, en, output, F0, 1.2)
+
+
+@pytest.mark.parametrize("values", [{"low": 120.0, "high": 80.0}, {"low": 80.0, "high": 120.0}])
+def test_worst(values):
+    assert measure.worst(values)[1] == 120.0

@@ -1,0 +1,256 @@
+# ------------------------------------------------------------------------------
+# test_post.py
+# Post scripts run as signoff runs them
+# ------------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+import signals
+from test_measure import F0, wake_record
+
+SOURCE_A = 1e-6                                 # per pin, so 2 uA differential
+
+
+def func_record(path, binary=True, low_db=-20.0, high_db=10.0, split=0.5):
+    """Gain low_db before 2 us and high_db after, inverted and delayed."""
+    time = signals.uneven_grid(4e-6, 0.3e-9, 2.5e-9)
+    angle = 2 * np.pi * F0 * time
+    source = 2 * SOURCE_A * np.sin(angle)
+    gain = np.where(time < 2e-6, 10 ** (low_db / 20), 10 ** (high_db / 20))
+    output = -gain * 2 * SOURCE_A * np.sin(angle - 0.4)
+    currents = signals.antiphase(source, output)
+    currents["i(vsoutp)"] = split * output
+    currents["i(vsoutn)"] = -(1 - split) * output
+    return signals.transient(path, time, currents, binary)
+
+
+def gainlaw_record(path, level_db, binary=True, seed=2):
+    """One AC plot a control point, written in shuffled order."""
+    control = np.linspace(0, 1, len(level_db))
+    plots = []
+    for index in np.random.default_rng(seed).permutation(len(level_db)):
+        gain = 10 ** (level_db[index] / 20) * np.exp(-0.3j - 2j * control[index])
+        vectors = {"frequency": np.array([1e6], dtype=complex), "control": control[index]}
+        vectors.update(signals.antiphase(np.array([2 * SOURCE_A + 0j]), 2 * SOURCE_A * gain))
+        plots.append(("AC Analysis", vectors))
+    return signals.write_raw(path, plots, binary)
+
+
+def ac_record(path, gain, frequency, binary=True):
+    return signals.ac_sweep(path, frequency,
+                            signals.antiphase(2 * SOURCE_A * np.ones(frequency.size), 2 * SOURCE_A * gain),
+                            binary)
+
+
+def thd_record(path, binary=True):
+    time = signals.uneven_grid(1.5e-6, 0.2e-9, 2.5e-9)
+    angle = 2 * np.pi * F0 * time
+    source = 8e-6 * np.sin(angle)
+    output = 6e-6 * (np.sin(angle) + 0.01 * np.sin(2 * angle + 1.0) + 0.005 * np.cos(3 * angle))
+    return signals.transient(path, time, signals.antiphase(source, output), binary)
+
+
+def wake_file(path, settle_s, binary=True, falling=False):
+    time, en, output = wake_record(settle_s)
+    if falling:
+        en = 1.2 - en
+    vectors = {"v(en)": en, **signals.antiphase(2e-6 * np.sin(2 * np.pi * F0 * time), output)}
+    return signals.transient(path, time, vectors, binary)
+
+
+# ------------------------------------------------------------------------------
+# known answers
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_func(post, tmp_path, binary):
+    func_record(tmp_path / "func.raw", binary)
+    result = post("func", "func.raw", "--f0", F0, "--low", "0.5e-6:1.5e-6", "--high", "2.5e-6:3.5e-6")
+    assert result.code == 0, result.stderr
+    assert list(result.figures) == ["gain_low_db", "gain_high_db", "span_db"]
+    assert result.figures["gain_low_db"] == pytest.approx(-20, abs=0.01)
+    assert result.figures["gain_high_db"] == pytest.approx(10, abs=0.01)
+    assert result.figures["span_db"] == pytest.approx(30, abs=0.01)
+
+
+def test_func_uneven_output_halves(post, tmp_path):
+    func_record(tmp_path / "func.raw", split=0.8, low_db=0.0)
+    result = post("func", tmp_path / "func.raw", "--f0", F0, "--low", "0.5e-6:1.5e-6",
+                  "--high", "2.5e-6:3.5e-6")
+    assert result.figures["gain_low_db"] == pytest.approx(0, abs=0.01)
+
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_gainlaw_line(post, tmp_path, binary):
+    gainlaw_record(tmp_path / "law.raw", np.linspace(-20, 10, 101), binary)
+    result = post("gainlaw", "law.raw")
+    assert result.code == 0, result.stderr
+    assert result.figures == pytest.approx({
+        "range_db": 30, "range_from_v": 0, "range_to_v": 1, "monotonic": 1,
+        "gain_vctrl0_db": -20, "gain_vctrl1_db": 10, "points": 101}, abs=1e-6)
+
+
+@pytest.mark.parametrize("dip, expected", [(0.002, 0), (0.0005, 1)])
+def test_gainlaw_monotonic(post, tmp_path, dip, expected):
+    level = np.linspace(-20, 10, 101)
+    level[60] = level[59] - dip
+    gainlaw_record(tmp_path / "law.raw", level)
+    assert post("gainlaw", "law.raw").figures["monotonic"] == expected
+
+
+def test_gainlaw_steep_end(post, tmp_path):
+    control = np.linspace(0, 1, 101)
+    k = 0.99 - 0.89 * control
+    gainlaw_record(tmp_path / "law.raw", 20 * np.log10((1 / k) * (1 - k) / (1 + k)))
+    result = post("gainlaw", "law.raw")
+    assert result.figures["range_db"] == pytest.approx(34.489, abs=1e-3)
+    assert result.figures["range_from_v"] == pytest.approx(0.15)
+    assert result.figures["range_to_v"] == pytest.approx(0.94)
+
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_ac(post, tmp_path, binary):
+    frequency = np.logspace(5, 10, 301)
+    ac_record(tmp_path / "high.raw", 10 / (1 + 1j * frequency / 200e6), frequency, binary)
+    ac_record(tmp_path / "low.raw", -0.1 / (1 + 1j * frequency / 400e6), frequency, binary)
+    result = post("ac", "high.raw", "low.raw")
+    assert result.code == 0, result.stderr
+    assert result.figures["bw_max_gain_mhz"] == pytest.approx(200, rel=0.01)
+    assert result.figures["bw_min_gain_mhz"] == pytest.approx(400, rel=0.01)
+    assert result.figures["peaking_db"] == pytest.approx(0, abs=1e-6)
+    assert result.figures["gain_max_db"] == pytest.approx(20, abs=1e-3)
+    assert result.figures["gain_min_db"] == pytest.approx(-20, abs=1e-3)
+
+
+def test_ac_peaking(post, tmp_path):
+    frequency = np.logspace(5, 10, 4001)
+    ratio = frequency / 300e6
+    ac_record(tmp_path / "high.raw", 10 / (1 - ratio ** 2 + 1j * ratio / 2), frequency)
+    ac_record(tmp_path / "low.raw", 0.1 / (1 + 1j * frequency / 400e6), frequency)
+    result = post("ac", "high.raw", "low.raw")
+    assert result.figures["peaking_db"] == pytest.approx(20 * math.log10(2 / math.sqrt(1 - 1 / 16)), abs=0.01)
+
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_thd(post, tmp_path, binary):
+    thd_record(tmp_path / "thd.raw", binary)
+    result = post("thd", "thd.raw", "--f0", F0, "--window", "0.5e-6:1.5e-6")
+    assert result.code == 0, result.stderr
+    assert result.figures["thd_pct"] == pytest.approx(1.118, abs=1e-3)
+    assert result.figures["out_peak_ua"] == pytest.approx(6, rel=1e-4)
+    assert result.figures["in_peak_ua"] == pytest.approx(8, rel=1e-4)
+
+
+@pytest.mark.parametrize("settle_ns", [(300, 100), (100, 300)])
+def test_wake_worst_in_both_orders(post, tmp_path, settle_ns):
+    low, high = settle_ns
+    wake_file(tmp_path / "low.raw", low * 1e-9)
+    wake_file(tmp_path / "high.raw", high * 1e-9, binary=False)
+    result = post("wake", "low.raw", "high.raw", "--f0", F0, vdd=1.2)
+    assert result.code == 0, result.stderr
+    assert result.figures["t_wake_low_ns"] == pytest.approx(low, abs=1e-6)
+    assert result.figures["t_wake_high_ns"] == pytest.approx(high, abs=1e-6)
+    assert result.figures["t_wake_ns"] == pytest.approx(300, abs=1e-6)
+
+
+def test_wake_swapped_files(post, tmp_path):
+    wake_file(tmp_path / "a.raw", 300e-9)
+    wake_file(tmp_path / "b.raw", 100e-9)
+    forward = post("wake", "a.raw", "b.raw", "--f0", F0, "--vdd", 1.2)
+    backward = post("wake", "b.raw", "a.raw", "--f0", F0, "--vdd", 1.2)
+    assert forward.figures["t_wake_ns"] == backward.figures["t_wake_ns"] == pytest.approx(300, abs=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# failures
+
+def garble(path, old, new):
+    path.write_bytes(path.read_bytes().replace(old, new))
+
+
+FUNC = ("func", "func.raw", "--f0", F0, "--low", "0.5e-6:1.5e-6", "--high", "2.5e-6:3.5e-6")
+
+
+def test_missing_file(post, failed):
+    failed(post(*FUNC))
+
+
+def test_empty_file(post, failed, tmp_path):
+    (tmp_path / "func.raw").write_bytes(b"")
+    failed(post(*FUNC))
+
+
+def test_truncated_binary(post, failed, tmp_path):
+    path = func_record(tmp_path / "func.raw")
+    path.write_bytes(path.read_bytes()[:-100])
+    failed(post(*FUNC))
+
+
+@pytest.mark.parametrize("old, new", [(b"No. Points: ", b"No. Points: 1"),
+                                      (b"No. Points: ", b"No. Points: x"),
+                                      (b"Flags: real", b"Flags: real unpadded"),
+                                      (b"Flags: real", b"Flags: complex")])
+def test_garbled_header(post, failed, tmp_path, old, new):
+    garble(func_record(tmp_path / "func.raw"), old, new)
+    failed(post(*FUNC))
+
+
+def test_missing_vector(post, failed, tmp_path):
+    garble(func_record(tmp_path / "func.raw"), b"i(vsinn)", b"i(vsinx)")
+    failed(post(*FUNC))
+
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_nan(post, failed, tmp_path, binary):
+    time = np.linspace(0, 4e-6, 4001)
+    currents = signals.antiphase(np.sin(2 * np.pi * F0 * time), np.sin(2 * np.pi * F0 * time))
+    currents["i(vsoutp)"][3000] = np.nan
+    signals.transient(tmp_path / "func.raw", time, currents, binary)
+    failed(post(*FUNC))
+
+
+def test_window_not_whole_periods(post, failed, tmp_path):
+    func_record(tmp_path / "func.raw")
+    failed(post("func", "func.raw", "--f0", F0, "--low", "0.5e-6:1.45e-6", "--high", "2.5e-6:3.5e-6"))
+
+
+def test_absent_tone(post, failed, tmp_path):
+    func_record(tmp_path / "func.raw", high_db=-math.inf)
+    failed(post(*FUNC))
+
+
+def test_gainlaw_too_few_points(post, failed, tmp_path):
+    gainlaw_record(tmp_path / "law.raw", np.linspace(-20, 10, 11))
+    failed(post("gainlaw", "law.raw"))
+
+
+def test_gainlaw_repeated_control(post, failed, tmp_path):
+    path = gainlaw_record(tmp_path / "law.raw", np.linspace(-20, 10, 101))
+    path.write_bytes(path.read_bytes() * 2)
+    failed(post("gainlaw", "law.raw"))
+
+
+def test_ac_never_falls(post, failed, tmp_path):
+    frequency = np.logspace(5, 8, 31)
+    ac_record(tmp_path / "high.raw", 10 / (1 + 1j * frequency / 200e6), frequency)
+    ac_record(tmp_path / "low.raw", 0.1 / (1 + 1j * frequency / 10e6), frequency)
+    failed(post("ac", "high.raw", "low.raw"))
+
+
+def test_wake_falling_edge(post, failed, tmp_path):
+    wake_file(tmp_path / "low.raw", 100e-9)
+    wake_file(tmp_path / "high.raw", 100e-9, falling=True)
+    failed(post("wake", "low.raw", "high.raw", "--f0", F0, vdd=1.2))
+
+
+def test_wake_without_supply(post, failed, tmp_path):
+    wake_file(tmp_path / "low.raw", 100e-9)
+    wake_file(tmp_path / "high.raw", 100e-9)
+    failed(post("wake", "low.raw", "high.raw", "--f0", F0))
+
+
+def test_bad_window_argument(post, failed, tmp_path):
+    func_record(tmp_path / "func.raw")
+    failed(post("func", "func.raw", "--f0", F0, "--low", "0.5e-6", "--high", "2.5e-6:3.5e-6"))
