@@ -3,83 +3,129 @@
 * Complementary pre-VGA current amplifier, one half
 * ------------------------------------------------------------------------------
 * The input current enters a PMOS common-gate stage and develops v_x across R1
-* at node x. A PMOS follower shifts x up to g, which drives the gates of two
-* complementary copies (gain (gmn + gmp) R1 each). The follower current is
-* servoed so that a quarter-size replica copy, driven from vr through a
-* matching follower, balances its NMOS and PMOS currents with its drain held
-* near vr. The x sink gate xcm comes from the common-mode loop in the bias
-* block. vshr is the replica follower's bias gate; the level above ties it to
-* vsh, which closes the servo loop.
+* at node x. A PMOS follower lifts x to s, and two resistor batteries drop s
+* to the NMOS copy gate gn and the PMOS copy gate gp, bypassed by capacitors
+* so that both gates follow x above a few MHz. Each battery current is set by
+* a servo that holds a quarter-size replica copy, driven through a full-size
+* replica of the follower and batteries, at its reference current with its
+* drain at VR, so the copy currents follow IBIAS and not
+* VDD - VTHn - VTHp. The gp battery also has a fixed source, because the drop
+* changes sign across the corners (about +0.36 V at ss_cold, -0.08 V at
+* ff_hot).
+*
+* The level above ties vshnr to vshn and vshpr to vshp, which closes the two
+* servo loops, and brings x out to the common-mode loop in the bias block.
 *
 * node levels       ss_cold      ss_hot
-*   in              0.80         0.72
-*   vcg             0.27         0.30
-*   x, r            0.28         0.28
-*   g               0.70         0.62
-*   oa, ob          0.28         0.28
+*   in              0.84         0.79
+*   vcg             0.29         0.30
+*   x               0.28         0.28
+*   s               0.83         0.79
+*   gn              0.73         0.68
+*   gp              0.55         0.61
+*   oa, ob          0.26         0.27
+*   copy currents   38, 40 uA    38, 40 uA
 
-.subckt prevga vdd vss in vr vg1 ib en oa ob xcm x vsh vshr
+.subckt prevga vdd vss in vr vg1 ib en oa ob xcm x vshn vshnr vshp vshpr
 
 * ------------------------------------------------------------------------------
-* bias from ib
-xmib   ib  ib  vdd  vdd  sg13_lv_pmos w=4u   l=0.5u  as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmpoff ib  en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* bias from ib, 10 uA
+xmib   ib   ib   vdd  vdd  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpoff ib   en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* nmos reference, 10 uA
+xmnrf  nref ib   vdd  vdd  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmnd   nref nref vss  vss  sg13_lv_nmos w=2u   l=2u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmndof nref enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ------------------------------------------------------------------------------
 * common-gate input, 20 uA
-xmcs   in   ib  vdd  vdd  sg13_lv_pmos w=8u   l=0.5u ng=2  as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xmcg   x    vcg  in   in   sg13_lv_pmos w=9u   l=0.13u ng=2 as=3.06p ad=3.06p ps=18.7u pd=18.7u
-xmxs   x    xcm  vss  vss  sg13_lv_nmos w=4u   l=1u    as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmcs   in   ib   vdd  vdd  sg13_lv_pmos w=8u   l=0.5u  ng=2  as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xmcg   x    vcg  in   in   sg13_lv_pmos w=9u   l=0.13u ng=2  as=3.06p ad=3.06p ps=18.7u pd=18.7u
+xmxs   x    xcm  vss  vss  sg13_lv_nmos w=4u   l=1u          as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xr1    x    vr   vg1  vss  xres
 
 * gate of the input stage, 10 uA into 27 kOhm
-xmvr   vcg  ib  vdd  vdd  sg13_lv_pmos w=4u   l=0.5u  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmvr   vcg  ib   vdd  vdd  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrcg   vcg  vcgs vss  rppd w=0.5u l=50u
-xmvsw  vcgs en   vss  vss  sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmvoff vcg  en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmvsw  vcgs en   vss  vss  sg13_lv_nmos w=2u   l=0.13u       as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmvoff vcg  en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ------------------------------------------------------------------------------
-* level shift x to g, 40 uA less what the servo steals
-xmfs   g    ib   vdd  vdd  sg13_lv_pmos w=16u  l=0.5u ng=4  as=5.44p ad=5.44p ps=32.7u pd=32.7u
-xmfst  g    vsh  vss  vss  sg13_lv_nmos w=2u   l=0.5u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmf    fd   x    g    g    sg13_lv_pmos w=12u  l=0.13u ng=3 as=4.08p ad=4.08p ps=24.7u pd=24.7u
-xmfsw  fd   en   vss  vss  sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmgoff g    en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* follower, x to s, 40 uA less the battery currents
+xmfs   s    ib   vdd  vdd  sg13_lv_pmos w=16u  l=0.5u  ng=4  as=5.44p ad=5.44p ps=32.7u pd=32.7u
+xmf    fd   x    s    s    sg13_lv_pmos w=8u   l=0.13u ng=2  as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xmfsw  fd   en   vss  vss  sg13_lv_nmos w=4u   l=0.13u       as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmsoff s    en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* nmos gate battery, about 9 uA in 20 kOhm
+xrn    s    gn   vss  rppd w=0.5u l=38u
+xcn    s    gn   cap_cmim w=10u l=10u
+xmsn   gn   vshn vss  vss  sg13_lv_nmos w=2u   l=1u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* pmos gate battery, 15 uA up, servo sink down
+xrp    s    gp   vss  rppd w=0.5u l=38u
+xcp    s    gp   cap_cmim w=14u l=14u
+xmpu   gp   ib   vdd  vdd  sg13_lv_pmos w=6u   l=0.5u        as=2.04p ad=2.04p ps=12.7u pd=12.7u
+xmsp   gp   vshp vss  vss  sg13_lv_nmos w=4u   l=1u          as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ------------------------------------------------------------------------------
-* complementary copies to na (oa) and nb (ob)
-xmpa   oa   g    vdd  vdd  sg13_lv_pmos w=16u  l=0.2u ng=4  as=5.44p ad=5.44p ps=32.7u pd=32.7u
-xmna   oa   g    vss  vss  sg13_lv_nmos w=1u   l=0.2u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpb   ob   g    vdd  vdd  sg13_lv_pmos w=16u  l=0.2u ng=4  as=5.44p ad=5.44p ps=32.7u pd=32.7u
-xmnb   ob   g    vss  vss  sg13_lv_nmos w=1u   l=0.2u  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* copies to na (oa) and nb (ob), 40 uA each, fingers as wide as the replica's
+xmpa   oa   gp   vdd  vdd  sg13_lv_pmos w=8u   l=0.13u ng=4  as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xmna   oa   gn   vss  vss  sg13_lv_nmos w=2u   l=0.13u ng=4  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpb   ob   gp   vdd  vdd  sg13_lv_pmos w=8u   l=0.13u ng=4  as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xmnb   ob   gn   vss  vss  sg13_lv_nmos w=2u   l=0.13u ng=4  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ------------------------------------------------------------------------------
-* balance servo: quarter-size replica follower and copy
-xmfsr  gr   ib   vdd  vdd  sg13_lv_pmos w=4u   l=0.5u  as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmfstr gr   vshr vss  vss  sg13_lv_nmos w=0.5u l=0.5u  as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmfr   fdr  vr   gr   gr   sg13_lv_pmos w=3u   l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmfrsw fdr  en   vss  vss  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmgroff gr  en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmpr   r    gr   vdd  vdd  sg13_lv_pmos w=4u   l=0.2u  as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmnr   r    gr   vss  vss  sg13_lv_nmos w=0.25u l=0.2u as=0.085p ad=0.085p ps=1.18u pd=1.18u
-xrr    r    vr   vss  rppd w=0.5u l=19u
+* replica follower and batteries at full size, driven from vr; the battery
+* drop is a difference of currents, so any ratio error would be amplified
+xmfsr  sr   ib   vdd  vdd  sg13_lv_pmos w=16u  l=0.5u  ng=4  as=5.44p ad=5.44p ps=32.7u pd=32.7u
+xmfr   fdr  vr   sr   sr   sg13_lv_pmos w=8u   l=0.13u ng=2  as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xmfrsw fdr  en   vss  vss  sg13_lv_nmos w=4u   l=0.13u       as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmsroff sr  en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrnr   sr   gnr  vss  rppd w=0.5u l=38u
+xmsnr  gnr  vshnr vss vss  sg13_lv_nmos w=2u   l=1u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrpr   sr   gpr  vss  rppd w=0.5u l=38u
+xmpur  gpr  ib   vdd  vdd  sg13_lv_pmos w=6u   l=0.5u        as=2.04p ad=2.04p ps=12.7u pd=12.7u
+xmspr  gpr  vshpr vss vss  sg13_lv_nmos w=4u   l=1u          as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* servo amplifier, 10 uA, output on vsh
-xmst   st   ib  vdd  vdd  sg13_lv_pmos w=4u   l=0.5u  as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmsa   sa   vr   st   st   sg13_lv_pmos w=4u   l=0.5u  as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmsb   vsh  r    st   st   sg13_lv_pmos w=4u   l=0.5u  as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmsl1  sa   sa   vss  vss  sg13_lv_nmos w=2u   l=1u    as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmsl2  vsh  sa   vss  vss  sg13_lv_nmos w=2u   l=1u    as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xccomp vsh  vss  cap_cmim w=10u l=10u
-xmshoff vsh enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* nmos replica copy against 10 uA from above
+xmnr   rn   gnr  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmrn   rn   ib   vdd  vdd  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrrn   rn   vr   vss  rppd w=0.5u l=38u
+
+* pmos replica copy against 10 uA to below
+xmpr   rp   gpr  vdd  vdd  sg13_lv_pmos w=2u   l=0.13u       as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmrp   rp   nref vss  vss  sg13_lv_nmos w=2u   l=2u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrrp   rp   vr   vss  rppd w=0.5u l=38u
+
+* ------------------------------------------------------------------------------
+* servo amplifiers, 5 uA each
+xmstn  stn  ib   vdd  vdd  sg13_lv_pmos w=2u   l=0.5u        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsan  san  vr   stn  stn  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmsbn  vshn rn   stn  stn  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmsln  san  san  vss  vss  sg13_lv_nmos w=1u   l=1u          as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmson  vshn san  vss  vss  sg13_lv_nmos w=1u   l=1u          as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xccn   vshn vss  cap_cmim w=8u l=8u
+xmoffn vshn enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+xmstp  stp  ib   vdd  vdd  sg13_lv_pmos w=2u   l=0.5u        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsap  sap  vr   stp  stp  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmsbp  vshp rp   stp  stp  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmslp  sap  sap  vss  vss  sg13_lv_nmos w=1u   l=1u          as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsop  vshp sap  vss  vss  sg13_lv_nmos w=1u   l=1u          as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xccp   vshp vss  cap_cmim w=8u l=8u
+xmoffp vshp enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * local enable inverter
-xmei_p enb  en   vdd  vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmei_n enb  en   vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmei_p enb  en   vdd  vdd  sg13_lv_pmos w=1u   l=0.13u       as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmei_n enb  en   vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * wire loads
 cw_x   x    vss  5f
-cw_g   g    vss  5f
+cw_s   s    vss  5f
+cw_gn  gn   vss  3f
+cw_gp  gp   vss  5f
 cw_oa  oa   vss  5f
 cw_ob  ob   vss  5f
 .ends prevga

@@ -1,0 +1,107 @@
+* stab: loop gain of every feedback loop at VCTRL 0 and 1.0 V
+* ------------------------------------------------------------------------------
+* The top level is wired here from its blocks, with each loop opened at a
+* block port by a series voltage source and a shunt current source (Tian's
+* double injection). fwd* is the amplifier input side, ret* the side that
+* returns to it. The attenuator is rebuilt from its cells so that the P pair
+* gate ina can be opened; inb stays closed. The N half is the mirror image of
+* the P half and is left closed.
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include spice/xres.spice
+.include spice/ota.spice
+.include spice/prevga.spice
+.include spice/mapper.spice
+.include spice/bias.spice
+.include spice/atten.spice
+.include bench/harness.spice
+
+* shared blocks
+xbias VDD VSS IBIAS EN ena retvr fwdvr ib_pp ib_pn ib_op ib_on ib_map xp xn retxcm bias
+xmap  VDD VSS VCTRL retvr ib_map ena retmap fwdmap vg2 mapper
+
+* P half, attenuator rebuilt with its pair gate opened
+xprep VDD VSS INP retvr retmap ib_pp ena retatt obp fwdxcm xp retsh fwdsh prevga
+xotap VDD VSS fwdatt obp retatt obp ib_op ena OUTP ota
+xr2p  retatt retvr vg2 VSS xres
+xr1p  obp retvr retmap VSS xres
+cw_nap retatt VSS 8f
+cw_nbp obp VSS 8f
+
+* N half
+xpren VDD VSS INN retvr retmap ib_pn ena oan obn fwdxcm xn vshn vshn prevga
+xattn VDD VSS oan obn retvr retmap vg2 ib_on ena OUTN atten
+
+* top-level wire loads
+cw_vr  retvr  VSS 40f
+cw_vg1 retmap VSS 30f
+cw_vg2 vg2    VSS 20f
+cw_ena ena    VSS 30f
+cw_xcm retxcm VSS 10f
+
+* loop openings
+vbrkatt fwdatt retatt dc 0 ac 0
+ibrkatt 0 retatt dc 0 ac 0
+vbrksh  fwdsh  retsh  dc 0 ac 0
+ibrksh  0 retsh  dc 0 ac 0
+vbrkmap fwdmap retmap dc 0 ac 0
+ibrkmap 0 retmap dc 0 ac 0
+vbrkxcm fwdxcm retxcm dc 0 ac 0
+ibrkxcm 0 retxcm dc 0 ac 0
+vbrkvr  fwdvr  retvr  dc 0 ac 0
+ibrkvr  0 retvr  dc 0 ac 0
+
+.param vdd=1.2 ain=0 fin=1meg en0={vdd} en1={vdd} ten=0
+.param vctrl=0 vctrl2=0 tctl=1
+.option num_threads=1 reltol=1e-4 method=gear
+
+.control
+alter isp acmag = 0
+alter isn acmag = 0
+let pm_min_deg = 360
+foreach setting 0 1
+  alter vctl dc = $setting
+  foreach loop att sh map xcm vr
+
+*   voltage injection
+    alter vbrk$loop acmag = 1
+    ac dec 20 1k 20g
+    set voltage_plot = $curplot
+    let tv = -v(ret$loop)/v(fwd$loop)
+    alter vbrk$loop acmag = 0
+
+*   current injection
+    alter ibrk$loop acmag = 1
+    ac dec 20 1k 20g
+    let ti = (i(vbrk$loop) + 1)/(-i(vbrk$loop))
+    alter ibrk$loop acmag = 0
+
+*   return ratio and its margin
+    let t = ({$voltage_plot}.tv*ti - 1)/({$voltage_plot}.tv + ti + 2)
+    let tmag = mag(t)
+    let tphase = cph(t)*180/pi
+    let dc_db = db(tmag[0])
+    let margin = 180
+    if tmag[0] > 1
+      meas ac crossing when tmag=1 fall=1
+      meas ac phase_crossing find tphase at=crossing
+      let margin = 180 + phase_crossing
+    end
+    set margin_value = "$&margin"
+    set dc_value = "$&dc_db"
+    setplot const
+    destroy all
+    let pm_{$loop}_$setting = $margin_value
+    let loop_db_{$loop}_$setting = $dc_value
+    print pm_{$loop}_$setting loop_db_{$loop}_$setting
+    let this_margin = $margin_value
+    if this_margin < pm_min_deg
+      let pm_min_deg = this_margin
+    end
+  end
+end
+print pm_min_deg
+.endc
+.end
