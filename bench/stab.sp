@@ -23,7 +23,7 @@ xbias VDD VSS IBIAS EN ena retvr fwdvr ib_pp ib_pn ib_op ib_on ib_map xp xn retx
 xmap  VDD VSS VCTRL retvr ib_map ena retmap fwdmap vg2 mapper
 
 * P half, attenuator rebuilt with its pair gate opened
-xprep VDD VSS INP retvr retmap ib_pp ena retatt obp fwdxcm xp retsh fwdsh prevga
+xprep VDD VSS INP retvr retmap ib_pp ena retatt obp fwdxcm xp retshn fwdshn retshp fwdshp prevga
 xotap VDD VSS fwdatt obp retatt obp ib_op ena OUTP ota
 xr2p  retatt retvr vg2 VSS xres
 xr1p  obp retvr retmap VSS xres
@@ -31,7 +31,7 @@ cw_nap retatt VSS 8f
 cw_nbp obp VSS 8f
 
 * N half
-xpren VDD VSS INN retvr retmap ib_pn ena oan obn fwdxcm xn vshn vshn prevga
+xpren VDD VSS INN retvr retmap ib_pn ena oan obn fwdxcm xn vshnn vshnn vshpn vshpn prevga
 xattn VDD VSS oan obn retvr retmap vg2 ib_on ena OUTN atten
 
 * top-level wire loads
@@ -44,8 +44,10 @@ cw_xcm retxcm VSS 10f
 * loop openings
 vbrkatt fwdatt retatt dc 0 ac 0
 ibrkatt 0 retatt dc 0 ac 0
-vbrksh  fwdsh  retsh  dc 0 ac 0
-ibrksh  0 retsh  dc 0 ac 0
+vbrkshn fwdshn retshn dc 0 ac 0
+ibrkshn 0 retshn dc 0 ac 0
+vbrkshp fwdshp retshp dc 0 ac 0
+ibrkshp 0 retshp dc 0 ac 0
 vbrkmap fwdmap retmap dc 0 ac 0
 ibrkmap 0 retmap dc 0 ac 0
 vbrkxcm fwdxcm retxcm dc 0 ac 0
@@ -63,7 +65,7 @@ alter isn acmag = 0
 let pm_min_deg = 360
 foreach setting 0 1
   alter vctl dc = $setting
-  foreach loop att sh map xcm vr
+  foreach loop att shn shp map xcm vr
 
 *   voltage injection
     alter vbrk$loop acmag = 1

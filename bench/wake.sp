@@ -1,7 +1,7 @@
 * wake: EN edge with a 2 uA tone on, at VCTRL 0 and 1.0 V
 * ------------------------------------------------------------------------------
 * The circuit starts disabled with the tone already running; EN rises at
-* 100 ns. The last microsecond gives the settled amplitude.
+* 100 ns. The last microsecond of the 2.7 us run gives the settled amplitude.
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -22,13 +22,13 @@ xdut VDD VSS INP INN OUTP OUTN VCTRL EN IBIAS duilex
 .option num_threads=1 reltol=1e-4 method=gear
 
 .control
-tran 0.2n 1.7u 0 0.2n
+tran 0.2n 2.7u 0 0.2n
 write wake_low.raw v(en) i(vsinp) i(vsinn) i(vsoutp) i(vsoutn)
 destroy all
 alterparam vctrl = 1.0
 alterparam vctrl2 = 1.0
 reset
-tran 0.2n 1.7u 0 0.2n
+tran 0.2n 2.7u 0 0.2n
 write wake_high.raw v(en) i(vsinp) i(vsinn) i(vsoutp) i(vsoutn)
 .endc
 .end

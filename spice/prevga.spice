@@ -106,7 +106,7 @@ xmsan  san  vr   stn  stn  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p p
 xmsbn  vshn rn   stn  stn  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmsln  san  san  vss  vss  sg13_lv_nmos w=1u   l=1u          as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmson  vshn san  vss  vss  sg13_lv_nmos w=1u   l=1u          as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xccn   vshn vss  cap_cmim w=8u l=8u
+xccn   vshn vss  cap_cmim w=14u l=14u
 xmoffn vshn enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 xmstp  stp  ib   vdd  vdd  sg13_lv_pmos w=2u   l=0.5u        as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -114,7 +114,7 @@ xmsap  sap  vr   stp  stp  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p p
 xmsbp  vshp rp   stp  stp  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmslp  sap  sap  vss  vss  sg13_lv_nmos w=1u   l=1u          as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsop  vshp sap  vss  vss  sg13_lv_nmos w=1u   l=1u          as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xccp   vshp vss  cap_cmim w=8u l=8u
+xccp   vshp vss  cap_cmim w=20u l=20u
 xmoffp vshp enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * local enable inverter

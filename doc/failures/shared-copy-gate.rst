@@ -33,7 +33,26 @@ any g the servo can set.
 3. Fix
 ------
 
-Not fixed yet. Each copy device needs its own gate level, the NMOS gate near
-VTHn + 0.1 V and the PMOS gate near VDD - VTHp - 0.1 V, each set from IBIAS
-by its own replica servo. The function row and the other rows at ss_cold and
-ff_hot stay on the pending list until then.
+Each copy device now has its own gate. A PMOS follower lifts x to s, and two
+rppd batteries of 20 kOhm, each bypassed by a cap_cmim, drop s to the NMOS
+gate gn and the PMOS gate gp. The gp battery has a fixed 15 uA source as
+well as its servo sink, so its drop can change sign. Each battery current is
+set by a servo that holds a quarter-size replica copy at 10 uA with its drain
+at VR. The replica follower and batteries are full size, because a battery
+drop is a difference of currents and a ratio error of a few percent in narrow
+devices made the first replica 2 times wrong.
+
+The same scratch half then gave the copy currents below (PMOS, NMOS).
+
+======== ============= ============
+corner   copies (uA)   gain at vg1 = 0.8 V (dB)
+======== ============= ============
+tt       39.5, 40.7    -3.5
+ss_cold  37.8, 40.2    1.1
+ss_hot   37.9, 40.1    -2.8
+ff_cold  41.3, 41.4    -5.6
+ff_hot   42.3, 41.4    -6.3
+======== ============= ============
+
+At ff_hot the P servo output sits at 0.20 V, near the bottom of its range,
+and the replica node is 6 mV above VR.

@@ -1,0 +1,116 @@
+Duilex design review
+====================
+
+1. Findings of the plan review
+------------------------------
+
+The plan was reviewed before design against the specification, and ten
+faults with a failing case were found and fixed in the plan. The table
+gives each one, its severity, the fix carried into the circuit, and the
+bench or test that covers it. A run marked CI runs in every ``signoff run``
+of ``signoff/duilex.toml`` at all five corners unless a row limits it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The control map put VCTRL = 0 on k = 1, the null of the attenuator,
+       so span, range and wake-up were read on a null.
+     - blocks wake_up, gain_monotonic
+     - The mapper sets k = 0.85 - 0.65 VCTRL/1 V, clamped to 0.15 to 0.90.
+       range_db needs a window of 21 points.
+     - gainlaw prints gain_vctrl0_db and gain_vctrl1_db (CI). The mapper
+       bench prints k at 0, 0.5 and 1.0 V (CI, no locked row). pytest case
+       ``test_range_steep_end``.
+   * - 2
+     - Copy gates on x at 0.2 V leave the NMOS off and cost about 1.5 mA.
+     - blocks supply_enabled
+     - Gates shifted from x. Each copy device has its own gate, set by a
+       battery and a replica servo from IBIAS.
+     - prevga bench prints the gate levels, copy currents and gm (CI).
+       supply and ac benches.
+   * - 3
+     - R2 grows 1.45 to 1.75 times at ss_hot and the full-gain bandwidth
+       falls to 121 to 150 MHz.
+     - blocks bandwidth at ss_hot
+     - R2 about 1.24 kOhm at tt, small copies and x node.
+     - ac bench, bandwidth row at ss_hot (CI).
+   * - 4
+     - na and nb swing 120 mV at the thd point with 8 uA a pin.
+     - blocks thd at ss_hot
+     - 8 uA peak is differential. VR at 0.28 V.
+     - thd bench prints sink_vds_min_v (CI). thd_mismatch (CI, 20
+       samples at tt).
+   * - 5
+     - Gm(R1 + R2) of 5 costs 0.6 to 1.25 mA in the OTAs.
+     - blocks supply_enabled
+     - Gm(R1 + R2) of at least 1 at the lowest gain. Each OTA runs at
+       125 uA of tail current.
+     - supply bench (CI). The model bench that prints Gm(R1 + R2) is not
+       built yet and is on the pending list.
+   * - 6
+     - Mirrored -Io and +Io inside the attenuator loop give 30 to 45 deg of
+       phase margin.
+     - blocks stability
+     - The pair's own drains return the current to na and nb. Only the
+       output copy is mirrored.
+     - stab bench, loop ``att`` at VCTRL 0 and 1.0 V (CI, ff_cold
+       included).
+   * - 7
+     - A 1 uA DC error at x moves na and nb by 30 to 65 mV.
+     - degrades gain_range
+     - Common-mode loop in the bias block holds the mean of the two x
+       nodes at VR.
+     - prevga bench prints x_err_p_mv and x_err_n_mv (CI).
+       gain_range_mismatch (CI). stab bench, loop ``xcm``.
+   * - 8
+     - One Norton source a pin reads the gain 6 dB high and leaves the
+       8 uA point ambiguous.
+     - blocks model_agreement
+     - Gain is (I_OUTP - I_OUTN)/(I_INP - I_INN). An amplitude is the peak
+       of I_INP - I_INN.
+     - pytest cases ``test_gain_antiphase`` and the bench harness, whose
+       sense sources feed every post script.
+   * - 9
+     - A VTH replica at a constant-current point puts k at 0.04 to 0.07 at
+       full gain.
+     - blocks bandwidth
+     - The mapper is a ratio servo on triode replicas of R1 and R2.
+     - mapper bench, k against its law at every corner (CI).
+   * - 10
+     - A start-up figure on supply current alone misses a wrong state with
+       the same current.
+     - degrades start_up
+     - op_spread_pct also compares VR, VG1, x and na.
+     - startup bench (CI).
+
+2. Cases from the second review
+-------------------------------
+
+A second reading of the plan found the case below. It held for the plan
+and was fixed before the first circuit was signed off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - A disabled macro can pass current from IBIAS, the inputs or the
+       output loads to VSS without touching VDD, so a VDD-only figure would
+       read leakage.
+     - hides a supply_disabled failure
+     - idd_off_ua is the larger of the VDD and VSS current magnitudes,
+       with the IBIAS mirror, the inputs and the loads connected as in
+       operation.
+     - supply bench at tt, 27 and 85 C (CI).

@@ -1,0 +1,160 @@
+* ------------------------------------------------------------------------------
+* mapper.spice
+* Replica control mapper, VCTRL to VG1
+* ------------------------------------------------------------------------------
+* A triode replica of R2 (gate vg2) carries I0 from a2 and a replica of R1
+* (gate vg1r) carries k I0 from a1, both down to m. The servo drives vg1 until
+* a1 equals a2, so R2/R1 = k. A centring loop holds the mean of a2 and m at
+* vr, so each replica channel sits on VR and its chord resistance matches the
+* small-signal R of the cells in the amplifier. Every current that sets k is a
+* PMOS copy whose drain sits within 10 mV of vr.
+*
+* I0 = 4 VR/R0 and k I0 = 8 (VR/Rsk + (VR - VCTRL)/Rv), all three rppd, so
+* k = 0.85 - 0.65 (VCTRL/1.0 V)(0.28 V/VR). Rppd spread cancels. The slope
+* scales with 1/VR and k at VCTRL 0 does not depend on VR.
+*
+* node levels       ss_cold          ss_hot
+*   u, q3, vr       0.280            0.280
+*   a1, a2          0.287            0.290
+*   m               0.273            0.270
+*   pg              0.61             0.65
+*   pv              0.62 to 0.69     0.67 to 0.76
+*   nm              0.47 to 0.44     0.45 to 0.40
+*   so1             0.61 to 0.63     0.66 to 0.69
+*   vg1             1.076 to 0.799   1.064 to 0.739
+*   vg2             1.14             1.14
+*   vbn, vcn, vcp   0.45 0.52 0.20   0.42 0.54 0.15
+*   (ranges are VCTRL 0 to 1.0 V)
+
+.subckt mapper vdd vss vctrl vr ib en vg1 vg1r vg2
+
+* ------------------------------------------------------------------------------
+* enable and vg2
+xmei_p enb  en   vdd  vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmei_n enb  en   vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmg2_p vg2  enb  vdd  vdd  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmg2_n vg2  enb  vss  vss  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ------------------------------------------------------------------------------
+* bias from ib
+xmib   ib   ib   vdd  vdd  sg13_lv_pmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmoff  ib   en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* sink gate vbn, 2 uA, moderate inversion for matching
+xmbn_p vbn  ib   vdd  vdd  sg13_lv_pmos w=0.8u l=0.5u as=0.27p ad=0.27p ps=2.28u pd=2.28u
+xmbn   vbn  vbn  vss  vss  sg13_lv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmbnoff vbn enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* NMOS cascode gate vcn, 2 uA, long device for sink VDS near 0.2 V
+xmcn_p vcn  ib   vdd  vdd  sg13_lv_pmos w=0.8u l=0.5u as=0.27p ad=0.27p ps=2.28u pd=2.28u
+xmcn   vcn  vcn  vss  vss  sg13_lv_nmos w=1u   l=6u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* PMOS cascode gate vcp, 2 uA, long device for load VSD near 0.3 V
+xmcp_n vcp  vbn  vss  vss  sg13_lv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmcp   vcp  vcp  vdd  vdd  sg13_lv_pmos w=0.5u l=4u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ------------------------------------------------------------------------------
+* unit current VR/R0, 3 uA, I0 is four times this
+xmu    u    pg   vdd  vdd  sg13_lv_pmos w=2u   l=0.5u ng=2  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xr0    u    vss  vss  rppd w=0.5u l=183.5u
+xmpgoff pg  en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* folded cascode holding u at vr, pair gm/ID 27 at 1 uA
+xa1t   a1t  ib   vdd  vdd  sg13_lv_pmos w=0.8u l=0.5u as=0.27p ad=0.27p ps=2.28u pd=2.28u
+xa1p1  a1f1 u    a1t  a1t  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xa1p2  a1f2 vr   a1t  a1t  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xa1s1  a1f1 vbn  vss  vss  sg13_lv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xa1s2  a1f2 vbn  vss  vss  sg13_lv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xa1c1  a1h1 vcn  a1f1 vss  sg13_lv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xa1c2  pg   vcn  a1f2 vss  sg13_lv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xa1l1  a1g1 a1h1 vdd  vdd  sg13_lv_pmos w=2u   l=1u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xa1l2  a1g2 a1h1 vdd  vdd  sg13_lv_pmos w=2u   l=1u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xa1k1  a1h1 vcp  a1g1 vdd  sg13_lv_pmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xa1k2  pg   vcp  a1g2 vdd  sg13_lv_pmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xc1    u    a1f2 cap_cmim w=10u l=10u
+
+* ------------------------------------------------------------------------------
+* control input, VCTRL through Rv into q3 held at vr
+* Rv is 1.0157 MOhm on chip and the slope assumes the 10 kOhm VCTRL source of
+* the testbenches. A source of Rs moves k at 1.0 V by 0.46 (Rs - 10k)/1 MOhm.
+* The switch opens when en is low, so the pin then draws only leakage.
+xrv1   vctrl rv1  vss rppd w=0.5u l=499.4u
+xrv2   rv1   rv2  vss rppd w=0.5u l=499.4u
+xrv3   rv2   rv3  vss rppd w=0.5u l=499.4u
+xrv4   rv3   t    vss rppd w=0.5u l=499.4u
+xmsw   t    en   q3   vss  sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrsk   q3   vss  vss  rppd w=0.5u l=550u
+
+* k I0 source, 0.31 to 1.31 uA, copied eight times into a1
+xmps   q3   pv   vdd  vdd  sg13_lv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpvoff pv  en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* folded cascode holding q3 at vr, pair gm/ID 27 at 1 uA
+xa3t   a3t  ib   vdd  vdd  sg13_lv_pmos w=0.8u l=0.5u as=0.27p ad=0.27p ps=2.28u pd=2.28u
+xa3p1  a3f1 q3   a3t  a3t  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xa3p2  a3f2 vr   a3t  a3t  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xa3s1  a3f1 vbn  vss  vss  sg13_lv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xa3s2  a3f2 vbn  vss  vss  sg13_lv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xa3c1  a3h1 vcn  a3f1 vss  sg13_lv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xa3c2  pv   vcn  a3f2 vss  sg13_lv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xa3l1  a3g1 a3h1 vdd  vdd  sg13_lv_pmos w=2u   l=1u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xa3l2  a3g2 a3h1 vdd  vdd  sg13_lv_pmos w=2u   l=1u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xa3k1  a3h1 vcp  a3g1 vdd  sg13_lv_pmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xa3k2  pv   vcp  a3g2 vdd  sg13_lv_pmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The compensation caps of u, q3 and vg1 return to the folded node, not to the
+* amplifier output. A plain Miller cap with the 0.3 uA of xmps at VCTRL 1.0 V
+* puts its right-half-plane zero inside the loop and the loop rings.
+xc3    q3   a3f2 cap_cmim w=16u l=16u
+
+* ------------------------------------------------------------------------------
+* replica, 1 um fingers so that the copies ratio exactly
+xmi0   a2   pg   vdd  vdd  sg13_lv_pmos w=8u   l=0.5u ng=8  as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xmik   a1   pv   vdd  vdd  sg13_lv_pmos w=8u   l=0.5u ng=8  as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xrep2  a2   m    vg2  vss  xres
+xrep1  a1   m    vg1r vss xres
+xmm    m    nm   vss  vss  sg13_lv_nmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmnmoff nm  enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* centring loop, mean of a2 and m held at vr, split pair gm/ID 28
+xamt   amt  ib   vdd  vdd  sg13_lv_pmos w=0.8u l=0.5u as=0.27p ad=0.27p ps=2.28u pd=2.28u
+xamp1a amf1 a2   amt  amt  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xamp1b amf1 m    amt  amt  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xamp2a amf2 vr   amt  amt  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xamp2b amf2 vr   amt  amt  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xams1  amf1 vbn  vss  vss  sg13_lv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xams2  amf2 vbn  vss  vss  sg13_lv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xamc1  amh1 vcn  amf1 vss  sg13_lv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xamc2  nm   vcn  amf2 vss  sg13_lv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xaml1  amg1 amh1 vdd  vdd  sg13_lv_pmos w=2u   l=1u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xaml2  amg2 amh1 vdd  vdd  sg13_lv_pmos w=2u   l=1u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xamk1  amh1 vcp  amg1 vdd  sg13_lv_pmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xamk2  nm   vcp  amg2 vdd  sg13_lv_pmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcm    m    nm   cap_cmim w=16u l=16u
+
+* ------------------------------------------------------------------------------
+* servo, a1 against a2, pair gm/ID 29 at 2 uA, wide for offset
+xast   ast  ib   vdd  vdd  sg13_lv_pmos w=1.6u l=0.5u as=0.54p ad=0.54p ps=3.88u pd=3.88u
+xasp1  asf1 a2   ast  ast  sg13_lv_pmos w=20u  l=1u   as=6.8p  ad=6.8p  ps=40.7u pd=40.7u
+xasp2  asf2 a1   ast  ast  sg13_lv_pmos w=20u  l=1u   as=6.8p  ad=6.8p  ps=40.7u pd=40.7u
+xass1  asf1 vbn  vss  vss  sg13_lv_nmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xass2  asf2 vbn  vss  vss  sg13_lv_nmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xasc1  ash1 vcn  asf1 vss  sg13_lv_nmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xasc2  so1  vcn  asf2 vss  sg13_lv_nmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xasl1  asg1 ash1 vdd  vdd  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xasl2  asg2 ash1 vdd  vdd  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xask1  ash1 vcp  asg1 vdd  sg13_lv_pmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xask2  so1  vcp  asg2 vdd  sg13_lv_pmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmso1off so1 en  vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* output stage, 4 uA, wide for headroom with vg1 near vdd
+xmo    vg1  so1  vdd  vdd  sg13_lv_pmos w=16u  l=1u   as=5.44p ad=5.44p ps=32.7u pd=32.7u
+xmos   vg1  vbn  vss  vss  sg13_lv_nmos w=4u   l=4u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmvg1off vg1 enb vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcs    vg1  asf2 cap_cmim w=8u l=8u
+
+* wire loads
+cw_a1  a1   vss  5f
+cw_a2  a2   vss  5f
+cw_m   m    vss  5f
+cw_q3  q3   vss  5f
+.ends mapper
