@@ -1,7 +1,7 @@
-mapper block testbench, k against VCTRL
+mapper block testbench, k against VCTRL and wake-up of vg1
 * ------------------------------------------------------------------------------
 * mapper.sp
-* Mapper law k = R2/R1 at VCTRL 0, 0.5 and 1.0 V
+* Mapper law and vg1 wake-up
 * ------------------------------------------------------------------------------
 .option num_threads=1
 .include spice/xres.spice
@@ -13,8 +13,11 @@ mapper block testbench, k against VCTRL
 
 * ------------------------------------------------------------------------------
 * ports
+* The operating point takes the dc value of ven (enabled). A transient starts
+* disabled and en rises at 100 ns through 500 Ohm with 200 ps edges.
 vdd    vdd   0     {vdd}
-ven    en    0     {vdd}
+ven    ens   0     dc {vdd} pulse(0 {vdd} 100n 200p 200p 1 2)
+ren    ens   en    500
 vr     vr    0     0.28
 ib     ib    0     10u
 vc     vcs   0     0
@@ -42,6 +45,8 @@ it1    0     t1    dc 0 ac 1n
 .control
 set num_threads=1
 
+* ------------------------------------------------------------------------------
+* law at 0, 0.5 and 1.0 V
 let law = vector(3)
 let kmeas = vector(3)
 let vg1v = vector(3)
@@ -66,5 +71,28 @@ let vg1_vctrl0_v = vg1v[0]
 let vg1_vctrl1_v = vg1v[2]
 let idd_ua = iddv[1] * 1e6
 print k_vctrl0 k_vctrl0p5 k_vctrl1 k_err_max vg1_vctrl0_v vg1_vctrl1_v idd_ua
+
+* ------------------------------------------------------------------------------
+* wake-up, en edge to vg1 within 5 mV of its value at 2.5 us
+* A failed measurement keeps an old value, so each result starts at -1.
+foreach vctrl 0 1.0
+  alter vc dc = $vctrl
+  save v(vg1) v(en)
+  tran 0.2n 2.5u 0 0.5n
+  let vfinal = v(vg1)[length(v(vg1)) - 1]
+  let verr = abs(v(vg1) - vfinal)
+  let ten = -1
+  let tout = -1
+  meas tran ten when v(en)=0.6 rise=1
+  meas tran tout when verr=5m cross=last
+  let twake = -1
+  if (ten > 0) & (tout > ten)
+    let twake = (tout - ten) * 1e9
+  end
+  set twake_$vctrl = "$&twake"
+end
+
+echo t_wake_vctrl0_ns = $twake_0
+echo t_wake_vctrl1_ns = $twake_1.0
 .endc
 .end

@@ -56,8 +56,9 @@ xrail supply_rail supply_rail rig
 
 .control
 tran 1n 4u 0 2n
-let spread_max = 0
 meas tran supply_level avg v(supply_edge) from=3.5u to=4u
+meas tran vr_rail_start find v(xrail.xdut.vr) at=0
+meas tran na_rail_start find v(xrail.xdut.oap) at=0
 foreach start ramp edge rail
   meas tran idd_$start avg i(v.x{$start}.vsense) from=3.5u to=4u
   meas tran vr_$start avg v(x{$start}.xdut.vr) from=3.5u to=4u
@@ -65,13 +66,13 @@ foreach start ramp edge rail
   meas tran x_$start avg v(x{$start}.xdut.xp) from=3.5u to=4u
   meas tran na_$start avg v(x{$start}.xdut.oap) from=3.5u to=4u
 end
-foreach quantity idd vr vg1 x na
+compose idd_values values idd_ramp idd_edge idd_rail
+let spread_idd_pct = (vecmax(idd_values) - vecmin(idd_values))/abs(idd_ramp)*100
+let spread_max = spread_idd_pct
+print spread_idd_pct
+foreach quantity vr vg1 x na
   compose values values {$quantity}_ramp {$quantity}_edge {$quantity}_rail
-  let scale = supply_level
-  if $quantity eq idd
-    let scale = abs({$quantity}_ramp)
-  end
-  let spread = (vecmax(values) - vecmin(values))/scale*100
+  let spread = (vecmax(values) - vecmin(values))/supply_level*100
   if spread > spread_max
     let spread_max = spread
   end

@@ -31,9 +31,16 @@ the same rppd type. Hence
 with Rv/Rsk = 3.67 and R0/Rv = 0.091, which gives 0.85 at VCTRL 0. Rv
 in this expression includes the 10 kOhm VCTRL source and the switch. The spread
 of rppd cancels in every term. The slope is referenced to VR, so it scales
-with 0.28 V/VR, while k at VCTRL 0 does not depend on VR. At VR of 0.26 and
-0.30 V the mapper gives k at VCTRL 1.0 V of 0.152 and 0.245 at tt, and k at
-VCTRL 0 stays at 0.851 and 0.850.
+with 0.28 V/VR, while k at VCTRL 0 does not depend on VR.
+
+The bias block sets VR to 0.232 VDD, which is 0.264 V at 1.14 V and 0.293 V
+at 1.26 V. With these values of VR the testbench gives k at VCTRL 1.0 V of
+0.161 at ss_cold and 0.232 at ff_hot, against 0.200 from the law, while k at
+VCTRL 0 stays at 0.850 and 0.856. The law therefore misses its 0.01 accuracy
+at VCTRL 1.0 V at both 1.14 V and 1.26 V. No simple change removes this,
+because the 1.0 V in the law is an absolute voltage and the only references
+in the macro (VDD and VR) move by 5 percent with the supply. A VR that does
+not follow VDD, or a reference current from a bandgap, is needed.
 
 Every current that sets k is a PMOS copy with its drain within 10 mV of VR,
 built from 1 um fingers of one length. NMOS copies are kept out of the ratio,
@@ -90,7 +97,8 @@ adds to Rv. A source of Rs changes k at VCTRL 1.0 V by
 -----------------
 
 The current from VDD is given in the next table, simulated at VCTRL 0.5 V and
-tt unless stated. The copies of ib with a length other than that of the ib
+tt unless stated. The branch currents other than the bias line and the total
+are from the circuit before the bias line was doubled. The copies of ib with a length other than that of the ib
 diode carry 10 to 15 percent above their nominal value.
 
 .. list-table::
@@ -102,7 +110,7 @@ diode carry 10 to 15 percent above their nominal value.
    * - ib diode
      - 10
    * - bias for the cascodes and sinks (three branches)
-     - 6.8
+     - 12 (nominal, not simulated)
    * - four amplifier input stages with their folded branches
      - 21.6
    * - servo output stage
@@ -112,9 +120,9 @@ diode carry 10 to 15 percent above their nominal value.
    * - xmps and R1 replica (0.8 + 6.3)
      - 7.1
    * - total
-     - 67.4
+     - 69.5
    * - total over the five corners
-     - 64.1 to 71.7
+     - 64.9 to 74.5
 
 With en low and the ib sink off the mapper draws 1.7 nA from VDD, 56 pA from
 vctrl and 3 pA from vr (tt, VCTRL 1.0 V).
@@ -147,39 +155,39 @@ the worst resistors and capacitors at ss and the best at ff).
      -
      -
    * - tt
-     - 0.8505
-     - 0.5273
-     - 0.2016
-     - 0.0023
-     - 1.108
+     - 0.8530
+     - 0.5283
+     - 0.2017
+     - 0.0033
+     - 1.110
      - 0.744
    * - ss_cold
-     - 0.8480
-     - 0.5252
-     - 0.2002
-     - 0.0020
-     - 1.076
+     - 0.8500
+     - 0.5258
+     - 0.2003
+     - 0.0008
+     - 1.077
      - 0.799
    * - ss_hot
-     - 0.8489
-     - 0.5279
-     - 0.2020
-     - 0.0029
-     - 1.064
+     - 0.8518
+     - 0.5287
+     - 0.2019
+     - 0.0037
+     - 1.066
      - 0.739
    * - ff_cold
-     - 0.8512
-     - 0.5272
-     - 0.2017
-     - 0.0022
-     - 1.144
+     - 0.8532
+     - 0.5282
+     - 0.2019
+     - 0.0032
+     - 1.145
      - 0.736
    * - ff_hot
-     - 0.8556
+     - 0.8564
      - 0.5304
-     - 0.2032
-     - 0.0056
-     - 1.139
+     - 0.2028
+     - 0.0064
+     - 1.140
      - 0.676
 
 Most of the error is the systematic offset of the servo. Its loop gain falls
@@ -187,7 +195,11 @@ to 22 to 32 dB at VCTRL 0, where VG1 sits 60 to 120 mV below VDD and the
 output device leaves saturation.
 
 The loop gain of each loop was taken by double injection (voltage and current
-probe at one break) at VCTRL 0 and 1.0 V. The servo was broken between vg1 and
+probe at one break) at VCTRL 0 and 1.0 V on the circuit before the bias line
+was doubled. The servo loop of the present circuit was taken again at the five
+corners by voltage injection at vg1r, which draws no current, with a dummy
+xres gate on vg1 in place of the replica. The other three loops were not run
+again. The servo was broken between vg1 and
 vg1r with the four R1 loads and 40 fF on vg1. The unit and VCTRL loops were
 broken at the amplifier input, and the centring loop at the amplifier output.
 The lowest phase margin over the five corners is given in the next table.
@@ -202,10 +214,10 @@ The lowest phase margin over the five corners is given in the next table.
      - Unity gain (MHz)
      - Gain margin (dB)
    * - servo, vg1
-     - 88.9
-     - 66.5 (ss_hot)
-     - 1.1 to 11
-     - 10.7 or more
+     - 88.2 (ff_cold)
+     - 64.7 (ss_hot)
+     - 1.3 to 11
+     - not taken
    * - unit current, u
      - 71.9
      - 71.8 (ff_cold)
@@ -222,27 +234,92 @@ The lowest phase margin over the five corners is given in the next table.
      - 6.9 to 12.2
      - 14.4 or more
 
-At tt the servo has 90.6 deg at VCTRL 0 (1.24 MHz) and 72.0 deg at 1.0 V
-(8.8 MHz).
+At tt the servo has 89.3 deg at VCTRL 0 (1.39 MHz) and 70.8 deg at 1.0 V
+(8.7 MHz).
 
-The wake-up was simulated at tt with en rising at 100 ns through 500 Ohm with
-200 ps edges. The time from the en edge until VG1 stays within 5 mV of its
-final value (about 0.01 in k) is 970 ns at VCTRL 0 and 260 ns at VCTRL 1.0 V.
-The final values match the operating point to 0.2 mV, so the circuit starts in
-the intended state.
+The wake-up is the time from the 50 percent point of the en edge until VG1
+stays within 5 mV of its value at 2.5 us, which is about 0.01 in k and 0.8 dB
+of gain at VCTRL 0. En rises through 500 Ohm with 200 ps edges. The results
+are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26
+
+   * - Corner
+     - At VCTRL 0 (ns)
+     - At VCTRL 1.0 V (ns)
+   * - tt
+     - 687
+     - 238
+   * - ss_cold
+     - 782
+     - 302
+   * - ss_hot
+     - 674
+     - 246
+   * - ff_cold
+     - 646
+     - 228
+   * - ff_hot
+     - 623
+     - 198
+
+Before the bias line was doubled the figures at tt were 976 and 260 ns.
 
 5. Limitations
 --------------
 
-The wake-up does not meet the 100 ns budget. The bias and the three inner
-loops settle in 150 to 200 ns. The servo first drives VG1 to VDD while R1 is
-still off, and at VCTRL 0 it recovers slowly because its loop gain near the
-rail is low. A wider servo stage (8 uA tail) settled in 500 ns but raised
-k_err_max to 0.012 at ff_hot and was not kept.
+The wake-up does not meet the 100 ns budget, and the whole-circuit wake
+testbench reads 700 ns at VCTRL 0 and 250 ns at VCTRL 1.0 V at tt (1100 and
+250 ns before the bias line was doubled), 800 and 250 ns at ss_hot, and 550
+and 250 ns at ff_cold. Three causes were found.
 
-The lower clamp of k is not built. Above VCTRL 1.0 V k keeps falling, to 0.152
-at 1.077 V, 0.137 at 1.1 V and 0.072 at 1.2 V (tt), and reaches 0 near
-1.31 V. The upper clamp at 0.90 is not reached for VCTRL at or above 0 V.
+- The servo is slow at VCTRL 0. A change of VG1 moves a1 by only 0.035 times
+  as much at k = 0.85, and the output device is in triode with VG1 64 to
+  116 mV below VDD, so the loop gain is 25 dB and the unity-gain frequency
+  1.3 to 1.6 MHz, a time constant of about 110 ns.
+- The servo winds up. While the centring and VCTRL loops settle, up to
+  180 ns after the en edge, a1 and a2 differ by tens of mV and the servo
+  drives VG1 to within 20 mV of VDD. From there it returns at about
+  0.1 V/us, because so1 must move 0.2 V on a small error.
+- The three inner loops settle 160 to 200 ns after the en edge.
+
+Doubling the bias line, which settles vbn, vcn and vcp in 25 ns instead of
+60 to 120 ns, is the only change kept. The following changes were simulated
+on the block testbench at tt, unless stated, and not kept. Wake-up times are
+given at VCTRL 0 and 1.0 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Change
+     - Result
+   * - servo capacitor 4 um by 4 um instead of 8 um by 8 um
+     - servo PM 27.6 deg at VCTRL 1.0 V
+   * - servo capacitor 12 um by 12 um
+     - 240 and 341 ns at tt, 490 to 715 ns at VCTRL 0 at the other corners
+   * - output device 4 um by 0.5 um
+     - k_err_max 0.015
+   * - servo tail from copies of the k I0 source
+     - k_err_max 0.031
+   * - vg1 preset to VDD while en is low
+     - 1002 and 284 ns
+   * - vg1 preset to VDD and so1 to VSS while en is low
+     - 1525 and 453 ns
+   * - NMOS clamp from vdd to so1 with its gate on vg1
+     - 217 ns at VCTRL 0, but k at VCTRL 0 falls to 0.754
+
+A fix needs a servo whose loop gain does not collapse at k = 0.85 (for
+example a servo gm that scales with k while its offset is held), an
+anti-windup that draws no current in operation at every corner, and inner
+loops that settle within about 50 ns.
+
+The lower clamp of k is not built, and no circuit for it was simulated. Above
+VCTRL 1.0 V k keeps falling, to 0.169 at 1.05 V, 0.136 at 1.1 V, 0.072 at
+1.2 V and 0.008 at 1.3 V (tt), and reaches 0 near 1.31 V. The upper clamp at
+0.90 is not reached for VCTRL at or above 0 V.
 Moving the intercept of the xmps current to 1.077 V would give the clamp, but
 it leaves xmps with 0.08 uA at VCTRL 1.0 V and the VCTRL loop without margin.
 
@@ -258,6 +335,23 @@ two VR loops, and the ratio of the PMOS copies, will move k under mismatch.
 
 ``bench/mapper.sp`` feeds VR from a 0.28 V source, ib from a 10 uA sink, en
 from VDD and VCTRL through 10 kOhm from a source stepped to 0, 0.5 and 1.0 V.
-It ties vg1r to vg1 and loads vg1 with four xres cells and 40 fF. It prints
-k_vctrl0, k_vctrl0p5, k_vctrl1, k_err_max (largest deviation from the law),
-vg1_vctrl0_v, vg1_vctrl1_v and idd_ua (at VCTRL 0.5 V).
+It ties vg1r to vg1 and loads vg1 with four xres cells and 40 fF. En comes
+from a pulse through 500 Ohm, which holds it at VDD for the operating points.
+The testbench prints the figures in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - k_vctrl0, k_vctrl0p5, k_vctrl1
+     - k at VCTRL 0, 0.5 and 1.0 V
+   * - k_err_max
+     - largest deviation from the law at those three points
+   * - vg1_vctrl0_v, vg1_vctrl1_v
+     - VG1 at VCTRL 0 and 1.0 V
+   * - idd_ua
+     - current from VDD at VCTRL 0.5 V
+   * - t_wake_vctrl0_ns, t_wake_vctrl1_ns
+     - wake-up of VG1 at VCTRL 0 and 1.0 V, -1 if not measured

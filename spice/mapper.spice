@@ -20,11 +20,12 @@
 *   pg              0.61             0.65
 *   pv              0.62 to 0.69     0.67 to 0.76
 *   nm              0.47 to 0.44     0.45 to 0.40
-*   so1             0.61 to 0.63     0.66 to 0.69
-*   vg1             1.076 to 0.799   1.064 to 0.739
+*   so1             0.64 to 0.66     0.69 to 0.71
+*   vg1             1.077 to 0.799   1.066 to 0.739
 *   vg2             1.14             1.14
-*   vbn, vcn, vcp   0.45 0.52 0.20   0.42 0.54 0.15
-*   (ranges are VCTRL 0 to 1.0 V)
+*   vbn, vcn, vcp   0.44 0.51 0.19   0.41 0.53 0.15
+*   ib              0.55             0.58
+*   (ranges are VCTRL 0 to 1.0 V, VR 0.28 V)
 
 .subckt mapper vdd vss vctrl vr ib en vg1 vg1r vg2
 
@@ -40,18 +41,21 @@ xmg2_n vg2  enb  vss  vss  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68
 xmib   ib   ib   vdd  vdd  sg13_lv_pmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmoff  ib   en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* sink gate vbn, 2 uA, moderate inversion for matching
-xmbn_p vbn  ib   vdd  vdd  sg13_lv_pmos w=0.8u l=0.5u as=0.27p ad=0.27p ps=2.28u pd=2.28u
-xmbn   vbn  vbn  vss  vss  sg13_lv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The three bias branches run at 4 uA so that vbn, vcn and vcp settle within
+* 25 ns of en. At 2 uA they took 60 to 120 ns, most of the wake-up budget.
+
+* sink gate vbn, 4 uA, moderate inversion for matching
+xmbn_p vbn  ib   vdd  vdd  sg13_lv_pmos w=1.6u l=0.5u as=0.54p ad=0.54p ps=3.88u pd=3.88u
+xmbn   vbn  vbn  vss  vss  sg13_lv_nmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmbnoff vbn enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* NMOS cascode gate vcn, 2 uA, long device for sink VDS near 0.2 V
-xmcn_p vcn  ib   vdd  vdd  sg13_lv_pmos w=0.8u l=0.5u as=0.27p ad=0.27p ps=2.28u pd=2.28u
-xmcn   vcn  vcn  vss  vss  sg13_lv_nmos w=1u   l=6u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* NMOS cascode gate vcn, 4 uA, long device for sink VDS near 0.2 V
+xmcn_p vcn  ib   vdd  vdd  sg13_lv_pmos w=1.6u l=0.5u as=0.54p ad=0.54p ps=3.88u pd=3.88u
+xmcn   vcn  vcn  vss  vss  sg13_lv_nmos w=2u   l=6u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* PMOS cascode gate vcp, 2 uA, long device for load VSD near 0.3 V
-xmcp_n vcp  vbn  vss  vss  sg13_lv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmcp   vcp  vcp  vdd  vdd  sg13_lv_pmos w=0.5u l=4u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* PMOS cascode gate vcp, 4 uA, long device for load VSD near 0.3 V
+xmcp_n vcp  vbn  vss  vss  sg13_lv_nmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmcp   vcp  vcp  vdd  vdd  sg13_lv_pmos w=1u   l=4u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ------------------------------------------------------------------------------
 * unit current VR/R0, 3 uA, I0 is four times this
@@ -146,9 +150,9 @@ xask1  ash1 vcp  asg1 vdd  sg13_lv_pmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u
 xask2  so1  vcp  asg2 vdd  sg13_lv_pmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmso1off so1 en  vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* output stage, 4 uA, wide for headroom with vg1 near vdd
+* output stage, 4 uA, wide for headroom with vg1 near vdd, sink at vbn density
 xmo    vg1  so1  vdd  vdd  sg13_lv_pmos w=16u  l=1u   as=5.44p ad=5.44p ps=32.7u pd=32.7u
-xmos   vg1  vbn  vss  vss  sg13_lv_nmos w=4u   l=4u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmos   vg1  vbn  vss  vss  sg13_lv_nmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmvg1off vg1 enb vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcs    vg1  asf2 cap_cmim w=8u l=8u
 
