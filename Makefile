@@ -10,27 +10,34 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TABLE   := build/characterisation/table.md
 
 # main characterisation at tt
-.PHONY: all setup characterise check test signoff gmid clean
+.PHONY: all setup characterise blocks check test signoff gmid clean
 
 all: characterise
 
 setup:
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH" >&2; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not on PATH" >&2; exit 1; }
 
 characterise: setup
 	@mkdir -p $(dir $(TABLE))
-	@rm -f $(TABLE).tmp
+	@echo "| Bench | Figure | Value at tt, schematic |" > $(TABLE).tmp
+	@echo "|-------|--------|------------------------|" >> $(TABLE).tmp
 	@for bench in gainlaw ac supply; do \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt > build/characterisation/$$bench.log 2>&1 \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 --out build/characterisation/$$bench \
+	    > build/characterisation/$$bench.log 2>&1 \
 	    || { cat build/characterisation/$$bench.log; echo "$$bench failed" >&2; exit 1; }; \
-	  echo "## $$bench, tt, schematic" >> $(TABLE).tmp; \
-	  grep -E '^[A-Za-z_0-9]+ *= *[-+0-9.eE]+' build/characterisation/$$bench.log >> $(TABLE).tmp; \
-	  echo >> $(TABLE).tmp; \
+	  sed -n "s/^$$bench tt: //p" build/characterisation/$$bench.log | tr ',' '\n' \
+	    | sed "s/^ *\(.*\)=\(.*\)$$/| $$bench | \1 | \2 |/" >> $(TABLE).tmp; \
 	done
 	@mv $(TABLE).tmp $(TABLE)
 	@cat $(TABLE)
+
+# block benches at tt
+blocks: setup
+	@for bench in mapper prevga bias; do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 --out build/blocks/$$bench | head -1 || exit 1; \
+	done
 
 # tests, then every sign-off configuration
 check: test signoff
