@@ -33,8 +33,10 @@ of ``signoff/duilex.toml`` at all five corners unless a row limits it.
      - blocks supply_enabled
      - Gates shifted from x. Each copy device has its own gate, set by a
        battery and a replica servo from IBIAS.
-     - prevga bench prints the gate levels, copy currents and gm (CI).
-       supply and ac benches.
+     - prevga bench prints the gate levels, copy currents and gm. It holds
+       no row, so ``signoff run`` skips it; it was run with ``signoff sim``
+       at tt, ss_cold and ff_hot (``make blocks`` runs it at tt). supply
+       and ac benches (CI).
    * - 3
      - R2 grows 1.45 to 1.75 times at ss_hot and the full-gain bandwidth
        falls to 121 to 150 MHz.
@@ -61,14 +63,17 @@ of ``signoff/duilex.toml`` at all five corners unless a row limits it.
      - The pair's own drains return the current to na and nb. Only the
        output copy is mirrored.
      - stab bench, loop ``att`` at VCTRL 0 and 1.0 V (CI, ff_cold
-       included).
+       included). The loop is opened at one pair gate, where its gain
+       stays below 1 (-10 to -15 dB), so the bench prints 180 deg for it.
+       A differential opening at both gates is not built yet.
    * - 7
      - A 1 uA DC error at x moves na and nb by 30 to 65 mV.
      - degrades gain_range
      - Common-mode loop in the bias block holds the mean of the two x
        nodes at VR.
-     - prevga bench prints x_err_p_mv and x_err_n_mv (CI).
-       gain_range_mismatch (CI). stab bench, loop ``xcm``.
+     - prevga bench prints x_err_p_mv and x_err_n_mv (run as in
+       finding 2, not in CI). gain_range_mismatch (CI). stab bench, loop
+       ``xcm`` (CI).
    * - 8
      - One Norton source a pin reads the gain 6 dB high and leaves the
        8 uA point ambiguous.
@@ -82,7 +87,11 @@ of ``signoff/duilex.toml`` at all five corners unless a row limits it.
        full gain.
      - blocks bandwidth
      - The mapper is a ratio servo on triode replicas of R1 and R2.
-     - mapper bench, k against its law at every corner (CI).
+     - mapper bench, k against its law at every corner, held by the
+       project's row mapper_law (CI). The bench takes VR from a source at
+       0.28 V. In the whole circuit VR follows VDD and k at VCTRL 1.0 V
+       moves to 0.161 and 0.232 at 1.14 and 1.26 V, which is on the
+       pending list.
    * - 10
      - A start-up figure on supply current alone misses a wrong state with
        the same current.

@@ -114,7 +114,7 @@ xmsap  sap  vr   stp  stp  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p p
 xmsbp  vshp rp   stp  stp  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmslp  sap  sap  vss  vss  sg13_lv_nmos w=1u   l=1u          as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsop  vshp sap  vss  vss  sg13_lv_nmos w=1u   l=1u          as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xccp   vshp vss  cap_cmim w=20u l=20u
+xccp   vshp vss  cap_cmim w=28u l=28u
 xmoffp vshp enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * local enable inverter
