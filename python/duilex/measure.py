@@ -132,14 +132,19 @@ def worst(values, larger_is_worse=True):
 # ------------------------------------------------------------------------------
 # tones on the transient grid
 
-def _window(time, signal, frequency, start, stop, harmonics):
-    """Samples of one window, with edge values interpolated, and trapezoid weights."""
+def _record(time, signal):
     time = _array(time, "time")
     signal = _array(signal, "signal")
     if time.size != signal.size:
         raise MeasureError("time and signal differ in length")
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time is not strictly increasing")
+    return time, signal
+
+
+def _window(time, signal, frequency, start, stop, harmonics):
+    """Samples of one window, with edge values interpolated, and trapezoid weights."""
+    time, signal = _record(time, signal)
     if not frequency > 0:
         raise MeasureError(f"frequency {frequency} is not positive")
     if not start < stop:
@@ -277,12 +282,7 @@ def wake_ns(time, en, signal, frequency, vdd, final_periods=10, band_db=1.0):
     Peaks are taken about the settled DC level, so an output offset is not
     read as an unsettled tone.
     """
-    time = _array(time, "time")
-    signal = _array(signal, "signal")
-    if time.size != signal.size:
-        raise MeasureError("time and signal differ in length")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time is not strictly increasing")
+    time, signal = _record(time, signal)
     edge = rising_edge(time, en, vdd / 2)
 
     period = 1 / frequency
