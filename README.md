@@ -38,12 +38,10 @@ bias block, VR and the mapper.
 ## 2. Results
 
 The table gives every row of the specification as the sign-off tool judged
-it in one `signoff run signoff/duilex.toml` of commit dcccb0d on this
-machine. Every figure is from the schematic with estimated wire loads
-(cw_*), since no block is drawn yet, and the worst corner is named. The
-stability row is from `signoff sim signoff/duilex.toml stab` at each of the
-five corners after the servo capacitor of the pre-VGA was enlarged, because
-that change came after the full run.
+it in the CI run (`.ci/run`, `signoff run signoff/duilex.toml`) of commit
+573a3dc on a clean clone on this machine. Every figure is from the schematic
+with estimated wire loads (cw_*), since no block is drawn yet, and the worst
+corner is named.
 
 | Row                  | Limit          | Worst           | Where        | Status |
 |----------------------|----------------|-----------------|--------------|--------|
@@ -53,10 +51,10 @@ that change came after the full run.
 | gain_range_mismatch  | at least 24 dB | 25.8 dB         | tt sample 8  | met |
 | gain_monotonic       | 1              | 1               | all          | met |
 | gain_range_stretch   | at least 30 dB | 30.8 dB         | ff_hot       | met (stretch) |
-| bandwidth            | at least 150 MHz | 157.5 MHz     | ss_hot       | met |
-| thd                  | at most 2 %    | 0.050 %         | ss_hot       | met |
+| bandwidth            | at least 150 MHz | 160.9 MHz     | ss_hot       | met |
+| thd                  | at most 2 %    | 0.049 %         | ss_hot       | met |
 | thd_mismatch         | at most 2 %    | 0.53 %          | tt sample 12 | met |
-| noise_stretch        | at most 10 pA/rtHz | 21.5 pA/rtHz | tt          | missed (stretch) |
+| noise_stretch        | at most 10 pA/rtHz | 21.7 pA/rtHz | tt          | missed (stretch) |
 | wake_up              | at most 200 ns | 800 ns          | ss_cold      | missed, pending |
 | supply_enabled       | at most 1.25 mA | 1.16 mA        | tt           | met |
 | supply_disabled      | at most 1 uA   | 0.37 uA         | tt, 85 C     | met |
