@@ -74,22 +74,19 @@ print k_vctrl0 k_vctrl0p5 k_vctrl1 k_err_max vg1_vctrl0_v vg1_vctrl1_v idd_ua
 
 * ------------------------------------------------------------------------------
 * wake-up, en edge to vg1 within 5 mV of its value at 2.5 us
-* A failed measurement keeps an old value, so each result starts at -1.
+* Each run's plot is destroyed before the next, so a failed measurement
+* leaves no old value behind and voids the run.
 foreach vctrl 0 1.0
   alter vc dc = $vctrl
   save v(vg1) v(en)
   tran 0.2n 2.5u 0 0.5n
   let vfinal = v(vg1)[length(v(vg1)) - 1]
   let verr = abs(v(vg1) - vfinal)
-  let ten = -1
-  let tout = -1
   meas tran ten when v(en)=0.6 rise=1
   meas tran tout when verr=5m cross=last
-  let twake = -1
-  if (ten > 0) & (tout > ten)
-    let twake = (tout - ten) * 1e9
-  end
+  let twake = (tout - ten) * 1e9
   set twake_$vctrl = "$&twake"
+  destroy all
 end
 
 echo t_wake_vctrl0_ns = $twake_0

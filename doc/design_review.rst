@@ -23,11 +23,12 @@ of ``signoff/duilex.toml`` at all five corners unless a row limits it.
      - The control map put VCTRL = 0 on k = 1, the null of the attenuator,
        so span, range and wake-up were read on a null.
      - blocks wake_up, gain_monotonic
-     - The mapper sets k = 0.85 - 0.65 VCTRL/1 V, clamped to 0.15 to 0.90.
-       range_db needs a window of 21 points.
+     - The mapper sets k = 0.85 - 0.65 VCTRL/1 V. The clamp at 0.15 is not
+       built yet and is on the pending list. range_db needs a window of 21
+       points.
      - gainlaw prints gain_vctrl0_db and gain_vctrl1_db (CI). The mapper
-       bench prints k at 0, 0.5 and 1.0 V (CI, no locked row). pytest case
-       ``test_range_steep_end``.
+       bench prints k at 0, 0.5 and 1.0 V, held by the project's row
+       mapper_law (CI). pytest case ``test_range_steep_end``.
    * - 2
      - Copy gates on x at 0.2 V leave the NMOS off and cost about 1.5 mA.
      - blocks supply_enabled

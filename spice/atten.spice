@@ -6,8 +6,11 @@
 * nb from the two pre-VGA copies. R2 sits on na and R1 on nb, and both
 * return to vr.
 *
-* node levels       ss_cold      ss_hot
-*   na, nb, vr      0.28         0.28
+* node levels, whole circuit at VCTRL 1.0 V, signal off
+*                   ss_cold      ss_hot
+*   na, nb          0.25, 0.24   0.25, 0.25
+*   vr              0.26         0.26
+*   vg1             0.77         0.70
 *   vg2             1.14         1.14
 
 .subckt atten vdd vss na nb vr vg1 vg2 ib en out

@@ -9,9 +9,10 @@
 * ina and inb are the pair gates; the level above ties them to na and nb,
 * which closes the attenuator loop.
 *
-* node levels       ss_cold      ss_hot
-*   na, nb          0.28         0.28
-*   tail            0.91         0.80
+* node levels, whole circuit at VCTRL 1.0 V, signal off
+*                   ss_cold      ss_hot
+*   na, nb          0.25, 0.24   0.25, 0.25
+*   tail            0.82         0.77
 *   out             0.60         0.60
 
 .subckt ota vdd vss ina inb na nb ib en out

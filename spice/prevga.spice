@@ -10,21 +10,21 @@
 * replica of the follower and batteries, at its reference current with its
 * drain at VR, so the copy currents follow IBIAS and not
 * VDD - VTHn - VTHp. The gp battery also has a fixed source, because the drop
-* changes sign across the corners (about +0.36 V at ss_cold, -0.08 V at
-* ff_hot).
+* changes sign across the corners (+0.27 V at ss_cold, -0.17 V at ff_hot).
 *
 * The level above ties vshnr to vshn and vshpr to vshp, which closes the two
 * servo loops, and brings x out to the common-mode loop in the bias block.
 *
-* node levels       ss_cold      ss_hot
+* node levels, whole circuit at VCTRL 1.0 V, signal off
+*                   ss_cold      ss_hot
 *   in              0.84         0.79
 *   vcg             0.29         0.30
-*   x               0.28         0.28
-*   s               0.83         0.79
+*   x, vr           0.26         0.26
+*   s               0.82         0.77
 *   gn              0.73         0.68
 *   gp              0.55         0.61
-*   oa, ob          0.26         0.27
-*   copy currents   38, 40 uA    38, 40 uA
+*   oa, ob          0.25, 0.24   0.25, 0.25
+*   copy currents   37, 41 uA    37, 40 uA
 
 .subckt prevga vdd vss in vr vg1 ib en oa ob xcm x vshn vshnr vshp vshpr
 

@@ -23,3 +23,8 @@ The follower source is now a fixed 40 uA from the ib mirror, and the servo
 steals part of it through an NMOS whose gate (vsh) it drives from its NMOS
 mirror load, which the amplifier output can swing freely. At tt the replica
 node now sits within 7 mV of VR and the copies differ by 3.4 uA.
+
+This single-gate servo was later replaced by two battery servos, because one
+gate for both copy devices failed at ss_cold and ff_hot (see the note on the
+shared copy gate). The NMOS steal device of this fix survives as the battery
+sink of each new servo.

@@ -55,4 +55,6 @@ ff_hot   42.3, 41.4    -6.3
 ======== ============= ============
 
 At ff_hot the P servo output sits at 0.20 V, near the bottom of its range,
-and the replica node is 6 mV above VR.
+and the replica node is 6 mV above VR. In the whole circuit at VCTRL 1.0 V
+(prevga bench with the real bias and mapper), the copies carry 37 and 41 uA
+at ss_cold, 37 and 40 uA at ss_hot and 42 and 43 uA at ff_hot.
