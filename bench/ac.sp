@@ -1,4 +1,4 @@
-* ac: small-signal response at VCTRL 1.0 V and 0 V
+* ac: small-signal response at VCTRL = VDD (clamped maximum gain) and 0 V
 * ------------------------------------------------------------------------------
 
 .lib cornerMOSlv.lib mos_tt
@@ -16,7 +16,7 @@
 xdut VDD VSS INP INN OUTP OUTN VCTRL EN IBIAS duilex
 
 .param vdd=1.2 ain=0 fin=1meg en0={vdd} en1={vdd} ten=0
-.param vctrl=1.0 vctrl2=1.0 tctl=1
+.param vctrl={vdd} vctrl2={vdd} tctl=1
 .option num_threads=1 reltol=1e-4 method=gear
 
 .control

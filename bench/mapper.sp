@@ -63,6 +63,26 @@ foreach vctrl 0 0.5 1.0
   let index = index + 1
 end
 
+* clamp, k at VCTRL 1.1 V and VDD against the floor 0.20
+op
+let vtop = v(vdd)
+set top = "$&vtop"
+setplot const
+let kclamp = vector(2)
+let cindex = 0
+foreach vctrl 1.1 $top
+  alter vc dc = $vctrl
+  ac lin 1 1k 1k
+  let const.kclamp[const.cindex] = real(v(t2)) / real(v(t1))
+  let const.cindex = const.cindex + 1
+end
+setplot const
+let k_vctrl1p1 = kclamp[0]
+let k_vctrl_vdd = kclamp[1]
+let k_clamp_err = vecmax(abs(kclamp - 0.2))
+let k_tail_rise = kclamp[1] - kmeas[2]
+print k_vctrl1p1 k_vctrl_vdd k_clamp_err k_tail_rise
+
 let k_vctrl0 = kmeas[0]
 let k_vctrl0p5 = kmeas[1]
 let k_vctrl1 = kmeas[2]

@@ -1,4 +1,4 @@
-* noise: input-referred current noise at VCTRL 1.0 V
+* noise: input-referred current noise at VCTRL = VDD (clamped maximum gain)
 * ------------------------------------------------------------------------------
 * Output noise is taken across the two loads and referred to the input by the
 * differential transimpedance from an .ac run at the same point.
@@ -18,7 +18,7 @@
 xdut VDD VSS INP INN OUTP OUTN VCTRL EN IBIAS duilex
 
 .param vdd=1.2 ain=0 fin=10meg en0={vdd} en1={vdd} ten=0
-.param vctrl=1.0 vctrl2=1.0 tctl=1
+.param vctrl={vdd} vctrl2={vdd} tctl=1
 .option num_threads=1 reltol=1e-4 method=gear
 
 .control

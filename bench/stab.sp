@@ -1,11 +1,12 @@
-* stab: loop gain of every feedback loop at VCTRL 0 and 1.0 V
+* stab: loop gain of every feedback loop at VCTRL 0 and VDD
 * ------------------------------------------------------------------------------
 * The top level is wired here from its blocks, with each loop opened at a
 * block port by a series voltage source and a shunt current source (Tian's
 * double injection). fwd* is the amplifier input side, ret* the side that
-* returns to it. The attenuator is rebuilt from its cells so that the P pair
-* gate ina can be opened; inb stays closed. The N half is the mirror image of
-* the P half and is left closed.
+* returns to it. The attenuator loop runs through both pair gates, so it is
+* opened at ina and inb of the P half together, with antiphase injections,
+* and its return ratio is taken on the differential quantities. The N half is
+* the mirror image of the P half and is left closed. Setting 1 is VCTRL = VDD.
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -22,17 +23,13 @@
 xbias VDD VSS IBIAS EN ena retvr fwdvr ib_pp ib_pn ib_op ib_on ib_map xp xn retxcm bias
 xmap  VDD VSS VCTRL retvr ib_map ena retmap fwdmap vg2 mapper
 
-* P half, attenuator rebuilt with its pair gate opened
-xprep VDD VSS INP retvr retmap ib_pp ena retatt obp fwdxcm xp retshn fwdshn retshp fwdshp prevga
-xotap VDD VSS fwdatt obp retatt obp ib_op ena OUTP ota
-xr2p  retatt retvr vg2 VSS xres
-xr1p  obp retvr retmap VSS xres
-cw_nap retatt VSS 8f
-cw_nbp obp VSS 8f
+* P half, attenuator pair gates opened
+xprep VDD VSS INP retvr retmap ib_pp ena retatta retattb fwdxcm xp retshn fwdshn retshp fwdshp prevga
+xattp VDD VSS retatta retattb fwdatta fwdattb retvr retmap vg2 ib_op ena OUTP atten
 
 * N half
 xpren VDD VSS INN retvr retmap ib_pn ena oan obn fwdxcm xn vshnn vshnn vshpn vshpn prevga
-xattn VDD VSS oan obn retvr retmap vg2 ib_on ena OUTN atten
+xattn VDD VSS oan obn oan obn retvr retmap vg2 ib_on ena OUTN atten
 
 * top-level wire loads
 cw_vr  retvr  VSS 40f
@@ -42,8 +39,10 @@ cw_ena ena    VSS 30f
 cw_xcm retxcm VSS 10f
 
 * loop openings
-vbrkatt fwdatt retatt dc 0 ac 0
-ibrkatt 0 retatt dc 0 ac 0
+vbrkatta fwdatta retatta dc 0 ac 0
+ibrkatta 0 retatta dc 0 ac 0
+vbrkattb fwdattb retattb dc 0 ac 0
+ibrkattb 0 retattb dc 0 ac 0
 vbrkshn fwdshn retshn dc 0 ac 0
 ibrkshn 0 retshn dc 0 ac 0
 vbrkshp fwdshp retshp dc 0 ac 0
@@ -62,10 +61,53 @@ ibrkvr  0 retvr  dc 0 ac 0
 .control
 alter isp acmag = 0
 alter isn acmag = 0
+let top = @vdd[dc]
 let pm_min_deg = 360
 foreach setting 0 1
-  alter vctl dc = $setting
-  foreach loop att shn shp map xcm vr
+  let vset = $setting * top
+  alter vctl dc = $&vset
+
+* attenuator, differential voltage then current injection
+  alter vbrkatta acmag = 1
+  alter @vbrkattb[acphase] = 180
+  alter vbrkattb acmag = 1
+  ac dec 20 1k 20g
+  set voltage_plot = $curplot
+  let tv = -(v(retatta) - v(retattb))/(v(fwdatta) - v(fwdattb))
+  alter vbrkatta acmag = 0
+  alter vbrkattb acmag = 0
+  alter ibrkatta acmag = 1
+  alter @ibrkattb[acphase] = 180
+  alter ibrkattb acmag = 1
+  ac dec 20 1k 20g
+  let idiff = (i(vbrkatta) - i(vbrkattb))/2
+  let ti = (idiff + 1)/(-idiff)
+  alter ibrkatta acmag = 0
+  alter ibrkattb acmag = 0
+  set loop = att
+  let t = ({$voltage_plot}.tv*ti - 1)/({$voltage_plot}.tv + ti + 2)
+  let tmag = mag(t)
+  let tphase = cph(t)*180/pi
+  let dc_db = db(tmag[0])
+  let margin = 180
+  if tmag[0] > 1
+    meas ac crossing when tmag=1 fall=1
+    meas ac phase_crossing find tphase at=crossing
+    let margin = 180 + phase_crossing
+  end
+  set margin_value = "$&margin"
+  set dc_value = "$&dc_db"
+  setplot const
+  destroy all
+  let pm_att_$setting = $margin_value
+  let loop_db_att_$setting = $dc_value
+  print pm_att_$setting loop_db_att_$setting
+  let this_margin = $margin_value
+  if this_margin < pm_min_deg
+    let pm_min_deg = this_margin
+  end
+
+  foreach loop shn shp map xcm vr
 
 *   voltage injection
     alter vbrk$loop acmag = 1

@@ -13,11 +13,11 @@ xmap  VDD VSS VCTRL vr ib_map ena vg1 vg1 vg2 mapper
 
 * P half
 xprep VDD VSS INP vr vg1 ib_pp ena oap obp xcm xp vshnp vshnp vshpp vshpp prevga
-xattp VDD VSS oap obp vr vg1 vg2 ib_op ena OUTP atten
+xattp VDD VSS oap obp oap obp vr vg1 vg2 ib_op ena OUTP atten
 
 * N half
 xpren VDD VSS INN vr vg1 ib_pn ena oan obn xcm xn vshnn vshnn vshpn vshpn prevga
-xattn VDD VSS oan obn vr vg1 vg2 ib_on ena OUTN atten
+xattn VDD VSS oan obn oan obn vr vg1 vg2 ib_on ena OUTN atten
 
 * wire loads
 cw_vr  vr  VSS 40f

@@ -9,9 +9,12 @@
 * small-signal R of the cells in the amplifier. Every current that sets k is a
 * PMOS copy whose drain sits within 10 mV of vr.
 *
-* I0 = 4 VR/R0 and k I0 = 8 (VR/Rsk + (VR - VCTRL)/Rv), all three rppd, so
-* k = 0.85 - 0.65 (VCTRL/1.0 V)(0.28 V/VR). Rppd spread cancels. The slope
-* scales with 1/VR and k at VCTRL 0 does not depend on VR.
+* I0 = 5 VR/R0 and k I0 = VR/R0 + 8 Ips with Ips = VR/Rsk + (VR - VCTRL)/Rv,
+* all three rppd, so k = 0.85 - 0.65 (VCTRL/1.0 V)(0.28 V/VR). Rppd spread
+* cancels. The slope scales with 1/VR and k at VCTRL 0 does not depend on VR.
+* Ips comes from one PMOS and cannot go negative, so k stops at the floor
+* VR/R0 = 0.20 I0 once Ips reaches zero (VCTRL 1.0 V at VR 0.28 V). Above it
+* xmps is off and q3 rises, so any leftover slope lowers k.
 *
 * node levels       ss_cold          ss_hot
 *   u, q3, vr       0.280            0.280
@@ -58,7 +61,7 @@ xmcp_n vcp  vbn  vss  vss  sg13_lv_nmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u
 xmcp   vcp  vcp  vdd  vdd  sg13_lv_pmos w=1u   l=4u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ------------------------------------------------------------------------------
-* unit current VR/R0, 3 uA, I0 is four times this
+* unit current VR/R0, 3 uA, I0 is five times this
 xmu    u    pg   vdd  vdd  sg13_lv_pmos w=2u   l=0.5u ng=2  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xr0    u    vss  vss  rppd w=0.5u l=183.5u
 xmpgoff pg  en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -82,14 +85,14 @@ xc1    u    a1f2 cap_cmim w=10u l=10u
 * Rv is 1.0157 MOhm on chip and the slope assumes the 10 kOhm VCTRL source of
 * the testbenches. A source of Rs moves k at 1.0 V by 0.46 (Rs - 10k)/1 MOhm.
 * The switch opens when en is low, so the pin then draws only leakage.
-xrv1   vctrl rv1  vss rppd w=0.5u l=499.4u
-xrv2   rv1   rv2  vss rppd w=0.5u l=499.4u
-xrv3   rv2   rv3  vss rppd w=0.5u l=499.4u
-xrv4   rv3   t    vss rppd w=0.5u l=499.4u
+xrv1   vctrl rv1  vss rppd w=0.5u l=402.2u
+xrv2   rv1   rv2  vss rppd w=0.5u l=402.2u
+xrv3   rv2   rv3  vss rppd w=0.5u l=402.2u
+xrv4   rv3   t    vss rppd w=0.5u l=402.2u
 xmsw   t    en   q3   vss  sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrsk   q3   vss  vss  rppd w=0.5u l=550u
+xrsk   q3   vss  vss  rppd w=0.5u l=633.9u
 
-* k I0 source, 0.31 to 1.31 uA, copied eight times into a1
+* Ips, 1.22 uA at VCTRL 0 down to zero at the floor, copied eight times into a1
 xmps   q3   pv   vdd  vdd  sg13_lv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpvoff pv  en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -106,14 +109,17 @@ xa3l2  a3g2 a3h1 vdd  vdd  sg13_lv_pmos w=2u   l=1u   as=0.68p ad=0.68p ps=4.68u
 xa3k1  a3h1 vcp  a3g1 vdd  sg13_lv_pmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xa3k2  pv   vcp  a3g2 vdd  sg13_lv_pmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * The compensation caps of u, q3 and vg1 return to the folded node, not to the
-* amplifier output. A plain Miller cap with the 0.3 uA of xmps at VCTRL 1.0 V
-* puts its right-half-plane zero inside the loop and the loop rings.
+* amplifier output. A plain Miller cap with the small current of xmps near the
+* top of the law puts its right-half-plane zero inside the loop and the loop
+* rings.
 xc3    q3   a3f2 cap_cmim w=16u l=16u
 
 * ------------------------------------------------------------------------------
 * replica, 1 um fingers so that the copies ratio exactly
-xmi0   a2   pg   vdd  vdd  sg13_lv_pmos w=8u   l=0.5u ng=8  as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xmi0   a2   pg   vdd  vdd  sg13_lv_pmos w=10u  l=0.5u ng=10 as=3.4p  ad=3.4p  ps=20.7u pd=20.7u
 xmik   a1   pv   vdd  vdd  sg13_lv_pmos w=8u   l=0.5u ng=8  as=2.72p ad=2.72p ps=16.7u pd=16.7u
+* k floor, 0.20 I0, the same two fingers as the unit source
+xmfl   a1   pg   vdd  vdd  sg13_lv_pmos w=2u   l=0.5u ng=2  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrep2  a2   m    vg2  vss  xres
 xrep1  a1   m    vg1r vss xres
 xmm    m    nm   vss  vss  sg13_lv_nmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u

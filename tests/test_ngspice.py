@@ -16,7 +16,10 @@ from duilex import raw
 
 CASES = Path(__file__).parent / "cases"
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+
+
+def test_ngspice_on_path():
+    assert shutil.which("ngspice"), "ngspice is not on PATH, so these cases cannot run"
 
 
 def simulate(folder, deck, replace=None):
@@ -66,14 +69,16 @@ def test_ac(post, tmp_path):
 
 def test_gainlaw(post, tmp_path):
     simulate(tmp_path, "rc_gainlaw.cir")
-    data, text = rewrite(tmp_path / "gainlaw.raw")
-    assert header(text) == header(data)
+    for name in ("gainlaw.raw", "gainlaw_ac.raw"):
+        data, text = rewrite(tmp_path / name)
+        assert header(text) == header(data)
 
-    result = post("gainlaw", "gainlaw.raw")
+    result = post("gainlaw", "gainlaw.raw", "--check", "gainlaw_ac.raw")
     assert result.code == 0, result.stderr
     assert result.figures == pytest.approx({
         "range_db": 25, "range_from_v": 0, "range_to_v": 1, "monotonic": 1,
-        "gain_vctrl0_db": -30, "gain_vctrl1_db": -5, "points": 41}, abs=1e-6)
+        "gain_vctrl0_db": -30, "gain_vctrl1_db": -5, "gain_max_db": -5,
+        "control_max_v": 1, "points": 41, "check_err_db": 0, "check_points": 3}, abs=1e-6)
 
 
 def test_func_and_thd(post, tmp_path):

@@ -27,13 +27,26 @@ def func_record(path, binary=True, low_db=-20.0, high_db=10.0, split=0.5):
     return signals.transient(path, time, currents, binary)
 
 
-def gainlaw_record(path, level_db, binary=True, seed=2):
-    """One AC plot a control point, written in shuffled order."""
-    control = np.linspace(0, 1, len(level_db))
+def gainlaw_record(path, level_db, binary=True, stop=1.0):
+    """Two dc sweeps of the control, +1 uA and -1 uA a pin, with output offsets."""
+    control = np.linspace(0, stop, len(level_db))
+    gain = -10 ** (np.asarray(level_db) / 20)
     plots = []
-    for index in np.random.default_rng(seed).permutation(len(level_db)):
-        gain = 10 ** (level_db[index] / 20) * np.exp(-0.3j - 2j * control[index])
-        vectors = {"frequency": np.array([1e6], dtype=complex), "control": control[index]}
+    for step in (SOURCE_A, -SOURCE_A):
+        source = 2 * step * np.ones(control.size)
+        vectors = {"control": control, **signals.antiphase(source, gain * source)}
+        vectors["i(vsoutp)"] = vectors["i(vsoutp)"] + 31e-6
+        vectors["i(vsoutn)"] = vectors["i(vsoutn)"] + 27e-6
+        plots.append(("DC transfer characteristic", vectors))
+    return signals.write_raw(path, plots, binary)
+
+
+def gainlaw_checks(path, control, level_db, binary=True):
+    """One single-point AC plot a check, as the bench writes them."""
+    plots = []
+    for vctrl, level in zip(control, level_db):
+        gain = 10 ** (level / 20) * np.exp(-0.3j)
+        vectors = {"frequency": np.array([1e6], dtype=complex), "control": vctrl}
         vectors.update(signals.antiphase(np.array([2 * SOURCE_A + 0j]), 2 * SOURCE_A * gain))
         plots.append(("AC Analysis", vectors))
     return signals.write_raw(path, plots, binary)
@@ -89,7 +102,8 @@ def test_gainlaw_line(post, tmp_path, binary):
     assert result.code == 0, result.stderr
     assert result.figures == pytest.approx({
         "range_db": 30, "range_from_v": 0, "range_to_v": 1, "monotonic": 1,
-        "gain_vctrl0_db": -20, "gain_vctrl1_db": 10, "points": 101}, abs=1e-6)
+        "gain_vctrl0_db": -20, "gain_vctrl1_db": 10, "gain_max_db": 10,
+        "control_max_v": 1, "points": 101}, abs=1e-6)
 
 
 @pytest.mark.parametrize("dip, expected", [(0.002, 0), (0.0005, 1)])
@@ -108,6 +122,46 @@ def test_gainlaw_steep_end(post, tmp_path):
     assert result.figures["range_db"] == pytest.approx(34.489, abs=1e-3)
     assert result.figures["range_from_v"] == pytest.approx(0.15)
     assert result.figures["range_to_v"] == pytest.approx(0.94)
+
+
+def clamped_law(tail_step_db=0.0):
+    """The law on 0 to 1.0 V, then 20 steps of a clamped tail to 1.2 V."""
+    control = np.linspace(0, 1.2, 121)
+    k = np.maximum(0.85 - 0.65 * control, 0.20)
+    level = 20 * np.log10((1 / k) * (1 - k) / (1 + k))
+    tail = control > 1.0 + 1e-9
+    level[tail] += tail_step_db * np.arange(1, tail.sum() + 1)
+    return level
+
+
+def test_gainlaw_flat_tail(post, tmp_path):
+    gainlaw_record(tmp_path / "law.raw", clamped_law(), stop=1.2)
+    result = post("gainlaw", "law.raw")
+    assert result.code == 0, result.stderr
+    law_span = clamped_law()[100] - clamped_law()[0]
+    assert result.figures["range_db"] == pytest.approx(law_span, abs=1e-4)
+    assert result.figures["range_from_v"] == pytest.approx(0)
+    assert result.figures["range_to_v"] >= 1.0 - 1e-9
+    assert result.figures["monotonic"] == 1
+    assert result.figures["gain_max_db"] == pytest.approx(result.figures["gain_vctrl1_db"])
+    assert result.figures["control_max_v"] == pytest.approx(1.2)
+    assert result.figures["points"] == 121
+
+
+@pytest.mark.parametrize("tail_step_db, expected", [(-0.002, 0), (-0.0005, 1), (0.003, 1)])
+def test_gainlaw_tail_slope(post, tmp_path, tail_step_db, expected):
+    gainlaw_record(tmp_path / "law.raw", clamped_law(tail_step_db), stop=1.2)
+    assert post("gainlaw", "law.raw").figures["monotonic"] == expected
+
+
+def test_gainlaw_check_points(post, tmp_path):
+    level = np.linspace(-20, 10, 101)
+    gainlaw_record(tmp_path / "law.raw", level)
+    gainlaw_checks(tmp_path / "check.raw", [0.0, 0.505, 1.0], [-20.0, -4.85 + 0.4, 10.0])
+    result = post("gainlaw", "law.raw", "--check", "check.raw")
+    assert result.code == 0, result.stderr
+    assert result.figures["check_err_db"] == pytest.approx(0.4, abs=1e-6)
+    assert result.figures["check_points"] == 3
 
 
 @pytest.mark.parametrize("binary", [True, False])
@@ -230,6 +284,33 @@ def test_gainlaw_repeated_control(post, failed, tmp_path):
     path = gainlaw_record(tmp_path / "law.raw", np.linspace(-20, 10, 101))
     path.write_bytes(path.read_bytes() * 2)
     failed(post("gainlaw", "law.raw"))
+
+
+def test_gainlaw_one_sweep(post, failed, tmp_path):
+    path = gainlaw_record(tmp_path / "law.raw", np.linspace(-20, 10, 101))
+    data = path.read_bytes()
+    path.write_bytes(data[:data.index(b"Title:", 1)])
+    failed(post("gainlaw", "law.raw"))
+
+
+def test_gainlaw_no_input_step(post, failed, tmp_path):
+    path = tmp_path / "law.raw"
+    control = np.linspace(0, 1, 41)
+    source = 2 * SOURCE_A * np.ones(control.size)
+    sweep = {"control": control, **signals.antiphase(source, 0.1 * source)}
+    signals.write_raw(path, [("DC transfer characteristic", sweep)] * 2)
+    failed(post("gainlaw", "law.raw"))
+
+
+def test_gainlaw_check_outside_sweep(post, failed, tmp_path):
+    gainlaw_record(tmp_path / "law.raw", np.linspace(-20, 10, 101))
+    gainlaw_checks(tmp_path / "check.raw", [0.0, 1.2], [-20.0, 10.0])
+    failed(post("gainlaw", "law.raw", "--check", "check.raw"))
+
+
+def test_gainlaw_missing_check(post, failed, tmp_path):
+    gainlaw_record(tmp_path / "law.raw", np.linspace(-20, 10, 101))
+    failed(post("gainlaw", "law.raw", "--check", "absent.raw"))
 
 
 def test_ac_never_falls(post, failed, tmp_path):

@@ -90,38 +90,62 @@ def func(args):
     return figures
 
 
-def gainlaw(args):
-    plots = raw.read(raw_path(args.raw))
+def law_sweeps(plots, name):
+    """Control points and low-frequency gain from two dc sweeps of VCTRL.
+
+    The sweeps differ only in a differential dc input step, so the gain at
+    each point is the change of the output over the change of the input.
+    """
+    if len(plots) != 2:
+        raise PostError(f"{name} holds {len(plots)} plots, not the two dc sweeps")
+    for index, plot in enumerate(plots):
+        if plot.flags != "real":
+            raise PostError(f"{name}: plot {index} is not a dc sweep")
+    control = plots[0].vector("control").real
+    if not np.array_equal(control, plots[1].vector("control").real):
+        raise PostError(f"{name}: the two sweeps differ in their control points")
+    (out_a, in_a), (out_b, in_b) = (differential(plot) for plot in plots)
+    step_in = in_a - in_b
+    if np.any(step_in == 0) or not (np.all(step_in > 0) or np.all(step_in < 0)):
+        raise PostError(f"{name}: the input step is zero or changes sign along the sweep")
+    return control, measure.to_db((out_a - out_b) / step_in)
+
+
+def law_checks(plots, name):
+    """Control and 1 MHz gain in dB of each single-point AC plot."""
     control = []
     level = []
-    frequencies = set()
     for index, plot in enumerate(plots):
         vctrl = plot.vector("control")
-        frequency = plot.vector("frequency")
-        if plot.flags != "complex" or vctrl.size != 1 or frequency.size != 1:
-            raise PostError(
-                f"plot {index} is not an AC plot at one frequency with one vctrl value")
-        if vctrl.imag[0] != 0:
-            raise PostError(f"plot {index} has a complex vctrl")
+        if plot.flags != "complex" or vctrl.size != 1 or plot.vector("frequency").size != 1:
+            raise PostError(f"{name}: plot {index} is not an AC plot at one frequency")
         control.append(float(vctrl.real[0]))
         level.append(float(measure.to_db(measure.gain(*currents(plot)))[0]))
-        frequencies.add(float(frequency.real[0]))
-    if len(frequencies) != 1:
-        raise PostError(f"plots differ in frequency ({len(frequencies)} values)")
+    return np.array(control), np.array(level)
 
-    order = np.argsort(control, kind="stable")
-    control = np.array(control)[order]
-    level = np.array(level)[order]
+
+def gainlaw(args):
+    control, level = law_sweeps(raw.read(raw_path(args.raw)), args.raw)
     best = measure.range_db(control, level)
-    return {
+    figures = {
         "range_db":       best.span_db,
         "range_from_v":   float(control[best.first]),
         "range_to_v":     float(control[best.last]),
         "monotonic":      measure.monotonic(level),
         "gain_vctrl0_db": float(level[0]),
-        "gain_vctrl1_db": float(level[-1]),
-        "points":         len(plots),
+        "gain_vctrl1_db": float(np.interp(1.0, control, level)),
+        "gain_max_db":    float(level[-1]),
+        "control_max_v":  float(control[-1]),
+        "points":         control.size,
     }
+    if args.check:
+        check_control, check_level = law_checks(raw.read(raw_path(args.check)), args.check)
+        if np.any(check_control < control[0]) or np.any(check_control > control[-1]):
+            raise PostError(f"{args.check}: a check point lies outside the sweep")
+        error = check_level - np.interp(check_control, control, level)
+        figures["check_err_db"] = float(np.max(np.abs(error)))
+        figures["check_points"] = check_control.size
+    return figures
 
 
 def ac(args):
@@ -187,6 +211,7 @@ def parser():
 
     command = commands.add_parser("gainlaw", help="range and monotonicity of the gain law")
     command.add_argument("raw")
+    command.add_argument("--check", help="single-point AC plots to hold the dc law against")
     command.set_defaults(handler=gainlaw)
 
     command = commands.add_parser("ac", help="bandwidth and peaking at both ends of the law")
