@@ -45,10 +45,20 @@ check: test signoff
 test: setup
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# drawn attenuator and its picture
+.PHONY: layout layout-plot
+PLOT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: setup
+	$(PYTHON) layout/atten.py
+
+layout-plot: layout
+	$(PLOT_PYTHON) layout/plot.py
 
 # gm/ID tables of sg13_lv devices
 gmid:

@@ -25,7 +25,7 @@ xdut VDD VSS INP INN OUTP OUTN VCTRL EN IBIAS duilex
 
 * search for 0 dB
 let low = 0
-let high = 1
+let high = @vdd[dc]
 repeat 14
   setplot const
   let middle = (low + high)/2
@@ -43,8 +43,13 @@ repeat 14
 end
 setplot const
 let thd_vctrl_v = (low + high)/2
-alter vctl dc = $&thd_vctrl_v
 print thd_vctrl_v
+
+* The transient takes VCTRL from the pwl of vctl, not from its dc value, so
+* the found level goes in through the parameters.
+alterparam vctrl = $&thd_vctrl_v
+alterparam vctrl2 = $&thd_vctrl_v
+reset
 
 * tone
 tran 0.1n 1.5u 0 0.1n

@@ -43,12 +43,16 @@ xmna   na   nbias vss vss  sg13_lv_nmos w=10u  l=2u ng=2   as=3.4p  ad=3.4p  ps=
 xmnb   nb   nbias vss vss  sg13_lv_nmos w=10u  l=2u ng=2   as=3.4p  ad=3.4p  ps=20.7u pd=20.7u
 
 * output mirrors, gain 2
+* Each output side is two units of the diode's own 2 um, because one 4 um
+* device carries 2.28 times the diode's current in the model.
 xmn1   d1   d1   vss  vss  sg13_lv_nmos w=2u   l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn1o  p1   d1   vss  vss  sg13_lv_nmos w=4u   l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmn1oa p1   d1   vss  vss  sg13_lv_nmos w=2u   l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn1ob p1   d1   vss  vss  sg13_lv_nmos w=2u   l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp1   p1   p1   vdd  vdd  sg13_lv_pmos w=6u   l=0.3u as=2.04p ad=2.04p ps=12.7u pd=12.7u
 xmp1o  out  p1   vdd  vdd  sg13_lv_pmos w=6u   l=0.3u as=2.04p ad=2.04p ps=12.7u pd=12.7u
 xmn2   d2   d2   vss  vss  sg13_lv_nmos w=2u   l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn2o  out  d2   vss  vss  sg13_lv_nmos w=4u   l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmn2oa out  d2   vss  vss  sg13_lv_nmos w=2u   l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn2ob out  d2   vss  vss  sg13_lv_nmos w=2u   l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp1off p1  en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * local enable inverter
