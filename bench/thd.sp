@@ -1,6 +1,7 @@
 * thd: 8 uA peak at 10 MHz, VCTRL searched to 0 dB at 1 MHz
 * ------------------------------------------------------------------------------
-* The search bisects VCTRL on a 1 MHz .ac point, since the gain rises with it.
+* The gain rises with VCTRL, so the first 0 dB crossing of the dc law is the
+* setting.
 * The sinks on x, na and nb are read for their least VDS over the window.
 
 .lib cornerMOSlv.lib mos_tt
@@ -17,6 +18,9 @@
 
 xdut VDD VSS INP INN OUTP OUTN VCTRL EN IBIAS duilex
 
+* differential dc input for the search, 1 uA out of srcn into srcp
+idiff srcn srcp dc 0
+
 .param vdd=1.2 ain=8u fin=10meg en0={vdd} en1={vdd} ten=0
 .param vctrl=0.5 vctrl2=0.5 tctl=1
 .option num_threads=1 reltol=1e-4 method=gear
@@ -24,27 +28,23 @@ xdut VDD VSS INP INN OUTP OUTN VCTRL EN IBIAS duilex
 .control
 
 * search for 0 dB
-let low = 0
-let high = @vdd[dc]
-repeat 14
-  setplot const
-  let middle = (low + high)/2
-  alter vctl dc = $&middle
-  ac lin 1 1meg 1meg
-  let gain_db = db((i(vsoutp) - i(vsoutn))/(i(vsinp) - i(vsinn)))
-  if gain_db > 0
-    setplot const
-    let high = middle
-  else
-    setplot const
-    let low = middle
-  end
-  destroy all
-end
+* Two dc sweeps of VCTRL with a differential dc input of +1 uA and -1 uA give
+* the low-frequency gain by continuation, which gainlaw holds against 1 MHz.
+let top = @vdd[dc]
+set top = "$&top"
+alter idiff dc = 1u
+dc vctl 0 $top 10m
+set first_sweep = $curplot
+let out_step = i(vsoutp) - i(vsoutn)
+let in_step = i(vsinp) - i(vsinn)
+alter idiff dc = -1u
+dc vctl 0 $top 10m
+let gain_db = db(abs(({$first_sweep}.out_step - (i(vsoutp) - i(vsoutn)))/({$first_sweep}.in_step - (i(vsinp) - i(vsinn)))))
+meas dc thd_vctrl_v when gain_db=0 cross=1
+alter idiff dc = 0
+set found = "$&thd_vctrl_v"
 setplot const
-let thd_vctrl_v = (low + high)/2
-print thd_vctrl_v
-
+let thd_vctrl_v = $found
 * The transient takes VCTRL from the pwl of vctl, not from its dc value, so
 * the found level goes in through the parameters.
 alterparam vctrl = $&thd_vctrl_v

@@ -5,7 +5,8 @@
 * The pair devices return their own drain currents to na and nb, so between
 * na and nb the pair is a floating conductance Gm = gm_a/2 with no mirror
 * inside the loop. The b devices are quarter-size copies whose currents pass
-* through two mirrors of gain 2 to out, so out carries Io = Gm (v_na - v_nb).
+* through NMOS mirrors of gain 3 to out, so out carries 1.5 Gm (v_na - v_nb).
+* The output gain sets G0 so that 0 dB lies inside the law at every corner.
 * ina and inb are the pair gates; the level above ties them to na and nb,
 * which closes the attenuator loop.
 *
@@ -42,17 +43,19 @@ xm2b   d2   inb  tail tail sg13_lv_pmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68
 xmna   na   nbias vss vss  sg13_lv_nmos w=10u  l=2u ng=2   as=3.4p  ad=3.4p  ps=20.7u pd=20.7u
 xmnb   nb   nbias vss vss  sg13_lv_nmos w=10u  l=2u ng=2   as=3.4p  ad=3.4p  ps=20.7u pd=20.7u
 
-* output mirrors, gain 2
-* Each output side is two units of the diode's own 2 um, because one 4 um
-* device carries 2.28 times the diode's current in the model.
+* output mirrors, gain 3
+* Each output side is three units of the diode's own 2 um, because one wide
+* device does not ratio in the model (4 um carries 2.28 times 2 um).
 xmn1   d1   d1   vss  vss  sg13_lv_nmos w=2u   l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn1oa p1   d1   vss  vss  sg13_lv_nmos w=2u   l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn1ob p1   d1   vss  vss  sg13_lv_nmos w=2u   l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn1oc p1   d1   vss  vss  sg13_lv_nmos w=2u   l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp1   p1   p1   vdd  vdd  sg13_lv_pmos w=6u   l=0.3u as=2.04p ad=2.04p ps=12.7u pd=12.7u
 xmp1o  out  p1   vdd  vdd  sg13_lv_pmos w=6u   l=0.3u as=2.04p ad=2.04p ps=12.7u pd=12.7u
 xmn2   d2   d2   vss  vss  sg13_lv_nmos w=2u   l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn2oa out  d2   vss  vss  sg13_lv_nmos w=2u   l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn2ob out  d2   vss  vss  sg13_lv_nmos w=2u   l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn2oc out  d2   vss  vss  sg13_lv_nmos w=2u   l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp1off p1  en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * local enable inverter
