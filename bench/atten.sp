@@ -88,12 +88,15 @@ let h = i(vsout)/iin
 let hdb = db(h)
 let atten_lf_db = hdb[0]
 
-* exact value, with Gm read at the output copy as Io/(v(na) - v(nb)) at 1 MHz
-let gm_ms = abs(real(i(vsout)[0]/(v(na)[0] - v(nb)[0])))*1e3
+* ideal value -1.5 Gm (R1 - R2)/(1 + Gm (R1 + R2)), which leaves out the
+* output conductance of the pair and sinks on na and nb. The output copy
+* carries 1.5 times the pair's floating Gm, so Gm is Io/(v(na) - v(nb))/1.5
+* at 1 MHz.
+let gm_ms = abs(real(i(vsout)[0]/(v(na)[0] - v(nb)[0])))*1e3/1.5
 let gr1 = gm_ms*r1_kohm
 let gr2 = gm_ms*r2_kohm
-let exact = -(gr1 - gr2)/(1 + gr1 + gr2)
-let exact_db = db(abs(exact))
+let ideal = -1.5*(gr1 - gr2)/(1 + gr1 + gr2)
+let ideal_db = db(abs(ideal))
 let lf_ratio = real(h[0])
 
 * -3 dB point, first fall below the low-frequency value
@@ -119,6 +122,6 @@ if found = 0
 end
 
 print k r1_kohm r2_kohm vna_v vnb_v gm_ms
-print lf_ratio exact atten_lf_db exact_db bw_mhz
+print lf_ratio ideal atten_lf_db ideal_db bw_mhz
 .endc
 .end

@@ -423,8 +423,8 @@ def build():
         Island("sref",    "n", 2000, 2000, ["nbias", "vss"], ["nbias"], rail="vss"),               # xmsd
         Island("sinks",   "n", 5000, 2000, sinks_strips, ["nbias"] * 4, rail="vss",
                channels={"na": both, "nb": both}),                                                 # xmna, xmnb
-        Island("mirror1", "n", 2000, 300,  ["d1", "vss", "p1", "vss", "p1"], ["d1"] * 4, rail="vss"),     # xmn1, xmn1oa to xmn1oc
-        Island("mirror2", "n", 2000, 300,  ["d2", "vss", "out", "vss", "out"], ["d2"] * 4, rail="vss"),   # xmn2, xmn2oa to xmn2oc
+        Island("mirror1", "n", 2000, 200,  ["d1", "vss", "p1", "vss", "p1"], ["d1"] * 4, rail="vss"),     # xmn1, xmn1oa to xmn1oc
+        Island("mirror2", "n", 2000, 200,  ["d2", "vss", "out", "vss", "out"], ["d2"] * 4, rail="vss"),   # xmn2, xmn2oa to xmn2oc
     ])], metal=METAL4)
 
     # transresistor row, xr2 (R2) and xr1 (R1) as R2a R1a R1b R2b, a on the left of each

@@ -46,16 +46,16 @@ xmnb   nb   nbias vss vss  sg13_lv_nmos w=10u  l=2u ng=2   as=3.4p  ad=3.4p  ps=
 * output mirrors, gain 3
 * Each output side is three units of the diode's own 2 um, because one wide
 * device does not ratio in the model (4 um carries 2.28 times 2 um).
-xmn1   d1   d1   vss  vss  sg13_lv_nmos w=2u   l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn1oa p1   d1   vss  vss  sg13_lv_nmos w=2u   l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn1ob p1   d1   vss  vss  sg13_lv_nmos w=2u   l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn1oc p1   d1   vss  vss  sg13_lv_nmos w=2u   l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn1   d1   d1   vss  vss  sg13_lv_nmos w=2u   l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn1oa p1   d1   vss  vss  sg13_lv_nmos w=2u   l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn1ob p1   d1   vss  vss  sg13_lv_nmos w=2u   l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn1oc p1   d1   vss  vss  sg13_lv_nmos w=2u   l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp1   p1   p1   vdd  vdd  sg13_lv_pmos w=6u   l=0.3u as=2.04p ad=2.04p ps=12.7u pd=12.7u
 xmp1o  out  p1   vdd  vdd  sg13_lv_pmos w=6u   l=0.3u as=2.04p ad=2.04p ps=12.7u pd=12.7u
-xmn2   d2   d2   vss  vss  sg13_lv_nmos w=2u   l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn2oa out  d2   vss  vss  sg13_lv_nmos w=2u   l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn2ob out  d2   vss  vss  sg13_lv_nmos w=2u   l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn2oc out  d2   vss  vss  sg13_lv_nmos w=2u   l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn2   d2   d2   vss  vss  sg13_lv_nmos w=2u   l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn2oa out  d2   vss  vss  sg13_lv_nmos w=2u   l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn2ob out  d2   vss  vss  sg13_lv_nmos w=2u   l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn2oc out  d2   vss  vss  sg13_lv_nmos w=2u   l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp1off p1  en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * local enable inverter
