@@ -19,7 +19,7 @@ setup:
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH" >&2; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not on PATH" >&2; exit 1; }
 
-characterise: setup
+characterise: setup layout
 	@mkdir -p $(dir $(TABLE))
 	@echo "| Bench | Figure | Value at tt, schematic |" > $(TABLE).tmp
 	@echo "|-------|--------|------------------------|" >> $(TABLE).tmp
@@ -34,7 +34,7 @@ characterise: setup
 	@cat $(TABLE)
 
 # block benches at tt
-blocks: setup
+blocks: setup layout
 	@for bench in mapper prevga bias; do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 --out build/blocks/$$bench | head -1 || exit 1; \
 	done
@@ -59,6 +59,11 @@ layout: setup
 
 layout-plot: layout
 	$(PLOT_PYTHON) layout/plot.py
+
+# node-by-node response at maximum gain, slow and hot
+.PHONY: acnodes
+acnodes: setup layout
+	$(SIGNOFF) sim $(CONFIG) acnodes --corner ss_hot --samples 0 --out build/acnodes
 
 # gm/ID tables of sg13_lv devices
 gmid:
