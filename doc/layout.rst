@@ -1,0 +1,106 @@
+Attenuator layout
+=================
+
+1. Design
+---------
+
+The attenuator ``atten`` (the OTA and both transresistors of one half) is the
+drawn core of Duilex and is placed twice. It is drawn by layout/atten.py, a
+gdstk script that places every device from the kit's layers and wires it,
+and writes build/layout/atten.gds (``make layout``). The GDS is built from the
+script in every CI run and is never committed.
+
+.. image:: atten_layout.png
+
+The picture is made by ``make layout-plot`` (layout/plot.py) from the GDS of
+commit e382e5c.
+
+The cell is 35.19 um by 31.52 um, 1109.4 um2 (``make layout``, and
+atten.area_um2 of ``signoff run signoff/atten.toml``).
+
+2. Floorplan
+------------
+
+Devices stand in three rows. The PMOS row is on top, the NMOS row in the
+middle and the transresistor row at the bottom. Nets run on Metal2 buses in
+the two channels between the rows, and each device terminal reaches its bus
+by one vertical stub, on Metal3 from the PMOS and transresistor rows and on
+Metal4 from the NMOS row.
+
+Matching sets the order within each row, as given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Devices
+     - Arrangement
+     - Reason
+   * - R2 (xr2) and R1 (xr1), four devices
+     - R2a R1a R1b R2b in one row, common centroid, a dummy at each end with
+       every terminal on vss, na or nb on the left of every device
+     - k = R2/R1 sets the gain and the mapper replica assumes equal cells
+   * - OTA pair xm1a, xm2a
+     - interdigitated A A B B B B A A in one diffusion, a dummy at each end
+       with its gate, source and drain on tail
+     - pair offset moves na and nb
+   * - output copies xm1b, xm2b
+     - beside the pair, in the same tail well
+     - they copy the pair's current
+   * - na and nb sinks xmna, xmnb
+     - A B B A
+     - their difference is a DC error on na and nb
+   * - output mirrors
+     - one row of 2 um units each, diode first
+     - the gain of 3 comes from the count of equal units
+
+na and nb run side by side and have equal length. The extraction gives them
+12.1 fF and 11.6 fF of wiring capacitance, of which 3.5 fF lies between
+them, and ina and inb add 9.4 fF and 7.0 fF where the level above ties them
+to na and nb (``signoff extract signoff/atten.toml atten``).
+
+Every port of the subcircuit is a labelled pin on metal in the top cell, ina
+and inb included, so that the stab bench can open the attenuator loop on the
+extracted cell.
+
+3. Checks
+---------
+
+signoff/atten.toml is a configuration of kind analog. It runs the kit's
+KLayout DRC deck, netgen LVS against spice/atten.spice with the ota and xres
+cells, capacitance-only extraction, the block bench bench/atten.sp at the
+corners tt, ss_cold, ss_hot and ff_cold, and the planted layout fault. The
+block bench drives na and nb as the pre-VGA copies do, sets k to 0.20 from a
+test pair of xres cells, and gives the attenuator's -3 dB bandwidth, which
+the project's row atten_bandwidth holds at 400 MHz or more. signoff/duilex.toml
+names the same GDS for the cell atten, so every whole-circuit bench simulates
+the extracted netlist.
+
+The planted layout fault, tests/faults/atten_gate_strap.patch, lands the gate
+strap of R1b on the vg2 bus, and LVS reports it as one device too many on
+vg2.
+
+4. Results
+----------
+
+``signoff run signoff/atten.toml`` on commit e382e5c ended SIGNOFF PASS with
+no DRC error, an LVS match, 98.3 fF of extracted wiring capacitance in all,
+and the layout fault caught. The attenuator bandwidth on the extracted cell
+is given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30
+
+   * - Corner
+     - Bandwidth at k = 0.20 (MHz)
+   * - tt
+     - 642.8
+   * - ss_cold
+     - 676.3
+   * - ss_hot
+     - 481.3
+   * - ff_cold
+     - 751.1
+
+The figures of the final CI run are in the README.
