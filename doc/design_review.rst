@@ -23,12 +23,12 @@ of ``signoff/duilex.toml`` at all five corners unless a row limits it.
      - The control map put VCTRL = 0 on k = 1, the null of the attenuator,
        so span, range and wake-up were read on a null.
      - blocks wake_up, gain_monotonic
-     - The mapper sets k = 0.85 - 0.65 VCTRL/1 V. The clamp at 0.15 is not
-       built yet and is on the pending list. range_db needs a window of 21
-       points.
+     - The mapper sets k = 0.85 - 0.65 VCTRL/1 V, with a floor at 0.20
+       (section 3). range_db needs a window of 21 points.
      - gainlaw prints gain_vctrl0_db and gain_vctrl1_db (CI). The mapper
        bench prints k at 0, 0.5 and 1.0 V, held by the project's row
-       mapper_law (CI). pytest case ``test_range_steep_end``.
+       mapper_law (CI). pytest cases ``test_range_steep_end`` and
+       ``test_gainlaw_steep_end``.
    * - 2
      - Copy gates on x at 0.2 V leave the NMOS off and cost about 1.5 mA.
      - blocks supply_enabled
@@ -63,10 +63,9 @@ of ``signoff/duilex.toml`` at all five corners unless a row limits it.
      - blocks stability
      - The pair's own drains return the current to na and nb. Only the
        output copy is mirrored.
-     - stab bench, loop ``att`` at VCTRL 0 and 1.0 V (CI, ff_cold
-       included). The loop is opened at one pair gate, where its gain
-       stays below 1 (-10 to -15 dB), so the bench prints 180 deg for it.
-       A differential opening at both gates is not built yet.
+     - stab bench, loop ``att`` at VCTRL 0 and VDD (CI, ff_cold
+       included), opened at both pair gates of the extracted attenuator
+       (section 3, case 16).
    * - 7
      - A 1 uA DC error at x moves na and nb by 30 to 65 mV.
      - degrades gain_range
@@ -90,9 +89,9 @@ of ``signoff/duilex.toml`` at all five corners unless a row limits it.
      - The mapper is a ratio servo on triode replicas of R1 and R2.
      - mapper bench, k against its law at every corner, held by the
        project's row mapper_law (CI). The bench takes VR from a source at
-       0.28 V. In the whole circuit VR follows VDD and k at VCTRL 1.0 V
-       moves to 0.161 and 0.232 at 1.14 and 1.26 V, which is on the
-       pending list.
+       0.28 V. In the whole circuit VR follows VDD, so the law's slope
+       moves with the supply and the floor is reached at 0.94 V at 1.14 V
+       and near 1.05 V at 1.26 V, which is on the pending list.
    * - 10
      - A start-up figure on supply current alone misses a wrong state with
        the same current.
@@ -124,3 +123,74 @@ and was fixed before the first circuit was signed off.
        with the IBIAS mirror, the inputs and the loads connected as in
        operation.
      - supply bench at tt, 27 and 85 C (CI).
+
+3. Cases from the review after the first circuit
+------------------------------------------------
+
+The first whole circuit was run with VCTRL up to VDD and at crossings of the
+ranges, and the changed plan (floor of k, differential attenuator loop, drawn
+attenuator, CPU time) was read once more. The cases found are given in the
+following table, numbered on from the table above. A run marked CI runs in
+every ``signoff run``; the figures are in the README and in the notes named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - k had no floor, so the gain rose another 6 to 9 dB above VCTRL
+       1.0 V, and at that true maximum gain the bandwidth was 85 MHz at
+       ss_hot.
+     - blocks bandwidth
+     - The mapper's control current comes from one PMOS and cannot go
+       negative, and a floor source of 0.20 I0 stands in parallel with
+       its copy, so k stops at 0.20 and any slope beyond lowers it. ac,
+       noise and stab read the maximum gain at VCTRL = VDD, and gainlaw
+       sweeps 0 to VDD.
+     - bandwidth row at VCTRL = VDD on the extracted attenuator, and
+       gain_monotonic over 0 to VDD (CI). The project's row mapper_clamp
+       holds k within 0.01 of 0.20 at VCTRL 1.1 V and VDD (CI), and the
+       planted fault tests/faults/mapper_floor_gate.patch is caught by it
+       (CI). pytest cases ``test_gainlaw_flat_tail`` and
+       ``test_gainlaw_tail_slope``.
+   * - 13
+     - A floor at k = 0.15 leaves 1 to 2 MHz of bandwidth margin at ss_hot
+       once the attenuator is drawn.
+     - blocks bandwidth at ss_hot, extracted
+     - The floor is at the end of the law, k = 0.20.
+     - bandwidth row at ss_hot with the attenuator extracted (CI);
+       doc/bandwidth.rst.
+   * - 14
+     - The response drooped 2.4 dB by 100 MHz at ss_hot, spread over the
+       pre-VGA chain.
+     - degrades bandwidth margin
+     - The node-by-node response at ss_hot was recorded. The floor alone
+       met the 180 MHz that the plan gives at ss_hot, so no stage was
+       widened.
+     - acnodes bench (``make acnodes``, not in CI), recorded in
+       doc/bandwidth.rst; ac bench (CI).
+   * - 15
+     - Each gainlaw point started a cold operating point, so gainlaw took
+       5,100 of 8,100 CPU-seconds, and sweeping to VDD with the extracted
+       attenuator and faults would pass 26 minutes and 120 s a run.
+     - breaks the CI time aim
+     - gainlaw follows VCTRL with two dc sweeps (a differential dc input
+       step of +1 and -1 uA a pin) and checks the law against four 1 MHz
+       .ac points (check_err_db, at most 0.006 dB over the corners). The
+       thd bench finds its setting the same way.
+     - CI wall time and the longest run of the final CI run, in the README.
+       pytest cases ``test_gainlaw_check_points``,
+       ``test_gainlaw_one_sweep``, ``test_gainlaw_no_input_step``.
+   * - 16
+     - The pair gates were tied to na and nb inside atten, so the drawn
+       cell's capacitance never entered the attenuator loop's margin.
+     - hides a stability failure of the drawn core
+     - ina and inb are pins of atten, tied to na and nb in duilex.
+     - stab bench opens both gates with antiphase injections on the
+       extracted cell and prints loop_db_att and pm_att at VCTRL 0 and VDD,
+       which enter pm_min_deg (CI).
