@@ -65,6 +65,26 @@ layout-plot: layout
 acnodes: setup layout
 	$(SIGNOFF) sim $(CONFIG) acnodes --corner ss_hot --samples 0 --out build/acnodes
 
+# block benches at the crossings of the ranges, outside CI
+# Each crossing is a corner with an optional supply move: A slow cold,
+# B slow cold at 1.26 V, C fast hot at 1.14 V, D and E passives crossed.
+CROSS_DUILEX := A:ss_cold B:ss_cold:1.26 C:ff_hot:1.14 D:ss_hot_bcs E:ff_cold_wcs
+CROSS_ATTEN  := A:ss_cold B:ss_cold:1.26 C:ff_hot_lv D:ss_hot_bcs E:ff_cold_wcs
+
+.PHONY: crossings
+crossings: setup layout
+	@mkdir -p build/crossings
+	@run() { config=$$1; bench=$$2; spec=$$3; \
+	  label=$${spec%%:*}; rest=$${spec#*:}; corner=$${rest%%:*}; supply=$${rest#$$corner}; \
+	  at=$${supply:+--at vdd=$${supply#:}}; \
+	  echo "$$label $$bench: $(SIGNOFF) sim $$config $$bench --corner $$corner $$at --samples 0"; \
+	  $(SIGNOFF) sim $$config $$bench --corner $$corner $$at --samples 0 -j 1 \
+	    --out build/crossings/$$bench-$$label | grep "^$$bench " || exit 1; }; \
+	for bench in prevga bias supply mapper; do \
+	  for spec in $(CROSS_DUILEX); do run crossings/duilex.toml $$bench $$spec || exit 1; done; \
+	done; \
+	for spec in $(CROSS_ATTEN); do run crossings/atten.toml atten $$spec || exit 1; done
+
 # gm/ID tables of sg13_lv devices
 gmid:
 	$(PYTHON) tools/gmid.py
