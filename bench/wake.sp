@@ -22,13 +22,13 @@ xdut VDD VSS INP INN OUTP OUTN VCTRL EN IBIAS duilex
 .option num_threads=1 reltol=1e-4 method=gear
 
 .control
-tran 0.2n 2.7u 0 0.2n
+tran 0.5n 2.7u 0 0.5n
 write wake_low.raw v(en) i(vsinp) i(vsinn) i(vsoutp) i(vsoutn)
 destroy all
 alterparam vctrl = 1.0
 alterparam vctrl2 = 1.0
 reset
-tran 0.2n 2.7u 0 0.2n
+tran 0.5n 2.7u 0 0.5n
 write wake_high.raw v(en) i(vsinp) i(vsinn) i(vsoutp) i(vsoutn)
 .endc
 .end
