@@ -6,12 +6,14 @@ Duilex control mapper
 
 The mapper turns the ground-referred control voltage VCTRL into the gate
 voltage VG1 of every R1 transresistor, so that k = R2/R1 follows
-k = 0.85 - 0.65 VCTRL/1.0 V. It drives VG2, the gate of every R2, to VDD.
+k = 0.85 - 0.65 VCTRL/1.0 V down to a floor of 0.20, which holds k at the
+end of the law for every VCTRL up to VDD. It drives VG2, the gate of every R2,
+to VDD.
 
 The ratio is set on a triode replica of the transresistor cell. One xres cell
-with its gate on VG2 carries a current I0 of 12 uA, and one xres cell with its
+with its gate on VG2 carries a current I0 of 15 uA, and one xres cell with its
 gate on VG1 carries k I0. A servo amplifier drives VG1 until the two drops are
-equal, which makes R2/R1 = k. The drop is about 15 mV at tt and 21 mV at
+equal, which makes R2/R1 = k. The drop is about 19 mV at tt and 31 mV at
 ss_hot, so the cells stay well inside triode. Both replica cells return to a
 node m, and a second loop holds the mean of the R2 cell terminals at VR. Each
 replica channel is therefore centred on VR, the same bias as the cells in the
@@ -19,25 +21,36 @@ amplifier, and the chord resistance of the replica matches the small-signal
 resistance there. A replica with its return on VR and its drop above VR reads
 k about 0.009 low at VCTRL 1.0 V, which this centring removes.
 
-VCTRL enters through an on-chip rppd resistor Rv of 1.016 MOhm and an NMOS
+VCTRL enters through an on-chip rppd resistor Rv of 0.82 MOhm and an NMOS
 switch into a node q3, which a third loop holds at VR. A resistor Rsk from q3
 to VSS and a PMOS source xmps complete the node, so xmps carries
-VR/Rsk + (VR - VCTRL)/Rv. Eight times this current feeds the R1 replica. The
-unit current I0/4 is VR/R0, forced by a fourth loop across a resistor R0 of
-the same rppd type. Hence
+Ips = VR/Rsk + (VR - VCTRL)/Rv. Eight times this current feeds the R1
+replica, together with a fixed floor source xmfl of VR/R0. The unit current
+I0/5 is VR/R0, forced by a fourth loop across a resistor R0 of the same rppd
+type. Hence
 
-    k = 2 R0 (1/Rsk + 1/Rv) - 0.65 (VCTRL/1.0 V)(0.28 V/VR)
+    k = 0.20 + (8 R0/(5 VR)) Ips
+      = 0.20 + (8 R0/5) (1/Rsk + 1/Rv) - 0.65 (VCTRL/1.0 V)(0.28 V/VR)
 
-with Rv/Rsk = 3.67 and R0/Rv = 0.091, which gives 0.85 at VCTRL 0. Rv
-in this expression includes the 10 kOhm VCTRL source and the switch. The spread
-of rppd cancels in every term. The slope is referenced to VR, so it scales
-with 0.28 V/VR, while k at VCTRL 0 does not depend on VR.
+with Rv/Rsk = 2.57 and R0/Rv = 0.114, which gives 0.85 at VCTRL 0 and puts
+Ips at zero at VCTRL 1.0 V. Rv in this expression includes the 10 kOhm VCTRL
+source and the switch. The spread of rppd cancels in every term. The slope is
+referenced to VR, so it scales with 0.28 V/VR, while k at VCTRL 0 does not
+depend on VR.
+
+Ips comes from one PMOS and cannot go negative. Above the end of the law
+xmps turns off, the VCTRL loop saturates with q3 above VR, and the R1 replica
+carries the floor source alone, so k stays at 0.20 up to VCTRL = VDD. Any
+slope that is left there (xmps in weak inversion near the knee) lowers k,
+so the gain stays monotonic. The floor source is two 1 um fingers of the
+unit source's own geometry.
 
 The bias block sets VR to 0.232 VDD, which is 0.264 V at 1.14 V and 0.293 V
-at 1.26 V. With these values of VR the testbench gives k at VCTRL 1.0 V of
-0.161 at ss_cold and 0.232 at ff_hot, against 0.200 from the law, while k at
-VCTRL 0 stays at 0.850 and 0.856. The law therefore misses its 0.01 accuracy
-at VCTRL 1.0 V at both 1.14 V and 1.26 V. No simple change removes this,
+at 1.26 V. Before the floor was built, the testbench gave k at VCTRL 1.0 V of
+0.161 at ss_cold and 0.232 at ff_hot with these values of VR, against 0.200
+from the law. With the floor, k reaches 0.20 at VCTRL 0.94 V at 1.14 V and
+stays there, and at 1.26 V it reaches the floor near 1.05 V, so the law's
+slope still misses its 0.01 accuracy at both ends of the supply range. No simple change removes this,
 because the 1.0 V in the law is an absolute voltage and the only references
 in the macro (VDD and VR) move by 5 percent with the supply. A VR that does
 not follow VDD, or a reference current from a bandgap, is needed.
@@ -50,8 +63,9 @@ percent for 10 mV of drain voltage.
 The four loops use folded-cascode amplifiers with PMOS inputs near 0.28 V.
 In the servo, VCTRL and unit loops the compensation capacitor returns to the
 folded node of the amplifier (current-buffer compensation). A plain Miller
-capacitor failed on the VCTRL loop, where xmps carries only 0.31 uA at VCTRL
-1.0 V and the right-half-plane zero falls inside the loop. The centring loop
+capacitor failed on the VCTRL loop, where xmps carries only a fraction of a
+microampere near the top of the law and the right-half-plane zero falls
+inside the loop. The centring loop
 keeps a plain Miller capacitor, because its output device carries about 20 uA
 and the same capacitor on the folded node left it with 14 deg.
 
@@ -70,9 +84,11 @@ are listed in the following table.
    * - vdd, vss
      - Supply, 1.14 to 1.26 V.
    * - vctrl
-     - Control input, 0 to 1.0 V. It is a resistive input of 1.016 MOhm to
-       a node at VR, opened by a switch when en is low. The pin current is
-       (VCTRL - VR)/1.026 MOhm, from -0.27 to +0.70 uA.
+     - Control input, 0 to VDD (the law on 0 to 1.0 V). It is a resistive
+       input of about 0.82 MOhm to a node at VR, opened by a switch when en
+       is low. The pin current is about (VCTRL - VR)/0.82 MOhm, from -0.34
+       to +0.88 uA at 1.0 V, and slightly less above the end of the law,
+       where q3 rises.
    * - vr
      - VR reference, 0.28 V. It feeds only amplifier gates and carries no
        DC current.
@@ -90,14 +106,16 @@ are listed in the following table.
      - Gate of every R2, VDD when enabled and VSS when disabled.
 
 The slope assumes the 10 kOhm VCTRL source of the Duilex testbenches, which
-adds to Rv. A source of Rs changes k at VCTRL 1.0 V by
-0.46 (Rs - 10 kOhm)/1 MOhm, so a source of 0 Ohm lowers it by 0.005.
+adds to Rv, so a source of another resistance moves the slope and the knee by
+its difference over 0.82 MOhm (1.2 percent for 0 Ohm).
 
 3. Supply current
 -----------------
 
 The current from VDD is given in the next table, simulated at VCTRL 0.5 V and
-tt unless stated. The branch currents other than the bias line and the total
+tt unless stated, on the circuit before the floor of k was built. The floor
+raised I0 from 12 to 15 uA and added the 3 uA floor source, and the mapper
+then draws 73.9 uA at tt (mapper testbench, commit 8a7ba2f). The branch currents other than the bias line and the total
 are from the circuit before the bias line was doubled. The copies of ib with a length other than that of the ib
 diode carry 10 to 15 percent above their nominal value.
 
@@ -134,16 +152,18 @@ The mapper testbench measures k on a separate pair of xres cells, one with its
 gate on vg2 and one on vg1, each driven by a 1 nA ac test current at its
 operating point. The results at the five corners are given in the following
 table (tt is 1.20 V and 27 C, ss 1.14 V, ff 1.26 V, cold -20 C, hot 85 C, with
-the worst resistors and capacitors at ss and the best at ff).
+the worst resistors and capacitors at ss and the best at ff), from
+``signoff sim signoff/duilex.toml mapper`` on commit 8a7ba2f.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+   :widths: 14 12 12 12 12 12 12 14
 
    * - Corner
      - k at 0 V
      - k at 0.5 V
      - k at 1.0 V
+     - k at VDD
      - k_err_max
      - VG1 at 0 V
      - VG1 at 1.0 V
@@ -151,45 +171,53 @@ the worst resistors and capacitors at ss and the best at ff).
      - 0.850
      - 0.525
      - 0.200
+     - 0.200
      - 0.010 max
      -
      -
    * - tt
-     - 0.8530
-     - 0.5283
-     - 0.2017
-     - 0.0033
-     - 1.110
-     - 0.744
+     - 0.8467
+     - 0.5250
+     - 0.2040
+     - 0.2007
+     - 0.0040
+     - 1.106
+     - 0.745
    * - ss_cold
-     - 0.8500
-     - 0.5258
-     - 0.2003
-     - 0.0008
-     - 1.077
-     - 0.799
+     - 0.8443
+     - 0.5230
+     - 0.2021
+     - 0.2007
+     - 0.0057
+     - 1.074
+     - 0.800
    * - ss_hot
-     - 0.8518
-     - 0.5287
-     - 0.2019
-     - 0.0037
-     - 1.066
-     - 0.739
+     - 0.8460
+     - 0.5255
+     - 0.2051
+     - 0.2013
+     - 0.0051
+     - 1.063
+     - 0.741
    * - ff_cold
-     - 0.8532
-     - 0.5282
-     - 0.2019
-     - 0.0032
-     - 1.145
-     - 0.736
+     - 0.8466
+     - 0.5248
+     - 0.2039
+     - 0.2005
+     - 0.0039
+     - 1.141
+     - 0.737
    * - ff_hot
-     - 0.8564
-     - 0.5304
-     - 0.2028
-     - 0.0064
-     - 1.140
-     - 0.676
+     - 0.8493
+     - 0.5267
+     - 0.2084
+     - 0.2007
+     - 0.0084
+     - 1.134
+     - 0.680
 
+k at VCTRL 1.0 V lies 0.004 to 0.008 above the floor, because xmps carries a
+few nA in weak inversion at the knee, where the VCTRL loop has little gain.
 Most of the error is the systematic offset of the servo. Its loop gain falls
 to 22 to 32 dB at VCTRL 0, where VG1 sits 60 to 120 mV below VDD and the
 output device leaves saturation.
@@ -250,30 +278,33 @@ are given in the next table.
      - At VCTRL 0 (ns)
      - At VCTRL 1.0 V (ns)
    * - tt
-     - 687
-     - 238
+     - 545
+     - 219
    * - ss_cold
-     - 782
-     - 302
+     - 618
+     - 288
    * - ss_hot
-     - 674
-     - 246
+     - 540
+     - 230
    * - ff_cold
-     - 646
-     - 228
+     - 516
+     - 211
    * - ff_hot
-     - 623
-     - 198
+     - 504
+     - 190
 
-Before the bias line was doubled the figures at tt were 976 and 260 ns.
+These are from the circuit with the floor of k (commit 8a7ba2f). Before the
+floor, with I0 at 12 uA, they were 687 and 238 ns at tt, and before the bias
+line was doubled 976 and 260 ns.
 
 5. Limitations
 --------------
 
-The wake-up does not meet the 100 ns budget, and the whole-circuit wake
-testbench reads 700 ns at VCTRL 0 and 250 ns at VCTRL 1.0 V at tt (1100 and
-250 ns before the bias line was doubled), 800 and 250 ns at ss_hot, and 550
-and 250 ns at ff_cold. Three causes were found.
+The wake-up does not meet the 100 ns budget. The whole-circuit wake
+testbench of the last CI run (commit 67ff28d) reads 550 ns at VCTRL 0 and
+200 ns at VCTRL 1.0 V at tt, 650 and 300 ns at ss_cold, and 450 and 200 ns at
+ff_cold. On the first circuit it read 700 and 250 ns at tt. Three causes were
+found.
 
 - The servo is slow at VCTRL 0. A change of VG1 moves a1 by only 0.035 times
   as much at k = 0.85, and the output device is in triode with VG1 64 to
@@ -316,26 +347,24 @@ example a servo gm that scales with k while its offset is held), an
 anti-windup that draws no current in operation at every corner, and inner
 loops that settle within about 50 ns.
 
-The lower clamp of k is not built, and no circuit for it was simulated. Above
-VCTRL 1.0 V k keeps falling, to 0.169 at 1.05 V, 0.136 at 1.1 V, 0.072 at
-1.2 V and 0.008 at 1.3 V (tt), and reaches 0 near 1.31 V. The upper clamp at
-0.90 is not reached for VCTRL at or above 0 V.
-Moving the intercept of the xmps current to 1.077 V would give the clamp, but
-it leaves xmps with 0.08 uA at VCTRL 1.0 V and the VCTRL loop without margin.
+The floor of k is built as in section 1. The upper clamp at 0.90 is not
+reached for VCTRL at or above 0 V.
 
 VCTRL is a resistive input and not a gate input. A gate input must force
 VCTRL onto a resistor node, and at 1.0 V on a 1.14 V supply its PMOS driver
 has 0.14 V and cannot be copied to better than a few percent.
 
-No mismatch run was made. The offsets of the servo, the centring loop and the
-two VR loops, and the ratio of the PMOS copies, will move k under mismatch.
+Under mismatch the servo's offset and the spread of xmps move k at VCTRL 0
+over 0.67 to 1.01 in 20 samples at tt, which sets the worst gain range under
+mismatch (doc/mismatch.rst).
 
 6. Testbench
 ------------
 
 ``bench/mapper.sp`` feeds VR from a 0.28 V source, ib from a 10 uA sink, en
 from VDD and VCTRL through 10 kOhm from a source stepped to 0, 0.5 and 1.0 V.
-It ties vg1r to vg1 and loads vg1 with four xres cells and 40 fF. En comes
+It ties vg1r to vg1 and loads vg1 with four xres cells and 40 fF, and then
+takes k again at VCTRL 1.1 V and VDD. En comes
 from a pulse through 500 Ohm, which holds it at VDD for the operating points.
 The testbench prints the figures in the next table.
 
@@ -349,6 +378,12 @@ The testbench prints the figures in the next table.
      - k at VCTRL 0, 0.5 and 1.0 V
    * - k_err_max
      - largest deviation from the law at those three points
+   * - k_vctrl1p1, k_vctrl_vdd
+     - k at VCTRL 1.1 V and VDD, on the floor
+   * - k_clamp_err
+     - largest deviation from 0.20 at those two points
+   * - k_tail_rise
+     - k at VDD less k at 1.0 V, negative when the tail lowers k
    * - vg1_vctrl0_v, vg1_vctrl1_v
      - VG1 at VCTRL 0 and 1.0 V
    * - idd_ua
