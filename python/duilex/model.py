@@ -87,7 +87,7 @@ def parameters(values, where="parameters"):
             raise ModelError(f"{where}: {name} is {value}")
         if name in POSITIVE and value <= 0:
             raise ModelError(f"{where}: {name} is {value}, not positive")
-        if name not in POSITIVE and name != "vth" and value < 0:
+        if name not in POSITIVE and name not in ("vth", "a3_rel") and value < 0:
             raise ModelError(f"{where}: {name} is {value}, negative")
         checked[name] = float(value)
     result = Parameters(**checked)
@@ -290,7 +290,11 @@ def figures(p, loop_gain_v_per_s_db=3.3e4, detector_s=100e-9):
         "thd_8ua_pct":      float(thd_pct(8e-6, p)),
         "noise_pa_rthz":    float(input_noise(top, p)) * 1e12,
     }
-    step = agc_step(lambda v: gain_db(v, p), p.vdd, loop_gain_v_per_s_db, detector_s)
+    # The 20 dB step is centred on the law, so that the gain before and after
+    # it lies inside the law at every corner.
+    centre = (float(levels[0]) + float(levels[-1])) / 2
+    step = agc_step(lambda v: gain_db(v, p), p.vdd, loop_gain_v_per_s_db, detector_s,
+                    start_db=-10.0 - (centre + 10.0), reference_db=-10.0)
     figures["agc_settle_ns"] = step.settle_s * 1e9
     return figures
 
