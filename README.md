@@ -42,7 +42,7 @@ the clamped one. The blocks are listed in the next table.
 ## 2. Results
 
 The table gives every row of the specification as the sign-off tool judged
-it in the CI run (`.ci/run`) of commit 67ff28d on a clean clone on this
+it in the CI run (`.ci/run`) of commit b2cfea4 on a clean clone on this
 machine. In every whole-circuit bench the attenuator is the netlist extracted
 from its layout and every other block is its schematic, so each figure is
 marked "extracted atten". The sign-off tool calls these figures schematic,
@@ -82,10 +82,9 @@ last line in the same run was SIGNOFF PASS. It is given in the next table.
 | planted layout fault      | caught by LVS |
 
 The planted circuit fault (`tests/faults/mapper_floor_gate.patch`) was
-caught by mapper_clamp in the same run. The whole CI run took 506 s (8.4
-minutes) of wall time on 8 cores, and its longest single run was the wake
-bench at ss_cold, 119 s. The wake bench's step ceiling has since gone from
-0.2 to 0.5 ns, which gives the same figures in 43 s at ss_cold.
+caught by mapper_clamp in the same run. The whole CI run took 423 s (7.1
+minutes) of wall time on 8 cores, and its longest single run was the stab
+bench at ss_cold, 64 s.
 
 At tt the gain runs from -28.0 dB at VCTRL 0 to +4.3 dB at VCTRL 1.0 V and
 +4.3 dB at VDD (gainlaw, same run). The attenuator's differential loop gain is -1.2 dB
