@@ -85,6 +85,44 @@ crossings: setup layout
 	done; \
 	for spec in $(CROSS_ATTEN); do run crossings/atten.toml atten $$spec || exit 1; done
 
+# datasheet curves, from bench runs into build/plots
+.PHONY: plots
+PLOTS := build/plots
+
+# signoff sim exits 1 on a missed row, and wake_up is open, so the wake run
+# goes on regardless. plots.py fails on any raw file that is missing.
+plots: setup layout
+	$(SIGNOFF) sim $(CONFIG) gainlaw --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --out $(PLOTS)/gainlaw
+	$(SIGNOFF) sim $(CONFIG) ac --corner tt,ss_hot --samples 0 -j 2 --out $(PLOTS)/ac
+	$(SIGNOFF) sim $(CONFIG) thd --corner tt --at ain=2u,4u,8u,12u,16u --samples 0 -j 2 --out $(PLOTS)/thd
+	-$(SIGNOFF) sim $(CONFIG) wake --corner tt --samples 0 -j 1 --out $(PLOTS)/wake
+	PYTHONPATH=python $(PYTHON) doc/plots.py $(PLOTS)
+
+# input-referred noise by contributor at tt, on the schematic for its device names
+.PHONY: noise-parts
+noise-parts: setup
+	$(SIGNOFF) sim $(CONFIG) noise_parts --corner tt --schematic --samples 0 -j 1 --out build/noise-parts
+
+# model's full control sweep at every corner, from the parameters of one
+# model bench run, and THD against input level on the transistors at tt
+.PHONY: model-sweeps
+SWEEPS  := build/model-sweeps
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+comma   := ,
+space   := $(subst ,, )
+
+model-sweeps: setup layout
+	@mkdir -p $(SWEEPS)
+	$(SIGNOFF) sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 2 --out $(SWEEPS)/model
+	@rm -f $(SWEEPS)/model.txt
+	@for corner in $(CORNERS); do \
+	  echo "model $$corner:" >> $(SWEEPS)/model.txt; \
+	  PYTHONPATH=python $(PYTHON) -m duilex.model $(SWEEPS)/model/spec/model/$$corner/parameters.toml \
+	    --corner $$corner >> $(SWEEPS)/model.txt || { cat $(SWEEPS)/model.txt; exit 1; }; \
+	done; cat $(SWEEPS)/model.txt
+	$(SIGNOFF) sim $(CONFIG) thd --corner tt --at ain=2u,4u,8u,12u,16u --samples 0 -j 2 \
+	  --out $(SWEEPS)/thd > $(SWEEPS)/thd.txt || { cat $(SWEEPS)/thd.txt; exit 1; }; cat $(SWEEPS)/thd.txt
+
 # gm/ID tables of sg13_lv devices
 gmid:
 	$(PYTHON) tools/gmid.py

@@ -55,8 +55,10 @@ of ``signoff/duilex.toml`` at all five corners unless a row limits it.
      - blocks supply_enabled
      - Gm(R1 + R2) of at least 1 at the lowest gain. Each OTA runs at
        125 uA of tail current.
-     - supply bench (CI). The model bench that prints Gm(R1 + R2) is not
-       built yet and is on the pending list.
+     - supply bench (CI). The model bench prints Gm(R1 + R2) at the
+       lowest and highest gain at every corner (loop_gain_min and
+       loop_gain_max, CI). At ff_cold loop_gain_min is 0.85, below the
+       budget of 1, which is on the pending list.
    * - 6
      - Mirrored -Io and +Io inside the attenuator loop give 30 to 45 deg of
        phase margin.
@@ -81,7 +83,8 @@ of ``signoff/duilex.toml`` at all five corners unless a row limits it.
      - Gain is (I_OUTP - I_OUTN)/(I_INP - I_INN). An amplitude is the peak
        of I_INP - I_INN.
      - pytest cases ``test_gain_antiphase`` and the bench harness, whose
-       sense sources feed every post script.
+       sense sources feed every post script and the model bench's law.
+       model_agreement (CI, every corner).
    * - 9
      - A VTH replica at a constant-current point puts k at 0.04 to 0.07 at
        full gain.

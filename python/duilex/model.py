@@ -12,7 +12,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from duilex import DuilexError, measure
+from duilex import DuilexError, measure, print_figures
 
 BOLTZMANN = 1.380649e-23
 
@@ -307,18 +307,9 @@ def main(argv=None):
                         help="AGC integrator gain, V/s per dB of error")
     parser.add_argument("--detector-ns", type=float, default=100.0)
     args = parser.parse_args(argv)
-    try:
-        p = load(args.parameters, args.corner)
-        values = figures(p, args.loop_gain, args.detector_ns * 1e-9)
-        for name, value in values.items():
-            if not math.isfinite(value):
-                raise ModelError(f"{name} is {value}")
-    except DuilexError as error:
-        print(f"duilex.model: {error}", file=sys.stderr)
-        return 2
-    for name, value in values.items():
-        print(f"model_{name} = {value:.7g}")
-    return 0
+    return print_figures("duilex.model", lambda: figures(load(args.parameters, args.corner),
+                                                         args.loop_gain, args.detector_ns * 1e-9),
+                         prefix="model_")
 
 
 if __name__ == "__main__":

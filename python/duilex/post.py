@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from duilex import DuilexError, measure, raw
+from duilex import DuilexError, measure, print_figures, raw
 
 # Sense sources in the benches: current into INP and INN, out of OUTP and OUTN.
 CURRENTS = ("i(vsoutp)", "i(vsoutn)", "i(vsinp)", "i(vsinn)")
@@ -234,31 +234,9 @@ def parser():
     return top
 
 
-def text(value):
-    if isinstance(value, (int, np.integer)):
-        return str(int(value))
-    return f"{value:.7g}"
-
-
 def main(argv=None):
     args = parser().parse_args(argv)
-    where = f"duilex.post {args.command}"
-    try:
-        figures = args.handler(args)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise PostError(f"{name} is {value}")
-    except DuilexError as error:
-        print(f"{where}: {error}", file=sys.stderr)
-        return 2
-    except Exception as error:
-        # A figure must never follow a failure that the checks above missed.
-        print(f"{where}: unexpected {type(error).__name__}: {error}", file=sys.stderr)
-        return 2
-
-    for name, value in figures.items():
-        print(f"{name} = {text(value)}")
-    return 0
+    return print_figures(f"duilex.post {args.command}", lambda: args.handler(args))
 
 
 if __name__ == "__main__":

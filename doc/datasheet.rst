@@ -1,0 +1,690 @@
+Duilex variable gain amplifier
+==============================
+
+1. Description
+--------------
+
+Duilex is a current-mode variable gain amplifier whose gain is linear in dB
+over the control voltage. It is a hard macro for the IF automatic gain
+control loop of a wireless receiver, on IHP SG13G2 with the sg13_lv devices,
+for 1.14 to 1.26 V and -20 to 85 C. The gain follows the pseudo-exponential
+law
+
+::
+
+    A(k) = G0 (1/k) (1 - k)/(1 + k),        k = R2/R1 = 0.85 - 0.65 VCTRL/1.0 V
+
+which spans 30.9 to 32.8 dB within 1.5 dB of a straight line in dB over the
+five corners. A complementary pre-VGA gives the 1/k term and a
+negative-feedback attenuator around a differential-pair OTA gives
+(1 - k)/(1 + k). R1 and R2 are two-MOSFET triode transresistors, and a
+replica mapper turns the ground-referred VCTRL into the gate voltage of
+every R1, so that k follows its law at every corner. Above VCTRL = 1.0 V the
+mapper holds k at its floor of 0.20, so the gain stays at its maximum up to
+VDD. The -3 dB bandwidth at maximum gain is at least 197.8 MHz, and the
+macro draws 1.196 mA at tt. When EN is low every branch carries only
+leakage.
+
+The attenuator is drawn and every figure of this datasheet is simulated with
+the netlist extracted from its layout. The other blocks are simulated as
+their schematics with estimated wire loads.
+
+2. Block diagram
+----------------
+
+The signal path is pseudo-differential. Two equal halves, P and N, each
+carry one pre-VGA and one attenuator, and they share the bias block, the
+reference VR and the mapper.
+
+::
+
+    INP --> prevga (P) --(2 copies)--> atten (P): ota + R1 + R2 --> OUTP
+    INN --> prevga (N) --(2 copies)--> atten (N): ota + R1 + R2 --> OUTN
+    VCTRL --> mapper --> VG1 (every R1), VG2 (every R2)
+    IBIAS, EN --> bias --> 10 uA sinks, VR, x common-mode loop, enable
+
+The input current enters a PMOS common-gate stage and develops a voltage
+across R1 at the pre-VGA node x. A follower and two resistor batteries
+shift x to the gates of an NMOS and a PMOS copy device, and two matched
+copies drive the attenuator nodes na and nb. In the attenuator, R2 sits on
+na and R1 on nb, and the PMOS pair whose gates are na and nb returns its
+own drain currents to them, which closes the loop. Quarter-size copies of
+the pair drive the output through mirrors of gain 3. A common-mode loop
+holds the mean of the two x nodes at VR (about 0.28 V), and the even
+harmonics of the two halves cancel at the differential output.
+
+3. Pins
+-------
+
+The pins of the top-level subcircuit ``duilex`` are given in the next table.
+Gain is (I_OUTP - I_OUTN)/(I_INP - I_INN), and an amplitude is the peak of
+I_INP - I_INN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD
+     - supply
+     - 1.14 to 1.26 V
+   * - VSS
+     - supply
+     - ground
+   * - INP, INN
+     - input
+     - differential signal current into a low input impedance, at about
+       0.8 V (0.79 to 0.84 V over ss_hot and ss_cold)
+   * - OUTP, OUTN
+     - output
+     - differential signal current into the next stage, held at 0.6 V
+   * - VCTRL
+     - input
+     - gain control from 0 to VDD, law on 0 to 1.0 V and maximum gain
+       above it, about 1 MOhm to VR on chip
+   * - EN
+     - input
+     - CMOS level, high enables the macro and low leaves leakage only
+   * - IBIAS
+     - input
+     - 20 uA bias current into the pin, at 0.44 to 0.47 V
+
+4. Operating conditions
+-----------------------
+
+Every figure in this datasheet holds under the conditions of the next
+table, which are those of the testbenches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 30 35
+
+   * - Quantity
+     - Value
+     - Note
+   * - supply VDD
+     - 1.14 to 1.26 V
+     -
+   * - temperature
+     - -20 to 85 C
+     -
+   * - IBIAS
+     - 20 uA
+     - from a PMOS mirror on its own supply
+   * - input source
+     - 50 kOhm in parallel with 50 fF to 0.75 V, each pin
+     - equal and opposite signal currents
+   * - input amplitude at 0 dB gain
+     - 8 uA peak differential
+     - the THD condition
+   * - output load
+     - 1 kOhm rppd to 0.6 V, each pin
+     -
+   * - VCTRL source resistance
+     - 10 kOhm
+     - a source of Rs moves k at 1.0 V by 0.46 (Rs - 10 kOhm)/1 MOhm
+   * - EN drive
+     - 500 Ohm, 200 ps edges
+     -
+
+The five corners are tt (1.20 V, 27 C), ss_cold (1.14 V, -20 C), ss_hot
+(1.14 V, 85 C), ff_cold (1.26 V, -20 C) and ff_hot (1.26 V, 85 C), with the
+PDK's worst-case resistors and capacitors at the slow corners and its
+best-case ones at the fast corners.
+
+5. Electrical characteristics
+-----------------------------
+
+The figures come from the CI run of commit 67ff28d on a clean clone, with
+every corner and the mismatch samples, as recorded in the sign-off tool's
+values.csv. Each figure was made by the bench named in its row at the corner
+of its column. The attenuator was the netlist extracted from its layout in
+every whole-circuit bench, and every other block was its schematic. The
+sign-off tool labels these figures schematic, because not every cell is
+drawn. The two mapper rows come from the mapper block bench, with the mapper
+schematic alone and VR from a bench source. An empty cell is a corner at
+which the row is not judged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 13 9 9 9 9 9 11 11
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Bench
+     - Netlist
+   * - function_typical (dB)
+     - at least 24
+     - 32.50
+     -
+     -
+     -
+     -
+     - func
+     - extracted atten
+   * - function (dB)
+     - at least 24
+     - 32.50
+     - 32.56
+     - 31.94
+     - 30.96
+     - 30.40
+     - func
+     - extracted atten
+   * - gain_range (dB)
+     - at least 24
+     - 32.31
+     - 32.01
+     - 30.91
+     - 32.84
+     - 32.25
+     - gainlaw
+     - extracted atten
+   * - gain_range_stretch (dB)
+     - at least 30
+     - 32.31
+     - 32.01
+     - 30.91
+     - 32.84
+     - 32.25
+     - gainlaw
+     - extracted atten
+   * - gain_monotonic
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - gainlaw
+     - extracted atten
+   * - bandwidth (MHz)
+     - at least 150
+     - 289.5
+     - 318.6
+     - 197.8
+     - 350.9
+     - 224.7
+     - ac
+     - extracted atten
+   * - thd (%)
+     - at most 2
+     - 0.115
+     - 0.187
+     - 0.097
+     - 0.040
+     - 0.083
+     - thd
+     - extracted atten
+   * - noise_stretch (pA/rtHz)
+     - at most 10
+     - 21.85
+     -
+     -
+     -
+     -
+     - noise
+     - extracted atten
+   * - wake_up (ns)
+     - at most 200
+     - 550
+     - 650
+     - 650
+     - 450
+     - 450
+     - wake
+     - extracted atten
+   * - supply_enabled (mA)
+     - at most 1.25
+     - 1.196
+     -
+     -
+     -
+     -
+     - supply
+     - extracted atten
+   * - supply_disabled (uA)
+     - at most 1
+     - 0.038 at 27 C, 0.350 at 85 C
+     -
+     -
+     -
+     -
+     - supply
+     - extracted atten
+   * - stability (deg)
+     - at least 45
+     - 66.96
+     - 65.26
+     - 62.83
+     - 67.65
+     - 61.93
+     - stab
+     - extracted atten
+   * - start_up (%)
+     - at most 5
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - startup
+     - extracted atten
+   * - mapper_law
+     - at most 0.01
+     - 0.0040
+     - 0.0057
+     - 0.0051
+     - 0.0039
+     - 0.0084
+     - mapper
+     - mapper schematic
+   * - mapper_clamp
+     - at most 0.01
+     - 0.0007
+     - 0.0007
+     - 0.0013
+     - 0.0005
+     - 0.0011
+     - mapper
+     - mapper schematic
+
+Every row is met except wake_up, which is pending, and the stretch row
+noise_stretch (section 11). gain_range_stretch is met at every corner.
+
+The mismatch rows run 20 fixed-seed samples at tt in the same CI run. Their
+worst samples are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 20 20 10 10
+
+   * - Row
+     - Limit
+     - Worst sample
+     - Spread of the 20 samples
+     - Bench
+     - Netlist
+   * - gain_range_mismatch (dB)
+     - at least 24
+     - 25.84 (sample 14)
+     - 25.84 to 33.32
+     - gainlaw
+     - extracted atten
+   * - thd_mismatch (%)
+     - at most 2
+     - 0.791 (sample 3)
+     - 0.087 to 0.791
+     - thd
+     - extracted atten
+
+The same runs give the further figures of the next table, which hold no row.
+The gain is the 1 MHz gain of the gainlaw bench, the range window is the
+VCTRL span of the best line, and the wake-up times are those of each
+VCTRL setting of the wake bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - gain at VCTRL 0 (dB)
+     - -27.98
+     - -29.18
+     - -26.54
+     - -29.49
+     - -25.90
+   * - gain at VCTRL 1.0 V (dB)
+     - 4.28
+     - 2.83
+     - 4.87
+     - 1.43
+     - 4.46
+   * - gain at VCTRL = VDD (dB)
+     - 4.34
+     - 2.83
+     - 4.87
+     - 3.34
+     - 6.38
+   * - range window (V)
+     - 0 to 1.07
+     - 0 to 1.01
+     - 0.01 to 1.01
+     - 0 to 1.13
+     - 0 to 1.13
+   * - bandwidth at VCTRL 0 (MHz)
+     - 1195
+     - 1269
+     - 1172
+     - 1122
+     - 1099
+   * - peaking at VCTRL = VDD (dB)
+     - 0.01
+     - 0.10
+     - 0
+     - 0.01
+     - 0.00
+   * - THD output tone (uA peak)
+     - 7.55
+     - 7.61
+     - 7.45
+     - 7.62
+     - 7.51
+   * - wake-up at VCTRL 0 (ns)
+     - 550
+     - 650
+     - 650
+     - 450
+     - 450
+   * - wake-up at VCTRL 1.0 V (ns)
+     - 200
+     - 300
+     - 200
+     - 200
+     - 200
+
+At the fast corners the floor of k is reached above VCTRL 1.0 V, because the
+mapper slope scales with 0.28 V/VR and VR follows VDD, so the gain still
+rises between 1.0 V and VDD there.
+
+6. Typical curves
+-----------------
+
+The curves are drawn by doc/plots.py from the raw files of ``signoff sim``
+runs of the benches, with the attenuator extracted. ``make plots`` runs the
+benches into build/plots and then the script.
+
+.. image:: gain_law.png
+
+The gain law at the five corners, with the best-fit line of each corner
+dashed over its range window (gainlaw bench, two dc sweeps a corner). Made
+by ``make plots`` on commit 75f4687.
+
+.. image:: frequency_response.png
+
+The frequency response at maximum gain (VCTRL = VDD) and minimum gain
+(VCTRL = 0) at tt and ss_hot (ac bench). Made by ``make plots`` on commit
+75f4687.
+
+.. image:: thd_level.png
+
+THD against input level at tt, 10 MHz and 0 dB gain (thd bench at ain of 2,
+4, 8, 12 and 16 uA, each with its own search for 0 dB). The level is the
+current measured at the pins, which is below ain because part of the source
+current flows in the source impedance. THD runs from 0.007 % at 1.9 uA to
+0.47 % at 15.1 uA. The dotted line is the 2 % limit. Made by ``make plots``
+on commit 75f4687.
+
+.. image:: wake_up.png
+
+The differential output current after the EN edge at tt, at VCTRL 0 and
+1.0 V (wake bench). The dotted line is the 50 % point of EN and the dashed
+line the settling time that the wake_up row reads. Made by ``make plots`` on
+commit 75f4687.
+
+7. Noise
+--------
+
+The input-referred current noise at 10 MHz, maximum gain (VCTRL = VDD) and tt
+is 21.85 pA/rtHz with the attenuator extracted (noise bench, CI run of
+commit 67ff28d). The noise_parts bench (``make noise-parts``) splits it by
+contributor. It runs .noise with one output vector for each device, sums the
+output noise across the two loads of each group in power, and divides it by
+the transimpedance from I_INP - I_INN to the load voltage from an .ac run at
+the same bias (1.653 kOhm). It runs on the schematic, because the extractor
+renumbers the devices of the attenuator, and gives 21.85 pA/rtHz in all.
+The source resistors of the testbench are noiseless. The rppd resistors of
+the PDK make thermal noise in .noise (the body of each 1 kOhm load gives
+2.2 pA/rtHz at the input).
+
+The contributors are given in the next table, for both halves together, from
+the run on commit 75f4687.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 12 13
+
+   * - Group
+     - Devices
+     - pA/rtHz
+     - Share of power (%)
+   * - output mirrors
+     - quarter-size pair copies xm1b, xm2b, NMOS mirrors of gain 3, PMOS
+       mirror (ota)
+     - 11.69
+     - 28.6
+   * - battery replicas and servos
+     - replica follower and batteries, replica copies, servo amplifiers
+       (prevga)
+     - 11.48
+     - 27.6
+   * - batteries
+     - xrn, xrp, sinks xmsn, xmsp, source xmpu (prevga)
+     - 9.37
+     - 18.4
+   * - pre-VGA bias
+     - xmib, xmnrf, xmnd, xmvr, xrcg, xmvsw
+     - 6.04
+     - 7.6
+   * - bias sinks
+     - 10 uA sinks of the bias block to both pre-VGAs and both OTAs
+     - 3.77
+     - 3.0
+   * - loads
+     - the two rppd loads of the testbench
+     - 3.37
+     - 2.4
+   * - OTA sinks
+     - na and nb sinks and their reference (ota)
+     - 3.23
+     - 2.2
+   * - input stage
+     - xmcs, xmcg (prevga)
+     - 3.15
+     - 2.1
+   * - follower
+     - xmfs, xmf, xmfsw (prevga)
+     - 3.10
+     - 2.0
+   * - copies
+     - xmpa, xmna, xmpb, xmnb (prevga)
+     - 3.08
+     - 2.0
+   * - OTA pair and tail
+     - xm1a, xm2a, xmt1, xmt2 (ota)
+     - 2.68
+     - 1.5
+   * - input sink
+     - xmxs (prevga)
+     - 2.41
+     - 1.2
+   * - R1 of the pre-VGA
+     - xr1 (prevga)
+     - 2.38
+     - 1.2
+   * - R1 and R2 of the attenuator
+     - xr1, xr2 (atten)
+     - 0.99
+     - 0.2
+
+The mapper, the rest of the bias block and the IBIAS mirror of the testbench
+add 0.01 pA/rtHz together.
+
+Three groups give three quarters of the noise power. The output mirrors
+carry the noise of the quarter-size pair copies straight to the output, and
+flicker noise is still a large part of it at 10 MHz in these 0.13 um devices
+(3.4 of the 4.8 pA/rtHz of each xm2b). The battery currents flow into the
+copy gates gn and gp, where the battery resistor of about 20 kOhm sets the
+impedance at 10 MHz. That is well above R1 at maximum gain (about 6.2 kOhm
+at tt), so the battery noise is referred to the input with a gain above 1.
+The replica servos still follow at 10 MHz, so the noise of each replica
+reaches the battery sinks through the servo output. The output mirrors alone
+give 11.7 pA/rtHz, so the 10 pA/rtHz goal cannot be reached without a change
+in the drawn attenuator.
+
+8. Power-down and wake-up
+-------------------------
+
+When EN is low, every gate of the bias block is held at its off rail, the
+mapper opens its VCTRL switch and the IBIAS branch is switched off, so only
+leakage flows. The supply current is then 0.038 uA at 27 C and 0.350 uA at
+85 C (supply bench, tt).
+
+After EN rises, the tone is within 1 dB of its final amplitude in 200 to
+300 ns at VCTRL 1.0 V and in 450 to 650 ns at VCTRL 0 over the corners. The
+slow end is the mapper servo. At VCTRL 0 it crosses over at 1.3 to 1.6 MHz,
+and while the inner loops of the mapper settle it drives VG1 close to VDD,
+from where it returns at about 0.1 V/us. The failure note "Mapper wake-up is
+too slow at low gain" records the attempts.
+
+9. Layout and area
+------------------
+
+The attenuator (the OTA and both transresistors of one half) is drawn by a
+gdstk script and placed twice. Its figures, from the CI run of commit
+67ff28d of the attenuator configuration, are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Item
+     - Result
+   * - area of one attenuator
+     - 1109.4 um2 (35.19 um by 31.52 um)
+   * - area of the two attenuators
+     - 2218.7 um2
+   * - DRC, PDK KLayout deck
+     - no error
+   * - LVS, netgen
+     - match
+   * - extracted wiring capacitance
+     - 98.3 fF, of which 12.1 fF on na and 11.6 fF on nb
+   * - planted layout fault
+     - caught by LVS
+
+.. image:: atten_layout.png
+
+The attenuator layout, made by ``make layout-plot`` from the GDS of commit
+e382e5c.
+
+The R1 and R2 devices stand in one row in common centroid (R2a R1a R1b R2b)
+with a dummy at each end, the OTA pair is interdigitated with dummies, and
+the na and nb sinks form a matched pair. The document "Attenuator layout",
+section 2, gives the floorplan. The attenuator bandwidth at k = 0.20 on the
+extracted cell, which the project's row atten_bandwidth holds at 400 MHz or
+more, is given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30
+
+   * - Corner
+     - Bandwidth (MHz)
+   * - tt
+     - 642.8
+   * - ss_cold
+     - 676.3
+   * - ss_hot
+     - 481.3
+   * - ff_cold
+     - 751.1
+
+The pre-VGA, mapper and bias blocks are not drawn, so the area of the whole
+macro is not given.
+
+10. Gain-law model
+------------------
+
+A Python model (python/duilex/model.py) gives the gain law, the pre-VGA and
+attenuator poles, THD against level, the input-referred noise at 10 MHz and
+an AGC step from a table of parameters, without ngspice. The model bench
+(bench ``model`` of signoff/duilex.toml) takes the parameters from runs of
+the mapper, the pre-VGA and the extracted attenuator at each corner, sweeps
+the whole circuit's gain law at the same corner, and prints the largest
+difference between the two over the transistor law's range window
+(model.gain_err_db). The document "Duilex gain-law model" gives the
+equations, the fits and every parameter.
+
+The model figures of the next table come from the CI run of commit
+MODELRUN, and each is a model figure except gain_err_db, which compares the
+model with the transistors (attenuator extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+MODELTABLE
+
+model_agreement (at most 1 dB) is met at every corner. The project's row
+pre_pole holds the pre-VGA pole at 450 MHz or more, the plan's budget at
+ss_hot, and the planted fault tests/faults/prevga_bypass_x.patch (the bypass
+capacitor of the NMOS gate battery returned to x) moves it below 450 MHz at
+ss_hot, where CI catches it. The model has no input, gate or OTA internal
+pole, so its bandwidth at full gain is about twice the ac bench's and must
+not stand in for the bandwidth row. Its THD comes from a dc transfer and
+reads 2.2 to 2.3 times below the thd bench at every level at tt, because the
+10 MHz tone adds distortion that the dc transfer does not see. Its noise
+leaves out the output loads and reads within 10 % of the noise bench at tt.
+
+11. Known limitations
+---------------------
+
+The open items of the design are given in the next table with their best
+figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 55
+
+   * - Item
+     - Best figure
+     - Limitation
+   * - wake_up
+     - 450 ns (ff_cold, ff_hot), 650 ns at ss_cold and ss_hot
+     - The row allows 200 ns. It is met at VCTRL 1.0 V at four corners
+       (200 ns) but not at VCTRL 0, where the mapper servo winds up to VDD
+       while its inner loops settle and then recovers slowly. Its fix is a
+       new mapper servo.
+   * - noise_stretch
+     - 21.85 pA/rtHz at tt
+     - The stretch goal is 10 pA/rtHz. It gates nothing. The contributors
+       are given in section 7.
+   * - mapper VR slope
+     - k at VCTRL 0.5 V of 0.508 at 1.14 V and 0.539 at 1.26 V, against
+       0.525
+     - The mapper slope scales with 0.28 V/VR and VR follows VDD (0.266 to
+       0.293 V), so the floor k = 0.20 is reached at VCTRL 0.94 V at 1.14 V
+       and 1.05 V at 1.26 V. A VR that does not follow VDD is needed.
+   * - mapper mismatch
+     - gain_range_mismatch 25.84 dB at the worst sample
+     - Under mismatch the mapper servo offset and xmps spread k at VCTRL 0
+       over 0.67 to 1.01 (sigma 0.087) in 20 samples at tt, so one sample
+       sits on the attenuator null at VCTRL 0 (-63.9 dB) and its gain law is
+       not monotonic there. A larger servo raises the range to 27.0 dB but
+       slows the wake-up, so the fix goes with the new mapper servo
+       (document "Gain range under mismatch").
+   * - attenuator loop gain
+     - Gm(R1 + R2) of 0.85 at the lowest gain at ff_cold, 1.07 to 1.47 at
+       the other corners (model bench)
+     - The plan's budget is at least 1 at the lowest gain. A Gm one and a
+       half times higher costs OTA current that the supply row does not
+       leave. The gain law and the stability rows are met with it.

@@ -100,6 +100,8 @@ in `doc/design_review.rst`, and each design failure met so far has a note in
 crossings of the ranges in `doc/crossings.rst` and the mismatch analysis of
 the gain range in `doc/mismatch.rst`.
 
+The datasheet, with the figures at every corner, the typical curves and the noise by contributor, is `doc/datasheet.rst`.
+
 ## 3. Tools
 
 The project needs the sign-off command `signoff`, which is installed on the
