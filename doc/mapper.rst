@@ -10,16 +10,20 @@ k = 0.85 - 0.65 VCTRL/1.0 V down to a floor of 0.20, which holds k at the
 end of the law for every VCTRL up to VDD. It drives VG2, the gate of every R2,
 to VDD.
 
-The ratio is set on a triode replica of the transresistor cell. One xres cell
-with its gate on VG2 carries a current I0 of 15 uA, and one xres cell with its
-gate on VG1 carries k I0. A servo amplifier drives VG1 until the two drops are
-equal, which makes R2/R1 = k. The drop is about 19 mV at tt and 31 mV at
-ss_hot, so the cells stay well inside triode. Both replica cells return to a
-node m, and a second loop holds the mean of the R2 cell terminals at VR. Each
-replica channel is therefore centred on VR, the same bias as the cells in the
-amplifier, and the chord resistance of the replica matches the small-signal
-resistance there. A replica with its return on VR and its drop above VR reads
-k about 0.009 low at VCTRL 1.0 V, which this centring removes.
+The ratio is set on triode replicas of the transresistor cell. A chain of
+three xres cells with their gates on VG2 carries a current I0 of 15 uA, and a
+chain of three cells with their gates on VG1 carries k I0. A servo amplifier
+drives VG1 until the two drops are equal, which makes R2/R1 = k. The chain
+triples the drop and the servo's error signal at the same current, so the
+servo offset matters three times less. The drop is about 52 mV at ss_cold and
+76 mV at ss_hot. Both chains return to a node m, and a second loop holds the
+mean of the R2 chain terminals at VR. Each chain is therefore centred on VR,
+the same bias as the cells in the amplifier, and its chord resistance matches
+the small-signal resistance there to within 0.002 in k at the floor. The
+centring amplifier uses two input pairs with their own tails, a2 against VR
+and m against VR, whose odd transfer puts the mean exactly on VR. A single
+pair with both terminals on one side weights the lower gate more, and at the
+drop of a chain of four cells it held the mean 19 mV above VR.
 
 VCTRL enters through an on-chip rppd resistor Rv of 0.82 MOhm and an NMOS
 switch into a node q3, which a third loop holds at VR. A resistor Rsk from q3
@@ -33,7 +37,9 @@ type. Hence
       = 0.20 + (8 R0/5) (1/Rsk + 1/Rv) - 0.65 (VCTRL/1.0 V)(0.28 V/VR)
 
 with Rv/Rsk = 2.57 and R0/Rv = 0.114, which gives 0.85 at VCTRL 0 and puts
-Ips at zero at VCTRL 1.0 V. Rv in this expression includes the 10 kOhm VCTRL
+Ips at zero at VCTRL 1.0 V. R0 is drawn 1 percent longer than this ratio
+(185.3 um), which centres k at VCTRL 0 against the small errors of the
+chained replica and the servo. Rv in this expression includes the 10 kOhm VCTRL
 source and the switch. The spread of rppd cancels in every term. The slope is
 referenced to VR, so it scales with 0.28 V/VR, while k at VCTRL 0 does not
 depend on VR.
@@ -55,12 +61,27 @@ because the 1.0 V in the law is an absolute voltage and the only references
 in the macro (VDD and VR) move by 5 percent with the supply. A VR that does
 not follow VDD, or a reference current from a bandgap, is needed.
 
-Every current that sets k is a PMOS copy with its drain within 10 mV of VR,
-built from 1 um fingers of one length. NMOS copies are kept out of the ratio,
-because an sg13_lv_nmos at 0.28 V drain changes its current by 0.5 to 0.9
-percent for 10 mV of drain voltage.
+Every current that sets k is a PMOS copy built from 1 um fingers of one
+length. The copies into the chains have their drains 26 to 37 mV above VR,
+while xmu and xmps sit at VR, but both ratios lose the same 0.26 percent and
+k does not move. NMOS copies are kept out of the ratio, because an
+sg13_lv_nmos at 0.28 V drain changes its current by 0.5 to 0.9 percent for
+10 mV of drain voltage.
+
+The gain of the replica seen from VG1 is the drop over the overdrive of the
+R1 cells, about five times higher at k = 0.20 than at k = 0.85. The servo's
+tail and half of each of its folded sinks are therefore copies of k I0 (half
+a pg finger and four pv fingers, 0.75 uA plus 4 Ips), so its gm follows k and
+its unity-gain frequency stays within 6 to 12 MHz over the law. The fixed
+part of the folded branch is 1 uA, and the sinks (2 um by 8 um) and loads
+(4 um by 2 um) are long because they set most of the servo offset at the low
+tail current of the floor. The output device xmo is 6 um by 0.5 um so that
+so1 recovers quickly when VG1 has run up to VDD.
 
 The four loops use folded-cascode amplifiers with PMOS inputs near 0.28 V.
+The sinks of the unit and VCTRL amplifiers carry 3 uA against their 2 uA
+tails, so the folded node cannot float up and kick the output through the
+compensation capacitor when the pair is fully steered at start-up.
 In the servo, VCTRL and unit loops the compensation capacitor returns to the
 folded node of the amplifier (current-buffer compensation). A plain Miller
 capacitor failed on the VCTRL loop, where xmps carries only a fraction of a
@@ -115,8 +136,11 @@ its difference over 0.82 MOhm (1.2 percent for 0 Ohm).
 The current from VDD is given in the next table, simulated at VCTRL 0.5 V and
 tt unless stated, on the circuit before the floor of k was built. The floor
 raised I0 from 12 to 15 uA and added the 3 uA floor source, and the mapper
-then draws 73.9 uA at tt (mapper testbench, commit 8a7ba2f). The branch currents other than the bias line and the total
-are from the circuit before the bias line was doubled. The copies of ib with a length other than that of the ib
+then drew 73.9 uA at tt. The replica chains, the servo whose tail follows k
+and the stronger inner amplifiers raise this to 77.9 uA (mapper testbench),
+and the whole circuit draws 1.200 mA at tt (supply testbench). The branch
+currents other than the bias line and the total are from the circuit before
+the bias line was doubled. The copies of ib with a length other than that of the ib
 diode carry 10 to 15 percent above their nominal value.
 
 .. list-table::
@@ -153,7 +177,7 @@ gate on vg2 and one on vg1, each driven by a 1 nA ac test current at its
 operating point. The results at the five corners are given in the following
 table (tt is 1.20 V and 27 C, ss 1.14 V, ff 1.26 V, cold -20 C, hot 85 C, with
 the worst resistors and capacitors at ss and the best at ff), from
-``signoff sim signoff/duilex.toml mapper`` on commit 8a7ba2f.
+``signoff sim signoff/duilex.toml mapper``.
 
 .. list-table::
    :header-rows: 1
@@ -176,94 +200,90 @@ the worst resistors and capacitors at ss and the best at ff), from
      -
      -
    * - tt
-     - 0.8467
-     - 0.5250
-     - 0.2040
-     - 0.2007
-     - 0.0040
-     - 1.106
-     - 0.745
+     - 0.8492
+     - 0.5248
+     - 0.2046
+     - 0.1981
+     - 0.0046
+     - 1.108
+     - 0.746
    * - ss_cold
-     - 0.8443
-     - 0.5230
-     - 0.2021
-     - 0.2007
-     - 0.0057
-     - 1.074
+     - 0.8497
+     - 0.5246
+     - 0.2022
+     - 0.1984
+     - 0.0022
+     - 1.076
      - 0.800
    * - ss_hot
-     - 0.8460
-     - 0.5255
+     - 0.8496
+     - 0.5250
      - 0.2051
-     - 0.2013
+     - 0.1973
      - 0.0051
-     - 1.063
+     - 1.065
      - 0.741
    * - ff_cold
-     - 0.8466
-     - 0.5248
-     - 0.2039
-     - 0.2005
-     - 0.0039
-     - 1.141
+     - 0.8487
+     - 0.5245
+     - 0.2043
+     - 0.1982
+     - 0.0043
+     - 1.142
      - 0.737
    * - ff_hot
-     - 0.8493
-     - 0.5267
-     - 0.2084
-     - 0.2007
-     - 0.0084
+     - 0.8488
+     - 0.5243
+     - 0.2090
+     - 0.1970
+     - 0.0090
      - 1.134
-     - 0.680
+     - 0.681
 
-k at VCTRL 1.0 V lies 0.004 to 0.008 above the floor, because xmps carries a
-few nA in weak inversion at the knee, where the VCTRL loop has little gain.
-Most of the error is the systematic offset of the servo. Its loop gain falls
-to 22 to 32 dB at VCTRL 0, where VG1 sits 60 to 120 mV below VDD and the
-output device leaves saturation.
+k_clamp_err is 0.0016 to 0.0030. k at VCTRL 1.0 V lies 0.002 to 0.009 above
+the floor, because xmps carries a few nA in weak inversion at the knee, where
+the VCTRL loop has little gain. k on the floor lies 0.002 to 0.003 below 0.20,
+which is the chord error of the three-cell chain at the floor.
 
-The loop gain of each loop was taken by double injection (voltage and current
-probe at one break) at VCTRL 0 and 1.0 V on the circuit before the bias line
-was doubled. The servo loop of the present circuit was taken again at the five
-corners by voltage injection at vg1r, which draws no current, with a dummy
-xres gate on vg1 in place of the replica. The other three loops were not run
-again. The servo was broken between vg1 and
-vg1r with the four R1 loads and 40 fF on vg1. The unit and VCTRL loops were
-broken at the amplifier input, and the centring loop at the amplifier output.
-The lowest phase margin over the five corners is given in the next table.
+The servo loop was taken by voltage injection at vg1r, which draws no
+current, with a dummy xres gate on vg1 in place of the replica chain, the four
+R1 loads and 40 fF on vg1. The unit and VCTRL loops were broken at the gate of
+the amplifier input on u and q3, and the centring loop at the gates on a2 and
+m together. The lowest phase margin at ss_cold and ss_hot is given in the next
+table. The other corners were not run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 18 18 20 22
+   :widths: 22 18 18 18 24
 
    * - Loop
      - PM at 0 V (deg)
+     - PM at 0.5 V (deg)
      - PM at 1.0 V (deg)
      - Unity gain (MHz)
-     - Gain margin (dB)
    * - servo, vg1
-     - 88.2 (ff_cold)
-     - 64.7 (ss_hot)
-     - 1.3 to 11
-     - not taken
+     - 69.4 (ss_hot)
+     - 56.5 (ss_hot)
+     - 58.2 (ss_hot)
+     - 6.2 to 12.2
    * - unit current, u
-     - 71.9
-     - 71.8 (ff_cold)
-     - 16 to 27
-     - 6.2 or more
+     - 71.0
+     - not taken
+     - 71.0
+     - 14 to 19
    * - VCTRL, q3
-     - 83.7
-     - 67.0 (ff_hot)
-     - 5.9 to 11.5
-     - 6.4 or more
+     - 51.2
+     - not taken
+     - 59.1
+     - 2.0 to 16
    * - centring, m
-     - 71.8
-     - 68.9 (ff_cold)
-     - 6.9 to 12.2
-     - 14.4 or more
+     - 58.4
+     - not taken
+     - 56.1
+     - 14 to 21
 
-At tt the servo has 89.3 deg at VCTRL 0 (1.39 MHz) and 70.8 deg at 1.0 V
-(8.7 MHz).
+In the whole circuit the stability testbench gives the servo 75.3 and
+72.2 deg at ss_cold and 71.8 and 63.5 deg at ss_hot, at VCTRL 0 and VDD.
 
 The wake-up is the time from the 50 percent point of the en edge until VG1
 stays within 5 mV of its value at 2.5 us, which is about 0.01 in k and 0.8 dB
@@ -278,74 +298,69 @@ are given in the next table.
      - At VCTRL 0 (ns)
      - At VCTRL 1.0 V (ns)
    * - tt
-     - 545
-     - 219
+     - 243
+     - 207
    * - ss_cold
-     - 618
-     - 288
-   * - ss_hot
-     - 540
-     - 230
-   * - ff_cold
-     - 516
+     - 137
      - 211
+   * - ss_hot
+     - 122
+     - 244
+   * - ff_cold
+     - 212
+     - 198
    * - ff_hot
-     - 504
-     - 190
+     - 202
+     - 196
 
-These are from the circuit with the floor of k (commit 8a7ba2f). Before the
-floor, with I0 at 12 uA, they were 687 and 238 ns at tt, and before the bias
-line was doubled 976 and 260 ns.
+With a single replica cell and a fixed servo tail they were 504 to 618 ns at
+VCTRL 0 and 190 to 288 ns at VCTRL 1.0 V.
 
 5. Limitations
 --------------
 
-The wake-up does not meet the 100 ns budget. The whole-circuit wake
-testbench of the last CI run (commit 67ff28d) reads 550 ns at VCTRL 0 and
-200 ns at VCTRL 1.0 V at tt, 650 and 300 ns at ss_cold, and 450 and 200 ns at
-ff_cold. On the first circuit it read 700 and 250 ns at tt. Three causes were
-found.
-
-- The servo is slow at VCTRL 0. A change of VG1 moves a1 by only 0.035 times
-  as much at k = 0.85, and the output device is in triode with VG1 64 to
-  116 mV below VDD, so the loop gain is 25 dB and the unity-gain frequency
-  1.3 to 1.6 MHz, a time constant of about 110 ns.
-- The servo winds up. While the centring and VCTRL loops settle, up to
-  180 ns after the en edge, a1 and a2 differ by tens of mV and the servo
-  drives VG1 to within 20 mV of VDD. From there it returns at about
-  0.1 V/us, because so1 must move 0.2 V on a small error.
-- The three inner loops settle 160 to 200 ns after the en edge.
-
-Doubling the bias line, which settles vbn, vcn and vcp in 25 ns instead of
-60 to 120 ns, is the only change kept. The following changes were simulated
-on the block testbench at tt, unless stated, and not kept. Wake-up times are
-given at VCTRL 0 and 1.0 V.
+The wake_up row is still missed. The whole-circuit wake testbench gives the
+figures in the next table. With an ideal source in place of the mapper, the
+rest of the circuit settles in 150 ns at ss_cold, so the mapper must hold VG1
+within about 5 mV from about 180 ns after the en edge.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 50
+   :widths: 22 26 26
 
-   * - Change
-     - Result
-   * - servo capacitor 4 um by 4 um instead of 8 um by 8 um
-     - servo PM 27.6 deg at VCTRL 1.0 V
-   * - servo capacitor 12 um by 12 um
-     - 240 and 341 ns at tt, 490 to 715 ns at VCTRL 0 at the other corners
-   * - output device 4 um by 0.5 um
-     - k_err_max 0.015
-   * - servo tail from copies of the k I0 source
-     - k_err_max 0.031
-   * - vg1 preset to VDD while en is low
-     - 1002 and 284 ns
-   * - vg1 preset to VDD and so1 to VSS while en is low
-     - 1525 and 453 ns
-   * - NMOS clamp from vdd to so1 with its gate on vg1
-     - 217 ns at VCTRL 0, but k at VCTRL 0 falls to 0.754
+   * - Corner
+     - At VCTRL 0 (ns)
+     - At VCTRL 1.0 V (ns)
+   * - tt
+     - 250
+     - 250
+   * - ss_cold
+     - 150
+     - 200
+   * - ss_hot
+     - 250
+     - 200
+   * - ff_cold
+     - 200
+     - 200
+   * - ff_hot
+     - 200
+     - 200
 
-A fix needs a servo whose loop gain does not collapse at k = 0.85 (for
-example a servo gm that scales with k while its offset is held), an
-anti-windup that draws no current in operation at every corner, and inner
-loops that settle within about 50 ns.
+The row allows 200 ns, so it is met at ss_cold, ff_cold and ff_hot and missed
+by one half period of the tone at tt and ss_hot. Before the rework it read 450
+to 650 ns at VCTRL 0 and 200 to 300 ns at VCTRL 1.0 V.
+
+The remaining delay is servo wind-up. While the inner loops start, the R1
+chain is off, a1 sits at VDD and the servo drives VG1 to within 10 mV of VDD
+60 to 75 ns after the en edge, with so1 near 0.1 V. The servo then needs 120
+to 150 ns to bring so1 back to its operating point. An anti-windup on so1
+must keep its leakage at the operating point below about 20 nA at every
+corner, because the servo gm at the floor is about 10 uS. The attempts are
+recorded in the failure report on the mapper wake-up.
+
+The VCTRL loop has 51 deg at VCTRL 0, with its capacitor at 10 um square and
+3 uA sinks.
 
 The floor of k is built as in section 1. The upper clamp at 0.90 is not
 reached for VCTRL at or above 0 V.
@@ -354,9 +369,12 @@ VCTRL is a resistive input and not a gate input. A gate input must force
 VCTRL onto a resistor node, and at 1.0 V on a 1.14 V supply its PMOS driver
 has 0.14 V and cannot be copied to better than a few percent.
 
-Under mismatch the servo's offset and the spread of xmps move k at VCTRL 0
-over 0.67 to 1.01 in 20 samples at tt, which sets the worst gain range under
-mismatch (doc/mismatch.rst).
+Under mismatch, 20 seeded samples of the mapper testbench at tt put k at
+VCTRL 0 between 0.771 and 0.970 (sigma 0.052) and k at VCTRL 1.0 V between
+0.175 and 0.254 (sigma 0.022). The single-cell replica with a fixed servo tail
+gave 0.676 to 0.997 (sigma 0.107) and 0.155 to 0.301 (sigma 0.041) on the same
+seeds. The gain_range_mismatch row reads 27.24 dB in its worst sample
+(Gain range under mismatch, section 1).
 
 6. Testbench
 ------------

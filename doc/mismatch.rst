@@ -195,16 +195,25 @@ The change, against the present mapper, is:
 6. Decision
 -----------
 
-The circuit keeps the present servo, and gain_range_mismatch stays met with
-1.7 dB of margin (25.66 dB at its worst sample). The servo change is not
-taken now, because it slows the wake-up, which is an open row, and leaves
-mapper_law with no margin at ff_hot. The spread of k under mismatch stays on
-the pending list (mapper_mismatch). In one of the 20 samples k reaches 1.006
-at VCTRL 0, so the gain there sits on the null of the attenuator
-(-63.9 dB) and the law is not monotonic near VCTRL 0 in that sample, which
-the gain_monotonic row does not see because it runs without mismatch. The
-new mapper servo must bring the offset below about 0.5 mV, or raise the
-replica drop.
+Sections 1 to 5 describe the mapper with one replica cell a side. The
+mapper now has a chain of three xres cells a side, so the replica drop is
+52 to 76 mV at the same I0 and a servo offset moves k a third as much. Its
+servo sinks (2 um by 8 um) and loads (4 um by 2 um) are long for offset,
+and its tail follows k I0 (document "Replica control mapper"). With it,
+``signoff sim signoff/duilex.toml gainlaw --corner tt -j 2`` on the 20
+fixed-seed samples gave a worst gain_range_mismatch of 27.24 dB (sample 20),
+against 25.66 dB before, and every sample is monotonic from 0 to VDD. The
+gain at VCTRL 0 spreads from -38.7 to -21.4 dB over the samples. On 20
+seeded decks of the mapper block testbench, k at VCTRL 0 spreads from 0.771
+to 0.970 (sigma 0.052), against 0.676 to 0.997 (sigma 0.107) for the
+one-cell mapper on the same seeds, and k at VCTRL 1.0 V from 0.175 to 0.254
+(sigma 0.022). Those decks are scratch copies of the block testbench,
+because signoff runs the mapper bench without samples, so their draws
+differ from the whole-circuit samples.
+
+No sample now reaches the attenuator null, so the spread of k under
+mismatch is no longer an open item. The figure of the sign-off run is in
+the README.
 
 7. Commands
 -----------

@@ -3,11 +3,13 @@
 * Replica control mapper, VCTRL to VG1
 * ------------------------------------------------------------------------------
 * A triode replica of R2 (gate vg2) carries I0 from a2 and a replica of R1
-* (gate vg1r) carries k I0 from a1, both down to m. The servo drives vg1 until
-* a1 equals a2, so R2/R1 = k. A centring loop holds the mean of a2 and m at
-* vr, so each replica channel sits on VR and its chord resistance matches the
-* small-signal R of the cells in the amplifier. Every current that sets k is a
-* PMOS copy whose drain sits within 10 mV of vr.
+* (gate vg1r) carries k I0 from a1, both down to m. Each replica is a chain of
+* three xres cells, so the drop and the servo's error signal are three times
+* those of one cell at the same I0. The servo drives vg1 until a1 equals a2, so
+* R2/R1 = k. A centring loop holds the mean of a2 and m at vr, so each chain is
+* centred on VR and its chord resistance matches the small-signal R of the
+* cells in the amplifier. Every current that sets k is a PMOS copy from the
+* same 1 um finger.
 *
 * I0 = 5 VR/R0 and k I0 = VR/R0 + 8 Ips with Ips = VR/Rsk + (VR - VCTRL)/Rv,
 * all three rppd, so k = 0.85 - 0.65 (VCTRL/1.0 V)(0.28 V/VR). Rppd spread
@@ -16,15 +18,21 @@
 * VR/R0 = 0.20 I0 once Ips reaches zero (VCTRL 1.0 V at VR 0.28 V). Above it
 * xmps is off and q3 rises, so any leftover slope lowers k.
 *
+* The servo tail and half of each servo sink copy k I0 (one finger of pg at
+* half width, four fingers of pv), so the servo gm follows k while the replica
+* gain follows 1/k. The unity-gain frequency then stays within 6 to 12 MHz
+* over the law, where a fixed tail gave 2 to 14 MHz.
+*
 * node levels       ss_cold          ss_hot
 *   u, q3, vr       0.280            0.280
-*   a1, a2          0.287            0.290
-*   m               0.273            0.270
+*   a1, a2          0.306            0.317
+*   m               0.254            0.241
 *   pg              0.61             0.65
-*   pv              0.62 to 0.69     0.67 to 0.76
-*   nm              0.47 to 0.44     0.45 to 0.40
-*   so1             0.64 to 0.66     0.69 to 0.71
-*   vg1             1.077 to 0.799   1.066 to 0.739
+*   pv              0.62 to 0.80     0.67 to 0.89
+*   nm              0.49 to 0.46     0.48 to 0.43
+*   so1             0.61 to 0.63     0.66 to 0.69
+*   akn             0.35 to 0.26     0.31 to 0.19
+*   vg1             1.076 to 0.800   1.065 to 0.741
 *   vg2             1.14             1.14
 *   vbn, vcn, vcp   0.44 0.51 0.19   0.41 0.53 0.15
 *   ib              0.55             0.58
@@ -62,22 +70,27 @@ xmcp   vcp  vcp  vdd  vdd  sg13_lv_pmos w=1u   l=4u   as=0.34p ad=0.34p ps=2.68u
 
 * ------------------------------------------------------------------------------
 * unit current VR/R0, 3 uA, I0 is five times this
+* R0 is 1 percent longer than the law's nominal ratio, which centres k at
+* VCTRL 0 against the copy and servo errors of the chained replica.
 xmu    u    pg   vdd  vdd  sg13_lv_pmos w=2u   l=0.5u ng=2  as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xr0    u    vss  vss  rppd w=0.5u l=183.5u
+xr0    u    vss  vss  rppd w=0.5u l=185.3u
 xmpgoff pg  en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * folded cascode holding u at vr, pair gm/ID 27 at 1 uA
+* The sinks carry 3 uA against the 2 uA tail. With equal currents the folded
+* node floated up whenever the pair steered fully at start-up and kicked the
+* output through the compensation capacitor.
 xa1t   a1t  ib   vdd  vdd  sg13_lv_pmos w=0.8u l=0.5u as=0.27p ad=0.27p ps=2.28u pd=2.28u
 xa1p1  a1f1 u    a1t  a1t  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xa1p2  a1f2 vr   a1t  a1t  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xa1s1  a1f1 vbn  vss  vss  sg13_lv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xa1s2  a1f2 vbn  vss  vss  sg13_lv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xa1s1  a1f1 vbn  vss  vss  sg13_lv_nmos w=1.5u l=2u   as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xa1s2  a1f2 vbn  vss  vss  sg13_lv_nmos w=1.5u l=2u   as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xa1c1  a1h1 vcn  a1f1 vss  sg13_lv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xa1c2  pg   vcn  a1f2 vss  sg13_lv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xa1l1  a1g1 a1h1 vdd  vdd  sg13_lv_pmos w=2u   l=1u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xa1l2  a1g2 a1h1 vdd  vdd  sg13_lv_pmos w=2u   l=1u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xa1k1  a1h1 vcp  a1g1 vdd  sg13_lv_pmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xa1k2  pg   vcp  a1g2 vdd  sg13_lv_pmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xa1l1  a1g1 a1h1 vdd  vdd  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xa1l2  a1g2 a1h1 vdd  vdd  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xa1k1  a1h1 vcp  a1g1 vdd  sg13_lv_pmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xa1k2  pg   vcp  a1g2 vdd  sg13_lv_pmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xc1    u    a1f2 cap_cmim w=10u l=10u
 
 * ------------------------------------------------------------------------------
@@ -96,23 +109,23 @@ xrsk   q3   vss  vss  rppd w=0.5u l=633.9u
 xmps   q3   pv   vdd  vdd  sg13_lv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpvoff pv  en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* folded cascode holding q3 at vr, pair gm/ID 27 at 1 uA
+* folded cascode holding q3 at vr, pair gm/ID 27 at 1 uA, 3 uA sinks
 xa3t   a3t  ib   vdd  vdd  sg13_lv_pmos w=0.8u l=0.5u as=0.27p ad=0.27p ps=2.28u pd=2.28u
 xa3p1  a3f1 q3   a3t  a3t  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xa3p2  a3f2 vr   a3t  a3t  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xa3s1  a3f1 vbn  vss  vss  sg13_lv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xa3s2  a3f2 vbn  vss  vss  sg13_lv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xa3s1  a3f1 vbn  vss  vss  sg13_lv_nmos w=1.5u l=2u   as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xa3s2  a3f2 vbn  vss  vss  sg13_lv_nmos w=1.5u l=2u   as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xa3c1  a3h1 vcn  a3f1 vss  sg13_lv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xa3c2  pv   vcn  a3f2 vss  sg13_lv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xa3l1  a3g1 a3h1 vdd  vdd  sg13_lv_pmos w=2u   l=1u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xa3l2  a3g2 a3h1 vdd  vdd  sg13_lv_pmos w=2u   l=1u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xa3k1  a3h1 vcp  a3g1 vdd  sg13_lv_pmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xa3k2  pv   vcp  a3g2 vdd  sg13_lv_pmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xa3l1  a3g1 a3h1 vdd  vdd  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xa3l2  a3g2 a3h1 vdd  vdd  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xa3k1  a3h1 vcp  a3g1 vdd  sg13_lv_pmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xa3k2  pv   vcp  a3g2 vdd  sg13_lv_pmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * The compensation caps of u, q3 and vg1 return to the folded node, not to the
 * amplifier output. A plain Miller cap with the small current of xmps near the
 * top of the law puts its right-half-plane zero inside the loop and the loop
 * rings.
-xc3    q3   a3f2 cap_cmim w=16u l=16u
+xc3    q3   a3f2 cap_cmim w=10u l=10u
 
 * ------------------------------------------------------------------------------
 * replica, 1 um fingers so that the copies ratio exactly
@@ -120,17 +133,25 @@ xmi0   a2   pg   vdd  vdd  sg13_lv_pmos w=10u  l=0.5u ng=10 as=3.4p  ad=3.4p  ps
 xmik   a1   pv   vdd  vdd  sg13_lv_pmos w=8u   l=0.5u ng=8  as=2.72p ad=2.72p ps=16.7u pd=16.7u
 * k floor, 0.20 I0, the same two fingers as the unit source
 xmfl   a1   pg   vdd  vdd  sg13_lv_pmos w=2u   l=0.5u ng=2  as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrep2  a2   m    vg2  vss  xres
-xrep1  a1   m    vg1r vss xres
+xrep2a a2   r2a  vg2  vss  xres
+xrep2b r2a  r2b  vg2  vss  xres
+xrep2c r2b  m    vg2  vss  xres
+xrep1a a1   r1a  vg1r vss  xres
+xrep1b r1a  r1b  vg1r vss  xres
+xrep1c r1b  m    vg1r vss  xres
 xmm    m    nm   vss  vss  sg13_lv_nmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmnmoff nm  enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* centring loop, mean of a2 and m held at vr, split pair gm/ID 28
-xamt   amt  ib   vdd  vdd  sg13_lv_pmos w=0.8u l=0.5u as=0.27p ad=0.27p ps=2.28u pd=2.28u
-xamp1a amf1 a2   amt  amt  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xamp1b amf1 m    amt  amt  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xamp2a amf2 vr   amt  amt  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xamp2b amf2 vr   amt  amt  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* centring loop, mean of a2 and m held at vr
+* Two pairs with their own tails, a2 against vr and m against vr. The odd
+* transfer of each pair puts the mean exactly on vr for any drop. A single
+* split pair weighted the lower gate more and sat 19 mV off at a 107 mV drop.
+xamta  amta ib   vdd  vdd  sg13_lv_pmos w=1.2u l=2u   as=0.41p ad=0.41p ps=3.08u pd=3.08u
+xamtb  amtb ib   vdd  vdd  sg13_lv_pmos w=1.2u l=2u   as=0.41p ad=0.41p ps=3.08u pd=3.08u
+xamp1a amf1 a2   amta amta sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xamp2a amf2 vr   amta amta sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xamp1b amf1 m    amtb amtb sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xamp2b amf2 vr   amtb amtb sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xams1  amf1 vbn  vss  vss  sg13_lv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xams2  amf2 vbn  vss  vss  sg13_lv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xamc1  amh1 vcn  amf1 vss  sg13_lv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -139,25 +160,37 @@ xaml1  amg1 amh1 vdd  vdd  sg13_lv_pmos w=2u   l=1u   as=0.68p ad=0.68p ps=4.68u
 xaml2  amg2 amh1 vdd  vdd  sg13_lv_pmos w=2u   l=1u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xamk1  amh1 vcp  amg1 vdd  sg13_lv_pmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xamk2  nm   vcp  amg2 vdd  sg13_lv_pmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcm    m    nm   cap_cmim w=16u l=16u
+xcm    m    nm   cap_cmim w=10u l=10u
 
 * ------------------------------------------------------------------------------
-* servo, a1 against a2, pair gm/ID 29 at 2 uA, wide for offset
-xast   ast  ib   vdd  vdd  sg13_lv_pmos w=1.6u l=0.5u as=0.54p ad=0.54p ps=3.88u pd=3.88u
-xasp1  asf1 a2   ast  ast  sg13_lv_pmos w=20u  l=1u   as=6.8p  ad=6.8p  ps=40.7u pd=40.7u
-xasp2  asf2 a1   ast  ast  sg13_lv_pmos w=20u  l=1u   as=6.8p  ad=6.8p  ps=40.7u pd=40.7u
-xass1  asf1 vbn  vss  vss  sg13_lv_nmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xass2  asf2 vbn  vss  vss  sg13_lv_nmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* servo, a1 against a2
+* tail and half sinks from k I0 copies, 0.75 uA plus four Ips
+xastf  ast  pg   vdd  vdd  sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xastk  ast  pv   vdd  vdd  sg13_lv_pmos w=4u   l=0.5u ng=4  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xakf   akn  pg   vdd  vdd  sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xakk   akn  pv   vdd  vdd  sg13_lv_pmos w=4u   l=0.5u ng=4  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xakd   akn  akn  vss  vss  sg13_lv_nmos w=8u   l=4u   as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xaknoff akn enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* pair, load and sinks, 1 uA folded branch, long sinks and loads for offset
+xasp1  asf1 a2   ast  ast  sg13_lv_pmos w=8u   l=1u   as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xasp2  asf2 a1   ast  ast  sg13_lv_pmos w=8u   l=1u   as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xass1  asf1 vbn  vss  vss  sg13_lv_nmos w=2u   l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xass2  asf2 vbn  vss  vss  sg13_lv_nmos w=2u   l=8u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xask1m asf1 akn  vss  vss  sg13_lv_nmos w=4u   l=4u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xask2m asf2 akn  vss  vss  sg13_lv_nmos w=4u   l=4u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xasc1  ash1 vcn  asf1 vss  sg13_lv_nmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xasc2  so1  vcn  asf2 vss  sg13_lv_nmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xasl1  asg1 ash1 vdd  vdd  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xasl2  asg2 ash1 vdd  vdd  sg13_lv_pmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xask1  ash1 vcp  asg1 vdd  sg13_lv_pmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xask2  so1  vcp  asg2 vdd  sg13_lv_pmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xasl1  asg1 ash1 vdd  vdd  sg13_lv_pmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xasl2  asg2 ash1 vdd  vdd  sg13_lv_pmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xask1  ash1 vcp  asg1 vdd  sg13_lv_pmos w=8u   l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xask2  so1  vcp  asg2 vdd  sg13_lv_pmos w=8u   l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmso1off so1 en  vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* output stage, 4 uA, wide for headroom with vg1 near vdd, sink at vbn density
-xmo    vg1  so1  vdd  vdd  sg13_lv_pmos w=16u  l=1u   as=5.44p ad=5.44p ps=32.7u pd=32.7u
+* output stage, 4 uA
+* A small gate on so1 recovers faster after vg1 has run up to vdd during the
+* start of the inner loops.
+xmo    vg1  so1  vdd  vdd  sg13_lv_pmos w=6u   l=0.5u as=2.04p ad=2.04p ps=12.7u pd=12.7u
 xmos   vg1  vbn  vss  vss  sg13_lv_nmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmvg1off vg1 enb vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcs    vg1  asf2 cap_cmim w=8u l=8u

@@ -5,27 +5,40 @@ Mapper wake-up is too slow at low gain
 ----------
 
 The wake_up row allows 200 ns from the EN edge until a 10 MHz tone is
-within 1 dB of its final gain. In the whole circuit at tt the tone at
-VCTRL 1.0 V settles in about 250 ns and the tone at VCTRL 0 in 700 to
-1100 ns. The mapper block bench gives vg1 within 5 mV of its final value
-686 ns after EN at VCTRL 0 and 238 ns at VCTRL 1.0 V (tt), and 626 to 783 ns
-at VCTRL 0 over the other corners. The mapper budget is 100 ns.
+within 1 dB of its final gain. Before the changes of section 4 the
+whole-circuit wake testbench read 450 to 650 ns at VCTRL 0 (650 ns at ss_cold
+and ss_hot) and 200 to 300 ns at VCTRL 1.0 V. The mapper block testbench gave
+vg1 within 5 mV of its final value 504 to 618 ns after EN at VCTRL 0 and 190
+to 288 ns at VCTRL 1.0 V. With an ideal source in place of the mapper, which
+steps vg1 to its final value at the EN edge, the rest of the circuit settles
+in 150 ns at ss_cold at both controls, so the mapper must hold vg1 within
+about 5 mV of its final value from about 180 ns after EN.
 
 2. Cause
 --------
 
-At VCTRL 0 the R1 replica moves only 0.035 V per volt of vg1, and the
-servo output device is in triode because vg1 sits 64 to 116 mV below VDD.
-The servo loop there has about 25 dB of gain and crosses over at 1.3 to
-1.6 MHz, a time constant near 110 ns. While the inner loops of the mapper
-settle, up to about 180 ns after EN, the servo also drives vg1 to within
-about 20 mV of VDD, and it returns at about 0.1 V/us.
+At VCTRL 0 the single-cell R1 replica moved only 0.035 V per volt of vg1, and
+the servo output device is in triode because vg1 sits 64 to 116 mV below VDD.
+The servo loop there had about 25 dB of gain and crossed over at 1.3 to
+2.1 MHz. Its tail current was fixed, so the same loop crossed over at 14 MHz
+at VCTRL 1.0 V, where the replica gain is about five times higher, and a
+faster servo was not stable at the top of the law.
+
+The inner loops also settled late. The folded-cascode sinks of the unit,
+VCTRL and centring amplifiers carried the same current as the tail, so a fully
+steered pair at start-up let the folded node float up and kick the output
+through the compensation capacitor. The VCTRL node q3 can only be pulled down
+by Rsk and Rv, which with the 16 um square capacitor took about 100 ns, and
+the 16 um square Miller capacitor of the centring loop slewed for 100 ns.
+While the inner loops settle the R1 replica is off, a1 sits at VDD and the
+servo drives vg1 to within 10 mV of VDD. It then returns as fast as so1 can
+climb back to its operating point.
 
 3. Attempts
 -----------
 
-The following changes were simulated on the mapper block bench at tt and
-the whole-circuit wake bench. None meets the row.
+The following changes were simulated by an earlier circuit on the mapper block
+testbench at tt and on the whole-circuit wake testbench. None met the row.
 
 =============================================== ==========================================
 Change                                          Result
@@ -41,10 +54,71 @@ the same, and the servo output preset to VSS    1525 and 453 ns
 NMOS anti-windup clamp on vg1                   217 ns at VCTRL 0, but k falls to 0.754
 =============================================== ==========================================
 
+The next table lists the candidates of the present rework in order, each
+building on the one before unless stated. Mapper figures are from the block
+testbench at ss_cold and ss_hot, wake-up figures at VCTRL 0 and 1.0 V, and
+loop figures from a loop-gain run opened at vg1r.
+
+=============================================== ==========================================
+Change                                          Result
+=============================================== ==========================================
+1. each replica a chain of four xres cells      servo 8 to 9 MHz at VCTRL 0 and vg1 wake
+                                                388 and 272 ns, but k_err_max 0.019 and
+                                                0.029 (the split-pair centring sat 19 mV
+                                                above VR at a 107 mV drop) and negative
+                                                phase margin at VCTRL 0.5 and 1.0 V
+2. chains of three cells, centring by two       mean held on VR, 4.3 to 4.6 MHz at
+   pairs with own tails, servo pair 8 um by     VCTRL 0, phase margin 10 and -12 deg at
+   1 um, sinks 4 um by 4 um                     VCTRL 1.0 V (34 MHz)
+3. servo tail from copies of k I0               60 to 66 deg at 1.0 V, but k_err_max 0.028
+                                                (folded branch at 5 uA, so1 cascode out
+                                                of saturation)
+4. servo sinks a fixed 2 uA plus half the       k_err_max within 0.01, 5.5 to 6.1 MHz at
+   tail through a mirror                        VCTRL 0, 41 deg at 1.0 V (ss_hot); vg1
+                                                wake 548 and 318 ns at ss_cold
+5. unit and VCTRL sinks 3 uA, their             vg1 wake 234 and 153 ns at ss_cold
+   capacitors and the centring capacitor 10 um
+   square
+6. servo tail floor halved to 0.75 uA           60 to 63 deg at 1.0 V; wake row 300 and
+                                                200 ns (ss_cold), 350 and 200 ns (ss_hot);
+                                                k_err_max 0.0155 at ff_hot
+7. amplifier loads scaled with their branch     centring still 3.6 mV below VR at ff_hot
+   currents, servo cascodes 8 um
+8. servo load mirror at the current density     k_err_max 0.0072 to 0.0089; vg1 wake 187
+   of xmo, centring amplifier back to 2 uA      to 289 ns and 141 to 204 ns
+9. xmo 6 um by 0.5 um with its load mirror at   7.0 MHz at VCTRL 0, 67 deg or more; vg1
+   the same density                             wake 95 to 252 ns; k at VCTRL 0 0.840
+10. R0 1 percent longer                         k_err_max 0.0020 to 0.0084; wake row 200,
+                                                250 and 250 ns at ss_cold, ss_hot and
+                                                ff_cold; gain_range_mismatch 16.6 dB
+                                                (servo offset up to 42 mV in one sample)
+11. servo sinks 2 um by 8 um at 1 uA, loads     kept; k_err_max 0.0022 to 0.0090,
+    4 um by 2 um, tail mirror 8 um by 4 um      servo 56.5 deg or more, worst
+                                                gain_range_mismatch 27.24 dB
+12. as 11 with the servo tail floor at 1.5 uA   39 deg at VCTRL 1.0 V (ss_hot), dropped
+=============================================== ==========================================
+
 4. Fix
 ------
 
-Not fixed. The row stays on the pending list with its best figure. A
-servo that keeps its gain at VCTRL 0, for example one that senses the
-replica currents instead of the drop across a replica whose resistance
-hardly moves with vg1, is the next candidate.
+The kept circuit is candidate 11. It cuts the wake-up at VCTRL 0 from 450 to
+650 ns to 150 to 250 ns and meets the row at ss_cold, ff_cold and ff_hot, but
+the row is still missed at tt and ss_hot (250 ns), one half period of the tone
+too late. The remaining delay is the servo wind-up while the R1 replica is
+off: vg1 runs to VDD 60 to 75 ns after EN, so1 falls to about 0.1 V, and the
+servo needs a further 120 to 150 ns to bring so1 back. An anti-windup that
+acts on so1 must hold its leakage at the operating point below about 20 nA at
+every corner, and no such clamp has been built yet. The row stays on the
+pending list with 250 ns.
+
+The whole-circuit wake testbench gives the figures in the next table.
+
+========== ==================== =====================
+Corner     At VCTRL 0 (ns)      At VCTRL 1.0 V (ns)
+========== ==================== =====================
+tt         250                  250
+ss_cold    150                  200
+ss_hot     250                  200
+ff_cold    200                  200
+ff_hot     200                  200
+========== ==================== =====================

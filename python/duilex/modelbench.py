@@ -317,16 +317,18 @@ cw_vg1 vg1   0     40f
 
 .control
 set num_threads=1
-save v(vcs) v(vg1) v(vg2) v(xmap.a1) v(xmap.a2) v(xmap.m) @n.xmap.xmi0.nsg13_lv_pmos[ids] @n.xmap.xmik.nsg13_lv_pmos[ids] @n.xmap.xmfl.nsg13_lv_pmos[ids]
+save v(vcs) v(vg1) v(vg2) v(xmap.a1) v(xmap.a2) v(xmap.m) v(xmap.r1a) v(xmap.r1b) v(xmap.r2a) v(xmap.r2b) @n.xmap.xmi0.nsg13_lv_pmos[ids] @n.xmap.xmik.nsg13_lv_pmos[ids] @n.xmap.xmfl.nsg13_lv_pmos[ids]
 dc vc 0 {top} {step}
 let control = v(vcs)
 settype notype control
 let current_r2 = abs(@n.xmap.xmi0.nsg13_lv_pmos[ids])
 let current_r1 = abs(@n.xmap.xmik.nsg13_lv_pmos[ids]) + abs(@n.xmap.xmfl.nsg13_lv_pmos[ids])
 let drop_r2 = v(xmap.a2) - v(xmap.m)
-settype notype current_r1 current_r2 drop_r1 drop_r2
 let drop_r1 = v(xmap.a1) - v(xmap.m)
-write mapper.raw control v(vg1) v(vg2) current_r1 current_r2 drop_r1 drop_r2
+let cell_r2 = v(xmap.r2a) - v(xmap.r2b)
+let cell_r1 = v(xmap.r1a) - v(xmap.r1b)
+settype notype current_r1 current_r2 drop_r1 drop_r2 cell_r1 cell_r2
+write mapper.raw control v(vg1) v(vg2) current_r1 current_r2 drop_r1 drop_r2 cell_r1 cell_r2
 .endc
 """
 
@@ -507,12 +509,18 @@ def run_mapper(corner, vr):
              MAPPER.format(vdd=text(corner.vdd), vr=text(vr), top=text(corner.vdd),
                            step=text(corner.vdd / LAW_STEPS)))
     plot, = plots(corner.folder / "mapper.raw", 1, "real")
-    drop_r1, drop_r2 = plot.vector("drop_r1"), plot.vector("drop_r2")
-    if np.any(drop_r1 <= 0) or np.any(drop_r2 <= 0):
+    drops = [plot.vector(name) for name in ("drop_r1", "drop_r2", "cell_r1", "cell_r2")]
+    if any(np.any(drop <= 0) for drop in drops):
         raise BenchError("a mapper replica carries no drop")
-    g1 = plot.vector("current_r1") / drop_r1
-    g2 = plot.vector("current_r2") / drop_r2
-    return Mapper(plot.vector("control"), g1 / g2, plot.vector("v(vg1)"), plot.vector("v(vg2)"), g1, g2)
+    current_r1, current_r2 = plot.vector("current_r1"), plot.vector("current_r2")
+
+    # k is the ratio of the two chains, which the servo sets. beta and VTH
+    # come from the middle cell of each chain, which sits on VR as the
+    # amplifier's cells do.
+    k = (current_r1 / drops[0]) / (current_r2 / drops[1])
+    g1 = current_r1 / drops[2]
+    g2 = current_r2 / drops[3]
+    return Mapper(plot.vector("control"), k, plot.vector("v(vg1)"), plot.vector("v(vg2)"), g1, g2)
 
 
 class Prevga(NamedTuple):
