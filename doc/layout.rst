@@ -12,11 +12,12 @@ script in every CI run and is never committed.
 
 .. image:: atten_layout.png
 
-The picture is made by ``make layout-plot`` (layout/plot.py) from the GDS of
-commit e382e5c.
+The picture is made by ``make layout-plot`` (layout/plot.py) from the GDS
+that the script writes.
 
-The cell is 35.19 um by 31.52 um, 1109.4 um2 (``make layout``, and
-atten.area_um2 of ``signoff run signoff/atten.toml``).
+The cell is 45.39 um by 31.52 um, 1430.9 um2 (``make layout``, and
+atten.area_um2 of ``signoff run signoff/atten.toml``). The PMOS row, with
+the 13.6 um wide pair island, sets the width.
 
 2. Floorplan
 ------------
@@ -41,12 +42,15 @@ Matching sets the order within each row, as given in the next table.
        every terminal on vss, na or nb on the left of every device
      - k = R2/R1 sets the gain and the mapper replica assumes equal cells
    * - OTA pair xm1a, xm2a
-     - interdigitated A A B B B B A A in one diffusion, a dummy at each end
-       with its gate, source and drain on tail
+     - 24 fingers of 4 um in one diffusion, in drain-sharing finger pairs
+       A B B A A B B A A B B A, a dummy at each end with its gate, source
+       and drain on tail
      - pair offset moves na and nb
    * - output copies xm1b, xm2b
-     - beside the pair, in the same tail well
-     - they copy the pair's current
+     - six fingers of 4 um as A B B A A B, beside the pair in the same tail
+       well
+     - they copy the pair's current, and their difference is a DC error at
+       out
    * - na and nb sinks xmna, xmnb
      - A B B A
      - their difference is a DC error on na and nb
@@ -55,9 +59,11 @@ Matching sets the order within each row, as given in the next table.
      - the gain of 3 comes from the count of equal units
 
 na and nb run side by side and have equal length. The extraction gives them
-12.1 fF and 11.6 fF of wiring capacitance, of which 3.5 fF lies between
-them, and ina and inb add 9.4 fF and 7.0 fF where the level above ties them
-to na and nb (``signoff extract signoff/atten.toml atten``).
+19.9 fF and 18.1 fF of wiring capacitance, of which 5.2 fF lies between
+them, and ina and inb add 15.1 fF and 11.9 fF where the level above ties
+them to na and nb (``signoff extract signoff/atten.toml atten``). Most of
+the rise over the first drawing is the length of the drain straps across
+the wider pair.
 
 Every port of the subcircuit is a labelled pin on metal in the top cell, ina
 and inb included, so that the stab bench can open the attenuator loop on the
@@ -83,10 +89,10 @@ vg2.
 4. Results
 ----------
 
-``signoff run signoff/atten.toml`` on commit e382e5c ended SIGNOFF PASS with
-no DRC error, an LVS match, 98.3 fF of extracted wiring capacitance in all,
-and the layout fault caught. The attenuator bandwidth on the extracted cell
-is given in the next table.
+``signoff run signoff/atten.toml`` with the 48 um pair ended SIGNOFF PASS
+with no DRC error, an LVS match of 30 devices and 12 ports, 124.9 fF of
+extracted wiring capacitance in all, and the layout fault caught. The
+attenuator bandwidth on the extracted cell is given in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -95,12 +101,12 @@ is given in the next table.
    * - Corner
      - Bandwidth at k = 0.20 (MHz)
    * - tt
-     - 642.8
+     - 838.6
    * - ss_cold
-     - 676.3
+     - 1115.9
    * - ss_hot
-     - 481.3
+     - 759.3
    * - ff_cold
-     - 751.1
+     - 875.3
 
 The figures of the final CI run are in the README.

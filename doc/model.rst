@@ -57,7 +57,7 @@ gives the source and the fit of each parameter.
      - beta of the R1 cell over beta of the R2 cell, each from its
        conductance at the two VG1 levels of VCTRL 0 and VDD
    * - gm_pre, g_x, c_x
-     - pre-VGA half with vr, vg1, ib and the copy outputs from sources, a
+     - pre-VGA half with vr, vg1 and the copy outputs from sources, a
        Norton input as in the harness and a test current at x
      - g_x is i_x/v_x less 1/R1 at 1 MHz, c_x its imaginary part over
        32 to 316 MHz, gm_pre the copy current over the pin current times
@@ -78,6 +78,13 @@ gives the source and the fit of each parameter.
    * - in_pre, in_att
      - .noise of the pre-VGA and the attenuator at 10 MHz, VCTRL = VDD
      - output noise over the block's gain, times sqrt(2) for the two halves
+
+Each block run takes its reference current from the bias block, with
+20 uA into IBIAS, as the whole circuit does, so a slip in a bias line moves
+the block's parameters. The bias block's own VR buffer and x loop run on a
+node of their own, and VR comes from a source at the whole circuit's VR.
+The beta and VTH of the replica are read on the middle cell of each
+three-cell chain, which sits on VR as the amplifier's cells do.
 
 The attenuator fit uses R1 and R2 as the model computes them and not the
 cells' own, so that g_n and gm_att carry what the transresistor law leaves

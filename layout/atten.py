@@ -399,12 +399,18 @@ def build():
         Island("tail",  "p", 4165, 500, ["vdd", "tail"] * 6 + ["vdd"], ["ib"] * 12, rail="vdd"),   # xmt1, xmt2
     ]
 
-    # xm1a (A) and xm2a (B) in A A B B B B A A, with a dummy at each end
-    pair_strips = ["tail", "tail", "na", "tail", "nb", "tail", "nb", "tail", "na", "tail", "tail"]
-    pair_gates = ["tie", "ina", "ina", "inb", "inb", "inb", "inb", "ina", "ina", "tie"]
+    # xm1a (A) and xm2a (B) in finger pairs A B B A A B B A A B B A, with a dummy at each end
+    drains, gates = {"A": "na", "B": "nb"}, {"A": "ina", "B": "inb"}
+    pair_units = "ABBAABBAABBA"
+    pair_strips = ["tail"] + [net for unit in pair_units for net in ("tail", drains[unit])] + ["tail", "tail"]
+    pair_gates = ["tie"] + [gates[unit] for unit in pair_units for _ in range(2)] + ["tie"]
+
+    # xm1b (A) and xm2b (B) as A B B A A B
+    copies_strips = ["d1", "tail", "d2", "tail", "d1", "tail", "d2"]
+    copies_gates = ["ina", "inb", "inb", "ina", "ina", "inb"]
     tail_well = [
         Island("pair",   "p", 4000, 130, pair_strips, pair_gates, far="ina"),                      # xm1a, xm2a
-        Island("copies", "p", 4000, 130, ["d1", "tail", "d2"], ["ina", "inb"], far="ina",
+        Island("copies", "p", 4000, 130, copies_strips, copies_gates, far="ina",
                gap=1600, reach=600),                                                               # xm1b, xm2b
     ]
 

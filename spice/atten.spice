@@ -9,9 +9,9 @@
 *
 * node levels, whole circuit at VCTRL 1.0 V, signal off
 *                   ss_cold      ss_hot
-*   na, nb          0.25, 0.24   0.25, 0.25
+*   na, nb          0.25, 0.25   0.25, 0.25
 *   vr              0.26         0.26
-*   vg1             0.77         0.70
+*   vg1             0.79         0.73
 *   vg2             1.14         1.14
 
 .subckt atten vdd vss na nb ina inb vr vg1 vg2 ib en out

@@ -12,9 +12,10 @@
 *
 * node levels, whole circuit at VCTRL 1.0 V, signal off
 *                   ss_cold      ss_hot
-*   na, nb          0.25, 0.24   0.25, 0.25
-*   tail            0.82         0.77
-*   out             0.60         0.60
+*   na, nb          0.25, 0.25   0.25, 0.25
+*   tail            0.78         0.71
+*   d1, d2          0.51         0.46
+*   out             0.59         0.60
 
 .subckt ota vdd vss ina inb na nb ib en out
 
@@ -31,13 +32,16 @@ xmsr   nbias ib  vdd  vdd  sg13_lv_pmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u
 xmsd   nbias nbias vss vss sg13_lv_nmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmsoff nbias enb vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* pair, gm/ID 14 at 50 uA, bulk on tail
-xm1a   na   ina  tail tail sg13_lv_pmos w=16u  l=0.13u ng=4 as=5.44p ad=5.44p ps=32.7u pd=32.7u
-xm2a   nb   inb  tail tail sg13_lv_pmos w=16u  l=0.13u ng=4 as=5.44p ad=5.44p ps=32.7u pd=32.7u
+* pair, gm/ID 20 at 50 uA, bulk on tail
+* The pair is wide and in moderate inversion because its gm sets the loop
+* gain Gm (R1 + R2) at VCTRL 0, which is lowest at ff_cold. Its gate adds
+* about 12 fF to na and nb.
+xm1a   na   ina  tail tail sg13_lv_pmos w=48u  l=0.13u ng=12 as=16.3p ad=16.3p ps=96.7u pd=96.7u
+xm2a   nb   inb  tail tail sg13_lv_pmos w=48u  l=0.13u ng=12 as=16.3p ad=16.3p ps=96.7u pd=96.7u
 
 * output copies, quarter size
-xm1b   d1   ina  tail tail sg13_lv_pmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm2b   d2   inb  tail tail sg13_lv_pmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm1b   d1   ina  tail tail sg13_lv_pmos w=12u  l=0.13u ng=3 as=4.08p ad=4.08p ps=24.7u pd=24.7u
+xm2b   d2   inb  tail tail sg13_lv_pmos w=12u  l=0.13u ng=3 as=4.08p ad=4.08p ps=24.7u pd=24.7u
 
 * sinks on na and nb, 50 uA, long for output resistance
 xmna   na   nbias vss vss  sg13_lv_nmos w=10u  l=2u ng=2   as=3.4p  ad=3.4p  ps=20.7u pd=20.7u

@@ -303,10 +303,10 @@ MAPPER = """
 vdd    vdd   0     {vdd}
 ven    en    0     {vdd}
 vr     vr    0     {vr}
-ib     ib    0     10u
 vc     vcs   0     0
 rc     vcs   vctrl 10k
-xmap   vdd 0 vctrl vr ib en vg1 vg1 vg2 mapper
+xmap   vdd 0 vctrl vr ib ena vg1 vg1 vg2 mapper
+{bias}
 
 * vg1 load, four R1 cells and wire
 xload1 vr    vr    vg1  0    xres
@@ -337,10 +337,10 @@ vdd    vdd   0     {vdd}
 ven    en    0     {vdd}
 vr     vr    0     {vr}
 vg1    vg1   0     {vg1_first}
-iib    ib    0     10u
 voa    oa    0     {vr} ac 0
 vob    ob    0     {vr}
-xpre   vdd 0 in vr vg1 ib en oa ob xcm x vshn vshn vshp vshp prevga
+xpre   vdd 0 in vr vg1 ib ena oa ob xcm x vshn vshn vshp vshp prevga
+{bias}
 
 * x held at vr by a slow bench loop on xcm in place of the common-mode loop,
 * open above a few uHz so that it leaves the differential response alone. The
@@ -402,10 +402,10 @@ ATTEN = """
 vdd    vdd   0     {vdd}
 ven    en    0     {vdd}
 vr     vr    0     {vr}
-ib     ib    0     10u
 vg1    vg1   0     {vg1_first}
 vg2    vg2   0     {vdd}
-xdut   vdd 0 na nb na nb vr vg1 vg2 ib en out atten
+xdut   vdd 0 na nb na nb vr vg1 vg2 ib ena out atten
+{bias}
 
 * one equal current into na and into nb, Norton sources of 50 kOhm to vr
 vcm    cm    0     {vr}
@@ -440,6 +440,24 @@ set appendwrite
 {cells}
 .endc
 """
+
+# The block's reference current comes from the bias block, as in the whole
+# circuit, so that a fault in its line moves the parameters. The bias block's
+# own VR and x loop run on a node of their own, and its other sinks draw
+# from vdd.
+BIAS = """
+ibias  vdd   ibias 20u
+xbias  vdd 0 ibias en ena vrb vrb {pp} {pn} {op} {on} {map} vrb vrb xcmb bias
+"""
+
+
+def bias(pin):
+    sinks = dict(pp="vdd", pn="vdd", op="vdd", on="vdd", map="vdd")
+    if pin not in sinks:
+        raise BenchError(f"the bias block has no sink ib_{pin}")
+    sinks[pin] = "ib"
+    return BIAS.format(**sinks).strip()
+
 
 ATTEN_SETTING = """
 alter vg1 dc = {vg1}
@@ -506,7 +524,7 @@ class Mapper(NamedTuple):
 
 def run_mapper(corner, vr):
     simulate(corner, "mapper", "mapper law with VR at the corner's VR",
-             MAPPER.format(vdd=text(corner.vdd), vr=text(vr), top=text(corner.vdd),
+             MAPPER.format(vdd=text(corner.vdd), vr=text(vr), top=text(corner.vdd), bias=bias("map"),
                            step=text(corner.vdd / LAW_STEPS)))
     plot, = plots(corner.folder / "mapper.raw", 1, "real")
     drops = [plot.vector(name) for name in ("drop_r1", "drop_r2", "cell_r1", "cell_r2")]
@@ -536,7 +554,7 @@ def run_prevga(corner, vr, settings, r1):
     blocks = "".join(PREVGA_SETTING.format(vg1=text(vg1), index=index)
                      for index, vg1 in enumerate(settings))
     simulate(corner, "prevga", "pre-VGA, one half, neighbours as sources",
-             PREVGA.format(vdd=text(corner.vdd), vr=text(vr), vg1_first=text(settings[0]),
+             PREVGA.format(vdd=text(corner.vdd), vr=text(vr), vg1_first=text(settings[0]), bias=bias("pp"),
                            ctail=text(0.66 * corner.vdd), settings=blocks,
                            noise_hz=text(NOISE_HZ)))
     admittance, transfer, node, copy = [], [], [], []
@@ -585,7 +603,7 @@ def run_atten(corner, vr, settings):
                      for index, vg1 in enumerate(settings))
     cells = "".join(ATTEN_CELLS.format(gate=text(gate), spot=text(SPOT_HZ)) for gate in settings)
     simulate(corner, "atten", "attenuator, extracted, driven as by the pre-VGA copies",
-             ATTEN.format(vdd=text(corner.vdd), vr=text(vr), vg1_first=text(settings[0]),
+             ATTEN.format(vdd=text(corner.vdd), vr=text(vr), vg1_first=text(settings[0]), bias=bias("op"),
                           settings=blocks, cells=cells, noise_hz=text(NOISE_HZ)))
     responses = [plots(corner.folder / f"atten_{index}.raw", 1, "complex")[0]
                  for index in range(len(settings))]
