@@ -356,8 +356,11 @@ chain is off, a1 sits at VDD and the servo drives VG1 to within 10 mV of VDD
 60 to 75 ns after the en edge, with so1 near 0.1 V. The servo then needs 120
 to 150 ns to bring so1 back to its operating point. An anti-windup on so1
 must keep its leakage at the operating point below about 20 nA at every
-corner, because the servo gm at the floor is about 10 uS. The attempts are
-recorded in the failure report on the mapper wake-up.
+corner, because the servo gm at the floor is about 10 uS. At VCTRL 1.0 V the
+start of the VCTRL loop adds to the delay. The folded node a3f2 rises while
+vbn is still low and drags q3 below VR through xc3 when it falls back, and the
+loop then sends a burst of Ips into the R1 replica. The attempts are recorded
+in the failure report on the mapper wake-up.
 
 The VCTRL loop has 51 deg at VCTRL 0, with its capacitor at 10 um square and
 3 uA sinks.

@@ -98,18 +98,76 @@ Change                                          Result
 12. as 11 with the servo tail floor at 1.5 uA   39 deg at VCTRL 1.0 V (ss_hot), dropped
 =============================================== ==========================================
 
+Candidates 13 to 18 build on candidate 11. Their vg1 wake-up figures are from
+a transient-only copy of the mapper testbench at tt, ss_cold and ss_hot, where
+candidate 11 gives 244, 181 and 121 ns at VCTRL 0 and 207, 211 and 244 ns at
+VCTRL 1.0 V. The wake row figures are from the whole-circuit testbench, given
+at VCTRL 0 and 1.0 V, and k_err_max is from the mapper testbench.
+
+=============================================== ==========================================
+Change                                          Result
+=============================================== ==========================================
+13. so1 anti-windup: a third of xmo into a      vg1 wake 163, 145 and 115 ns at VCTRL 0,
+    4 uA sink on vbn, the excess through an     so1 held at 0.63 V at tt (0.18 V before);
+    NMOS diode into so1, trip near 12 uA in     226, 220 and 261 ns at VCTRL 1.0 V;
+    xmo                                         k_err_max 0.021 at ff_hot
+14. as 13 with an NMOS diode from a1 to a2      vg1 wake 142, 175 and 129 ns, and 218,
+                                                199 and 251 ns; k_err_max 0.021 at ff_hot
+15. as 14 with a start-up hold of the VCTRL     wake row 150/150 (tt), 200/200 (ss_cold
+    loop, pv at VDD and a3f2 at VSS until a     and ss_hot), 150/250 (ff_cold), 100/200
+    copy of vbn beats an ib pull-up             (ff_hot); k_err_max 0.0022 to 0.0058 at
+                                                the other corners but 0.022 at ff_hot,
+                                                where k_clamp_err is 0.0102
+16. as 15 without the a1 diode                  vg1 wake 153, 139 and 130 ns, and 139,
+                                                188 and 212 ns; wake row 200/200 at
+                                                ss_cold; k_err_max 0.022 at ff_hot
+17. as 15 with q3 switched to vr in place of    wake row 200/200 (tt), 150/150 (ss_cold),
+    the a3f2 hold                               150/250 (ff_cold); q3 follows the
+                                                start-up dip of VR down to 0.1 V;
+                                                k_err_max 0.021 at ff_hot
+18. as 17 with 37 fF on rdy for a later         200/250 (tt), 200/200 (ss_cold), 150/250
+    release                                     (ff_cold); rdy falls slowly and the
+                                                switch opens before pv is released
+=============================================== ==========================================
+
 4. Fix
 ------
 
 The kept circuit is candidate 11. It cuts the wake-up at VCTRL 0 from 450 to
 650 ns to 150 to 250 ns and meets the row at ss_cold, ff_cold and ff_hot, but
 the row is still missed at tt and ss_hot (250 ns), one half period of the tone
-too late. The remaining delay is the servo wind-up while the R1 replica is
-off: vg1 runs to VDD 60 to 75 ns after EN, so1 falls to about 0.1 V, and the
-servo needs a further 120 to 150 ns to bring so1 back. An anti-windup that
-acts on so1 must hold its leakage at the operating point below about 20 nA at
-every corner, and no such clamp has been built yet. The row stays on the
-pending list with 250 ns.
+too late. The row stays on the pending list with 250 ns.
+
+At VCTRL 0 the remaining delay is the servo wind-up while the R1 replica is
+off. vg1 runs to VDD 60 to 75 ns after EN, so1 falls to about 0.1 V, and the
+servo needs a further 120 to 150 ns to bring so1 back. The anti-windup of
+candidate 13 limits the current of xmo instead of the level of so1, so its
+trip follows the output device at every corner. It held so1 at 0.63 V at tt
+and removed this delay.
+
+At VCTRL 1.0 V the delay has a second cause in the VCTRL loop. While vbn is
+still rising the tail current of the VCTRL amplifier and the charge of Rv lift
+the folded node a3f2, and q3 follows it through xc3. Once the sinks are up,
+a3f2 falls back and drags q3 about 80 mV below VR. The loop answers with a
+burst of Ips of close to 1 uA between 50 and 110 ns after EN. Eight times
+this current enters a1, and vg1 follows a k of about 0.6 up to 1.05 V before
+it comes back. With ideal sources holding pv at VDD and a3f2 at VSS for 25 ns
+after EN, candidate 14 gave a vg1 wake-up of 141 ns at both controls at tt
+on the mapper testbench. Candidate 15 builds this hold from transistors and
+met the row at tt, ss_cold, ss_hot and ff_hot.
+
+Two problems stopped candidate 15. At ff_cold the row reads 250 ns at VCTRL
+1.0 V. VR is 0.293 V there, so Ips at 1.0 V is about 37 nA instead of zero.
+q3 is left about 0.1 V above VR when the hold releases a3f2, and it can only
+relax through Rsk and Rv (about 60 ns), so Ips arrives 160 ns after EN. At
+ff_hot every candidate from 13 on misses mapper_law with k_err_max of 0.021 to
+0.022, because the clamp diode xmcl is reverse biased with zero VGS and 0.82 V
+across it and leaks into so1. Without xmcl, candidate 15 gave 0.0101 at
+ff_hot, and without the a3f2 hold as well 0.0090, the figure of candidate 11.
+A clamp whose gate is pulled below its source at the operating point, and a
+hold whose gate is driven to VSS, are needed before this approach can be
+kept. No candidate was better than candidate 11 on every row, so
+candidate 11 stays.
 
 The whole-circuit wake testbench gives the figures in the next table.
 

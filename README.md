@@ -100,7 +100,10 @@ in `doc/design_review.rst`, and each design failure met so far has a note in
 crossings of the ranges in `doc/crossings.rst` and the mismatch analysis of
 the gain range in `doc/mismatch.rst`.
 
-The datasheet, with the figures at every corner, the typical curves and the noise by contributor, is `doc/datasheet.rst`.
+The datasheet, with the figures at every corner, the typical curves and the
+noise by contributor, is `doc/datasheet.rst`. The Python model of the gain
+law, its parameters from block runs and its agreement with the transistors
+are described in `doc/model.rst`.
 
 ## 3. Tools
 
@@ -124,7 +127,11 @@ The following two commands set up and run the work on a fresh machine.
 doc/atten_layout.png. `make blocks` runs the mapper, pre-VGA and bias block
 benches at tt, `make acnodes` the node-by-node response at ss_hot,
 `make crossings` every block bench at the crossings of the ranges, and
-`make gmid` regenerates the gm/ID table. CI runs `.ci/run`, which installs
+`make gmid` regenerates the gm/ID table. `make model-sweeps` runs the model
+bench at the five corners, the model's full control sweep from each corner's
+parameters and the thd bench at five input levels (`doc/model.rst`),
+`make plots` redraws the datasheet curves and `make noise-parts` splits the
+noise by contributor. CI runs `.ci/run`, which installs
 what it uses, calls `make check` and prints the pending list. The
 specification asks for no digital logic, because EN is a static level.
 
@@ -133,7 +140,7 @@ specification asks for no digital logic, because EN is a static level.
 | `spice/`         | one subcircuit a block |
 | `bench/`         | ngspice decks, one a bench, and the shared bench harness |
 | `layout/`        | gdstk script of the attenuator and its picture |
-| `python/duilex/` | raw-file reader and the measurements that the benches call |
+| `python/duilex/` | raw-file reader, the measurements that the benches call, the gain-law model and its bench |
 | `tests/`         | pytest cases, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/`       | configurations, locked limits and pending list |
 | `crossings/`     | configurations with the crossed corners, outside CI |
