@@ -438,19 +438,19 @@ commit 75f4687.
 --------
 
 The input-referred current noise at 10 MHz, maximum gain (VCTRL = VDD) and tt
-is 21.85 pA/rtHz with the attenuator extracted (noise bench, CI run of
-commit 67ff28d). The noise_parts bench (``make noise-parts``) splits it by
-contributor. It runs .noise with one output vector for each device, sums the
-output noise across the two loads of each group in power, and divides it by
-the transimpedance from I_INP - I_INN to the load voltage from an .ac run at
-the same bias (1.653 kOhm). It runs on the schematic, because the extractor
-renumbers the devices of the attenuator, and gives 21.85 pA/rtHz in all.
-The source resistors of the testbench are noiseless. The rppd resistors of
-the PDK make thermal noise in .noise (the body of each 1 kOhm load gives
-2.2 pA/rtHz at the input).
+is 19.16 pA/rtHz with the attenuator extracted (noise bench, ``signoff sim``
+at tt on the circuit with the long battery sinks). The noise_parts bench
+(``make noise-parts``) splits it by contributor. It runs .noise with one
+output vector for each device, sums the output noise across the two loads of
+each group in power, and divides it by the transimpedance from I_INP - I_INN
+to the load voltage from an .ac run at the same bias (1.870 kOhm). It runs on
+the schematic, because the extractor renumbers the devices of the
+attenuator, and gives 19.16 pA/rtHz in all. The source resistors of the
+testbench are noiseless. The rppd resistors of the PDK make thermal noise in
+.noise.
 
 The contributors are given in the next table, for both halves together, from
-the run on commit 75f4687.
+the ``signoff sim`` run of the noise_parts bench at tt on the same circuit.
 
 .. list-table::
    :header-rows: 1
@@ -463,76 +463,80 @@ the run on commit 75f4687.
    * - output mirrors
      - quarter-size pair copies xm1b, xm2b, NMOS mirrors of gain 3, PMOS
        mirror (ota)
-     - 11.69
-     - 28.6
+     - 9.98
+     - 27.1
    * - battery replicas and servos
      - replica follower and batteries, replica copies, servo amplifiers
        (prevga)
-     - 11.48
-     - 27.6
+     - 9.23
+     - 23.2
    * - batteries
      - xrn, xrp, sinks xmsn, xmsp, source xmpu (prevga)
-     - 9.37
-     - 18.4
+     - 7.54
+     - 15.5
    * - pre-VGA bias
      - xmib, xmnrf, xmnd, xmvr, xrcg, xmvsw
-     - 6.04
-     - 7.6
+     - 6.58
+     - 11.8
    * - bias sinks
      - 10 uA sinks of the bias block to both pre-VGAs and both OTAs
-     - 3.77
-     - 3.0
-   * - loads
-     - the two rppd loads of the testbench
-     - 3.37
-     - 2.4
-   * - OTA sinks
-     - na and nb sinks and their reference (ota)
-     - 3.23
-     - 2.2
+     - 4.25
+     - 4.9
    * - input stage
      - xmcs, xmcg (prevga)
      - 3.15
-     - 2.1
+     - 2.7
+   * - OTA sinks
+     - na and nb sinks and their reference (ota)
+     - 3.07
+     - 2.6
    * - follower
      - xmfs, xmf, xmfsw (prevga)
-     - 3.10
-     - 2.0
+     - 3.06
+     - 2.6
+   * - loads
+     - the two rppd loads of the testbench
+     - 2.98
+     - 2.4
    * - copies
      - xmpa, xmna, xmpb, xmnb (prevga)
-     - 3.08
-     - 2.0
+     - 2.90
+     - 2.3
    * - OTA pair and tail
      - xm1a, xm2a, xmt1, xmt2 (ota)
-     - 2.68
-     - 1.5
+     - 2.42
+     - 1.6
    * - input sink
      - xmxs (prevga)
      - 2.41
-     - 1.2
+     - 1.6
    * - R1 of the pre-VGA
      - xr1 (prevga)
-     - 2.38
-     - 1.2
+     - 2.36
+     - 1.5
    * - R1 and R2 of the attenuator
      - xr1, xr2 (atten)
-     - 0.99
+     - 0.92
      - 0.2
 
 The mapper, the rest of the bias block and the IBIAS mirror of the testbench
 add 0.01 pA/rtHz together.
 
-Three groups give three quarters of the noise power. The output mirrors
+Four groups give three quarters of the noise power. The output mirrors
 carry the noise of the quarter-size pair copies straight to the output, and
-flicker noise is still a large part of it at 10 MHz in these 0.13 um devices
-(3.4 of the 4.8 pA/rtHz of each xm2b). The battery currents flow into the
-copy gates gn and gp, where the battery resistor of about 20 kOhm sets the
+flicker noise is still a large part of it at 10 MHz in these 0.13 um
+devices. The battery currents flow into the copy gates gn and gp, where the
+battery resistor of 20 kOhm and its 20 um square bypass capacitor set the
 impedance at 10 MHz. That is well above R1 at maximum gain (about 6.2 kOhm
 at tt), so the battery noise is referred to the input with a gain above 1.
-The replica servos still follow at 10 MHz, so the noise of each replica
-reaches the battery sinks through the servo output. The output mirrors alone
-give 11.7 pA/rtHz, so the 10 pA/rtHz goal cannot be reached without a change
-in the drawn attenuator.
+The replica servos cross over well above 10 MHz (26 to 63 MHz at ss_hot and
+ss_cold, stab bench), so the noise of each replica reaches the battery sinks
+through the servo output. The pre-VGA bias reaches the input through the
+input source xmcs and through the reference currents of both replica
+copies. Without the output mirrors the rest gives 16.35 pA/rtHz, so the
+10 pA/rtHz goal cannot be reached without a change in the drawn attenuator.
+The failure note "Pre-VGA noise at 10 MHz is above its stretch goal"
+records the changes that were tried in the pre-VGA.
 
 8. Power-down and wake-up
 -------------------------

@@ -15,6 +15,10 @@
 * The level above ties vshnr to vshn and vshpr to vshp, which closes the two
 * servo loops, and brings x out to the common-mode loop in the bias block.
 *
+* The battery currents and their noise flow into the copy gates, where the
+* battery resistor and its bypass set the impedance at 10 MHz. The sinks are
+* therefore long for a low gm, and the bypass capacitors are 20 um square.
+*
 * node levels, whole circuit at VCTRL 1.0 V, signal off
 *                   ss_cold      ss_hot
 *   in              0.84         0.79
@@ -24,7 +28,7 @@
 *   gn              0.73         0.68
 *   gp              0.55         0.61
 *   oa, ob          0.25, 0.24   0.25, 0.25
-*   copy currents   37, 41 uA    37, 40 uA
+*   copy currents   37, 40 uA    37, 40 uA
 
 .subckt prevga vdd vss in vr vg1 ib en oa ob xcm x vshn vshnr vshp vshpr
 
@@ -58,16 +62,16 @@ xmf    fd   x    s    s    sg13_lv_pmos w=8u   l=0.13u ng=2  as=2.72p ad=2.72p p
 xmfsw  fd   en   vss  vss  sg13_lv_nmos w=4u   l=0.13u       as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmsoff s    en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* nmos gate battery, about 9 uA in 20 kOhm
+* nmos gate battery, about 9 uA in 20 kOhm, sink at L 2 um for a low gm
 xrn    s    gn   vss  rppd w=0.5u l=38u
-xcn    s    gn   cap_cmim w=10u l=10u
-xmsn   gn   vshn vss  vss  sg13_lv_nmos w=2u   l=1u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcn    s    gn   cap_cmim w=20u l=20u
+xmsn   gn   vshn vss  vss  sg13_lv_nmos w=2u   l=2u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* pmos gate battery, 15 uA up, servo sink down
+* pmos gate battery, 15 uA up, servo sink down, sink at L 2 um
 xrp    s    gp   vss  rppd w=0.5u l=38u
-xcp    s    gp   cap_cmim w=14u l=14u
+xcp    s    gp   cap_cmim w=20u l=20u
 xmpu   gp   ib   vdd  vdd  sg13_lv_pmos w=6u   l=0.5u        as=2.04p ad=2.04p ps=12.7u pd=12.7u
-xmsp   gp   vshp vss  vss  sg13_lv_nmos w=4u   l=1u          as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmsp   gp   vshp vss  vss  sg13_lv_nmos w=4u   l=2u          as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ------------------------------------------------------------------------------
 * copies to na (oa) and nb (ob), 40 uA each, fingers as wide as the replica's
@@ -84,10 +88,10 @@ xmfr   fdr  vr   sr   sr   sg13_lv_pmos w=8u   l=0.13u ng=2  as=2.72p ad=2.72p p
 xmfrsw fdr  en   vss  vss  sg13_lv_nmos w=4u   l=0.13u       as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmsroff sr  en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrnr   sr   gnr  vss  rppd w=0.5u l=38u
-xmsnr  gnr  vshnr vss vss  sg13_lv_nmos w=2u   l=1u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsnr  gnr  vshnr vss vss  sg13_lv_nmos w=2u   l=2u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrpr   sr   gpr  vss  rppd w=0.5u l=38u
 xmpur  gpr  ib   vdd  vdd  sg13_lv_pmos w=6u   l=0.5u        as=2.04p ad=2.04p ps=12.7u pd=12.7u
-xmspr  gpr  vshpr vss vss  sg13_lv_nmos w=4u   l=1u          as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmspr  gpr  vshpr vss vss  sg13_lv_nmos w=4u   l=2u          as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * nmos replica copy against 10 uA from above
 xmnr   rn   gnr  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -101,20 +105,23 @@ xrrp   rp   vr   vss  rppd w=0.5u l=38u
 
 * ------------------------------------------------------------------------------
 * servo amplifiers, 5 uA each
+* The mirror loads run at the current density of the sinks, so the servo
+* outputs sit near the mirror diode voltage. They are short to keep the mirror
+* pole above the loop crossover, and xccn and xccp scale with the sink gm.
 xmstn  stn  ib   vdd  vdd  sg13_lv_pmos w=2u   l=0.5u        as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmsan  san  vr   stn  stn  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmsbn  vshn rn   stn  stn  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmsln  san  san  vss  vss  sg13_lv_nmos w=1u   l=1u          as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmson  vshn san  vss  vss  sg13_lv_nmos w=1u   l=1u          as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xccn   vshn vss  cap_cmim w=14u l=14u
+xmsln  san  san  vss  vss  sg13_lv_nmos w=0.5u l=1u          as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmson  vshn san  vss  vss  sg13_lv_nmos w=0.5u l=1u          as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xccn   vshn vss  cap_cmim w=12.3u l=12.3u
 xmoffn vshn enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 xmstp  stp  ib   vdd  vdd  sg13_lv_pmos w=2u   l=0.5u        as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmsap  sap  vr   stp  stp  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmsbp  vshp rp   stp  stp  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmslp  sap  sap  vss  vss  sg13_lv_nmos w=1u   l=1u          as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmsop  vshp sap  vss  vss  sg13_lv_nmos w=1u   l=1u          as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xccp   vshp vss  cap_cmim w=28u l=28u
+xmslp  sap  sap  vss  vss  sg13_lv_nmos w=0.5u l=1u          as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsop  vshp sap  vss  vss  sg13_lv_nmos w=0.5u l=1u          as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xccp   vshp vss  cap_cmim w=24.5u l=24.5u
 xmoffp vshp enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * local enable inverter
