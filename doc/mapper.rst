@@ -90,6 +90,29 @@ inside the loop. The centring loop
 keeps a plain Miller capacitor, because its output device carries about 20 uA
 and the same capacitor on the folded node left it with 14 deg.
 
+Two start-up aids keep the wake-up within 200 ns. While the inner loops start,
+the R1 chain is off, a1 runs to VDD and the servo would drive so1 down to
+about 0.1 V, from where it took 120 to 150 ns to recover. A sense copy of the
+output device xmo, a third of its width, works against a 4 uA sink, so its
+drain scl trips when xmo carries about 12 uA, three times its operating
+current, at every corner. scl then lifts so1 through an NMOS source follower
+from VDD. At the operating point scl sits 0.6 V below so1 and the follower
+leaks nothing into the servo output. A diode from a1 to a2 keeps a1 within
+one VGS of a2 while the chain is off, and it sits at zero volts at balance.
+
+The VCTRL loop is held at start-up. A node rdy is precharged while en is low
+and falls once a copy of vbn beats a weak pull-up, 30 to 40 ns after en. Until
+then the folded node a3f2 is held at VSS, because the amplifier tail reaches it
+before its sinks and q3 would follow it through the compensation capacitor.
+rdy also starts a 2 uA ramp on a 6 um square capacitor, and pv is held at VDD
+and q3 switched to vr until the ramp has fallen, 52 to 76 ns after en, by
+which time VR has recovered from the dip of the bias start-up. q3 is therefore
+released at VR with Ips at zero, and the loop only has to pull it up. The
+switch on q3 opens one inverter after pv is released, so q3 is never free
+while pv is held. Every hold device is driven from an inverter, so its gate
+sits at VSS after start-up. A second NMOS in the switch, gated by en, keeps vr
+free of Rsk while the mapper is off.
+
 2. Ports
 --------
 
@@ -137,8 +160,9 @@ The current from VDD is given in the next table, simulated at VCTRL 0.5 V and
 tt unless stated, on the circuit before the floor of k was built. The floor
 raised I0 from 12 to 15 uA and added the 3 uA floor source, and the mapper
 then drew 73.9 uA at tt. The replica chains, the servo whose tail follows k
-and the stronger inner amplifiers raise this to 77.9 uA (mapper testbench),
-and the whole circuit draws 1.200 mA at tt (supply testbench). The branch
+and the stronger inner amplifiers raise this to 77.9 uA, and the start-up aids
+(the sense copy of xmo and the pull-up of rdy) to 80.7 uA (mapper testbench).
+The whole circuit draws 1.203 mA at tt (supply testbench). The branch
 currents other than the bias line and the total are from the circuit before
 the bias line was doubled. The copies of ib with a length other than that of the ib
 diode carry 10 to 15 percent above their nominal value.
@@ -166,8 +190,10 @@ diode carry 10 to 15 percent above their nominal value.
    * - total over the five corners
      - 64.9 to 74.5
 
-With en low and the ib sink off the mapper draws 1.7 nA from VDD, 56 pA from
-vctrl and 3 pA from vr (tt, VCTRL 1.0 V).
+With en low and the ib sink off the mapper drew 1.7 nA from VDD, 56 pA from
+vctrl and 3 pA from vr (tt, VCTRL 1.0 V) before the start-up aids were added.
+With them, the whole circuit draws 0.04 uA at 27 C and 0.37 uA at 85 C when
+disabled (supply testbench, tt).
 
 4. Simulated performance
 ------------------------
@@ -224,7 +250,7 @@ the worst resistors and capacitors at ss and the best at ff), from
      - 1.065
      - 0.741
    * - ff_cold
-     - 0.8487
+     - 0.8486
      - 0.5245
      - 0.2043
      - 0.1982
@@ -232,11 +258,11 @@ the worst resistors and capacitors at ss and the best at ff), from
      - 1.142
      - 0.737
    * - ff_hot
-     - 0.8488
-     - 0.5243
-     - 0.2090
+     - 0.8492
+     - 0.5248
+     - 0.2093
      - 0.1970
-     - 0.0090
+     - 0.0093
      - 1.134
      - 0.681
 
@@ -250,7 +276,9 @@ current, with a dummy xres gate on vg1 in place of the replica chain, the four
 R1 loads and 40 fF on vg1. The unit and VCTRL loops were broken at the gate of
 the amplifier input on u and q3, and the centring loop at the gates on a2 and
 m together. The lowest phase margin at ss_cold and ss_hot is given in the next
-table. The other corners were not run.
+table. The other corners were not run, and the unit, VCTRL and centring loops
+were taken on the circuit before the start-up aids were added, which leave
+those loops with one switch or hold device in the off state.
 
 .. list-table::
    :header-rows: 1
@@ -262,10 +290,10 @@ table. The other corners were not run.
      - PM at 1.0 V (deg)
      - Unity gain (MHz)
    * - servo, vg1
-     - 69.4 (ss_hot)
-     - 56.5 (ss_hot)
-     - 58.2 (ss_hot)
-     - 6.2 to 12.2
+     - 69.8 (ss_hot)
+     - 54.6 (ss_hot)
+     - 56.4 (ss_hot)
+     - 5.9 to 12.2
    * - unit current, u
      - 71.0
      - not taken
@@ -283,7 +311,7 @@ table. The other corners were not run.
      - 14 to 21
 
 In the whole circuit the stability testbench gives the servo 75.3 and
-72.2 deg at ss_cold and 71.8 and 63.5 deg at ss_hot, at VCTRL 0 and VDD.
+70.9 deg at ss_cold and 72.0 and 62.0 deg at ss_hot, at VCTRL 0 and VDD.
 
 The wake-up is the time from the 50 percent point of the en edge until VG1
 stays within 5 mV of its value at 2.5 us, which is about 0.01 in k and 0.8 dB
@@ -298,31 +326,33 @@ are given in the next table.
      - At VCTRL 0 (ns)
      - At VCTRL 1.0 V (ns)
    * - tt
-     - 243
-     - 207
+     - 176
+     - 206
    * - ss_cold
-     - 137
-     - 211
+     - 189
+     - 190
    * - ss_hot
-     - 122
-     - 244
+     - 205
+     - 228
    * - ff_cold
-     - 212
-     - 198
+     - 154
+     - 128
    * - ff_hot
-     - 202
-     - 196
+     - 178
+     - 167
 
-With a single replica cell and a fixed servo tail they were 504 to 618 ns at
+These block figures are not the wake_up row, which the whole-circuit
+testbench measures on the gain (section 5). Because pv is held until 52 to
+76 ns after en, vg1 settles later at ss_cold and ss_hot than it did without
+the start-up aids (137 and 122 ns at VCTRL 0). With a single replica cell and a fixed servo tail they were 504 to 618 ns at
 VCTRL 0 and 190 to 288 ns at VCTRL 1.0 V.
 
 5. Limitations
 --------------
 
-The wake_up row is still missed. The whole-circuit wake testbench gives the
-figures in the next table. With an ideal source in place of the mapper, the
-rest of the circuit settles in 150 ns at ss_cold, so the mapper must hold VG1
-within about 5 mV from about 180 ns after the en edge.
+The wake_up row is met at every corner. The whole-circuit wake testbench gives
+the figures in the next table, which are quantised to 50 ns half periods of
+the 10 MHz tone.
 
 .. list-table::
    :header-rows: 1
@@ -332,35 +362,31 @@ within about 5 mV from about 180 ns after the en edge.
      - At VCTRL 0 (ns)
      - At VCTRL 1.0 V (ns)
    * - tt
-     - 250
-     - 250
-   * - ss_cold
      - 150
      - 200
+   * - ss_cold
+     - 200
+     - 200
    * - ss_hot
-     - 250
+     - 200
      - 200
    * - ff_cold
-     - 200
-     - 200
+     - 150
+     - 150
    * - ff_hot
-     - 200
+     - 150
      - 200
 
-The row allows 200 ns, so it is met at ss_cold, ff_cold and ff_hot and missed
-by one half period of the tone at tt and ss_hot. Before the rework it read 450
-to 650 ns at VCTRL 0 and 200 to 300 ns at VCTRL 1.0 V.
+The row allows 200 ns. In the readings of 200 ns the tone is outside 1 dB
+between 150 and 200 ns, so the margin is less than one half period at tt,
+ss_cold, ss_hot and ff_hot. Without the start-up aids of section 1 the row
+read 150 to 250 ns, and before the rework 450 to 650 ns at VCTRL 0. The
+attempts are recorded in the failure report on the mapper wake-up.
 
-The remaining delay is servo wind-up. While the inner loops start, the R1
-chain is off, a1 sits at VDD and the servo drives VG1 to within 10 mV of VDD
-60 to 75 ns after the en edge, with so1 near 0.1 V. The servo then needs 120
-to 150 ns to bring so1 back to its operating point. An anti-windup on so1
-must keep its leakage at the operating point below about 20 nA at every
-corner, because the servo gm at the floor is about 10 uS. At VCTRL 1.0 V the
-start of the VCTRL loop adds to the delay. The folded node a3f2 rises while
-vbn is still low and drags q3 below VR through xc3 when it falls back, and the
-loop then sends a burst of Ips into the R1 replica. The attempts are recorded
-in the failure report on the mapper wake-up.
+The hold of the VCTRL loop is timed by a ramp and not by VR itself. It
+releases q3 52 to 76 ns after en, after the dip of VR during the bias
+start-up in the whole circuit. A bias block that settles later would release
+q3 onto a VR that is still moving.
 
 The VCTRL loop has 51 deg at VCTRL 0, with its capacitor at 10 um square and
 3 uA sinks.
@@ -376,8 +402,10 @@ Under mismatch, 20 seeded samples of the mapper testbench at tt put k at
 VCTRL 0 between 0.771 and 0.970 (sigma 0.052) and k at VCTRL 1.0 V between
 0.175 and 0.254 (sigma 0.022). The single-cell replica with a fixed servo tail
 gave 0.676 to 0.997 (sigma 0.107) and 0.155 to 0.301 (sigma 0.041) on the same
-seeds. The gain_range_mismatch row reads 27.24 dB in its worst sample
-(Gain range under mismatch, section 1).
+seeds. These k figures were taken before the start-up aids were added. With
+them, the gain_range_mismatch row reads 26.83 dB in its worst sample (27.24 dB
+before), and the gain law is monotonic in all 20 samples (Gain range under
+mismatch, section 1).
 
 6. Testbench
 ------------

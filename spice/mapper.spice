@@ -23,6 +23,12 @@
 * gain follows 1/k. The unity-gain frequency then stays within 6 to 12 MHz
 * over the law, where a fixed tail gave 2 to 14 MHz.
 *
+* Two start-up aids keep the wake-up short. a3f2 is held at vss until vbn is
+* up, and pv at vdd and q3 on vr until vr has settled, so the VCTRL loop starts
+* with Ips at zero and q3 at its final level. A sense copy of xmo trips once xmo
+* carries about three times its operating current and lifts so1 through a
+* source follower, so the servo cannot wind up while the R1 chain is off.
+*
 * node levels       ss_cold          ss_hot
 *   u, q3, vr       0.280            0.280
 *   a1, a2          0.306            0.317
@@ -36,6 +42,8 @@
 *   vg2             1.14             1.14
 *   vbn, vcn, vcp   0.44 0.51 0.19   0.41 0.53 0.15
 *   ib              0.55             0.58
+*   scl             0.07 to 0.04     0.08 to 0.05
+*   rdy, rdyq       0.04 0.00        0.05 0.00
 *   (ranges are VCTRL 0 to 1.0 V, VR 0.28 V)
 
 .subckt mapper vdd vss vctrl vr ib en vg1 vg1r vg2
@@ -107,7 +115,7 @@ xrsk   q3   vss  vss  rppd w=0.5u l=633.9u
 
 * Ips, 1.22 uA at VCTRL 0 down to zero at the floor, copied eight times into a1
 xmps   q3   pv   vdd  vdd  sg13_lv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpvoff pv  en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpvoff pv  rdydb vdd vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * folded cascode holding q3 at vr, pair gm/ID 27 at 1 uA, 3 uA sinks
 xa3t   a3t  ib   vdd  vdd  sg13_lv_pmos w=0.8u l=0.5u as=0.27p ad=0.27p ps=2.28u pd=2.28u
@@ -128,6 +136,41 @@ xa3k2  pv   vcp  a3g2 vdd  sg13_lv_pmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u
 xc3    q3   a3f2 cap_cmim w=10u l=10u
 
 * ------------------------------------------------------------------------------
+* start-up hold of the VCTRL loop
+* rdy is precharged while en is low and falls once the 2 uA copy of vbn beats
+* the 0.6 uA pull-up, 30 to 40 ns after en. Until then a3f2 is held at vss,
+* because the tail current reaches a3f2 before its sinks are up and q3 would
+* follow it through xc3.
+xrdpu  rdy  ib   vdd  vdd  sg13_lv_pmos w=0.5u l=1u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrdpre rdy  en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrdn   rdy  vbn  vss  vss  sg13_lv_nmos w=1u   l=2u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrdip  rdyb rdy  vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrdin  rdyb rdy  vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrdfp  rdyf rdyb vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrdfn  rdyf rdyb vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* gate from an inverter, so it sits at vss and not at the 40 mV left on rdy
+xmhold a3f2 rdyf vss  vss  sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* q3 preset
+* pv stays at vdd and q3 on vr until rdyd has ramped down, 20 to 40 ns after
+* rdy, by which time vr has recovered from its start-up dip. Released from the
+* divider of Rv and Rsk instead, q3 came out 0.1 V above vr at ff_cold and took
+* 60 ns to relax. rdyq opens the switch one gate after pv is released, so q3
+* is never left free while pv is still held.
+xrddp  rdyd rdyb vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrddn  rdyd rdyb rdys vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* ramp current, 2 uA from vbn
+xrdds  rdys vbn  vss  vss  sg13_lv_nmos w=0.5u l=1u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcrdd  rdyd vss  cap_cmim w=6u l=6u
+xrdbp  rdydb rdyd vdd vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrdbn  rdydb rdyd vss vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrdqp  rdyq rdydb vdd vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrdqn  rdyq rdydb vss vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The en device keeps vr free of Rsk while the mapper is off.
+xmq3h1 q3   en   q3h  vss  sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmq3h2 q3h  rdyq vr   vss  sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ------------------------------------------------------------------------------
 * replica, 1 um fingers so that the copies ratio exactly
 xmi0   a2   pg   vdd  vdd  sg13_lv_pmos w=10u  l=0.5u ng=10 as=3.4p  ad=3.4p  ps=20.7u pd=20.7u
 xmik   a1   pv   vdd  vdd  sg13_lv_pmos w=8u   l=0.5u ng=8  as=2.72p ad=2.72p ps=16.7u pd=16.7u
@@ -139,6 +182,8 @@ xrep2c r2b  m    vg2  vss  xres
 xrep1a a1   r1a  vg1r vss  xres
 xrep1b r1a  r1b  vg1r vss  xres
 xrep1c r1b  m    vg1r vss  xres
+* a1 clamp, one VGS above a2 while the R1 chain is off, zero volts at balance
+xma1cl a1   a1   a2   vss  sg13_lv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmm    m    nm   vss  vss  sg13_lv_nmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmnmoff nm  enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -194,6 +239,15 @@ xmo    vg1  so1  vdd  vdd  sg13_lv_pmos w=6u   l=0.5u as=2.04p ad=2.04p ps=12.7u
 xmos   vg1  vbn  vss  vss  sg13_lv_nmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmvg1off vg1 enb vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcs    vg1  asf2 cap_cmim w=8u l=8u
+
+* so1 anti-windup
+* xmsen is a third of xmo against a 4 uA sink, so scl trips at about 12 uA in
+* xmo at every corner. The follower's gate then sits 0.6 V below so1 at the
+* operating point. A diode from scl into so1 sat at zero VGS with 0.8 V across
+* it and its leakage moved k by 0.012 at ff_hot.
+xmsen  scl  so1  vdd  vdd  sg13_lv_pmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsnk  scl  vbn  vss  vss  sg13_lv_nmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmcl   vdd  scl  so1  vss  sg13_lv_nmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * wire loads
 cw_a1  a1   vss  5f

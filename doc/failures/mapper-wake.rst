@@ -130,53 +130,80 @@ Change                                          Result
                                                 switch opens before pv is released
 =============================================== ==========================================
 
+Candidates 19 to 21 build on candidate 15. Their wake row figures are from
+the whole-circuit testbench at VCTRL 0 and 1.0 V, where candidate 11 run in the
+same tree gives the figures of section 4, and k_err_max is from the mapper
+testbench at ff_hot.
+
+=============================================== ==========================================
+Change                                          Result
+=============================================== ==========================================
+19. so1 clamp as an NMOS source follower from   k_err_max 0.0093 at ff_hot (k_clamp_err
+    VDD (gate scl, 0.6 V below so1 at the       0.0030); wake row 150/200 (tt), 150/250
+    operating point); a3f2 hold gate from an    (ff_cold); q3 followed the start-up dip
+    inverter; q3 switched to vr and pv held     of VR to 0.11 V and the 0.5 um switch
+    until a ramp rdyd (2 uA into a 5 um square  released it 0.08 V below VR, so a burst
+    capacitor) has fallen                       of Ips drove vg1 up to 1.15 V
+20. as 19 with 2 um switches and the ramp at    wake row 200/100 (tt), 150/150 (ff_cold),
+    1 uA into a 6 um square capacitor           250/200 (ss_hot); at ss_hot the switch
+                                                opened 10 ns before pv was released, q3
+                                                fell to 0.16 V and the so1 clamp tripped
+21. as 20 with the switch gate one inverter     kept; wake row met at every corner (section
+    after the release of pv and the ramp at     4), k_err_max 0.0022 to 0.0093, servo
+    2 uA                                        62.0 deg or more in the whole circuit,
+                                                worst gain_range_mismatch 26.83 dB
+=============================================== ==========================================
+
 4. Fix
 ------
 
-The kept circuit is candidate 11. It cuts the wake-up at VCTRL 0 from 450 to
-650 ns to 150 to 250 ns and meets the row at ss_cold, ff_cold and ff_hot, but
-the row is still missed at tt and ss_hot (250 ns), one half period of the tone
-too late. The row stays on the pending list with 250 ns.
+The kept circuit is candidate 21. It meets the wake_up row at every corner.
 
-At VCTRL 0 the remaining delay is the servo wind-up while the R1 replica is
-off. vg1 runs to VDD 60 to 75 ns after EN, so1 falls to about 0.1 V, and the
-servo needs a further 120 to 150 ns to bring so1 back. The anti-windup of
-candidate 13 limits the current of xmo instead of the level of so1, so its
-trip follows the output device at every corner. It held so1 at 0.63 V at tt
-and removed this delay.
+At VCTRL 0 the delay was the servo wind-up while the R1 replica is off. vg1 ran
+to VDD 60 to 75 ns after EN, so1 fell to about 0.1 V, and the servo needed a
+further 120 to 150 ns to bring so1 back. A sense copy of xmo, a third of its
+width, now drives a 4 uA sink, so the node scl trips when xmo carries about
+12 uA, three times its operating current, at every corner. scl then lifts so1
+through an NMOS source follower from VDD. At the operating point scl sits at
+0.04 to 0.08 V, 0.6 V below so1, so the follower leaks nothing into so1. The
+diode of candidates 13 to 18 sat at zero VGS with 0.8 V across it and raised
+k_err_max at ff_hot from 0.009 to 0.022. A diode from a1 to a2 keeps a1 within
+one VGS of a2 while the R1 chain is off.
 
-At VCTRL 1.0 V the delay has a second cause in the VCTRL loop. While vbn is
+At VCTRL 1.0 V the delay came from the start of the VCTRL loop. While vbn is
 still rising the tail current of the VCTRL amplifier and the charge of Rv lift
 the folded node a3f2, and q3 follows it through xc3. Once the sinks are up,
-a3f2 falls back and drags q3 about 80 mV below VR. The loop answers with a
-burst of Ips of close to 1 uA between 50 and 110 ns after EN. Eight times
-this current enters a1, and vg1 follows a k of about 0.6 up to 1.05 V before
-it comes back. With ideal sources holding pv at VDD and a3f2 at VSS for 25 ns
-after EN, candidate 14 gave a vg1 wake-up of 141 ns at both controls at tt
-on the mapper testbench. Candidate 15 builds this hold from transistors and
-met the row at tt, ss_cold, ss_hot and ff_hot.
+a3f2 falls back and drags q3 about 80 mV below VR, and the loop answers with a
+burst of Ips that drives k up to about 0.6. A start-up hold now removes this
+in three steps. A node rdy is precharged while EN is low and falls once a copy
+of vbn beats a weak pull-up, 30 to 40 ns after EN. Until then a3f2 is held at
+VSS. rdy also starts a 2 uA ramp on a 6 um square capacitor, and pv stays at
+VDD and q3 on vr until the ramp has fallen, 52 to 76 ns after EN, by which
+time VR has recovered from the dip of the bias start-up. q3 is then released
+at VR with Ips at zero. The switch on q3 opens one inverter after pv is
+released, so q3 is never left free while pv is still held. Every hold device
+is driven from an inverter, so its gate sits at VSS after start-up.
 
-Two problems stopped candidate 15. At ff_cold the row reads 250 ns at VCTRL
-1.0 V. VR is 0.293 V there, so Ips at 1.0 V is about 37 nA instead of zero.
-q3 is left about 0.1 V above VR when the hold releases a3f2, and it can only
-relax through Rsk and Rv (about 60 ns), so Ips arrives 160 ns after EN. At
-ff_hot every candidate from 13 on misses mapper_law with k_err_max of 0.021 to
-0.022, because the clamp diode xmcl is reverse biased with zero VGS and 0.82 V
-across it and leaks into so1. Without xmcl, candidate 15 gave 0.0101 at
-ff_hot, and without the a3f2 hold as well 0.0090, the figure of candidate 11.
-A clamp whose gate is pulled below its source at the operating point, and a
-hold whose gate is driven to VSS, are needed before this approach can be
-kept. No candidate was better than candidate 11 on every row, so
-candidate 11 stays.
+Left to the divider of Rv and Rsk, as in candidate 15, q3 came out of the hold
+0.1 V above VR at ff_cold. There VR is 0.293 V and Ips at VCTRL 1.0 V is about
+37 nA, and q3 could only relax through Rsk and Rv, which took 60 ns.
 
-The whole-circuit wake testbench gives the figures in the next table.
+The whole-circuit wake testbench gives the figures in the next table for
+candidate 11 and candidate 21, both run in the same tree, at VCTRL 0 and
+1.0 V.
 
-========== ==================== =====================
-Corner     At VCTRL 0 (ns)      At VCTRL 1.0 V (ns)
-========== ==================== =====================
-tt         250                  250
-ss_cold    150                  200
-ss_hot     250                  200
-ff_cold    200                  200
-ff_hot     200                  200
-========== ==================== =====================
+========== ============== ============== ============== ==============
+Corner     11 at 0 (ns)   11 at 1.0 V    21 at 0 (ns)   21 at 1.0 V
+                          (ns)                          (ns)
+========== ============== ============== ============== ==============
+tt         250            250            150            200
+ss_cold    150            200            200            200
+ss_hot     250            200            200            200
+ff_cold    200            200            150            150
+ff_hot     200            200            150            200
+========== ============== ============== ============== ==============
+
+The figure is quantised to 50 ns half periods of the tone. In the readings of
+200 ns the tone is within 0.7 dB of its final level from 200 ns on, and it is
+outside 1 dB between 150 and 200 ns. The margin is therefore less than one
+half period at tt, ss_cold, ss_hot and ff_hot.
