@@ -64,9 +64,11 @@ with the attenuator extracted.
 The largest single step is from the copy gates to na and nb, about 1 dB by
 100 MHz. It holds the copies' drain load and the attenuator pole together.
 The attenuator alone, driven as the copies drive it, has its -3 dB point at
-481 MHz at ss_hot (atten bench, ``signoff run signoff/atten.toml``), so the
-rest of that step is the copies and the gates, whose droop is spread over x,
-the follower and the gn battery as before.
+481 MHz at ss_hot in that run (atten bench, ``signoff run
+signoff/atten.toml``), so the rest of that step is the copies and the gates,
+whose droop is spread over x, the follower and the gn battery as before.
+The table is from the circuit before the wider OTA pair and the larger
+battery bypass capacitors, and was not run again.
 
 3. Attempts
 -----------
@@ -98,6 +100,13 @@ with the ac bench's figure at ss_hot and VCTRL = VDD.
    * - Output mirrors at L 0.2 um, extracted
      - 198
      - ``signoff sim ... ac``, commit e382e5c
+   * - OTA pair 48 um a side at gm/ID 20, extracted
+     - 214
+     - ``signoff sim ... ac`` on the working tree before commit d793f80
+   * - Longer battery sinks and 20 um square battery bypass capacitors in
+       the pre-VGA, extracted
+     - 241
+     - CI run of commit eb50c94
 
 The floor alone brought the bandwidth above the 180 MHz that the plan gives
 for ss_hot on the schematic, so no stage of the pre-VGA was widened. The

@@ -14,15 +14,15 @@ law
 
     A(k) = G0 (1/k) (1 - k)/(1 + k),        k = R2/R1 = 0.85 - 0.65 VCTRL/1.0 V
 
-which spans 30.9 to 32.8 dB within 1.5 dB of a straight line in dB over the
+which spans 30.7 to 32.7 dB within 1.5 dB of a straight line in dB over the
 five corners. A complementary pre-VGA gives the 1/k term and a
 negative-feedback attenuator around a differential-pair OTA gives
 (1 - k)/(1 + k). R1 and R2 are two-MOSFET triode transresistors, and a
 replica mapper turns the ground-referred VCTRL into the gate voltage of
 every R1, so that k follows its law at every corner. Above VCTRL = 1.0 V the
 mapper holds k at its floor of 0.20, so the gain stays at its maximum up to
-VDD. The -3 dB bandwidth at maximum gain is at least 197.8 MHz, and the
-macro draws 1.196 mA at tt. When EN is low every branch carries only
+VDD. The -3 dB bandwidth at maximum gain is at least 241 MHz, and the
+macro draws 1.201 mA at tt. When EN is low every branch carries only
 leakage.
 
 The attenuator is drawn and every figure of this datasheet is simulated with
@@ -137,15 +137,17 @@ best-case ones at the fast corners.
 5. Electrical characteristics
 -----------------------------
 
-The figures come from the CI run of commit 67ff28d on a clean clone, with
+The figures come from the CI run of commit eb50c94 on a clean clone, with
 every corner and the mismatch samples, as recorded in the sign-off tool's
 values.csv. Each figure was made by the bench named in its row at the corner
 of its column. The attenuator was the netlist extracted from its layout in
 every whole-circuit bench, and every other block was its schematic. The
 sign-off tool labels these figures schematic, because not every cell is
 drawn. The two mapper rows come from the mapper block bench, with the mapper
-schematic alone and VR from a bench source. An empty cell is a corner at
-which the row is not judged.
+schematic alone and VR from a bench source. model_agreement compares the
+model with the transistors, and pre_pole and loop_gain are figures of the
+model, whose parameters come from block runs at the same corner
+(section 10). An empty cell is a corner at which the row is not judged.
 
 .. list-table::
    :header-rows: 1
@@ -162,7 +164,7 @@ which the row is not judged.
      - Netlist
    * - function_typical (dB)
      - at least 24
-     - 32.50
+     - 32.00
      -
      -
      -
@@ -171,29 +173,29 @@ which the row is not judged.
      - extracted atten
    * - function (dB)
      - at least 24
-     - 32.50
-     - 32.56
-     - 31.94
-     - 30.96
-     - 30.40
+     - 32.00
+     - 32.17
+     - 31.58
+     - 30.70
+     - 30.13
      - func
      - extracted atten
    * - gain_range (dB)
      - at least 24
-     - 32.31
-     - 32.01
-     - 30.91
-     - 32.84
-     - 32.25
+     - 32.37
+     - 31.78
+     - 30.74
+     - 32.73
+     - 32.17
      - gainlaw
      - extracted atten
    * - gain_range_stretch (dB)
      - at least 30
-     - 32.31
-     - 32.01
-     - 30.91
-     - 32.84
-     - 32.25
+     - 32.37
+     - 31.78
+     - 30.74
+     - 32.73
+     - 32.17
      - gainlaw
      - extracted atten
    * - gain_monotonic
@@ -207,25 +209,25 @@ which the row is not judged.
      - extracted atten
    * - bandwidth (MHz)
      - at least 150
-     - 289.5
-     - 318.6
-     - 197.8
-     - 350.9
-     - 224.7
+     - 344.3
+     - 362.5
+     - 241.1
+     - 420.5
+     - 298.3
      - ac
      - extracted atten
    * - thd (%)
      - at most 2
-     - 0.115
-     - 0.187
+     - 0.098
+     - 0.116
+     - 0.116
+     - 0.031
      - 0.097
-     - 0.040
-     - 0.083
      - thd
      - extracted atten
    * - noise_stretch (pA/rtHz)
      - at most 10
-     - 21.85
+     - 19.16
      -
      -
      -
@@ -234,16 +236,16 @@ which the row is not judged.
      - extracted atten
    * - wake_up (ns)
      - at most 200
-     - 550
-     - 650
-     - 650
-     - 450
-     - 450
+     - 200
+     - 200
+     - 200
+     - 200
+     - 150
      - wake
      - extracted atten
    * - supply_enabled (mA)
      - at most 1.25
-     - 1.196
+     - 1.201
      -
      -
      -
@@ -252,7 +254,7 @@ which the row is not judged.
      - extracted atten
    * - supply_disabled (uA)
      - at most 1
-     - 0.038 at 27 C, 0.350 at 85 C
+     - 0.037 at 27 C, 0.342 at 85 C
      -
      -
      -
@@ -261,11 +263,11 @@ which the row is not judged.
      - extracted atten
    * - stability (deg)
      - at least 45
-     - 66.96
-     - 65.26
-     - 62.83
-     - 67.65
-     - 61.93
+     - 64.1
+     - 65.3
+     - 62.0
+     - 61.8
+     - 54.3
      - stab
      - extracted atten
    * - start_up (%)
@@ -277,27 +279,57 @@ which the row is not judged.
      - 0
      - startup
      - extracted atten
+   * - model_agreement (dB)
+     - at most 1
+     - 0.39
+     - 0.60
+     - 0.85
+     - 0.32
+     - 0.55
+     - model
+     - model against extracted atten
    * - mapper_law
      - at most 0.01
-     - 0.0040
-     - 0.0057
+     - 0.0046
+     - 0.0022
      - 0.0051
-     - 0.0039
-     - 0.0084
+     - 0.0043
+     - 0.0093
      - mapper
      - mapper schematic
    * - mapper_clamp
      - at most 0.01
-     - 0.0007
-     - 0.0007
-     - 0.0013
-     - 0.0005
-     - 0.0011
+     - 0.0019
+     - 0.0016
+     - 0.0027
+     - 0.0018
+     - 0.0030
      - mapper
      - mapper schematic
+   * - pre_pole (MHz)
+     - at least 450
+     - 695
+     - 704
+     - 473
+     - 954
+     - 623
+     - model
+     - model
+   * - loop_gain
+     - at least 1
+     - 1.45
+     - 1.70
+     - 1.96
+     - 1.14
+     - 1.37
+     - model
+     - model
 
-Every row is met except wake_up, which is pending, and the stretch row
-noise_stretch (section 11). gain_range_stretch is met at every corner.
+Every row is met except the stretch row noise_stretch (section 11), and
+gain_range_stretch is met at every corner. wake_up is met with no margin at
+four corners, because the wake bench reads whole half periods of the 10 MHz
+tone, and at those corners the tone settles within 1 dB between 150 and
+200 ns.
 
 The mismatch rows run 20 fixed-seed samples at tt in the same CI run. Their
 worst samples are given in the next table.
@@ -314,14 +346,14 @@ worst samples are given in the next table.
      - Netlist
    * - gain_range_mismatch (dB)
      - at least 24
-     - 25.84 (sample 14)
-     - 25.84 to 33.32
+     - 25.62 (sample 8)
+     - 25.62 to 33.84
      - gainlaw
      - extracted atten
    * - thd_mismatch (%)
      - at most 2
-     - 0.791 (sample 3)
-     - 0.087 to 0.791
+     - 0.476 (sample 9)
+     - 0.110 to 0.476
      - thd
      - extracted atten
 
@@ -341,59 +373,59 @@ VCTRL setting of the wake bench.
      - ff_cold
      - ff_hot
    * - gain at VCTRL 0 (dB)
-     - -27.98
-     - -29.18
-     - -26.54
-     - -29.49
-     - -25.90
+     - -27.02
+     - -28.56
+     - -25.88
+     - -28.35
+     - -24.90
    * - gain at VCTRL 1.0 V (dB)
-     - 4.28
-     - 2.83
-     - 4.87
-     - 1.43
-     - 4.46
+     - 5.10
+     - 3.76
+     - 5.94
+     - 2.38
+     - 5.22
    * - gain at VCTRL = VDD (dB)
-     - 4.34
-     - 2.83
-     - 4.87
-     - 3.34
-     - 6.38
+     - 5.35
+     - 3.76
+     - 5.95
+     - 4.39
+     - 7.34
    * - range window (V)
-     - 0 to 1.07
-     - 0 to 1.01
-     - 0.01 to 1.01
+     - 0 to 1.05
+     - 0.01 to 1.00
+     - 0.02 to 0.99
      - 0 to 1.13
-     - 0 to 1.13
+     - 0 to 1.12
    * - bandwidth at VCTRL 0 (MHz)
-     - 1195
-     - 1269
-     - 1172
-     - 1122
-     - 1099
+     - 2444
+     - 2473
+     - 2150
+     - 2670
+     - 2390
    * - peaking at VCTRL = VDD (dB)
-     - 0.01
-     - 0.10
-     - 0
-     - 0.01
+     - 0.07
+     - 0.27
+     - 0.04
+     - 0.05
      - 0.00
    * - THD output tone (uA peak)
-     - 7.55
      - 7.61
-     - 7.45
-     - 7.62
-     - 7.51
+     - 7.73
+     - 7.52
+     - 7.65
+     - 7.52
    * - wake-up at VCTRL 0 (ns)
-     - 550
-     - 650
-     - 650
-     - 450
-     - 450
+     - 200
+     - 200
+     - 200
+     - 150
+     - 150
    * - wake-up at VCTRL 1.0 V (ns)
      - 200
-     - 300
      - 200
      - 200
      - 200
+     - 150
 
 At the fast corners the floor of k is reached above VCTRL 1.0 V, because the
 mapper slope scales with 0.28 V/VR and VR follows VDD, so the gain still
@@ -410,29 +442,29 @@ benches into build/plots and then the script.
 
 The gain law at the five corners, with the best-fit line of each corner
 dashed over its range window (gainlaw bench, two dc sweeps a corner). Made
-by ``make plots`` on commit 75f4687.
+by ``make plots`` on commit eb50c94.
 
 .. image:: frequency_response.png
 
 The frequency response at maximum gain (VCTRL = VDD) and minimum gain
 (VCTRL = 0) at tt and ss_hot (ac bench). Made by ``make plots`` on commit
-75f4687.
+eb50c94.
 
 .. image:: thd_level.png
 
 THD against input level at tt, 10 MHz and 0 dB gain (thd bench at ain of 2,
 4, 8, 12 and 16 uA, each with its own search for 0 dB). The level is the
 current measured at the pins, which is below ain because part of the source
-current flows in the source impedance. THD runs from 0.007 % at 1.9 uA to
-0.47 % at 15.1 uA. The dotted line is the 2 % limit. Made by ``make plots``
-on commit 75f4687.
+current flows in the source impedance. THD runs from 0.006 % at 1.9 uA to
+0.41 % at 15.1 uA. The dotted line is the 2 % limit. Made by ``make plots``
+on commit eb50c94.
 
 .. image:: wake_up.png
 
 The differential output current after the EN edge at tt, at VCTRL 0 and
 1.0 V (wake bench). The dotted line is the 50 % point of EN and the dashed
 line the settling time that the wake_up row reads. Made by ``make plots`` on
-commit 75f4687.
+commit eb50c94.
 
 7. Noise
 --------
@@ -543,22 +575,26 @@ records the changes that were tried in the pre-VGA.
 
 When EN is low, every gate of the bias block is held at its off rail, the
 mapper opens its VCTRL switch and the IBIAS branch is switched off, so only
-leakage flows. The supply current is then 0.038 uA at 27 C and 0.350 uA at
-85 C (supply bench, tt).
+leakage flows. The supply current is then 0.037 uA at 27 C and 0.342 uA at
+85 C (supply bench, tt, CI run of commit eb50c94).
 
-After EN rises, the tone is within 1 dB of its final amplitude in 200 to
-300 ns at VCTRL 1.0 V and in 450 to 650 ns at VCTRL 0 over the corners. The
-slow end is the mapper servo. At VCTRL 0 it crosses over at 1.3 to 1.6 MHz,
-and while the inner loops of the mapper settle it drives VG1 close to VDD,
-from where it returns at about 0.1 V/us. The failure note "Mapper wake-up is
-too slow at low gain" records the attempts.
+After EN rises, the tone is within 1 dB of its final amplitude in 150 to
+200 ns at every corner at VCTRL 0 and 1.0 V (wake bench, same run, section
+5). The mapper sets the pace. Its replica chains start with the R1 chain
+off, so the servo would wind vg1 up to VDD. A sense copy of the servo output
+device limits that device's current, and the VCTRL loop starts with its
+input node held on VR until a start-up ramp runs out, 52 to 76 ns after EN.
+The document "Duilex control mapper" describes both, and the failure note
+"Mapper wake-up is too slow at low gain" records every attempt. The wake
+bench reads whole half periods of the tone, so the 200 ns figures leave no
+margin on the row.
 
 9. Layout and area
 ------------------
 
 The attenuator (the OTA and both transresistors of one half) is drawn by a
 gdstk script and placed twice. Its figures, from the CI run of commit
-67ff28d of the attenuator configuration, are given in the next table.
+eb50c94 of the attenuator configuration, are given in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -567,29 +603,30 @@ gdstk script and placed twice. Its figures, from the CI run of commit
    * - Item
      - Result
    * - area of one attenuator
-     - 1109.4 um2 (35.19 um by 31.52 um)
+     - 1430.9 um2 (45.39 um by 31.52 um)
    * - area of the two attenuators
-     - 2218.7 um2
+     - 2861.8 um2
    * - DRC, PDK KLayout deck
      - no error
    * - LVS, netgen
      - match
    * - extracted wiring capacitance
-     - 98.3 fF, of which 12.1 fF on na and 11.6 fF on nb
+     - 124.9 fF, of which 19.9 fF on na and 18.1 fF on nb
    * - planted layout fault
      - caught by LVS
 
 .. image:: atten_layout.png
 
-The attenuator layout, made by ``make layout-plot`` from the GDS of commit
-e382e5c.
+The attenuator layout, made by ``make layout-plot`` from the GDS of the
+48 um pair (the document "Attenuator layout").
 
 The R1 and R2 devices stand in one row in common centroid (R2a R1a R1b R2b)
-with a dummy at each end, the OTA pair is interdigitated with dummies, and
-the na and nb sinks form a matched pair. The document "Attenuator layout",
-section 2, gives the floorplan. The attenuator bandwidth at k = 0.20 on the
-extracted cell, which the project's row atten_bandwidth holds at 400 MHz or
-more, is given in the next table.
+with a dummy at each end, the OTA pair is interdigitated in finger pairs
+(A B B A) with dummies, and the na and nb sinks form a matched pair. The
+document "Attenuator layout", section 2, gives the floorplan. The attenuator
+bandwidth at k = 0.20 on the extracted cell, which the project's row
+atten_bandwidth holds at 400 MHz or more, is given in the next table (same
+run). The attenuator configuration has no ff_hot corner.
 
 .. list-table::
    :header-rows: 1
@@ -598,13 +635,13 @@ more, is given in the next table.
    * - Corner
      - Bandwidth (MHz)
    * - tt
-     - 642.8
+     - 838.6
    * - ss_cold
-     - 676.3
+     - 1115.9
    * - ss_hot
-     - 481.3
+     - 759.3
    * - ff_cold
-     - 751.1
+     - 875.3
 
 The pre-VGA, mapper and bias blocks are not drawn, so the area of the whole
 macro is not given.
@@ -623,7 +660,7 @@ difference between the two over the transistor law's range window
 equations, the fits and every parameter.
 
 The model figures of the next table come from the CI run of commit
-MODELRUN, and each is a model figure except gain_err_db, which compares the
+eb50c94, and each is a model figure except gain_err_db, which compares the
 model with the transistors (attenuator extracted).
 
 .. list-table::
@@ -636,18 +673,95 @@ model with the transistors (attenuator extracted).
      - ss_hot
      - ff_cold
      - ff_hot
-MODELTABLE
+   * - gain_err_db, against transistors (dB)
+     - 0.39
+     - 0.60
+     - 0.85
+     - 0.32
+     - 0.55
+   * - model range_db, 1 mV steps (dB)
+     - 32.1
+     - 31.8
+     - 31.1
+     - 32.8
+     - 32.1
+   * - gain at VCTRL 0 (dB)
+     - -26.6
+     - -27.9
+     - -24.9
+     - -28.3
+     - -24.8
+   * - gain at VCTRL = VDD (dB)
+     - 5.5
+     - 4.0
+     - 6.2
+     - 4.5
+     - 7.3
+   * - loop gain Gm(R1 + R2) at VCTRL 0
+     - 1.45
+     - 1.70
+     - 1.96
+     - 1.14
+     - 1.37
+   * - loop gain Gm(R1 + R2) at VCTRL = VDD
+     - 3.99
+     - 4.69
+     - 5.38
+     - 3.14
+     - 3.78
+   * - pre-VGA pole at full gain (MHz)
+     - 695
+     - 704
+     - 473
+     - 954
+     - 623
+   * - attenuator pole at full gain (MHz)
+     - 1068
+     - 1066
+     - 779
+     - 1361
+     - 995
+   * - THD at 8 uA, 0 dB (%)
+     - 0.047
+     - 0.012
+     - 0.087
+     - 0.002
+     - 0.079
+   * - input noise at 10 MHz, full gain (pA/rtHz)
+     - 18.2
+     - 17.7
+     - 14.9
+     - 21.8
+     - 18.8
+   * - AGC step, 20 dB, settled within 1 dB (ns)
+     - 2807
+     - 2662
+     - 2707
+     - 2924
+     - 2967
 
-model_agreement (at most 1 dB) is met at every corner. The project's row
-pre_pole holds the pre-VGA pole at 450 MHz or more, the plan's budget at
-ss_hot, and the planted fault tests/faults/prevga_bypass_x.patch (the bypass
-capacitor of the NMOS gate battery returned to x) moves it below 450 MHz at
-ss_hot, where CI catches it. The model has no input, gate or OTA internal
-pole, so its bandwidth at full gain is about twice the ac bench's and must
-not stand in for the bandwidth row. Its THD comes from a dc transfer and
-reads 2.2 to 2.3 times below the thd bench at every level at tt, because the
-10 MHz tone adds distortion that the dc transfer does not see. Its noise
-leaves out the output loads and reads within 10 % of the noise bench at tt.
+model_agreement (at most 1 dB) is met at every corner. The model reads
+about 0.25 dB above the transistors over most of the law, and the difference
+grows towards VCTRL 0, where the gain is close to the attenuator null and an
+error of 0.01 in k moves it by about 0.7 dB. The worst corner is ss_hot
+(0.85 dB at the low end of the window).
+
+Two rows of the project's own hold model figures to the plan's budgets:
+pre_pole holds the pre-VGA pole at 450 MHz or more, and loop_gain holds
+Gm(R1 + R2) at VCTRL 0 at 1 or more. Two planted faults move them, and CI
+catches both: tests/faults/prevga_bypass_x.patch returns the bypass
+capacitor of the NMOS gate battery to x and pulls the pre-VGA pole below
+450 MHz at ss_hot, and tests/faults/ota_bias_half.patch draws the OTA
+reference sinks of the bias block at half width, which halves the OTA
+current and pulls the loop gain below 1.
+
+The model has no input, gate or OTA internal pole, so its bandwidth at full
+gain is about 1.6 times the ac bench's (377 against 241 MHz at ss_hot) and
+must not stand in for the bandwidth row. Its THD comes from a dc transfer
+and reads about half the thd bench's figure (0.047 against 0.098 % at tt),
+because the 10 MHz tone adds distortion that the dc transfer does not see.
+Its noise leaves out the output loads and reads 18.2 against the noise
+bench's 19.2 pA/rtHz at tt.
 
 11. Known limitations
 ---------------------
@@ -662,33 +776,23 @@ figures.
    * - Item
      - Best figure
      - Limitation
-   * - wake_up
-     - 450 ns (ff_cold, ff_hot), 650 ns at ss_cold and ss_hot
-     - The row allows 200 ns. It is met at VCTRL 1.0 V at four corners
-       (200 ns) but not at VCTRL 0, where the mapper servo winds up to VDD
-       while its inner loops settle and then recovers slowly. Its fix is a
-       new mapper servo.
    * - noise_stretch
-     - 21.85 pA/rtHz at tt
-     - The stretch goal is 10 pA/rtHz. It gates nothing. The contributors
-       are given in section 7.
+     - 19.16 pA/rtHz at tt
+     - The stretch goal is 10 pA/rtHz. It gates nothing. The output mirrors
+       of the drawn attenuator give 10.0 pA/rtHz alone and the rest of the
+       circuit 16.4 pA/rtHz, so the goal needs a quieter output stage and a
+       quieter gp battery source (section 7).
    * - mapper VR slope
      - k at VCTRL 0.5 V of 0.508 at 1.14 V and 0.539 at 1.26 V, against
        0.525
      - The mapper slope scales with 0.28 V/VR and VR follows VDD (0.266 to
        0.293 V), so the floor k = 0.20 is reached at VCTRL 0.94 V at 1.14 V
-       and 1.05 V at 1.26 V. A VR that does not follow VDD is needed.
-   * - mapper mismatch
-     - gain_range_mismatch 25.84 dB at the worst sample
-     - Under mismatch the mapper servo offset and xmps spread k at VCTRL 0
-       over 0.67 to 1.01 (sigma 0.087) in 20 samples at tt, so one sample
-       sits on the attenuator null at VCTRL 0 (-63.9 dB) and its gain law is
-       not monotonic there. A larger servo raises the range to 27.0 dB but
-       slows the wake-up, so the fix goes with the new mapper servo
-       (document "Gain range under mismatch").
-   * - attenuator loop gain
-     - Gm(R1 + R2) of 0.85 at the lowest gain at ff_cold, 1.07 to 1.47 at
-       the other corners (model bench)
-     - The plan's budget is at least 1 at the lowest gain. A Gm one and a
-       half times higher costs OTA current that the supply row does not
-       leave. The gain law and the stability rows are met with it.
+       and 1.05 V at 1.26 V. A VR that does not follow VDD is needed. The
+       mapper_law row is judged on the mapper block bench with VR at 0.28 V.
+   * - wake-up margin
+     - 200 ns at tt, ss_cold, ss_hot and ff_cold
+     - The row is met, but at four corners the tone settles between 150
+       and 200 ns and the bench reads whole half periods, so there is no
+       margin. The mapper's start-up hold is timed by a ramp, so a bias
+       block that settles later would release the VCTRL loop onto a VR that
+       still moves.

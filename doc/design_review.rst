@@ -57,8 +57,9 @@ of ``signoff/duilex.toml`` at all five corners unless a row limits it.
        125 uA of tail current.
      - supply bench (CI). The model bench prints Gm(R1 + R2) at the
        lowest and highest gain at every corner (loop_gain_min and
-       loop_gain_max, CI). At ff_cold loop_gain_min is 0.85, below the
-       budget of 1, which is on the pending list.
+       loop_gain_max, CI), and the project's row loop_gain holds the
+       lowest at 1 or more (1.14 worst, ff_cold). The planted fault
+       tests/faults/ota_bias_half.patch is caught by it (CI).
    * - 6
      - Mirrored -Io and +Io inside the attenuator loop give 30 to 45 deg of
        phase margin.
@@ -184,7 +185,7 @@ every ``signoff run``; the figures are in the README and in the notes named.
      - breaks the CI time aim
      - gainlaw follows VCTRL with two dc sweeps (a differential dc input
        step of +1 and -1 uA a pin) and checks the law against four 1 MHz
-       .ac points (check_err_db, at most 0.006 dB over the corners). The
+       .ac points (check_err_db, at most 0.008 dB over the corners). The
        thd bench finds its setting the same way.
      - CI wall time and the longest run of the final CI run, in the README.
        pytest cases ``test_gainlaw_check_points``,
@@ -197,3 +198,48 @@ every ``signoff run``; the figures are in the README and in the notes named.
      - stab bench opens both gates with antiphase injections on the
        extracted cell and prints loop_db_att and pm_att at VCTRL 0 and VDD,
        which enter pm_min_deg (CI).
+
+4. Cases from the model bench and the mapper rework
+---------------------------------------------------
+
+The model bench, the wider OTA pair and the reworked mapper were read once
+more against the rows and the plan's budgets. The cases found are given in
+the following table, numbered on from the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The model's block runs took the reference current of each block
+       from a bench source, so a slip in a bias line (the OTA sinks of the
+       bias block at half width) left gm_att and the loop gain unchanged
+       and showed only as a model disagreement of 1.26 dB at ff_cold.
+     - hides a loop_gain failure
+     - Each block run of the model bench takes its reference current from
+       the bias block, with 20 uA into IBIAS.
+     - the project's row loop_gain and the planted fault
+       tests/faults/ota_bias_half.patch, caught by it (CI).
+   * - 18
+     - At start-up the R1 replica chain is off, so the mapper servo winds
+       vg1 up to VDD, and the VCTRL loop kicks q3 below VR. The tone at
+       VCTRL 0 settled in up to 650 ns.
+     - blocks wake_up
+     - A sense copy of the servo output device limits its current, and
+       the VCTRL loop starts with q3 on VR until a start-up ramp runs out.
+     - wake_up row at every corner (CI), met at 200 ns or less with no
+       margin at four corners; doc/failures/mapper-wake.rst.
+   * - 19
+     - The mapper's replica drop of about 15 mV let a servo offset of a
+       few mV move k at VCTRL 0 over 0.67 to 1.01 under mismatch, so one
+       sample sat on the attenuator null.
+     - degrades gain_range_mismatch and monotonicity
+     - Each replica is a chain of three cells, so the drop is 52 to 76 mV
+       at the same current, and the servo's sinks and loads are long.
+     - gain_range_mismatch (CI, 20 samples at tt); every sample's post.log
+       of the CI run shows monotonic = 1; doc/mismatch.rst.

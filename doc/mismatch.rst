@@ -199,7 +199,7 @@ Sections 1 to 5 describe the mapper with one replica cell a side. The
 mapper now has a chain of three xres cells a side, so the replica drop is
 52 to 76 mV at the same I0 and a servo offset moves k a third as much. Its
 servo sinks (2 um by 8 um) and loads (4 um by 2 um) are long for offset,
-and its tail follows k I0 (document "Replica control mapper"). With it,
+and its tail follows k I0 (document "Duilex control mapper"). With it,
 ``signoff sim signoff/duilex.toml gainlaw --corner tt -j 2`` on the 20
 fixed-seed samples gave a worst gain_range_mismatch of 27.24 dB (sample 20),
 against 25.66 dB before, and every sample is monotonic from 0 to VDD. The
@@ -212,8 +212,13 @@ because signoff runs the mapper bench without samples, so their draws
 differ from the whole-circuit samples.
 
 No sample now reaches the attenuator null, so the spread of k under
-mismatch is no longer an open item. The figure of the sign-off run is in
-the README.
+mismatch is no longer an open item. With the wider OTA pair, the quieter
+pre-VGA and the mapper's start-up aids, the CI run of commit eb50c94 gave a
+worst gain_range_mismatch of 25.62 dB (sample 8, 1.6 dB of margin), a
+spread of 25.62 to 33.84 dB, and monotonic = 1 in every sample. Its gain at
+VCTRL 0 spreads from -41.8 to -20.7 dB. The draws of that run differ from
+the run above, because the new devices take numbers from the sequence
+ahead of later ones.
 
 7. Commands
 -----------

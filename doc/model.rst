@@ -17,7 +17,7 @@ g_n, c_n) with the floating Gm = gm_att between them, and its output is
 Io = c_out gm_att (v_na - v_nb). With g_n and c_n at zero this is
 c_out Gm (R1 - R2)/(1 + Gm (R1 + R2)). THD is HD3 of y = a1 x + a3 x^3 with
 a3_rel = a3/a1 referred to the differential input current, and the
-input-referred noise is in_pre and in_att/|pre-VGA gain| added in power.
+input-referred noise is in_pre and in_att over the magnitude of the pre-VGA gain, added in power.
 
 The AGC step closes an integrating loop (3.3e4 V/s per dB of error) around
 the law, with a one-pole detector of 100 ns on the output level in dB. The
@@ -95,10 +95,9 @@ gate.
 3. Parameters at each corner
 ----------------------------
 
-The next table gives the parameters that the run
-``signoff sim signoff/duilex.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
---samples 0 -j 2`` wrote into parameters.toml, on the working tree after
-commit 75f4687.
+The next table gives the parameters that the model bench printed in the CI
+run of commit eb50c94 (``signoff run signoff/duilex.toml`` on a clean
+clone), each also written into that corner's parameters.toml.
 
 .. list-table::
    :header-rows: 1
@@ -123,17 +122,17 @@ commit 75f4687.
      - 0.2927
      - 0.2926
    * - vth (V)
-     - 0.348
-     - 0.433
-     - 0.356
-     - 0.325
-     - 0.248
+     - 0.344
+     - 0.430
+     - 0.349
+     - 0.321
+     - 0.241
    * - beta (mA/V2)
-     - 0.714
-     - 0.916
-     - 0.521
-     - 0.894
-     - 0.519
+     - 0.710
+     - 0.911
+     - 0.517
+     - 0.891
+     - 0.516
    * - beta_ratio
      - 1.000
      - 1.000
@@ -141,83 +140,83 @@ commit 75f4687.
      - 1.000
      - 1.000
    * - k0
-     - 0.848
-     - 0.845
-     - 0.848
-     - 0.847
+     - 0.850
+     - 0.850
+     - 0.850
+     - 0.849
      - 0.850
    * - k_slope (1/V)
-     - 0.648
-     - 0.682
-     - 0.683
-     - 0.616
+     - 0.650
+     - 0.687
+     - 0.684
+     - 0.618
      - 0.617
    * - k_floor
      - 0.201
      - 0.200
-     - 0.202
      - 0.201
-     - 0.202
+     - 0.200
+     - 0.201
    * - gm_pre (mS)
-     - 0.773
-     - 0.765
-     - 0.684
-     - 0.862
-     - 0.774
+     - 0.800
+     - 0.799
+     - 0.709
+     - 0.888
+     - 0.792
    * - g_x (uS)
-     - 10.3
-     - 11.0
-     - 10.2
-     - 11.2
-     - 10.2
+     - 8.8
+     - 9.0
+     - 8.4
+     - 9.9
+     - 8.5
    * - c_x (fF)
      - 39.6
      - 38.7
-     - 39.5
-     - 40.1
+     - 39.6
+     - 40.0
      - 40.5
    * - gm_att (mS)
-     - 0.406
-     - 0.447
-     - 0.365
-     - 0.446
-     - 0.367
+     - 0.548
+     - 0.636
+     - 0.490
+     - 0.604
+     - 0.473
    * - c_out
-     - 1.078
-     - 0.927
-     - 0.997
-     - 1.177
-     - 1.252
+     - 1.034
+     - 0.851
+     - 0.943
+     - 1.140
+     - 1.227
    * - g_n (uS)
-     - 112.4
-     - 128.2
-     - 127.5
-     - 113.1
-     - 107.1
+     - 108.6
+     - 120.5
+     - 121.0
+     - 110.4
+     - 105.6
    * - c_n (fF)
-     - 63.9
-     - 66.9
-     - 70.1
-     - 63.2
-     - 62.8
+     - 70.7
+     - 74.0
+     - 76.7
+     - 69.8
+     - 69.3
    * - a3_rel (1/mA2)
-     - -31.7
-     - -9.8
-     - -43.9
-     - 6.9
-     - -48.5
+     - -29.1
+     - -7.3
+     - -54.5
+     - 0.9
+     - -49.4
    * - in_pre (pA/rtHz)
-     - 17.0
-     - 17.2
-     - 13.8
-     - 20.0
-     - 16.4
+     - 15.7
+     - 15.0
+     - 12.8
+     - 18.7
+     - 16.9
    * - in_att (pA/rtHz)
-     - 45.6
-     - 46.8
-     - 49.8
-     - 44.6
-     - 45.2
+     - 42.2
+     - 43.8
+     - 46.0
+     - 40.9
+     - 41.7
 
 About half of g_n is the output conductance of the pre-VGA copy (63 uS at
 tt). The slope of k follows 0.28 V/VR, as the mapper note describes.
@@ -227,11 +226,12 @@ tt). The slope of k follows 0.28 V/VR, as the mapper note describes.
 
 The same run swept the whole circuit's gain law by continuation (two dc
 sweeps of VCTRL over 49 points with a differential dc step of 2 uA and
--2 uA). gain_err_db is the largest |model - transistor| over the
+-2 uA). gain_err_db is the largest magnitude of the model gain less the transistor gain over the
 transistor law's whole range_db window (the widest window of at least
 200 mV that stays within 1.5 dB of its line), not over a 24 dB part of it.
-The row model_agreement holds it at 1 dB, and the project's row pre_pole
-holds the pre-VGA pole at 450 MHz. The figures are given in the next
+The row model_agreement holds it at 1 dB, the project's row pre_pole holds
+the pre-VGA pole at 450 MHz and the project's row loop_gain holds
+Gm(R1 + R2) at VCTRL 0 at 1. The figures are given in the next
 table, all from the model except the law window, which is the transistor
 law's.
 
@@ -246,96 +246,99 @@ law's.
      - ff_cold
      - ff_hot
    * - gain_err_db (dB)
-     - 0.26
-     - 0.57
-     - 0.75
-     - 0.17
-     - 0.37
+     - 0.39
+     - 0.60
+     - 0.85
+     - 0.32
+     - 0.55
    * - transistor window (V)
-     - 0 to 1.075
-     - 0 to 0.998
-     - 0 to 0.974
+     - 0 to 1.050
+     - 0.0238 to 1.021
+     - 0.0238 to 1.021
      - 0 to 1.129
      - 0 to 1.129
    * - transistor span in window (dB)
-     - 32.3
-     - 32.0
-     - 31.4
-     - 32.8
-     - 32.3
+     - 32.4
+     - 31.1
+     - 30.6
+     - 32.7
+     - 32.2
    * - model range_db (dB)
-     - 32.3
+     - 32.1
      - 31.8
      - 31.1
-     - 33.0
-     - 32.3
+     - 32.8
+     - 32.1
    * - model gain at VCTRL 0, VDD (dB)
-     - -27.7, 4.5
-     - -28.6, 3.2
-     - -25.8, 5.3
-     - -29.5, 3.4
-     - -25.9, 6.4
+     - -26.6, 5.5
+     - -27.9, 4.0
+     - -24.9, 6.2
+     - -28.3, 4.5
+     - -24.8, 7.3
    * - loop_gain_min, Gm(R1 + R2)
-     - 1.08
-     - 1.21
-     - 1.47
-     - 0.85
-     - 1.07
+     - 1.45
+     - 1.70
+     - 1.96
+     - 1.14
+     - 1.37
    * - loop_gain_max
-     - 2.96
-     - 3.31
-     - 4.02
-     - 2.31
-     - 2.92
+     - 3.99
+     - 4.69
+     - 5.38
+     - 3.14
+     - 3.78
    * - pole_pre_mhz (MHz)
-     - 702
-     - 711
-     - 479
-     - 962
-     - 632
+     - 695
+     - 704
+     - 473
+     - 954
+     - 623
    * - pole_att_mhz (MHz)
-     - 1114
-     - 1111
-     - 820
-     - 1404
-     - 1044
+     - 1068
+     - 1066
+     - 779
+     - 1361
+     - 995
    * - thd_8ua_pct (%)
-     - 0.051
-     - 0.016
-     - 0.070
-     - 0.011
-     - 0.078
+     - 0.047
+     - 0.012
+     - 0.087
+     - 0.002
+     - 0.079
    * - noise_pa_rthz (pA/rtHz)
-     - 19.9
-     - 20.2
-     - 16.3
-     - 23.6
-     - 18.9
+     - 18.2
+     - 17.7
+     - 14.9
+     - 21.8
+     - 18.8
    * - agc_settle_ns (ns)
-     - 2795
-     - 2669
-     - 2704
-     - 2911
-     - 2945
+     - 2807
+     - 2662
+     - 2707
+     - 2924
+     - 2967
 
-model_agreement is met at every corner, worst at ss_hot (0.75 dB). The
-pre-VGA pole at full gain is at least 479 MHz (ss_hot), so pre_pole is met.
-Gm(R1 + R2) at the lowest gain is 0.85 at ff_cold, below the budget of 1,
-and no row holds it. The model's loop gain leaves g_n out, and the stab
-bench's differential return ratio, which includes it, reads less (-1.2 dB at
-tt in the README's run).
+model_agreement is met at every corner, worst at ss_hot (0.85 dB). The
+model reads about 0.25 dB above the transistors over most of the law, and
+the difference grows towards VCTRL 0, where the gain is close to the
+attenuator null and an error of 0.01 in k moves it by about 0.7 dB. The
+pre-VGA pole at full gain is at least 473 MHz (ss_hot), so pre_pole is met.
+Gm(R1 + R2) at the lowest gain is at least 1.14 (ff_cold), so loop_gain is
+met. The model's loop gain leaves g_n out, and the stab bench's
+differential return ratio, which includes it, reads less (+1.4 dB at tt and
+-0.35 dB at ff_cold at VCTRL 0 in the same run).
 
 The model gives no input pole, gate pole or OTA internal pole, so its
-bandwidth at full gain (387 MHz at ss_hot) is far above the ac bench's
-(198 MHz), and it must not stand in for the bandwidth row. Its THD is taken
-from a dc transfer and is lower than the thd bench's 10 MHz figure (0.15 %
-at tt). The noise leaves out the output loads and agrees with the noise
-bench (21.9 pA/rtHz at tt) within 10 %.
+bandwidth at full gain (377 MHz at ss_hot) is far above the ac bench's
+(241 MHz), and it must not stand in for the bandwidth row. Its THD is taken
+from a dc transfer and is about half the thd bench's 10 MHz figure (0.047
+against 0.098 % at tt). The noise leaves out the output loads and reads
+18.2 against the noise bench's 19.2 pA/rtHz at tt.
 
 5. AGC step
 -----------
 
-The AGC step settles within 1 dB in 2.7 to 2.9 us over the five corners. The
+The AGC step settles within 1 dB in 2.7 to 3.0 us over the five corners. The
 law's slope in dB per volt sets the loop gain, so the corner with the
 steepest law settles first. The loop constants are the model's defaults and
 are not tied to a receiver.
@@ -346,7 +349,8 @@ are not tied to a receiver.
 ``make model-sweeps`` runs the model bench at the five corners, then the
 model's full control sweep (1 mV steps, 0 to VDD) from each corner's
 parameters.toml, and then the thd bench on the transistors at tt for five
-input levels. The model bench's figures in its run were those of section 4.
+input levels. Its run on commit eb50c94 (working tree with documents only
+changed) gave the model bench figures of section 4 to every printed digit.
 The full control sweep of the model is given in the next table.
 
 .. list-table::
@@ -360,11 +364,11 @@ The full control sweep of the model is given in the next table.
      - ff_cold
      - ff_hot
    * - range_db (dB)
-     - 32.3
+     - 32.1
      - 31.8
      - 31.1
-     - 33.0
-     - 32.3
+     - 32.8
+     - 32.1
    * - monotonic
      - 1
      - 1
@@ -372,15 +376,15 @@ The full control sweep of the model is given in the next table.
      - 1
      - 1
    * - gain at VDD (dB)
-     - 4.54
-     - 3.18
-     - 5.33
-     - 3.44
-     - 6.39
+     - 5.48
+     - 3.96
+     - 6.21
+     - 4.47
+     - 7.34
 
 THD against the peak of the differential source current at tt is given in
-the next table, on the transistors (thd bench, 10 MHz, VCTRL 0.881 V) and
-from the model's a3_rel.
+the next table, on the transistors (thd bench, 10 MHz, VCTRL 0.853 V) and
+from the model's a3_rel, scaled as the square of the source peak.
 
 .. list-table::
    :header-rows: 1
@@ -392,34 +396,54 @@ from the model's a3_rel.
      - Model (%)
    * - 2
      - 1.89
-     - 0.0071
-     - 0.0032
+     - 0.0061
+     - 0.0029
    * - 4
      - 3.78
-     - 0.0285
-     - 0.0127
+     - 0.0244
+     - 0.0117
    * - 8
      - 7.55
-     - 0.115
-     - 0.051
+     - 0.0985
+     - 0.0466
    * - 12
      - 11.3
-     - 0.260
-     - 0.115
+     - 0.225
+     - 0.1049
    * - 16
      - 15.1
-     - 0.466
-     - 0.204
+     - 0.408
+     - 0.1864
 
-Both rise as the square of the level, but the model reads 2.2 to 2.3 times
+Both rise as the square of the level, but the model reads 2.1 to 2.2 times
 low at every level. Its a3_rel is taken from a dc transfer, and the 10 MHz
 tone adds distortion that the dc transfer does not see. Every run of the
 target passed.
 
-7. Planted fault
-----------------
+7. Planted faults
+-----------------
 
-tests/faults/prevga_bypass_x.patch returns the bypass capacitor of the NMOS
-gate battery (xcn) to x in place of s. On a patched copy the model bench
-read pole_pre_mhz of 503 MHz at tt and 343 MHz at ss_hot, so pre_pole fails
-at ss_hot, while model_agreement stays met (0.75 dB).
+Two planted circuit faults move a figure of the model, and the CI run of
+commit eb50c94 caught both, as given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - tests/faults/prevga_bypass_x.patch
+     - the bypass capacitor of the NMOS gate battery (xcn) returned to x in
+       place of s
+     - pre_pole, 334 MHz at ss_hot (2 corners below 450 MHz)
+   * - tests/faults/ota_bias_half.patch
+     - the OTA reference sinks of the bias block (xmkop, xmkon) drawn at
+       half width, so each OTA runs at half current
+     - loop_gain, 0.61 at ff_cold (4 corners below 1)
+
+The model block runs take their reference currents from the bias block, so
+the second fault moves gm_att and with it the loop gain, while the whole
+circuit's law and the model still agree (model_agreement 0.67 dB at tt on a
+patched copy of the circuit before the last pre-VGA and mapper changes, run
+with ``signoff sim``).

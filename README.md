@@ -42,56 +42,64 @@ the clamped one. The blocks are listed in the next table.
 ## 2. Results
 
 The table gives every row of the specification as the sign-off tool judged
-it in the CI run (`.ci/run`) of commit b2cfea4 on a clean clone on this
+it in the CI run (`.ci/run`) of commit eb50c94 on a clean clone on this
 machine. In every whole-circuit bench the attenuator is the netlist extracted
 from its layout and every other block is its schematic, so each figure is
 marked "extracted atten". The sign-off tool calls these figures schematic,
-because not every cell is drawn. The worst corner is named.
+because not every cell is drawn. The worst corner is named. The last line of
+both configurations in that run was SIGNOFF PASS.
 
 | Row                  | Limit            | Worst            | Where         | Netlist          | Status |
 |----------------------|------------------|------------------|---------------|------------------|--------|
-| function_typical     | at least 24 dB   | 32.5 dB          | tt            | extracted atten  | met |
-| function             | at least 24 dB   | 30.4 dB          | ff_hot        | extracted atten  | met |
-| gain_range           | at least 24 dB   | 30.9 dB          | ss_hot        | extracted atten  | met |
-| gain_range_mismatch  | at least 24 dB   | 25.8 dB          | tt sample 14  | extracted atten  | met |
+| function_typical     | at least 24 dB   | 32.0 dB          | tt            | extracted atten  | met |
+| function             | at least 24 dB   | 30.1 dB          | ff_hot        | extracted atten  | met |
+| gain_range           | at least 24 dB   | 30.7 dB          | ss_hot        | extracted atten  | met |
+| gain_range_mismatch  | at least 24 dB   | 25.6 dB          | tt sample 8   | extracted atten  | met |
 | gain_monotonic       | 1                | 1                | all, 0 to VDD | extracted atten  | met |
-| gain_range_stretch   | at least 30 dB   | 30.9 dB          | ss_hot        | extracted atten  | met (stretch) |
-| bandwidth            | at least 150 MHz | 197.8 MHz        | ss_hot        | extracted atten  | met |
-| thd                  | at most 2 %      | 0.19 %           | ss_cold       | extracted atten  | met |
-| thd_mismatch         | at most 2 %      | 0.79 %           | tt sample 3   | extracted atten  | met |
-| noise_stretch        | at most 10 pA/rtHz | 21.9 pA/rtHz   | tt            | extracted atten  | missed (stretch) |
-| wake_up              | at most 200 ns   | 650 ns           | ss_cold       | extracted atten  | missed, pending |
-| supply_enabled       | at most 1.25 mA  | 1.196 mA         | tt            | extracted atten  | met |
-| supply_disabled      | at most 1 uA     | 0.35 uA          | tt, 85 C      | extracted atten  | met |
-| stability            | at least 45 deg  | 61.9 deg         | ff_hot        | extracted atten  | met |
+| gain_range_stretch   | at least 30 dB   | 30.7 dB          | ss_hot        | extracted atten  | met (stretch) |
+| bandwidth            | at least 150 MHz | 241.1 MHz        | ss_hot        | extracted atten  | met |
+| thd                  | at most 2 %      | 0.12 %           | ss_hot        | extracted atten  | met |
+| thd_mismatch         | at most 2 %      | 0.48 %           | tt sample 9   | extracted atten  | met |
+| noise_stretch        | at most 10 pA/rtHz | 19.2 pA/rtHz   | tt            | extracted atten  | missed (stretch) |
+| wake_up              | at most 200 ns   | 200 ns           | tt, ss_cold, ss_hot, ff_cold | extracted atten | met, no margin |
+| supply_enabled       | at most 1.25 mA  | 1.201 mA         | tt            | extracted atten  | met |
+| supply_disabled      | at most 1 uA     | 0.34 uA          | tt, 85 C      | extracted atten  | met |
+| stability            | at least 45 deg  | 54.3 deg         | ff_hot        | extracted atten  | met |
 | start_up             | at most 5 %      | 0 %              | all           | extracted atten  | met |
-| model_agreement      | at most 1 dB     | not measured     |               |                  | pending, no model yet |
-| mapper_law (project) | at most 0.01     | 0.0084           | ff_hot        | mapper schematic | met |
-| mapper_clamp (project) | at most 0.01   | 0.0013           | ss_hot        | mapper schematic | met |
+| model_agreement      | at most 1 dB     | 0.85 dB          | ss_hot        | model against extracted atten | met |
+| mapper_law (project) | at most 0.01     | 0.0093           | ff_hot        | mapper schematic | met |
+| mapper_clamp (project) | at most 0.01   | 0.0030           | ff_hot        | mapper schematic | met |
+| pre_pole (project)   | at least 450 MHz | 473 MHz          | ss_hot        | model            | met |
+| loop_gain (project)  | at least 1       | 1.14             | ff_cold       | model            | met |
 
 The drawn attenuator is judged on its own in `signoff/atten.toml`, whose
 last line in the same run was SIGNOFF PASS. It is given in the next table.
 
 | Item                      | Result |
 |---------------------------|--------|
-| area                      | 1109.4 um2 (35.19 um by 31.52 um) |
+| area                      | 1430.9 um2 (45.39 um by 31.52 um) |
 | DRC, kit KLayout deck     | no error |
 | LVS, netgen               | match |
-| extracted wiring          | 98.3 fF, of which 12.1 fF on na and 11.6 fF on nb |
-| atten_bandwidth (project) | 481 MHz worst (ss_hot), at least 400 MHz, extracted |
+| extracted wiring          | 124.9 fF, of which 19.9 fF on na and 18.1 fF on nb |
+| atten_bandwidth (project) | 759 MHz worst (ss_hot), at least 400 MHz, extracted |
 | planted layout fault      | caught by LVS |
 
-The planted circuit fault (`tests/faults/mapper_floor_gate.patch`) was
-caught by mapper_clamp in the same run. The whole CI run took 423 s (7.1
-minutes) of wall time on 8 cores, and its longest single run was the stab
-bench at ss_cold, 64 s.
+The three planted circuit faults were caught in the same run:
+`tests/faults/mapper_floor_gate.patch` by mapper_clamp,
+`tests/faults/prevga_bypass_x.patch` by pre_pole and
+`tests/faults/ota_bias_half.patch` by loop_gain, the last two through
+figures of the model. The whole CI run took 733 s (12.2 minutes) of wall
+time on 8 cores, and its longest single run was the stab bench at ss_cold,
+118 s.
 
-At tt the gain runs from -28.0 dB at VCTRL 0 to +4.3 dB at VCTRL 1.0 V and
-+4.3 dB at VDD (gainlaw, same run). The attenuator's differential loop gain is -1.2 dB
-at VCTRL 0 and +4.3 dB at VDD at tt (stab), so it crosses 0 dB only at the high end
-and at ss_hot, where its phase margin is at least 127 deg. The wake-up is
-met at VCTRL 1.0 V (200 ns at tt) but not at VCTRL 0, where the mapper servo
-settles slowly (`doc/failures/mapper-wake.rst`).
+At tt the gain runs from -27.0 dB at VCTRL 0 to +5.1 dB at VCTRL 1.0 V and
++5.4 dB at VDD (gainlaw, same run). The attenuator's differential loop gain
+on the stab bench is +1.4 dB at VCTRL 0 and +6.9 dB at VDD at tt, and
+-0.35 dB at VCTRL 0 at ff_cold, where the output conductance on na and nb
+shunts R1 and R2. The lowest phase margin of any loop is the mapper servo's
+at VDD at ff_hot (54.3 deg). The wake-up reads 150 or 200 ns at every corner
+and both controls, and at four corners the tone settles between 150 and
+200 ns, so the row is met with no margin (`doc/failures/mapper-wake.rst`).
 
 Everything that is not met or not built yet is listed in `signoff/pending`,
 which CI prints. The design review and the test that covers each finding are
