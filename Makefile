@@ -89,8 +89,9 @@ crossings: setup layout
 .PHONY: plots
 PLOTS := build/plots
 
-# signoff sim exits 1 on a missed row, and wake_up is open, so the wake run
-# goes on regardless. plots.py fails on any raw file that is missing.
+# signoff sim exits 1 on a missed row. The wake run goes on regardless,
+# because its picture is what shows a miss, and plots.py fails on any raw
+# file that is missing.
 plots: setup layout
 	$(SIGNOFF) sim $(CONFIG) gainlaw --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --out $(PLOTS)/gainlaw
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt,ss_hot --samples 0 -j 2 --out $(PLOTS)/ac

@@ -470,8 +470,8 @@ commit eb50c94.
 --------
 
 The input-referred current noise at 10 MHz, maximum gain (VCTRL = VDD) and tt
-is 19.16 pA/rtHz with the attenuator extracted (noise bench, ``signoff sim``
-at tt on the circuit with the long battery sinks). The noise_parts bench
+is 19.16 pA/rtHz with the attenuator extracted (noise bench, CI run of
+commit eb50c94). The noise_parts bench
 (``make noise-parts``) splits it by contributor. It runs .noise with one
 output vector for each device, sums the output noise across the two loads of
 each group in power, and divides it by the transimpedance from I_INP - I_INN
@@ -482,7 +482,9 @@ testbench are noiseless. The rppd resistors of the PDK make thermal noise in
 .noise.
 
 The contributors are given in the next table, for both halves together, from
-the ``signoff sim`` run of the noise_parts bench at tt on the same circuit.
+the ``signoff sim`` run of the noise_parts bench at tt on the working tree
+that became commit 5b07b7d, before the mapper's start-up aids. Its total of
+19.16 pA/rtHz equals the noise figure of the CI run.
 
 .. list-table::
    :header-rows: 1

@@ -3,6 +3,10 @@
 # Duilex post-processing and measurement package
 # ------------------------------------------------------------------------------
 
+import math
+import numbers
+import sys
+
 
 class DuilexError(Exception):
     """A result that cannot be measured. The message names the cause."""
@@ -14,10 +18,6 @@ def print_figures(where, compute, prefix=""):
     Any failure, a figure that is not finite included, prints one line to
     stderr and no figure at all, and returns exit code 2.
     """
-    import math
-    import numbers
-    import sys
-
     try:
         figures = compute()
         for name, value in figures.items():

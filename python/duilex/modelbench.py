@@ -332,6 +332,20 @@ write mapper.raw control v(vg1) v(vg2) current_r1 current_r2 drop_r1 drop_r2 cel
 .endc
 """
 
+# Output current of a block into a noiseless 1 Ohm, .noise at one frequency
+# after the block's own settings. Doubled braces are filled by the deck.
+NOISE = """
+fno    nout  0     {sense} 1
+rno    nout  0     1     noisy=0
+
+.control
+set num_threads=1
+{{settings}}
+noise v(nout) {source} lin 1 {{noise_hz}} {{noise_hz}}
+setplot noise1
+let onoise = onoise_spectrum
+write {raw} onoise"""
+
 PREVGA = """
 vdd    vdd   0     {vdd}
 ven    en    0     {vdd}
@@ -365,17 +379,7 @@ csp    srcp  0     50f
 iin    0     srcp  dc 0 ac 1
 vsin   srcp  in    0
 
-* copy current into a noiseless 1 Ohm for .noise
-fno    nout  0     voa  1
-rno    nout  0     1    noisy=0
-
-.control
-set num_threads=1
-{settings}
-noise v(nout) iin lin 1 {noise_hz} {noise_hz}
-setplot noise1
-let onoise = onoise_spectrum
-write prevga_noise.raw onoise
+""" + NOISE.format(sense="voa", source="iin", raw="prevga_noise.raw") + """
 .endc
 """
 
@@ -421,17 +425,7 @@ vload  load  0     0.6
 vsout  out   loadp 0
 xrl    loadp load  0 rppd w=0.5u l=1.7u
 
-* output current into a noiseless 1 Ohm for .noise
-fno    nout  0     vsout 1
-rno    nout  0     1     noisy=0
-
-.control
-set num_threads=1
-{settings}
-noise v(nout) isa lin 1 {noise_hz} {noise_hz}
-setplot noise1
-let onoise = onoise_spectrum
-write atten_noise.raw onoise
+""" + NOISE.format(sense="vsout", source="isa", raw="atten_noise.raw") + """
 destroy all
 
 * transresistors alone, OTA disabled, at two gate voltages
