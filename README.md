@@ -42,8 +42,10 @@ the clamped one. The blocks are listed in the next table.
 ## 2. Results
 
 The table gives every row of the specification as the sign-off tool judged
-it in the CI run (`.ci/run`) of commit eb50c94 on a clean clone on this
-machine. In every whole-circuit bench the attenuator is the netlist extracted
+it in the CI run (`.ci/run`) of commit 5d37f93 on a clean clone on this
+machine, with ../shared beside it and an empty HOME. The documents in doc/
+quote the CI run of commit eb50c94, whose figures are the same to every
+printed digit, because only scripts and documents changed between them. In every whole-circuit bench the attenuator is the netlist extracted
 from its layout and every other block is its schematic, so each figure is
 marked "extracted atten". The sign-off tool calls these figures schematic,
 because not every cell is drawn. The worst corner is named. The last line of
@@ -88,9 +90,9 @@ The three planted circuit faults were caught in the same run:
 `tests/faults/mapper_floor_gate.patch` by mapper_clamp,
 `tests/faults/prevga_bypass_x.patch` by pre_pole and
 `tests/faults/ota_bias_half.patch` by loop_gain, the last two through
-figures of the model. The whole CI run took 733 s (12.2 minutes) of wall
-time on 8 cores, and its longest single run was the stab bench at ss_cold,
-118 s.
+figures of the model. The whole CI run took 615 s (10.3 minutes) of wall
+time on 8 cores, and its longest single run was the startup bench at
+ss_cold, 96 s.
 
 At tt the gain runs from -27.0 dB at VCTRL 0 to +5.1 dB at VCTRL 1.0 V and
 +5.4 dB at VDD (gainlaw, same run). The attenuator's differential loop gain
