@@ -43,7 +43,7 @@ the clamped one. The blocks are listed in the next table.
 
 The table gives every row of the specification as the sign-off tool judged
 it in the CI run (`.ci/run`) of commit 5d37f93 on a clean clone on this
-machine, with ../shared beside it and an empty HOME. The documents in doc/
+machine, with the specification folder beside it and an empty HOME. The documents in doc/
 quote the CI run of commit eb50c94, whose figures are the same to every
 printed digit, because only scripts and documents changed between them. In every whole-circuit bench the attenuator is the netlist extracted
 from its layout and every other block is its schematic, so each figure is
