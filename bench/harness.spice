@@ -6,6 +6,9 @@
 * vctrl2 reached at tctl, en0 and en1 either side of the EN edge at ten. The
 * signal sources also carry ac 0.5 each way, so an .ac run drives a
 * differential 1. The source resistors are noiseless for the noise bench.
+* The tone's phase against t = 0 and the EN pulse's width and period have
+* defaults here, which the wake benches move.
+.param phase=0 ton=1 tper=2
 
 * supplies
 vdd   VDD 0 {vdd}
@@ -22,11 +25,11 @@ vsib  ibs  IBIAS 0
 vcmi  cmi 0 0.75
 rsp   cmi srcp 50k noisy=0
 csp   srcp 0 50f
-isp   0 srcp dc 0 ac 0.5 0 sin(0 {ain/2} {fin})
+isp   0 srcp dc 0 ac 0.5 0 sin(0 {ain/2} {fin} 0 0 {phase})
 vsinp srcp INP 0
 rsn   cmi srcn 50k noisy=0
 csn   srcn 0 50f
-isn   0 srcn dc 0 ac 0.5 180 sin(0 {-ain/2} {fin})
+isn   0 srcn dc 0 ac 0.5 180 sin(0 {-ain/2} {fin} 0 0 {phase})
 vsinn srcn INN 0
 
 * rppd loads of 1 kOhm to 0.6 V
@@ -41,5 +44,5 @@ vctl  ctls 0 dc {vctrl} pwl(0 {vctrl} {tctl} {vctrl} {tctl+10n} {vctrl2})
 rctl  ctls VCTRL 10k
 
 * enable through 500 Ohm, 200 ps edges
-ven   ens 0 dc {en1} pulse({en0} {en1} {ten} 200p 200p 1 2)
+ven   ens 0 dc {en1} pulse({en0} {en1} {ten} 200p 200p {ton} {tper})
 ren   ens EN 500

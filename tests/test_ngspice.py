@@ -77,7 +77,7 @@ def test_gainlaw(post, tmp_path):
     assert result.code == 0, result.stderr
     assert result.figures == pytest.approx({
         "range_db": 25, "range_from_v": 0, "range_to_v": 1, "monotonic": 1,
-        "gain_vctrl0_db": -30, "gain_vctrl1_db": -5, "gain_max_db": -5,
+        "gain_vctrl0_db": -30, "gain_vctrl0p5_db": -17.5, "gain_vctrl1_db": -5, "gain_max_db": -5,
         "control_max_v": 1, "points": 41, "check_err_db": 0, "check_points": 3}, abs=1e-6)
 
 
@@ -94,9 +94,10 @@ def test_func_and_thd(post, tmp_path):
 
 def test_wake(post, tmp_path):
     simulate(tmp_path, "rc_wake.cir")
-    shutil.move(tmp_path / "wake.raw", tmp_path / "fast.raw")
+    shutil.move(tmp_path / "wake.raw", tmp_path / "wake_low.raw")
     simulate(tmp_path, "rc_wake.cir", {"tau=45.07n": "tau=135.2n"})
-    result = post("wake", "fast.raw", "wake.raw", "--f0", 10e6, vdd=1.2)
+    shutil.move(tmp_path / "wake.raw", tmp_path / "wake_high.raw")
+    result = post("wake", "wake_low.raw", "wake_high.raw", "--f0", 10e6, vdd=1.2)
     assert result.code == 0, result.stderr
     assert result.figures == pytest.approx({"t_wake_low_ns": 100, "t_wake_high_ns": 300,
                                             "t_wake_ns": 300}, abs=1e-6)

@@ -102,7 +102,7 @@ def test_gainlaw_line(post, tmp_path, binary):
     assert result.code == 0, result.stderr
     assert result.figures == pytest.approx({
         "range_db": 30, "range_from_v": 0, "range_to_v": 1, "monotonic": 1,
-        "gain_vctrl0_db": -20, "gain_vctrl1_db": 10, "gain_max_db": 10,
+        "gain_vctrl0_db": -20, "gain_vctrl0p5_db": -5, "gain_vctrl1_db": 10, "gain_max_db": 10,
         "control_max_v": 1, "points": 101}, abs=1e-6)
 
 

@@ -272,35 +272,50 @@ def half_period_peaks(time, signal, start, half, count):
     return peaks
 
 
-def wake_ns(time, en, signal, frequency, vdd, final_periods=10, band_db=1.0):
-    """Time from the EN edge to the half period from which the tone is settled.
+def falling_edge(time, level, threshold, after):
+    """Time of the first falling crossing of threshold after the given time."""
+    time = _array(time, "time")
+    level = _array(level, "en")
+    if time.size != level.size:
+        raise MeasureError("time and en differ in length")
+    below = (level < threshold) & (time > after)
+    crossed = np.flatnonzero(below)
+    if crossed.size == 0:
+        raise MeasureError(f"EN never falls below {threshold:.3g} V after {after:.3g} s")
+    index = crossed[0]
+    high, low = level[index - 1], level[index]
+    return float(time[index - 1] + (high - threshold) / (high - low) * (time[index] - time[index - 1]))
 
-    Half periods are counted from the 50% point of the first rising EN edge.
-    The final amplitude is the mean of the half-period peaks over the last
-    final_periods of the record. The result is the start of the first half
-    period from which every peak lies within band_db of that amplitude.
-    Peaks are taken about the settled DC level, so an output offset is not
-    read as an unsettled tone.
+
+def settle_ns(time, signal, frequency, start, final_periods=10, band_db=1.0):
+    """Time from start to the half period from which the tone is settled.
+
+    Half periods are counted from start. The final amplitude is the mean of
+    the half-period peaks over the last final_periods of the record. The
+    result is the start of the first half period from which every peak lies
+    within band_db of that amplitude. Peaks are taken about the settled DC
+    level, so an output offset is not read as an unsettled tone.
     """
     time, signal = _record(time, signal)
-    edge = rising_edge(time, en, vdd / 2)
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {start:.3g} s lies outside the record")
 
     period = 1 / frequency
     half = period / 2
-    count = int(math.floor((time[-1] - edge) / half + 1e-6))
+    count = int(math.floor((time[-1] - start) / half + 1e-6))
     last = 2 * final_periods
     if count < last + 1:
         raise MeasureError(
-            f"record ends {1e9 * (time[-1] - edge):.1f} ns after the EN edge, too short "
-            f"for {final_periods} periods of final amplitude after the wake-up")
-    step = np.diff(time[max(np.searchsorted(time, edge) - 1, 0):]).max()
+            f"record ends {1e9 * (time[-1] - start):.1f} ns after the event, too short "
+            f"for {final_periods} periods of final amplitude after it")
+    step = np.diff(time[max(np.searchsorted(time, start) - 1, 0):]).max()
     if step > period / 20 * (1 + 1e-6):
-        raise MeasureError(f"time step {step:.3g} s after the EN edge is too coarse for half-period peaks")
+        raise MeasureError(f"time step {step:.3g} s after the event is too coarse for half-period peaks")
 
     # absent tone, settled offset
-    settled = tone(time, signal, frequency, edge + (count - last) * half, edge + count * half)
+    settled = tone(time, signal, frequency, start + (count - last) * half, start + count * half)
 
-    peaks = half_period_peaks(time, signal - settled.offset, edge, half, count)
+    peaks = half_period_peaks(time, signal - settled.offset, start, half, count)
     final = float(peaks[-last:].mean())
     if not final > 0:
         raise MeasureError("final amplitude is zero")
@@ -312,6 +327,51 @@ def wake_ns(time, en, signal, frequency, vdd, final_periods=10, band_db=1.0):
         raise MeasureError(
             f"tone is not within {band_db} dB of its final amplitude over the last {final_periods} periods")
     return first * half * 1e9
+
+
+def wake_ns(time, en, signal, frequency, vdd, final_periods=10, band_db=1.0):
+    """Time from the 50% point of the first rising EN edge to a settled tone."""
+    time, signal = _record(time, signal)
+    edge = rising_edge(time, en, vdd / 2)
+    return settle_ns(time, signal, frequency, edge, final_periods, band_db)
+
+
+def crossing(time, level, threshold):
+    """Time of the first crossing of threshold, either way, after the start."""
+    time = _array(time, "time")
+    level = _array(level, "level")
+    if time.size != level.size:
+        raise MeasureError("time and level differ in length")
+    side = level >= threshold
+    changed = np.flatnonzero(side[1:] != side[:-1])
+    if changed.size == 0:
+        raise MeasureError(f"the level never crosses {threshold:.4g}")
+    index = changed[0]
+    low, high = level[index], level[index + 1]
+    return float(time[index] + (threshold - low) / (high - low) * (time[index + 1] - time[index]))
+
+
+def node_settle_ns(time, level, start, tolerance, final_window):
+    """Time from start after which a node stays within tolerance of its final value.
+
+    The final value is the mean over the last final_window seconds of the
+    record, which must begin after start.
+    """
+    time, level = _record(time, level)
+    if not tolerance > 0:
+        raise MeasureError(f"tolerance {tolerance} is not positive")
+    if not time[0] <= start < time[-1] - final_window:
+        raise MeasureError("the final window does not lie after the start")
+    tail = time >= time[-1] - final_window
+    final = float(level[tail].mean())
+    after = time >= start
+    outside = np.flatnonzero(after & (np.abs(level - final) > tolerance))
+    if outside.size == 0:
+        return 0.0, final
+    index = outside[-1]
+    if time[index] >= time[-1] - final_window:
+        raise MeasureError(f"the node is not within {tolerance:.3g} of its final value {final:.4g} at the end")
+    return float(time[index + 1] - start) * 1e9, final
 
 
 # ------------------------------------------------------------------------------

@@ -133,6 +133,7 @@ def gainlaw(args):
         "range_to_v":     float(control[best.last]),
         "monotonic":      measure.monotonic(level),
         "gain_vctrl0_db": float(level[0]),
+        "gain_vctrl0p5_db": float(np.interp(0.5, control, level)),
         "gain_vctrl1_db": float(np.interp(1.0, control, level)),
         "gain_max_db":    float(level[-1]),
         "control_max_v":  float(control[-1]),
@@ -145,6 +146,8 @@ def gainlaw(args):
         error = check_level - np.interp(check_control, control, level)
         figures["check_err_db"] = float(np.max(np.abs(error)))
         figures["check_points"] = check_control.size
+    if args.nominal is not None:
+        figures["gain_mid_err_db"] = abs(figures["gain_vctrl0p5_db"] - args.nominal)
     return figures
 
 
@@ -178,15 +181,131 @@ def thd(args):
     }
 
 
+def label(name, prefix):
+    """Figure label from a raw file's name, wake_low.raw giving low."""
+    stem = Path(name).stem
+    if stem.startswith(prefix + "_"):
+        stem = stem[len(prefix) + 1:]
+    if not stem.isidentifier():
+        raise PostError(f"{name}: '{stem}' cannot label a figure")
+    return stem
+
+
 def wake(args):
     vdd = supply(args)
     figures = {}
-    for label, name in (("low", args.raw_low), ("high", args.raw_high)):
+    for name in args.raws:
         plot = read_one(name)
         output, _ = differential(plot)
-        figures[f"t_wake_{label}_ns"] = measure.wake_ns(
+        figures[f"t_wake_{label(name, 'wake')}_ns"] = measure.wake_ns(
             plot.vector("time"), plot.vector("v(en)"), output, args.f0, vdd)
     _, figures["t_wake_ns"] = measure.worst(figures)
+    return figures
+
+
+def reenable(args):
+    """Wake-up from a long disable and again after EN has been low a while."""
+    vdd = supply(args)
+    figures = {}
+    for name in args.raws:
+        plot = read_one(name)
+        time = plot.vector("time").real
+        en = plot.vector("v(en)").real
+        output, _ = differential(plot)
+        rise = measure.rising_edge(time, en, vdd / 2)
+        fall = measure.falling_edge(time, en, vdd / 2, rise)
+        first = time < fall
+        again = time >= fall
+        tag = f"_{label(name, 'again')}" if len(args.raws) > 1 else ""
+        figures[f"t_first{tag}_ns"] = measure.wake_ns(time[first], en[first], output[first], args.f0, vdd)
+        figures[f"t_again{tag}_ns"] = measure.wake_ns(time[again], en[again], output[again], args.f0, vdd)
+        figures[f"t_low{tag}_ns"] = 1e9 * (measure.rising_edge(time[again], en[again], vdd / 2) - fall)
+    settle = {name: value for name, value in figures.items() if not name.startswith("t_low_")}
+    _, figures["t_wake_ns"] = measure.worst(settle)
+    return figures
+
+
+def step(args):
+    """Settling of the tone's gain after a step of the control voltage."""
+    figures = {}
+    for name in args.raws:
+        plot = read_one(name)
+        time = plot.vector("time").real
+        control = plot.vector("control").real
+        output, source = differential(plot)
+        before, after = float(control[0]), float(control[-1])
+        if abs(after - before) < 0.05:
+            raise PostError(f"{name}: the control moves by {after - before:.3g} V, not a step")
+        edge = measure.crossing(time, control, (before + after) / 2)
+        tag = label(name, "step")
+        figures[f"t_step_{tag}_ns"] = measure.settle_ns(time, output, args.f0, edge)
+        stop = time[-1]
+        start = stop - 10 / args.f0
+        gain = (measure.tone(time, output, args.f0, start, stop).amplitude
+                / measure.tone(time, source, args.f0, start, stop).amplitude)
+        figures[f"gain_{tag}_db"] = 20 * math.log10(gain)
+    steps = {name: value for name, value in figures.items() if name.startswith("t_step_")}
+    _, figures["t_step_ns"] = measure.worst(steps)
+    return figures
+
+
+def overload(args):
+    """Recovery of the gain after an input burst."""
+    plot = read_one(args.raw)
+    time = plot.vector("time").real
+    output, source = differential(plot)
+    if not time[0] < args.release < time[-1]:
+        raise PostError(f"release {args.release:g} s lies outside the record")
+    start, stop = args.burst
+    burst = measure.tone(time, source, args.f0, start, stop).amplitude
+    stop = time[-1]
+    small = measure.tone(time, source, args.f0, stop - 10 / args.f0, stop).amplitude
+    return {
+        "t_recover_ns": measure.settle_ns(time, output, args.f0, args.release),
+        "burst_peak_ua": burst * 1e6,
+        "tone_peak_ua": small * 1e6,
+        "out_burst_peak_ua": measure.tone(time, output, args.f0, start, args.burst[1]).amplitude * 1e6,
+    }
+
+
+def vddgain(args):
+    """Gain at one control against the macro's supply."""
+    supply_v, level = law_sweeps(raw.read(raw_path(args.raw)), args.raw)
+    if supply_v.size < 3 or np.any(np.diff(supply_v) <= 0):
+        raise PostError(f"{args.raw}: the supply sweep is not increasing")
+    return {
+        "gain_vdd_low_db":  float(level[0]),
+        "gain_vdd_high_db": float(level[-1]),
+        "vdd_low_v":        float(supply_v[0]),
+        "vdd_high_v":       float(supply_v[-1]),
+        "gain_supply_db":   float(level.max() - level.min()),
+        "supply_slope_db_per_v": float(np.polyfit(supply_v, level, 1)[0]),
+    }
+
+
+def tolerance(text):
+    node, colon, value = text.rpartition(":")
+    try:
+        if not colon or not node:
+            raise ValueError
+        return node, float(value)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not NODE:TOLERANCE") from None
+
+
+def timeline(args):
+    """Settling time of each node after the EN edge, with no tone."""
+    vdd = supply(args)
+    plot = read_one(args.raw)
+    time = plot.vector("time").real
+    edge = measure.rising_edge(time, plot.vector("v(en)").real, vdd / 2)
+    figures = {}
+    for node, limit in args.node:
+        vector = f"v({node})"
+        settle, final = measure.node_settle_ns(time, plot.vector(vector).real, edge, limit, args.final)
+        name = node.replace("xdut.", "").replace(".", "_")
+        figures[f"t_{name}_ns"] = settle
+        figures[f"v_{name}_v"] = final
     return figures
 
 
@@ -212,6 +331,7 @@ def parser():
     command = commands.add_parser("gainlaw", help="range and monotonicity of the gain law")
     command.add_argument("raw")
     command.add_argument("--check", help="single-point AC plots to hold the dc law against")
+    command.add_argument("--nominal", type=float, help="nominal gain at VCTRL 0.5 V, in dB")
     command.set_defaults(handler=gainlaw)
 
     command = commands.add_parser("ac", help="bandwidth and peaking at both ends of the law")
@@ -226,11 +346,39 @@ def parser():
     command.set_defaults(handler=thd)
 
     command = commands.add_parser("wake", help="settling of the tone after the EN edge")
-    command.add_argument("raw_low")
-    command.add_argument("raw_high")
+    command.add_argument("raws", nargs="+")
     command.add_argument("--f0", type=float, required=True)
     command.add_argument("--vdd", type=float)
     command.set_defaults(handler=wake)
+
+    command = commands.add_parser("reenable", help="wake-up from a long disable and after a short one")
+    command.add_argument("raws", nargs="+")
+    command.add_argument("--f0", type=float, required=True)
+    command.add_argument("--vdd", type=float)
+    command.set_defaults(handler=reenable)
+
+    command = commands.add_parser("step", help="settling of the gain after a control step")
+    command.add_argument("raws", nargs="+")
+    command.add_argument("--f0", type=float, required=True)
+    command.set_defaults(handler=step)
+
+    command = commands.add_parser("overload", help="recovery of the gain after an input burst")
+    command.add_argument("raw")
+    command.add_argument("--f0", type=float, required=True)
+    command.add_argument("--burst", type=window, required=True, help="whole periods inside the burst")
+    command.add_argument("--release", type=float, required=True, help="time at which the burst ends")
+    command.set_defaults(handler=overload)
+
+    command = commands.add_parser("vddgain", help="gain against the supply at one control")
+    command.add_argument("raw")
+    command.set_defaults(handler=vddgain)
+
+    command = commands.add_parser("timeline", help="settling of each node after the EN edge")
+    command.add_argument("raw")
+    command.add_argument("--node", type=tolerance, action="append", required=True)
+    command.add_argument("--final", type=float, default=100e-9, help="length of the final window")
+    command.add_argument("--vdd", type=float)
+    command.set_defaults(handler=timeline)
     return top
 
 
