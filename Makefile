@@ -65,6 +65,15 @@ layout-plot: layout
 acnodes: setup layout
 	$(SIGNOFF) sim $(CONFIG) acnodes --corner ss_hot --samples 0 --out build/acnodes
 
+# settling of each node after EN at the slow corners, three controls
+.PHONY: wake-timeline
+TIMELINE := build/wake-timeline
+
+wake-timeline: setup layout
+	$(SIGNOFF) sim $(CONFIG) wakenodes --corner ss_cold,ss_hot --at vctrl=0,0.5,1.0 --samples 0 -j 2 \
+	  --out $(TIMELINE) > $(TIMELINE).log 2>&1 || { cat $(TIMELINE).log; exit 1; }
+	@cat $(TIMELINE).log
+
 # block benches at the crossings of the ranges, outside CI
 # Each crossing is a corner with an optional supply move: A slow cold,
 # B slow cold at 1.26 V, C fast hot at 1.14 V, D and E passives crossed.

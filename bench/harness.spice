@@ -6,9 +6,9 @@
 * vctrl2 reached at tctl, en0 and en1 either side of the EN edge at ten. The
 * signal sources also carry ac 0.5 each way, so an .ac run drives a
 * differential 1. The source resistors are noiseless for the noise bench.
-* The tone's phase against t = 0 and the EN pulse's width and period have
-* defaults here, which the wake benches move.
-.param phase=0 ton=1 tper=2
+* The tone's phase against t = 0 and a second EN edge pair (low at toff,
+* high again at tback) have defaults here, which the wake benches move.
+.param phase=0 toff=1 tback=2
 
 * supplies
 vdd   VDD 0 {vdd}
@@ -44,5 +44,5 @@ vctl  ctls 0 dc {vctrl} pwl(0 {vctrl} {tctl} {vctrl} {tctl+10n} {vctrl2})
 rctl  ctls VCTRL 10k
 
 * enable through 500 Ohm, 200 ps edges
-ven   ens 0 dc {en1} pulse({en0} {en1} {ten} 200p 200p {ton} {tper})
+ven   ens 0 dc {en1} pwl({ten} {en0} {ten+200p} {en1} {toff} {en1} {toff+200p} {en0} {tback} {en0} {tback+200p} {en1})
 ren   ens EN 500

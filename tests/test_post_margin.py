@@ -19,9 +19,9 @@ def envelope(time, start, settle_s, floor=0.0):
 
 
 def reenable_file(path, first_s, again_s, binary=True):
-    """EN rises at 200 ns, falls at 1.6 us and rises again at 1.7 us."""
-    time = signals.uneven_grid(3.1e-6, 0.3e-9, 2.5e-9)
-    rise, fall, back = 200e-9, 1.6e-6, 1.7e-6
+    """EN rises at 200 ns, falls at 800 ns and rises again at 900 ns."""
+    time = signals.uneven_grid(2.3e-6, 0.3e-9, 2.5e-9)
+    rise, fall, back = 200e-9, 800e-9, 900e-9
     en = 1.2 * (np.clip((time - rise + 0.1e-9) / 0.2e-9, 0, 1)
                 - np.clip((time - fall + 0.1e-9) / 0.2e-9, 0, 1)
                 + np.clip((time - back + 0.1e-9) / 0.2e-9, 0, 1))
@@ -82,14 +82,13 @@ def timeline_file(path, settle, binary=True):
 
 @pytest.mark.parametrize("settle", [(150, 250), (250, 150)])
 def test_reenable_worst_in_both_orders(post, tmp_path, settle):
-    first, again = settle
-    reenable_file(tmp_path / "again_low.raw", first * 1e-9, again * 1e-9)
-    reenable_file(tmp_path / "again_high.raw", 100e-9, 50e-9, binary=False)
+    low, high = settle
+    reenable_file(tmp_path / "again_low.raw", 300e-9, low * 1e-9)
+    reenable_file(tmp_path / "again_high.raw", 100e-9, high * 1e-9, binary=False)
     result = post("reenable", "again_low.raw", "again_high.raw", "--f0", F0, vdd=1.2)
     assert result.code == 0, result.stderr
-    assert result.figures["t_first_low_ns"] == pytest.approx(first, abs=1e-6)
-    assert result.figures["t_again_low_ns"] == pytest.approx(again, abs=1e-6)
-    assert result.figures["t_again_high_ns"] == pytest.approx(50, abs=1e-6)
+    assert result.figures["t_again_low_ns"] == pytest.approx(low, abs=1e-6)
+    assert result.figures["t_again_high_ns"] == pytest.approx(high, abs=1e-6)
     assert result.figures["t_low_low_ns"] == pytest.approx(100, abs=0.5)
     assert result.figures["t_wake_ns"] == pytest.approx(250, abs=1e-6)
 
@@ -228,5 +227,4 @@ def test_reenable_one_record(post, tmp_path):
     reenable_file(tmp_path / "again.raw", 150e-9, 100e-9)
     result = post("reenable", "again.raw", "--f0", F0, vdd=1.2)
     assert result.code == 0, result.stderr
-    assert result.figures == pytest.approx({"t_first_ns": 150, "t_again_ns": 100, "t_low_ns": 100,
-                                            "t_wake_ns": 150}, abs=0.5)
+    assert result.figures == pytest.approx({"t_again_ns": 100, "t_low_ns": 100, "t_wake_ns": 100}, abs=0.5)

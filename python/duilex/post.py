@@ -204,7 +204,7 @@ def wake(args):
 
 
 def reenable(args):
-    """Wake-up from a long disable and again after EN has been low a while."""
+    """Wake-up after EN has been low for a short while."""
     vdd = supply(args)
     figures = {}
     for name in args.raws:
@@ -214,13 +214,11 @@ def reenable(args):
         output, _ = differential(plot)
         rise = measure.rising_edge(time, en, vdd / 2)
         fall = measure.falling_edge(time, en, vdd / 2, rise)
-        first = time < fall
         again = time >= fall
         tag = f"_{label(name, 'again')}" if len(args.raws) > 1 else ""
-        figures[f"t_first{tag}_ns"] = measure.wake_ns(time[first], en[first], output[first], args.f0, vdd)
         figures[f"t_again{tag}_ns"] = measure.wake_ns(time[again], en[again], output[again], args.f0, vdd)
         figures[f"t_low{tag}_ns"] = 1e9 * (measure.rising_edge(time[again], en[again], vdd / 2) - fall)
-    settle = {name: value for name, value in figures.items() if not name.startswith("t_low_")}
+    settle = {name: value for name, value in figures.items() if name.startswith("t_again")}
     _, figures["t_wake_ns"] = measure.worst(settle)
     return figures
 
