@@ -31,6 +31,7 @@
 *   xp, xn          0.265        0.264
 
 .subckt bias vdd vss ibias en ena vr vrs ib_pp ib_pn ib_op ib_on ib_map xp xn xcm
+.param wkpb=5.5u wccm=8.7u wkx=5u wknbs=10u wsvr=2.6u lsvr=1u
 
 * ------------------------------------------------------------------------------
 * enable buffer, 200 fF on ena
@@ -42,18 +43,18 @@ cw_ena  ena    vss    50f
 
 * ------------------------------------------------------------------------------
 * ibias diode, 20 uA, L 2u mains for matching
-xmsw    ibias  ena    nbias  vss   sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* IBIAS drops 0.29 V in xrcas ahead of the diode cascodes, which sets ncas
+* without a bias branch of its own. The switch is a PMOS, because an NMOS
+* there has no overdrive at ncas at ss_cold.
+xmsw    ncas   enb    ibias  vdd   sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xrcas   ncas   nbias  vss    rppd w=0.5u l=21u
 xmdc1   nbias  ncas   ndio   vss   sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmdc2   nbias  ncas   ndio   vss   sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmdio1  ndio   nbias  vss    vss   sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmdio2  ndio   nbias  vss    vss   sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmdoff  nbias  enb    vss    vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* cascode gate, 2.5 uA, main at quarter density for VDS room
-xmcb    ncas   pbias  vdd    vdd   sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmcbc   ncas   ncas   ncasl  vss   sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmcbm   ncasl  ncasl  vss    vss   sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmcboff ncas   enb    vss    vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmcoff  ncas   enb    vss    vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcknb   nbias  ena    cap_cmim w={wknbs} l={wknbs}
 
 * sinks, 10 uA each, cascodes at gm/ID 17
 * The cascodes hold the mains at the diode's VDS. Without them the sinks ran 6%
@@ -74,39 +75,16 @@ xmpref  pbias  nbias  vss    vss   sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4
 xmpdio  pbias  pbias  vdd    vdd   sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmpoff  pbias  ena    vdd    vdd   sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* enable kick of pbias
+* enk falls just after ena rises and pulls pbias most of the way down at the
+* EN edge, which the 5 uA diode alone takes 15 ns to do.
+xmkp    enk    ena    vdd    vdd   sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmkn    enk    ena    vss    vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xckpb   pbias  enk    cap_cmim w={wkpb} l={wkpb}
+
 * ------------------------------------------------------------------------------
-* vr divider, 7/30 of vdd, 2.5 uA, equal units for ratio
-xmdsw   dtop   enb    vdd    vdd   sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrt1    dtop   div1   vss   rppd w=0.5u l=30u
-xrt2    div1   div2   vss   rppd w=0.5u l=30u
-xrt3    div2   div3   vss   rppd w=0.5u l=30u
-xrt4    div3   div4   vss   rppd w=0.5u l=30u
-xrt5    div4   div5   vss   rppd w=0.5u l=30u
-xrt6    div5   div6   vss   rppd w=0.5u l=30u
-xrt7    div6   div7   vss   rppd w=0.5u l=30u
-xrt8    div7   div8   vss   rppd w=0.5u l=30u
-xrt9    div8   div9   vss   rppd w=0.5u l=30u
-xrt10   div9   div10  vss   rppd w=0.5u l=30u
-xrt11   div10  div11  vss   rppd w=0.5u l=30u
-xrt12   div11  div12  vss   rppd w=0.5u l=30u
-xrt13   div12  div13  vss   rppd w=0.5u l=30u
-xrt14   div13  div14  vss   rppd w=0.5u l=30u
-xrt15   div14  div15  vss   rppd w=0.5u l=30u
-xrt16   div15  div16  vss   rppd w=0.5u l=30u
-xrt17   div16  div17  vss   rppd w=0.5u l=30u
-xrt18   div17  div18  vss   rppd w=0.5u l=30u
-xrt19   div18  div19  vss   rppd w=0.5u l=30u
-xrt20   div19  div20  vss   rppd w=0.5u l=30u
-xrt21   div20  div21  vss   rppd w=0.5u l=30u
-xrt22   div21  div22  vss   rppd w=0.5u l=30u
-xrt23   div22  vref   vss   rppd w=0.5u l=30u
-xrb1    vref   dib1   vss   rppd w=0.5u l=30u
-xrb2    dib1   dib2   vss   rppd w=0.5u l=30u
-xrb3    dib2   dib3   vss   rppd w=0.5u l=30u
-xrb4    dib3   dib4   vss   rppd w=0.5u l=30u
-xrb5    dib4   dib5   vss   rppd w=0.5u l=30u
-xrb6    dib5   dib6   vss   rppd w=0.5u l=30u
-xrb7    dib6   vss    vss   rppd w=0.5u l=30u
+* vr reference
+xbg     vdd    vss    ena    enb    nbias  vref   bgg    bgg    bandgap
 
 * error amplifier, 10 uA, pair at gm/ID 13
 xmet    etail  pbias  vdd    vdd   sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -132,15 +110,13 @@ xmf2    vr     fold   vdd    vdd   sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p 
 xmfoff  fold   ena    vdd    vdd   sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcfold  fold   vr     cap_cmim w=7u l=7u
 
-* vr sinks, 80 uA, which leaves 60 uA to absorb current into vr
-xmfs1   vr     nbias  vss    vss   sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmfs2   vr     nbias  vss    vss   sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmfs3   vr     nbias  vss    vss   sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmfs4   vr     nbias  vss    vss   sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmfs5   vr     nbias  vss    vss   sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmfs6   vr     nbias  vss    vss   sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmfs7   vr     nbias  vss    vss   sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmfs8   vr     nbias  vss    vss   sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* vr sinks, 60 uA, which leaves 40 uA to absorb current into vr
+xmfs1   vr     nbias  vss    vss   sg13_lv_nmos w={wsvr} l={lsvr} as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmfs2   vr     nbias  vss    vss   sg13_lv_nmos w={wsvr} l={lsvr} as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmfs3   vr     nbias  vss    vss   sg13_lv_nmos w={wsvr} l={lsvr} as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmfs4   vr     nbias  vss    vss   sg13_lv_nmos w={wsvr} l={lsvr} as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmfs5   vr     nbias  vss    vss   sg13_lv_nmos w={wsvr} l={lsvr} as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmfs6   vr     nbias  vss    vss   sg13_lv_nmos w={wsvr} l={lsvr} as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * vr off and wire
 xmvoff  vr     enb    vss    vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -156,8 +132,11 @@ xmcr2   xcm    vr     ctail  ctail sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps
 * load at the xcm level for low offset, L 4u for matching
 xmcl1   cmir   cmir   vss    vss   sg13_lv_nmos w=2.6u l=4u as=0.884p ad=0.884p ps=5.88u pd=5.88u
 xmcl2   xcm    cmir   vss    vss   sg13_lv_nmos w=2.6u l=4u as=0.884p ad=0.884p ps=5.88u pd=5.88u
-* crossover cap, 0.15 pF
-xccm    xcm    vss    cap_cmim w=10u l=10u
+* crossover cap, 0.15 pF, a part returned to ena
+* The part on ena lifts xcm toward its level at the EN edge, so the x sinks
+* take the pre-VGA input current from the start.
+xccm    xcm    vss    cap_cmim w={wccm} l={wccm}
+xckx    xcm    ena    cap_cmim w={wkx} l={wkx}
 xmxoff  xcm    enb    vss    vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 cw_xcm  xcm    vss    10f
 .ends bias
