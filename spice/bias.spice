@@ -2,36 +2,42 @@
 * bias.spice
 * Bias currents, VR buffer and x common-mode loop
 * ------------------------------------------------------------------------------
-* IBIAS enters a cascoded NMOS diode through the switch xmsw, and every current
-* of the block, the five 10 uA sinks included, is a copy of it. While en is low
-* each gate is held at its off rail, so only leakage flows.
+* IBIAS enters through the PMOS switch xmsw and drops 0.22 V in xrcas ahead of
+* a cascoded NMOS diode, so the drop sets the cascode gate ncas. Every current
+* of the block, the five 10 uA sinks included, is a copy of it. While en is
+* low each gate is held at its off rail, so only leakage flows.
 *
-* VR is 7/30 of VDD from an rppd divider, so it follows VDD alone (0.266 to
-* 0.294 V over 1.14 to 1.26 V) and not the resistor corner. A two-stage
-* amplifier compares the divider with vrs and drives a flipped follower, whose
-* local loop gives the low output impedance. The level above ties vrs to vr.
+* vref comes from the bandgap block at 0.280 V and moves by under 0.5% over
+* supply and temperature. A two-stage amplifier compares it with vrs and
+* drives a flipped follower, whose local loop gives the low output impedance.
+* The level above ties vrs to vr.
 *
 * The common-mode loop compares the mean of xp and xn with vr on one PMOS pair
 * and drives the x sinks of both pre-VGA halves through xcm.
 *
-* node levels       ss_cold      ss_hot
-*   ibias           0.47         0.44
+* Capacitors from ena and enk lift nbias, pbias and xcm toward their levels at
+* the EN edge. The bias currents alone take 15 to 20 ns to charge those lines,
+* and the block testbench then settled in 45 to 55 ns instead of 15 to 40 ns.
+*
+* node levels, bias testbench
+*                   ss_cold      ss_hot
+*   ibias           0.71         0.69
+*   ncas            0.67         0.66
 *   nbias           0.44         0.42
-*   ncas            0.82         0.71
-*   ndio, k*        0.35         0.30
-*   ib_*            0.55         0.58
+*   ndio, k*        0.22         0.26
+*   ib_*            0.55         0.59
 *   pbias           0.56         0.59
-*   vref, vr        0.265        0.264
+*   vref            0.281        0.280
+*   vr              0.280        0.279
 *   eout            0.40         0.36
-*   vgate           0.66         0.59
-*   fold            0.55         0.61
-*   etail, ctail    0.79         0.75
+*   vgate           0.68         0.60
+*   fold            0.59         0.64
+*   etail, ctail    0.81         0.76
 *   cmir            0.45         0.45
 *   xcm             0.47         0.45
-*   xp, xn          0.265        0.264
+*   xp, xn          0.280        0.279
 
 .subckt bias vdd vss ibias en ena vr vrs ib_pp ib_pn ib_op ib_on ib_map xp xn xcm
-.param wkpb=5.5u wccm=8.7u wkx=5u wknbs=10u wsvr=2.6u lsvr=1u
 
 * ------------------------------------------------------------------------------
 * enable buffer, 200 fF on ena
@@ -43,9 +49,9 @@ cw_ena  ena    vss    50f
 
 * ------------------------------------------------------------------------------
 * ibias diode, 20 uA, L 2u mains for matching
-* IBIAS drops 0.29 V in xrcas ahead of the diode cascodes, which sets ncas
-* without a bias branch of its own. The switch is a PMOS, because an NMOS
-* there has no overdrive at ncas at ss_cold.
+* The cascode gate needs no bias branch of its own, so it is up as soon as
+* IBIAS flows. The switch is a PMOS, because an NMOS there has no overdrive
+* with its source at ncas at ss_cold.
 xmsw    ncas   enb    ibias  vdd   sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xrcas   ncas   nbias  vss    rppd w=0.5u l=21u
 xmdc1   nbias  ncas   ndio   vss   sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -54,7 +60,9 @@ xmdio1  ndio   nbias  vss    vss   sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8
 xmdio2  ndio   nbias  vss    vss   sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmdoff  nbias  enb    vss    vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmcoff  ncas   enb    vss    vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xcknb   nbias  ena    cap_cmim w={wknbs} l={wknbs}
+
+* enable kick of nbias, 0.15 pF
+xcknb   nbias  ena    cap_cmim w=10u l=10u
 
 * sinks, 10 uA each, cascodes at gm/ID 17
 * The cascodes hold the mains at the diode's VDS. Without them the sinks ran 6%
@@ -80,10 +88,10 @@ xmpoff  pbias  ena    vdd    vdd   sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p
 * EN edge, which the 5 uA diode alone takes 15 ns to do.
 xmkp    enk    ena    vdd    vdd   sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmkn    enk    ena    vss    vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xckpb   pbias  enk    cap_cmim w={wkpb} l={wkpb}
+xckpb   pbias  enk    cap_cmim w=5.5u l=5.5u
 
 * ------------------------------------------------------------------------------
-* vr reference
+* vr reference, 12 uA
 xbg     vdd    vss    ena    enb    nbias  vref   bgg    bgg    bandgap
 
 * error amplifier, 10 uA, pair at gm/ID 13
@@ -101,22 +109,23 @@ xcmil   vgate  ezero  cap_cmim w=12u l=12u
 xrzero  ezero  eout   vss    rppd w=0.5u l=28u
 xmgoff  vgate  enb    vss    vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* flipped follower, xmf1 20 uA at gm/ID 20, xmf2 60 uA at gm/ID 15
+* flipped follower, xmf1 20 uA at gm/ID 20, xmf2 40 uA
 * xcfold splits the poles of the local loop, which crosses near 0.8 GHz. No
 * decoupling cap is placed on vr, because 0.5 pF there cut that margin to 28 deg.
 xmfb    fold   pbias  vdd    vdd   sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmf1    fold   vgate  vr     vss   sg13_lv_nmos w=16u l=0.3u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xmf2    vr     fold   vdd    vdd   sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xmfoff  fold   ena    vdd    vdd   sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xcfold  fold   vr     cap_cmim w=7u l=7u
+xcfold  fold   vr     cap_cmim w=9u l=9u
 
 * vr sinks, 60 uA, which leaves 40 uA to absorb current into vr
-xmfs1   vr     nbias  vss    vss   sg13_lv_nmos w={wsvr} l={lsvr} as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmfs2   vr     nbias  vss    vss   sg13_lv_nmos w={wsvr} l={lsvr} as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmfs3   vr     nbias  vss    vss   sg13_lv_nmos w={wsvr} l={lsvr} as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmfs4   vr     nbias  vss    vss   sg13_lv_nmos w={wsvr} l={lsvr} as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmfs5   vr     nbias  vss    vss   sg13_lv_nmos w={wsvr} l={lsvr} as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmfs6   vr     nbias  vss    vss   sg13_lv_nmos w={wsvr} l={lsvr} as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* L 1u against the diode's 2u, for a quarter of the gate area on nbias
+xmfs1   vr     nbias  vss    vss   sg13_lv_nmos w=2.6u l=1u as=0.884p ad=0.884p ps=5.88u pd=5.88u
+xmfs2   vr     nbias  vss    vss   sg13_lv_nmos w=2.6u l=1u as=0.884p ad=0.884p ps=5.88u pd=5.88u
+xmfs3   vr     nbias  vss    vss   sg13_lv_nmos w=2.6u l=1u as=0.884p ad=0.884p ps=5.88u pd=5.88u
+xmfs4   vr     nbias  vss    vss   sg13_lv_nmos w=2.6u l=1u as=0.884p ad=0.884p ps=5.88u pd=5.88u
+xmfs5   vr     nbias  vss    vss   sg13_lv_nmos w=2.6u l=1u as=0.884p ad=0.884p ps=5.88u pd=5.88u
+xmfs6   vr     nbias  vss    vss   sg13_lv_nmos w=2.6u l=1u as=0.884p ad=0.884p ps=5.88u pd=5.88u
 
 * vr off and wire
 xmvoff  vr     enb    vss    vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -135,8 +144,8 @@ xmcl2   xcm    cmir   vss    vss   sg13_lv_nmos w=2.6u l=4u as=0.884p ad=0.884p 
 * crossover cap, 0.15 pF, a part returned to ena
 * The part on ena lifts xcm toward its level at the EN edge, so the x sinks
 * take the pre-VGA input current from the start.
-xccm    xcm    vss    cap_cmim w={wccm} l={wccm}
-xckx    xcm    ena    cap_cmim w={wkx} l={wkx}
+xccm    xcm    vss    cap_cmim w=8.7u l=8.7u
+xckx    xcm    ena    cap_cmim w=5u l=5u
 xmxoff  xcm    enb    vss    vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 cw_xcm  xcm    vss    10f
 .ends bias
