@@ -6,28 +6,49 @@ Bias block
 
 The bias block turns the 20 uA IBIAS current into every bias current of the
 macro, sets the VR reference and holds the mean of the two pre-VGA x nodes at
-VR. It is a single subcircuit, ``bias`` in ``spice/bias.spice``.
+VR. It is the subcircuit ``bias`` in ``spice/bias.spice``, and it holds the
+reference as a leaf block of its own, ``bandgap`` in ``spice/bandgap.spice``.
 
-IBIAS enters a cascoded NMOS diode through an NMOS switch whose gate is ena.
-The five 10 uA sinks, the PMOS bias line and the VR sinks are copies of that
-diode. The sinks are cascoded, so their main devices see the diode's VDS and
-not the VDD - 0.6 V left by the PMOS diodes of the other blocks.
+IBIAS enters through a PMOS switch whose gate is enb and drops 0.22 V in an
+rppd resistor ahead of a cascoded NMOS diode. The drop sets the cascode gate
+ncas, so the cascode line needs no bias branch and is up as soon as IBIAS
+flows. The five 10 uA sinks, the PMOS bias line, the VR sinks and the bandgap
+amplifier are copies of that diode. The sinks are cascoded, so their main
+devices see the diode's VDS and not the VDD - 0.6 V left by the PMOS diodes of
+the other blocks.
 
-VR is taken from a divider of 30 equal rppd units (7 of them below the tap),
-so it is 7/30 of VDD and does not depend on the resistor corner. A two-stage
-amplifier compares the tap with vrs and drives a flipped voltage follower,
-whose local loop holds the output impedance low. The level above ties vrs to
-vr, and the port is kept separate so that a testbench can open the loop.
+The bandgap is a PTAT core and an output network. Its amplifier holds the two
+core nodes equal, so that a 1:8 pair of pnpMPA diodes sets VT ln 8/R0, 1.5 uA
+at 27 C, in both core branches. Two PMOS copies feed the output, where
+
+    vref = (I3 + VEB3/R3b)(R3a || R3b)
+
+adds the base-emitter voltage of a third pnpMPA to the PTAT copy in the ratio
+that cancels its drift. vref is set by ratios of rppd alone, so the resistor
+corner cancels. The core has no resistor to ground, which keeps its nodes
+fast and leaves zero current as its only false state. A copy of the core
+current races a 0.7 uA sink, and while it is below that sink a 1.2 uA pull
+on the amplifier output starts the core.
+
+A two-stage amplifier compares vref with vrs and drives a flipped voltage
+follower, whose local loop holds the output impedance low. The level above
+ties vrs to vr, and the port is kept separate so that a testbench can open the
+loop. The follower carries 20 uA in its NMOS and 40 uA in its PMOS, and its
+sinks leave 40 uA for current flowing into vr.
 
 The common-mode loop senses the mean of xp and xn with a PMOS pair whose one
 side holds two devices with gates on xp and xn and whose other side holds two
 devices with gates on vr. Its output xcm drives the x sink of each pre-VGA
 half, so that a rise of x raises xcm. A 0.15 pF cap_cmim on xcm sets its
-crossover.
+crossover, and a third of it returns to ena.
 
 EN passes through two inverters to ena, which drives the en ports of the other
 blocks (200 fF in all) and the block's own switches. While en is low every
 gate is held at its off rail and only leakage flows, the IBIAS pin included.
+At the EN edge capacitors from ena and from a third inverter output lift
+nbias, pbias and xcm and, in the bandgap, the core nodes and the amplifier
+output toward their operating levels. Charged by the bias currents alone
+these lines took 15 to 20 ns, and the block took 42 to 54 ns to settle.
 
 2. Pins
 -------
@@ -38,10 +59,11 @@ The pins of the block are listed in the following table.
 Pin       Direction Function
 ========= ========= ==========================================================
 vdd, vss  supply    1.14 to 1.26 V
-ibias     input     20 uA into the pin, floats to the source supply when off
+ibias     input     20 uA into the pin at 0.65 V (0.71 V at ss_cold), floats
+                    to the source supply when off
 en        input     CMOS level, high enables
 ena       output    buffered en for the other blocks
-vr        output    VR reference, 0.278 V at tt
+vr        output    VR reference, 0.280 V at every corner
 vrs       input     feedback input of the VR amplifier, tied to vr above
 ib_pp     output    10 uA sink, pre-VGA P half
 ib_pn     output    10 uA sink, pre-VGA N half
@@ -51,6 +73,10 @@ ib_map    output    10 uA sink, mapper
 xp, xn    input     x nodes of the two pre-VGA halves (gates only)
 xcm       output    gate of the x sinks, held at vss when off
 ========= ========= ==========================================================
+
+The IBIAS pin sits 0.25 V higher than with the former diode input (0.40 V at
+tt), because the cascode drop is taken from IBIAS. In the whole-circuit bench
+the IBIAS mirror then delivers 1.4% less current.
 
 3. Supply current
 -----------------
@@ -64,48 +90,56 @@ the design split at tt.
 Branch                      Current
 =========================== ==========
 PMOS bias line              5 uA
-cascode gate                2.5 uA
-VR divider                  2.5 uA
+bandgap core and output     7.5 uA
+bandgap amplifier           5 uA
+bandgap start-up            0.7 uA
 VR amplifier, both stages   20 uA
-flipped follower            80 uA
+flipped follower            60 uA
 common-mode loop            10 uA
-total                       120 uA
+total                       108 uA
 =========================== ==========
 
-The testbench reads 122 uA at tt, because the bench mirror delivers 20.6 uA
-rather than 20 uA. The budget is 130 uA.
+The testbench reads 105.5 uA at tt, 16.9 uA less than the 122.4 uA of the
+divider reference with 80 uA of follower sinks. The VR sinks run 5% below
+their 10 uA at tt, because they are 1 um long against the diode's 2 um.
 
 4. VR reference
 ---------------
 
-VR follows VDD at 0.232 VDD, which is 7/30 less about 0.5% lost in the
-divider switch and the amplifier offset. It therefore reads 0.264 V at
-1.14 V and 0.293 V at 1.26 V, inside the accepted 0.25 to 0.31 V at every
-corner. From the divider ratio, a slow change of 10 mV on VDD moves VR by
-2.3 mV. Supply rejection was not simulated.
+vref was simulated at each process over the supply ends and nominal
+(1.14, 1.20 and 1.26 V) and over -20, 27 and 85 C, nine points in all, with
+VR read at the follower output. The table gives the range of VR at each
+process.
+
+========= ========== ========== ==========
+Process   VR min     VR max     spread
+========= ========== ========== ==========
+tt        0.2799 V   0.2812 V   0.44%
+ss        0.2794 V   0.2805 V   0.40%
+ff        0.2803 V   0.2816 V   0.46%
+========= ========== ========== ==========
+
+At 27 C and 1.20 V, VR is 0.2811 V at tt, 0.2804 V at ss and 0.2815 V at ff,
+so the process moves it by 1.1 mV. At tt VR is 0.5 to 0.8 mV lower at -20 and
+85 C than at 27 C, from the curvature of VEB, and the supply moves it by
+0.6 mV at 85 C and by 0.2 mV at -20 C.
 
 The output impedance of vr was simulated as the voltage of vr for 1 uA of AC
 current into it, with the testbench loads. The table gives its magnitude.
 
-========= ======== ========= ========= ========= ================
+========= ======== ========= ========= ========= ==================
 Corner    1 MHz    10 MHz    30 MHz    50 MHz    peak
-========= ======== ========= ========= ========= ================
-tt        1.6 Ohm  15.8 Ohm  51 Ohm    90 Ohm    1.6 kOhm, 450 MHz
-ss_cold   1.6 Ohm  16.1 Ohm  47 Ohm    79 Ohm    1.7 kOhm, 450 MHz
-ss_hot    2.7 Ohm  27.3 Ohm  81 Ohm    137 Ohm   1.7 kOhm, 400 MHz
-ff_cold   0.9 Ohm  9.0 Ohm   31 Ohm    58 Ohm    1.6 kOhm
-ff_hot    1.5 Ohm  15.4 Ohm  55 Ohm    105 Ohm   1.6 kOhm, 450 MHz
-========= ======== ========= ========= ========= ================
+========= ======== ========= ========= ========= ==================
+tt        2.1 Ohm  22.3 Ohm  85 Ohm    162 Ohm   2.3 kOhm, 360 MHz
+ss_cold   2.4 Ohm  25.1 Ohm  86 Ohm    155 Ohm   2.8 kOhm, 360 MHz
+ss_hot    3.8 Ohm  39.6 Ohm  139 Ohm   251 Ohm   2.3 kOhm, 320 MHz
+ff_cold   1.2 Ohm  12.5 Ohm  50 Ohm    102 Ohm   2.3 kOhm, 440 MHz
+ff_hot    1.9 Ohm  20.3 Ohm  86 Ohm    176 Ohm   2.0 kOhm, 380 MHz
+========= ======== ========= ========= ========= ==================
 
-The impedance is below 100 Ohm up to 30 MHz at every corner and rises like an
-inductance above that. Its peak near 0.4 GHz cannot be lowered with a
-decoupling cap, because 0.5 pF on vr cut the margin of the follower loop to
-28 deg. Steps of +20 uA and -20 uA into vr with 1 ns edges move VR by at most
-+14 mV and -24 mV (ss_hot) and leave less than 5 uV of static error.
-
-The sinks on vr leave about 60 uA for current flowing into the node before
-the follower PMOS cuts off. This follows from the sizing and was simulated
-only up to 20 uA.
+The impedance rises like an inductance above a few MHz. With 40 uA in the
+follower PMOS in place of 60 uA it is about 40% higher at 10 MHz and 70% higher
+at 50 MHz than with the divider reference.
 
 5. x common-mode loop
 ---------------------
@@ -119,41 +153,63 @@ sense gate adds about 7 fF to its x node (100 MHz, tt).
 6. Loop stability
 -----------------
 
-Phase margins were measured in the block testbench with the loop opened by a
-1 MH inductor and a 1 F injection cap, the VR loop at vrs and the common-mode
-loop at xcm. The plant gate cap was repeated on the block side of the xcm
-opening. The follower's own loop was opened in a copy of the subcircuit at the
-gate of its PMOS. The table gives the margins with R1 = 2 kOhm, and 6 kOhm for
-the common-mode loop, where its crossover is highest.
+The testbench opens the VR loop at vrs and the bandgap loop between its
+amplifier output and the core gates, in a copy of the bandgap that takes
+nbias from a diode like the block's. Both use Tian's double injection. The
+follower's own loop was opened at the gate of its PMOS in a copy of the
+subcircuit. The table gives the margins and crossovers.
 
-========= ================= ================= ======================
-Corner    VR loop           follower loop     common-mode, 6 kOhm
-========= ================= ================= ======================
-tt        89 deg, 37 MHz    80 deg, 0.86 GHz  67 deg, 43 MHz
-ss_cold   96 deg, 36 MHz    84 deg, 0.91 GHz  65 deg, 49 MHz
-ss_hot    88 deg, 28 MHz    82 deg, 0.73 GHz  69 deg, 32 MHz
-ff_cold   90 deg, 49 MHz    79 deg, 0.97 GHz  65 deg, 55 MHz
-ff_hot    82 deg, 38 MHz    77 deg, 0.82 GHz  69 deg, 35 MHz
-========= ================= ================= ======================
+========= ================= ================= ==================
+Corner    VR loop           bandgap loop      follower loop
+========= ================= ================= ==================
+tt        89 deg, 37 MHz    66 deg, 29 MHz    83 deg, 0.49 GHz
+ss_cold   96 deg, 36 MHz    64 deg, 30 MHz    72 deg, 0.42 GHz
+ss_hot    87 deg, 28 MHz    67 deg, 25 MHz    88 deg, 0.47 GHz
+ff_cold   90 deg, 49 MHz    66 deg, 33 MHz    74 deg, 0.52 GHz
+ff_hot    81 deg, 38 MHz    68 deg, 27 MHz    85 deg, 0.55 GHz
+========= ================= ================= ==================
 
-At 1.3 kOhm the common-mode margin is 88 to 93 deg with a crossover of 8 to
-15 MHz. A 30 fF plant cap on each x at 6 kOhm lowers the common-mode margin to
-62.7 deg (ss_cold), the lowest value found.
+The follower's split capacitor is 9 um square. With the 7 um square one of the
+80 uA follower its margin at 40 uA was 60 to 75 deg. The follower margin falls
+as capacitance is added on vr, so a load above about 150 fF more than the
+testbench's needs a new compensation.
 
-The follower margin falls as capacitance is added on vr. With 100 fF more than
-the testbench it is 47 to 57 deg, and with 200 fF more 28 to 40 deg. In the
-top-level loop testbench (all blocks, Tian's double injection) the follower
-loop keeps 73 to 98 deg, the VR loop 67 to 87 deg and the common-mode loop
-64 to 90 deg over the five corners at VCTRL 0 and 1.0 V.
+The whole-circuit loop testbench (all blocks, VCTRL 0 and VDD) gives the
+margins in the next table.
+
+========= ================= ================= ==================
+Corner    VR loop           common-mode loop  least of all loops
+========= ================= ================= ==================
+ss_cold   STAB_SSC_VR       STAB_SSC_XCM      STAB_SSC_MIN
+ff_hot    STAB_FFH_VR       STAB_FFH_XCM      STAB_FFH_MIN
+========= ================= ================= ==================
 
 7. Enable and wake-up
 ---------------------
 
-The wake-up time runs from the 50% point of the EN edge until vr and xcm stay
-within 1% of their settled values. It is 42 to 54 ns over the corners with the
-testbench plant, and at most 71 ns (ss_hot) with R1 = 1.3 kOhm, where the
-common-mode loop is slowest. Leakage with en low is below 0.05 uA except at
-ff_hot, where it is 0.63 uA.
+The settling times run from the 50% point of the EN edge until the node stays
+within its band: 2 mV for VR, 1% for every sink current and 1% for xcm. A
+second edge follows 100 ns of EN low and is read against its own final
+value. The table gives the worse of the two edges.
+
+========= ========= ========= =========
+Corner    VR        sinks     xcm
+========= ========= ========= =========
+tt        21.7 ns   11.9 ns   30.5 ns
+ss_cold   29.0 ns   13.6 ns   24.7 ns
+ss_hot    30.3 ns   16.5 ns   37.0 ns
+ff_cold   20.2 ns   8.3 ns    24.1 ns
+ff_hot    24.3 ns   13.9 ns   36.8 ns
+========= ========= ========= =========
+
+Every node is within the 40 ns budget at every corner. In the whole circuit
+at ss_hot, with no tone, vr is within 2 mV 53 ns after EN and within 5 mV
+after 39.5 ns, and the sinks are within 1% after 28 ns. There the pre-VGA
+replica nodes drive current into vr before the follower is up, which lifts
+vr to 0.55 V for a few ns. The failures met on the way are recorded in
+``doc/failures/bandgap-wake.rst``.
+
+Leakage with en low is below 0.05 uA except at ff_hot, where it is 0.66 uA.
 
 8. Testbench
 ------------
@@ -163,71 +219,102 @@ sink with a PMOS diode W = 4 um, L = 0.5 um and a small pull-up, and models each
 x node with its input current source, an NMOS sink W = 4 um, L = 1 um on xcm,
 a 2 kOhm rppd to vr and 5 fF. Each x source carries twice the current of its
 ib sink, as the pre-VGA input stage does. EN comes through 500 Ohm with 200 ps
-edges, rises at 100 ns and falls at 1.1 us. The loads and plants run from a
-separate supply, so that the vdd source carries the block alone.
+edges. It rises at 100 ns, falls at 1.1 us, rises again at 1.2 us and falls at
+2.2 us. The loads, the plants and the bandgap copy run from a separate supply,
+so that the vdd source carries the block alone. After the transient the deck
+runs the AC cases and nine operating points over supply and temperature.
 
 The figures printed by the testbench are listed in the next table.
 
-============= ============================================================
-Figure        Definition
-============= ============================================================
-vr_v          VR, settled at 1.05 us
-xcm_v         xcm, settled
-x_err_mv      mean of xp and xn less VR
-ib_ua         mean of the five sink currents
-ib_min_ua     smallest sink current
-ib_max_ua     largest sink current
-idd_on_ua     current from vdd, enabled and settled
-idd_off_ua    larger of the vdd and vss currents with en low
-t_wake_ns     EN edge to vr and xcm within 1% of their settled values
-vr_zout_ohm   impedance of vr at 10 MHz, enabled
-============= ============================================================
+=============== ==========================================================
+Figure          Definition
+=============== ==========================================================
+vr_v            VR, settled at 1.05 us
+xcm_v           xcm, settled
+x_err_mv        mean of xp and xn less VR
+ib_ua           mean of the five sink currents
+ib_min_ua       smallest sink current
+ib_max_ua       largest sink current
+idd_on_ua       current from vdd, enabled and settled
+idd_off_ua      larger of the vdd and vss currents with en low
+t_wake_ns       first EN edge to vr and xcm within 1% of their settled values
+t_vr_ns         first EN edge to VR within 2 mV
+t_ib_ns         first EN edge to every sink current within 1%
+t_xcm_ns        first EN edge to xcm within 1%
+t_*_again_ns    the same after 100 ns of EN low
+vr_zout_ohm     impedance of vr at 10 MHz, enabled
+pm_vr_deg       margin of the VR loop, opened at vrs
+fc_vr_mhz       crossover of the VR loop
+pm_bg_deg       margin of the bandgap loop, in the copy
+fc_bg_mhz       crossover of the bandgap loop
+vr_min_v        least VR over 1.14 to 1.26 V and -20 to 85 C
+vr_max_v        largest VR over the same points
+vr_spread_pct   vr_max_v less vr_min_v, in percent of their mean
+=============== ==========================================================
 
 The results at the five corners are given in the following table.
 
-============= ========= ========= ========= ========= =========
-Figure        tt        ss_cold   ss_hot    ff_cold   ff_hot
-============= ========= ========= ========= ========= =========
-vr_v          0.2785    0.2644    0.2643    0.2927    0.2926
-xcm_v         0.418     0.472     0.452     0.384     0.364
-x_err_mv      -0.07     0.70      0.10      -0.25     -1.01
-ib_ua         10.36     10.13     10.19     10.57     10.58
-idd_on_ua     122.4     113.2     118.2     127.9     131.5
-idd_off_ua    0.017     0.002     0.041     0.010     0.630
-t_wake_ns     47.6      45.1      53.5      42.0      53.8
-vr_zout_ohm   15.8      16.1      27.3      9.0       15.4
-============= ========= ========= ========= ========= =========
+=============== ========= ========= ========= ========= =========
+Figure          tt        ss_cold   ss_hot    ff_cold   ff_hot
+=============== ========= ========= ========= ========= =========
+vr_v            0.2811    0.2798    0.2794    0.2810    0.2808
+xcm_v           0.415     0.468     0.448     0.383     0.363
+x_err_mv        -0.15     0.54      0.02      -0.34     -1.01
+ib_ua           10.09     9.77      9.90      10.31     10.39
+idd_on_ua       105.5     90.6      102.3     110.4     120.2
+idd_off_ua      0.019     0.003     0.042     0.012     0.658
+t_wake_ns       30.5      24.7      37.0      24.1      36.8
+t_vr_ns         17.5      23.3      22.0      20.2      21.8
+t_ib_ns         11.9      13.6      16.5      8.3       13.9
+t_xcm_ns        30.5      24.7      37.0      24.1      36.8
+t_vr_again_ns   21.7      29.0      30.3      11.6      24.3
+t_ib_again_ns   11.8      13.6      16.5      8.0       13.7
+t_xcm_again_ns  27.2      21.9      20.7      22.3      35.7
+vr_zout_ohm     22.3      25.1      39.6      12.5      20.3
+pm_vr_deg       89.1      96.0      87.2      90.1      80.9
+pm_bg_deg       66.4      64.4      67.5      65.6      68.4
+vr_spread_pct   0.44      0.40      0.40      0.46      0.46
+=============== ========= ========= ========= ========= =========
 
-The sink currents follow IBIAS, which the bench mirror sets 1 to 6% above
-20 uA. ib_min_ua and ib_max_ua equal ib_ua without mismatch.
+The sink currents follow IBIAS, which the bench mirror sets 2 to 4% below or
+above 20 uA. ib_min_ua and ib_max_ua equal ib_ua without mismatch.
 
 9. Mismatch
 -----------
 
-Ten fixed-seed samples were run at tt with the kit's mismatch models
-(``mos_tt_mismatch``, ``res_typ_mismatch``). The table gives the spread.
+Twenty fixed-seed samples were run at tt with the kit's mismatch models. The
+table gives the spread.
 
 ============================== ========================================
-Quantity                       Result over 10 samples
+Quantity                       Result over 20 samples
 ============================== ========================================
-VR                             0.270 to 0.283 V, sigma 4.2 mV
-mean x less VR                 -1.9 to 4.2 mV, sigma 1.8 mV
-sink current                   9.9 to 11.1 uA, sigma 0.26 uA
-spread of the five sinks       2.8% on average, 5.4% at most
-current from vdd               117 to 128 uA
+VR                             0.261 to 0.297 V, sigma 11.1 mV
+VR spread over supply and      0.37 to 1.22%
+temperature
+mean x less VR                 -6.9 to 5.1 mV, sigma 3.0 mV
+sink current                   9.4 to 10.6 uA, sigma 0.25 uA
+spread of the five sinks       3.7% on average, 6.8% at most
+current from vdd               99 to 113 uA
+t_vr_ns, t_xcm_ns              16.3 to 20.5 ns, 28.7 to 31.8 ns
 ============================== ========================================
+
+The bandgap amplifier's offset adds to the PTAT voltage of 53.8 mV and is
+doubled at vref, and the copies of the core current add their own mismatch to
+the PTAT part, so VR spreads 2.6 times as far as with the divider (sigma
+4.2 mV over 10 samples). An offset also tilts the drift, which leaves one
+sample in twenty at 1.22% over supply and temperature.
 
 10. Limits
 ----------
 
 The following points are known and left open.
 
-* The impedance of vr exceeds 100 Ohm above 35 to 70 MHz, depending on the
-  corner, and peaks at about 1.6 kOhm near 0.4 GHz.
-* The follower loop loses margin with capacitance on vr, and a load above
-  about 150 fF more than the testbench's needs a new compensation.
-* The common-mode offset (sigma 1.8 mV) is set by the sense pair. Pair devices
-  of W = 4 um lowered it to about 1.2 mV in a trial of 10 samples, but
-  doubled the load on each x to 12.5 fF.
-* The supply current at ff_hot is 131.5 uA, just above the 130 uA budget,
-  which is set at tt.
+* VR has a sigma of 11.1 mV under mismatch. A bandgap pair of 8 um by 1 um in
+  place of 4 um by 0.5 um would halve its offset, but it cut the bandgap
+  margin to 52 to 54 deg and lengthened t_vr_ns to 44 ns at ss_cold.
+* The impedance of vr exceeds 100 Ohm above 25 to 50 MHz, depending on the
+  corner, and peaks at about 2.3 kOhm near 0.4 GHz.
+* In the whole circuit vr takes 53 ns at ss_hot to come within 2 mV, because
+  the pre-VGA drives current into it before the follower is up.
+* The IBIAS pin sits at 0.65 V at tt, 0.25 V above the former input.
+* The common-mode offset (sigma 3.0 mV) is set by the sense pair.

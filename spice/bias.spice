@@ -105,18 +105,18 @@ xmeoff  eout   enb    vss    vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p
 * second stage, 10 uA, Miller cap with rppd zero
 xmes    vgate  eout   vss    vss   sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmel    vgate  pbias  vdd    vdd   sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcmil   vgate  ezero  cap_cmim w=12u l=12u
+xcmil   vgate  ezero  cap_cmim w=13u l=13u
 xrzero  ezero  eout   vss    rppd w=0.5u l=28u
 xmgoff  vgate  enb    vss    vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* flipped follower, xmf1 20 uA at gm/ID 20, xmf2 40 uA
+* flipped follower, xmf1 15 uA, xmf2 45 uA
 * xcfold splits the poles of the local loop, which crosses near 0.8 GHz. No
 * decoupling cap is placed on vr, because 0.5 pF there cut that margin to 28 deg.
-xmfb    fold   pbias  vdd    vdd   sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmfb    fold   pbias  vdd    vdd   sg13_lv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xmf1    fold   vgate  vr     vss   sg13_lv_nmos w=16u l=0.3u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xmf2    vr     fold   vdd    vdd   sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xmfoff  fold   ena    vdd    vdd   sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xcfold  fold   vr     cap_cmim w=9u l=9u
+xcfold  fold   vr     cap_cmim w=7u l=7u
 
 * vr sinks, 60 uA, which leaves 40 uA to absorb current into vr
 * L 1u against the diode's 2u, for a quarter of the gate area on nbias
