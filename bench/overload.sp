@@ -11,6 +11,7 @@
 .include spice/ota.spice
 .include spice/prevga.spice
 .include spice/mapper.spice
+.include spice/bandgap.spice
 .include spice/bias.spice
 .include spice/atten.spice
 .include spice/duilex.spice
