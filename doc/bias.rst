@@ -33,8 +33,8 @@ on the amplifier output starts the core.
 A two-stage amplifier compares vref with vrs and drives a flipped voltage
 follower, whose local loop holds the output impedance low. The level above
 ties vrs to vr, and the port is kept separate so that a testbench can open the
-loop. The follower carries 20 uA in its NMOS and 40 uA in its PMOS, and its
-sinks leave 40 uA for current flowing into vr.
+loop. The follower carries 15 uA in its NMOS and 45 uA in its PMOS, and its
+60 uA of sinks leave 45 uA for current flowing into vr.
 
 The common-mode loop senses the mean of xp and xn with a PMOS pair whose one
 side holds two devices with gates on xp and xn and whose other side holds two
@@ -48,7 +48,7 @@ gate is held at its off rail and only leakage flows, the IBIAS pin included.
 At the EN edge capacitors from ena and from a third inverter output lift
 nbias, pbias and xcm and, in the bandgap, the core nodes and the amplifier
 output toward their operating levels. Charged by the bias currents alone
-these lines took 15 to 20 ns, and the block took 42 to 54 ns to settle.
+these lines took 15 to 20 ns, and the landed block took 42 to 54 ns to settle.
 
 2. Pins
 -------
@@ -114,13 +114,13 @@ process.
 ========= ========== ========== ==========
 Process   VR min     VR max     spread
 ========= ========== ========== ==========
-tt        0.2799 V   0.2812 V   0.44%
+tt        0.2800 V   0.2812 V   0.44%
 ss        0.2794 V   0.2805 V   0.40%
 ff        0.2803 V   0.2816 V   0.46%
 ========= ========== ========== ==========
 
-At 27 C and 1.20 V, VR is 0.2811 V at tt, 0.2804 V at ss and 0.2815 V at ff,
-so the process moves it by 1.1 mV. At tt VR is 0.5 to 0.8 mV lower at -20 and
+At 27 C and 1.20 V, VR is 0.2811 V at tt, 0.2804 V at ss and 0.2816 V at ff,
+so the process moves it by 1.2 mV. At tt VR is 0.5 to 0.8 mV lower at -20 and
 85 C than at 27 C, from the curvature of VEB, and the supply moves it by
 0.6 mV at 85 C and by 0.2 mV at -20 C.
 
@@ -130,16 +130,17 @@ current into it, with the testbench loads. The table gives its magnitude.
 ========= ======== ========= ========= ========= ==================
 Corner    1 MHz    10 MHz    30 MHz    50 MHz    peak
 ========= ======== ========= ========= ========= ==================
-tt        2.1 Ohm  22.3 Ohm  85 Ohm    162 Ohm   2.3 kOhm, 360 MHz
-ss_cold   2.4 Ohm  25.1 Ohm  86 Ohm    155 Ohm   2.8 kOhm, 360 MHz
-ss_hot    3.8 Ohm  39.6 Ohm  139 Ohm   251 Ohm   2.3 kOhm, 320 MHz
-ff_cold   1.2 Ohm  12.5 Ohm  50 Ohm    102 Ohm   2.3 kOhm, 440 MHz
-ff_hot    1.9 Ohm  20.3 Ohm  86 Ohm    176 Ohm   2.0 kOhm, 380 MHz
+tt        2.2 Ohm  22.9 Ohm  76 Ohm    135 Ohm   2.2 kOhm, 400 MHz
+ss_cold   2.6 Ohm  25.6 Ohm  76 Ohm    128 Ohm   2.7 kOhm, 400 MHz
+ss_hot    4.1 Ohm  40.6 Ohm  122 Ohm   206 Ohm   2.2 kOhm, 350 MHz
+ff_cold   1.2 Ohm  12.8 Ohm  46 Ohm    87 Ohm    2.2 kOhm, 480 MHz
+ff_hot    2.0 Ohm  20.9 Ohm  79 Ohm    150 Ohm   1.9 kOhm, 420 MHz
 ========= ======== ========= ========= ========= ==================
 
-The impedance rises like an inductance above a few MHz. With 40 uA in the
-follower PMOS in place of 60 uA it is about 40% higher at 10 MHz and 70% higher
-at 50 MHz than with the divider reference.
+The impedance rises like an inductance above a few MHz. With 45 uA in the
+follower PMOS in place of 60 uA it is about 45% higher at 10 and 50 MHz than
+with the divider reference, and its peak is 1.9 to 2.7 kOhm against 1.6 to
+1.7 kOhm.
 
 5. x common-mode loop
 ---------------------
@@ -162,27 +163,32 @@ subcircuit. The table gives the margins and crossovers.
 ========= ================= ================= ==================
 Corner    VR loop           bandgap loop      follower loop
 ========= ================= ================= ==================
-tt        89 deg, 37 MHz    66 deg, 29 MHz    83 deg, 0.49 GHz
-ss_cold   96 deg, 36 MHz    64 deg, 30 MHz    72 deg, 0.42 GHz
-ss_hot    87 deg, 28 MHz    67 deg, 25 MHz    88 deg, 0.47 GHz
-ff_cold   90 deg, 49 MHz    66 deg, 33 MHz    74 deg, 0.52 GHz
-ff_hot    81 deg, 38 MHz    68 deg, 27 MHz    85 deg, 0.55 GHz
+tt        92 deg, 32 MHz    66 deg, 29 MHz    77 deg, 0.52 GHz
+ss_cold   99 deg, 31 MHz    64 deg, 30 MHz    68 deg, 0.46 GHz
+ss_hot    90 deg, 24 MHz    67 deg, 25 MHz    82 deg, 0.49 GHz
+ff_cold   94 deg, 43 MHz    66 deg, 33 MHz    69 deg, 0.56 GHz
+ff_hot    84 deg, 33 MHz    68 deg, 27 MHz    79 deg, 0.57 GHz
 ========= ================= ================= ==================
 
-The follower's split capacitor is 9 um square. With the 7 um square one of the
-80 uA follower its margin at 40 uA was 60 to 75 deg. The follower margin falls
-as capacitance is added on vr, so a load above about 150 fF more than the
-testbench's needs a new compensation.
+The follower NMOS carries 15 uA, so that its PMOS keeps 45 uA, and the VR
+amplifier's Miller capacitor is 13 um square. With 20 uA in the NMOS the
+follower's margin was 60 to 75 deg, and a larger split capacitor cost the VR
+loop 6 deg in the whole circuit (``doc/failures/follower-margin.rst``). The
+follower margin falls as capacitance is added on vr, so a load above about
+150 fF more than the testbench's needs a new compensation.
 
-The whole-circuit loop testbench (all blocks, VCTRL 0 and VDD) gives the
-margins in the next table.
+The whole-circuit loop testbench (all blocks) gives the margins in the next
+table, each pair at VCTRL 0 and VDD.
 
 ========= ================= ================= ==================
 Corner    VR loop           common-mode loop  least of all loops
 ========= ================= ================= ==================
-ss_cold   STAB_SSC_VR       STAB_SSC_XCM      STAB_SSC_MIN
-ff_hot    STAB_FFH_VR       STAB_FFH_XCM      STAB_FFH_MIN
+ss_cold   87.0, 88.0 deg    88.1, 68.4 deg    65.1 deg, servo shp
+ff_hot    69.3, 71.3 deg    88.6, 68.6 deg    57.7 deg, mapper
 ========= ================= ================= ==================
+
+The landed circuit gives 85.5 and 86.6 deg for the VR loop at ss_cold and
+69.3 and 71.1 deg at ff_hot.
 
 7. Enable and wake-up
 ---------------------
@@ -195,19 +201,28 @@ value. The table gives the worse of the two edges.
 ========= ========= ========= =========
 Corner    VR        sinks     xcm
 ========= ========= ========= =========
-tt        21.7 ns   11.9 ns   30.5 ns
-ss_cold   29.0 ns   13.6 ns   24.7 ns
-ss_hot    30.3 ns   16.5 ns   37.0 ns
-ff_cold   20.2 ns   8.3 ns    24.1 ns
-ff_hot    24.3 ns   13.9 ns   36.8 ns
+tt        24.1 ns   12.5 ns   30.3 ns
+ss_cold   32.9 ns   12.8 ns   24.6 ns
+ss_hot    28.0 ns   17.1 ns   37.0 ns
+ff_cold   22.8 ns   9.0 ns    23.9 ns
+ff_hot    23.9 ns   14.1 ns   36.6 ns
 ========= ========= ========= =========
 
-Every node is within the 40 ns budget at every corner. In the whole circuit
-at ss_hot, with no tone, vr is within 2 mV 53 ns after EN and within 5 mV
-after 39.5 ns, and the sinks are within 1% after 28 ns. There the pre-VGA
-replica nodes drive current into vr before the follower is up, which lifts
-vr to 0.55 V for a few ns. The failures met on the way are recorded in
-``doc/failures/bandgap-wake.rst``.
+Every node is within the 40 ns budget at every corner in the block
+testbench. In the whole circuit vr and xcm settle later, because the pre-VGA
+drives current into vr through its replica nodes before the follower is up,
+which lifts vr to 0.55 V for a few ns, and x settles with the pre-VGA servos.
+The next table gives the whole circuit with no tone (supply testbench with an
+EN edge), against the landed circuit in brackets.
+
+========= ============== ============== ============== ==============
+Corner    VR, 2 mV       VR, 5 mV       sinks, 1%      xcm, 1%
+========= ============== ============== ============== ==============
+tt        79.7 (90.8) ns 56.5 (64.4) ns 33.1 (52.9) ns 62.8 (77.3) ns
+ss_hot    49.7 (62.0) ns 41.9 (54.6) ns 29.6 (53.1) ns 45.1 (58.6) ns
+========= ============== ============== ============== ==============
+
+The failures met on the way are recorded in ``doc/failures/bandgap-wake.rst``.
 
 Leakage with en low is below 0.05 uA except at ff_hot, where it is 0.66 uA.
 
@@ -263,21 +278,21 @@ x_err_mv        -0.15     0.54      0.02      -0.34     -1.01
 ib_ua           10.09     9.77      9.90      10.31     10.39
 idd_on_ua       105.5     90.6      102.3     110.4     120.2
 idd_off_ua      0.019     0.003     0.042     0.012     0.658
-t_wake_ns       30.5      24.7      37.0      24.1      36.8
-t_vr_ns         17.5      23.3      22.0      20.2      21.8
-t_ib_ns         11.9      13.6      16.5      8.3       13.9
-t_xcm_ns        30.5      24.7      37.0      24.1      36.8
-t_vr_again_ns   21.7      29.0      30.3      11.6      24.3
-t_ib_again_ns   11.8      13.6      16.5      8.0       13.7
-t_xcm_again_ns  27.2      21.9      20.7      22.3      35.7
-vr_zout_ohm     22.3      25.1      39.6      12.5      20.3
-pm_vr_deg       89.1      96.0      87.2      90.1      80.9
+t_wake_ns       30.3      29.4      37.0      23.9      36.6
+t_vr_ns         24.1      31.3      28.0      22.8      17.9
+t_ib_ns         12.5      12.8      17.1      9.0       14.1
+t_xcm_ns        30.3      24.6      37.0      23.9      36.6
+t_vr_again_ns   19.3      32.9      22.8      21.6      23.9
+t_ib_again_ns   12.4      12.7      17.0      8.6       14.0
+t_xcm_again_ns  27.0      21.7      20.7      22.2      35.5
+vr_zout_ohm     22.9      25.6      40.6      12.8      20.9
+pm_vr_deg       92.5      99.3      90.4      93.6      84.5
 pm_bg_deg       66.4      64.4      67.5      65.6      68.4
 vr_spread_pct   0.44      0.40      0.40      0.46      0.46
 =============== ========= ========= ========= ========= =========
 
-The sink currents follow IBIAS, which the bench mirror sets 2 to 4% below or
-above 20 uA. ib_min_ua and ib_max_ua equal ib_ua without mismatch.
+The sink currents follow IBIAS, which the bench mirror sets between 2% below
+and 4% above 20 uA. ib_min_ua and ib_max_ua equal ib_ua without mismatch.
 
 9. Mismatch
 -----------
@@ -289,20 +304,20 @@ table gives the spread.
 Quantity                       Result over 20 samples
 ============================== ========================================
 VR                             0.261 to 0.297 V, sigma 11.1 mV
-VR spread over supply and      0.37 to 1.22%
+VR spread over supply and      0.37 to 1.23%
 temperature
 mean x less VR                 -6.9 to 5.1 mV, sigma 3.0 mV
 sink current                   9.4 to 10.6 uA, sigma 0.25 uA
 spread of the five sinks       3.7% on average, 6.8% at most
 current from vdd               99 to 113 uA
-t_vr_ns, t_xcm_ns              16.3 to 20.5 ns, 28.7 to 31.8 ns
+t_vr_ns, t_xcm_ns              22.4 to 25.9 ns, 28.5 to 31.6 ns
 ============================== ========================================
 
 The bandgap amplifier's offset adds to the PTAT voltage of 53.8 mV and is
 doubled at vref, and the copies of the core current add their own mismatch to
 the PTAT part, so VR spreads 2.6 times as far as with the divider (sigma
 4.2 mV over 10 samples). An offset also tilts the drift, which leaves one
-sample in twenty at 1.22% over supply and temperature.
+sample in twenty at 1.23% over supply and temperature.
 
 10. Limits
 ----------
@@ -312,9 +327,10 @@ The following points are known and left open.
 * VR has a sigma of 11.1 mV under mismatch. A bandgap pair of 8 um by 1 um in
   place of 4 um by 0.5 um would halve its offset, but it cut the bandgap
   margin to 52 to 54 deg and lengthened t_vr_ns to 44 ns at ss_cold.
-* The impedance of vr exceeds 100 Ohm above 25 to 50 MHz, depending on the
+* The impedance of vr exceeds 100 Ohm above 25 to 55 MHz, depending on the
   corner, and peaks at about 2.3 kOhm near 0.4 GHz.
-* In the whole circuit vr takes 53 ns at ss_hot to come within 2 mV, because
-  the pre-VGA drives current into it before the follower is up.
+* In the whole circuit vr takes 50 ns at ss_hot and 80 ns at tt to come
+  within 2 mV, because the pre-VGA drives current into it before the follower
+  is up and x settles with the pre-VGA servos.
 * The IBIAS pin sits at 0.65 V at tt, 0.25 V above the former input.
 * The common-mode offset (sigma 3.0 mV) is set by the sense pair.

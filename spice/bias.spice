@@ -17,7 +17,8 @@
 *
 * Capacitors from ena and enk lift nbias, pbias and xcm toward their levels at
 * the EN edge. The bias currents alone take 15 to 20 ns to charge those lines,
-* and the block testbench then settled in 45 to 55 ns instead of 15 to 40 ns.
+* and the block testbench now settles in 9 to 37 ns against 42 to 54 ns for
+* the landed block.
 *
 * node levels, bias testbench
 *                   ss_cold      ss_hot
@@ -30,12 +31,12 @@
 *   vref            0.281        0.280
 *   vr              0.280        0.279
 *   eout            0.40         0.36
-*   vgate           0.68         0.60
-*   fold            0.59         0.64
+*   vgate           0.67         0.59
+*   fold            0.58         0.64
 *   etail, ctail    0.81         0.76
 *   cmir            0.45         0.45
 *   xcm             0.47         0.45
-*   xp, xn          0.280        0.279
+*   xp, xn          0.280        0.280
 
 .subckt bias vdd vss ibias en ena vr vrs ib_pp ib_pn ib_op ib_on ib_map xp xn xcm
 
@@ -110,7 +111,7 @@ xrzero  ezero  eout   vss    rppd w=0.5u l=28u
 xmgoff  vgate  enb    vss    vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * flipped follower, xmf1 15 uA, xmf2 45 uA
-* xcfold splits the poles of the local loop, which crosses near 0.8 GHz. No
+* xcfold splits the poles of the local loop, which crosses near 0.5 GHz. No
 * decoupling cap is placed on vr, because 0.5 pF there cut that margin to 28 deg.
 xmfb    fold   pbias  vdd    vdd   sg13_lv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xmf1    fold   vgate  vr     vss   sg13_lv_nmos w=16u l=0.3u as=5.44p ad=5.44p ps=32.68u pd=32.68u

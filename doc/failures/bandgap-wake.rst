@@ -100,19 +100,20 @@ needs no bias branch, and capacitors from the enable edge lift nbias, pbias
 and xcm toward their levels. The VR sinks are 1 um long and load nbias with a
 third of the gate area of sinks drawn like the diode.
 
-The block testbench gives the figures in the next table for candidate 15.
+The block testbench gives the figures in the next table for candidate 15
+with the follower changes of ``follower-margin.rst``, at the first EN edge.
 
 ========== ========== ========== ========== ==========
 Corner     t_vr_ns    t_ib_ns    t_xcm_ns   pm_bg_deg
 ========== ========== ========== ========== ==========
-tt         18.8       12.2       30.5       66.4
-ss_cold    27.4       13.5       24.8       64.4
-ss_hot     23.2       16.8       37.2       67.5
-ff_cold    20.6       8.6        24.1       65.6
-ff_hot     15.1       14.0       36.9       68.4
+tt         24.1       12.5       30.3       66.4
+ss_cold    31.3       12.8       24.6       64.4
+ss_hot     28.0       17.1       37.0       67.5
+ff_cold    22.8       9.0        23.9       65.6
+ff_hot     17.9       14.1       36.6       68.4
 ========== ========== ========== ========== ==========
 
-In the whole circuit at ss_hot, with no tone, vr is within 2 mV 53 ns after
-EN (62 ns before) and within 5 mV after 39.5 ns (54.6 ns before). The pre-VGA
+In the whole circuit at ss_hot, with no tone, vr is within 2 mV 50 ns after
+EN (62 ns before) and within 5 mV after 42 ns (55 ns before). The pre-VGA
 replica nodes drive current into vr before its follower is up, which lifts
 vr to 0.55 V for a few ns and then lets it fall to 0.05 V as xcm overshoots.
