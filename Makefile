@@ -74,6 +74,11 @@ wake-timeline: setup layout
 	  --out $(TIMELINE) > $(TIMELINE).log 2>&1 || { cat $(TIMELINE).log; exit 1; }
 	@cat $(TIMELINE).log
 
+# enabled supply current by block at tt
+.PHONY: supply-parts
+supply-parts: setup layout
+	$(SIGNOFF) sim $(CONFIG) supplyparts --corner tt --samples 0 -j 1 --out build/supply-parts
+
 # block benches at the crossings of the ranges, outside CI
 # Each crossing is a corner with an optional supply move: A slow cold,
 # B slow cold at 1.26 V, C fast hot at 1.14 V, D and E passives crossed.
