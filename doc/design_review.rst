@@ -243,3 +243,75 @@ the following table, numbered on from the table above.
        at the same current, and the servo's sinks and loads are long.
      - gain_range_mismatch (CI, 20 samples at tt); every sample's post.log
        of the CI run shows monotonic = 1; doc/mismatch.rst.
+
+5. Cases from the review of the work beyond the specification
+-------------------------------------------------------------
+
+Once the specification was signed off, the circuit was run with the tone's
+phase against EN moved, with EN toggled, at both supply ends and under the
+20 mismatch samples, and the plan for the later work (gain trim, a flat
+stage, the cascade) was read against it. The cases found are given in the
+following table, numbered on from the table above. Cases 20, 21, 22 and 24
+belong to parts that are not built yet, and each stands in
+``signoff/pending`` until its part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - One stage droops 1.1 dB at 50 MHz and 2.2 dB at 150 MHz at maximum
+       gain at ss_hot, and peaks 4.8 dB near 800 MHz at VCTRL 0. A cascade
+       doubles every dB, so two stages reach -3 dB near 70 MHz at ss_hot.
+     - blocks the cascade's bandwidth
+     - Budget each stage at 0.5 dB down at 50 MHz and 1.3 dB at 150 MHz,
+       peaking 1 dB at maximum gain and 3 dB at VCTRL 0, with the pre-VGA
+       drawn and extracted.
+     - not built yet: pending items flat_stage and prevga_layout.
+   * - 21
+     - Binary-weighted linear trim units give steps of 1.32 dB at one end
+       of the code and 0.42 dB at the other.
+     - blocks the trim step row
+     - Two multiplying sections (0.5 dB on TRIM1:0, 2 dB on TRIM3:2 by a
+       thermometer decode), so each code multiplies the gain by
+       10^(0.5/20).
+     - not built yet: pending item gain_trim.
+   * - 22
+     - A latch that holds the trim code from the EN edge never loads when
+       the supply ramps with EN high, and holds an unknown code in every
+       operating-point bench.
+     - fails start_up; every operating point reads an unknown code
+     - The decoder is combinational with no storage, and EN low turns
+       every trim switch off.
+     - not built yet: pending item gain_trim.
+   * - 23
+     - VR followed VDD (7/30 of it) and G0 = gm_pre R2 followed R2, whose
+       gate is VDD. The gain at VCTRL 0.5 V moved 1.41 dB between 1.14 and
+       1.26 V at tt and spread 3.6 dB over the corners.
+     - degrades the gain's supply rejection and every trim
+     - VR comes from a current-mode bandgap on pnpMPA (spice/bandgap.spice)
+       within 0.46% over supply and temperature, and the pre-VGA copies
+       are biased by a constant-gm loop on an xres chain gated like R2.
+     - the project's rows gain_supply (bench vddgain, tt), gain_nominal
+       (every corner), vr_drift, bias_wake and bandgap_margin (bias bench,
+       every corner), and start_up (CI).
+   * - 24
+     - Stage 1's output DC under mismatch (about 6 uA a pin) moves stage
+       2's x, na and nb by 120 to 260 mV, which the common-mode loop does
+       not see.
+     - blocks the cascade's range and THD on silicon
+     - A differential DC loop at stage 2's x nodes, and the cascade's rows
+       under the 20 mismatch samples.
+     - not built yet: pending item cascade_48db.
+
+The runs that read the wake-up at other tone phases and after a short
+disable became the benches wake_mid and wake_again, held with the wake
+bench by the project's rows wake_margin, wake_margin_mid and
+wake_margin_again at four tone phases (CI). The two AGC figures that held
+became the benches agcstep and overload, held by the rows agc_step and
+overload_recovery (CI).
