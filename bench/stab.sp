@@ -25,11 +25,11 @@ xbias VDD VSS IBIAS EN ena retvr fwdvr ib_pp ib_pn ib_op ib_on ib_map xp xn retx
 xmap  VDD VSS VCTRL retvr ib_map ena retmap fwdmap vg2 mapper
 
 * P half, attenuator pair gates opened
-xprep VDD VSS INP retvr retmap vg2 ib_pp ena retatta retattb fwdxcm xp retshn fwdshn retshp fwdshp retgm fwdgm prevga
+xprep VDD VSS INP retvr retmap ib_pp ena retatta retattb fwdxcm xp retshn fwdshn retshp fwdshp prevga
 xattp VDD VSS retatta retattb fwdatta fwdattb retvr retmap vg2 ib_op ena OUTP atten
 
 * N half
-xpren VDD VSS INN retvr retmap vg2 ib_pn ena oan obn fwdxcm xn vshnn vshnn vshpn vshpn vgmn vgmn prevga
+xpren VDD VSS INN retvr retmap ib_pn ena oan obn fwdxcm xn vshnn vshnn vshpn vshpn prevga
 xattn VDD VSS oan obn oan obn retvr retmap vg2 ib_on ena OUTN atten
 
 * top-level wire loads
@@ -54,11 +54,6 @@ vbrkxcm fwdxcm retxcm dc 0 ac 0
 ibrkxcm 0 retxcm dc 0 ac 0
 vbrkvr  fwdvr  retvr  dc 0 ac 0
 ibrkvr  0 retvr  dc 0 ac 0
-
-* constant-gm loop of the P pre-VGA, opened between its amplifier (vgm) and
-* the gates it drives (vgmr)
-vbrkgm  fwdgm  retgm  dc 0 ac 0
-ibrkgm  0 retgm  dc 0 ac 0
 
 .param vdd=1.2 ain=0 fin=1meg en0={vdd} en1={vdd} ten=0
 .param vctrl=0 vctrl2=0 tctl=1
@@ -113,7 +108,7 @@ foreach setting 0 1
     let pm_min_deg = this_margin
   end
 
-  foreach loop shn shp map xcm vr gm
+  foreach loop shn shp map xcm vr
 
 *   voltage injection
     alter vbrk$loop acmag = 1

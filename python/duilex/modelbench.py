@@ -353,8 +353,7 @@ vr     vr    0     {vr}
 vg1    vg1   0     {vg1_first}
 voa    oa    0     {vr} ac 0
 vob    ob    0     {vr}
-vg2    vg2   0     {vdd}
-xpre   vdd 0 in vr vg1 vg2 ib ena oa ob xcm x vshn vshn vshp vshp vgm vgm prevga
+xpre   vdd 0 in vr vg1 ib ena oa ob xcm x vshn vshn vshp vshp prevga
 {bias}
 
 * x held at vr by a slow bench loop on xcm in place of the common-mode loop,
