@@ -6,6 +6,8 @@ mapper block testbench, k against VCTRL and wake-up of vg1
 .option num_threads=1
 .include spice/xres.spice
 .include spice/mapper.spice
+.include spice/bandgap.spice
+.include spice/bias.spice
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -14,16 +16,24 @@ mapper block testbench, k against VCTRL and wake-up of vg1
 * ------------------------------------------------------------------------------
 * ports
 * The operating point takes the dc value of ven (enabled). A transient starts
-* disabled and en rises at 100 ns through 500 Ohm with 200 ps edges.
+* disabled and en rises at 100 ns through 500 Ohm with 200 ps edges. VR and
+* the mapper's 10 uA come from the bias block with its bandgap, as in the
+* macro, so the law is read on the circuit's own reference and both arrive
+* with EN. IBIAS comes from a bench mirror on its own supply.
 vdd    vdd   0     {vdd}
+vbb    vbb   0     {vdd}
 ven    ens   0     dc {vdd} pulse(0 {vdd} 100n 200p 200p 1 2)
 ren    ens   en    500
-vr     vr    0     0.28
-ib     ib    0     10u
 vc     vcs   0     0
 rc     vcs   vctrl 10k
 
-xmap   vdd 0 vctrl vr ib en vg1 vg1 vg2 mapper
+ibref  pref  0     20u
+xmbd   pref  pref  vbb  vbb  sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmbo   ibias pref  vbb  vbb  sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xbias  vdd 0 ibias en ena vr vr ib_pp ib_pn ib_op ib_on ib vr vr xcm bias
+
+vmap   vdd   vddm  0
+xmap   vddm 0 vctrl vr ib en vg1 vg1 vg2 mapper
 
 * ------------------------------------------------------------------------------
 * vg1 load, four R1 cells and wire
@@ -56,7 +66,7 @@ foreach vctrl 0 0.5 1.0
   alter vc dc = $vctrl
   op
   let vg1v[index] = v(vg1)
-  let iddv[index] = -i(vdd)
+  let iddv[index] = i(vmap)
   ac lin 1 1k 1k
   let kmeas[index] = real(v(t2)) / real(v(t1))
   let law[index] = 0.85 - 0.65 * $vctrl

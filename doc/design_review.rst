@@ -92,10 +92,9 @@ of ``signoff/duilex.toml`` at all five corners unless a row limits it.
      - blocks bandwidth
      - The mapper is a ratio servo on triode replicas of R1 and R2.
      - mapper bench, k against its law at every corner, held by the
-       project's row mapper_law (CI). The bench takes VR from a source at
-       0.28 V. In the whole circuit VR follows VDD, so the law's slope
-       moves with the supply and the floor is reached at 0.94 V at 1.14 V
-       and near 1.05 V at 1.26 V, which is on the pending list.
+       project's row mapper_law (CI) at 1.14, 1.20 and 1.26 V, with VR
+       and the mapper's bias current from the bias block and its bandgap
+       reference (case 23).
    * - 10
      - A start-up figure on supply current alone misses a wrong state with
        the same current.

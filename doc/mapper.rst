@@ -51,15 +51,13 @@ slope that is left there (xmps in weak inversion near the knee) lowers k,
 so the gain stays monotonic. The floor source is two 1 um fingers of the
 unit source's own geometry.
 
-The bias block sets VR to 0.232 VDD, which is 0.264 V at 1.14 V and 0.293 V
-at 1.26 V. Before the floor was built, the testbench gave k at VCTRL 1.0 V of
-0.161 at ss_cold and 0.232 at ff_hot with these values of VR, against 0.200
-from the law. With the floor, k reaches 0.20 at VCTRL 0.94 V at 1.14 V and
-stays there, and at 1.26 V it reaches the floor near 1.05 V, so the law's
-slope still misses its 0.01 accuracy at both ends of the supply range. No simple change removes this,
-because the 1.0 V in the law is an absolute voltage and the only references
-in the macro (VDD and VR) move by 5 percent with the supply. A VR that does
-not follow VDD, or a reference current from a bandgap, is needed.
+VR comes from the bandgap reference of the bias block, 0.279 to 0.281 V over
+the corners and within 0.46% over supply and temperature, so the law's slope
+no longer follows the supply. The mapper bench takes VR and its own 10 uA
+from the bias block and reads k at 1.14, 1.20 and 1.26 V at every corner.
+With Rv at its nominal value k at VCTRL 1.0 V read 0.2104 at ff_hot and
+1.26 V, 0.0104 above the law, because xmps leaves strong inversion near the
+floor, so Rv is 1% short, which lowers k at 1.0 V by about 0.0065.
 
 Every current that sets k is a PMOS copy built from 1 um fingers of one
 length. The copies into the chains have their drains 26 to 37 mV above VR,

@@ -103,13 +103,16 @@ xc1    u    a1f2 cap_cmim w=10u l=10u
 
 * ------------------------------------------------------------------------------
 * control input, VCTRL through Rv into q3 held at vr
-* Rv is 1.0157 MOhm on chip and the slope assumes the 10 kOhm VCTRL source of
+* Rv is 1.0056 MOhm on chip and the slope assumes the 10 kOhm VCTRL source of
 * the testbenches. A source of Rs moves k at 1.0 V by 0.46 (Rs - 10k)/1 MOhm.
-* The switch opens when en is low, so the pin then draws only leakage.
-xrv1   vctrl rv1  vss rppd w=0.5u l=402.2u
-xrv2   rv1   rv2  vss rppd w=0.5u l=402.2u
-xrv3   rv2   rv3  vss rppd w=0.5u l=402.2u
-xrv4   rv3   t    vss rppd w=0.5u l=402.2u
+* The switch opens when en is low, so the pin then draws only leakage. Rv is
+* 1% below the law's nominal, because xmps leaves strong inversion near the
+* floor and left k 0.010 high at VCTRL 1.0 V at ff_hot with VR from the
+* bandgap.
+xrv1   vctrl rv1  vss rppd w=0.5u l=398.2u
+xrv2   rv1   rv2  vss rppd w=0.5u l=398.2u
+xrv3   rv2   rv3  vss rppd w=0.5u l=398.2u
+xrv4   rv3   t    vss rppd w=0.5u l=398.2u
 xmsw   t    en   q3   vss  sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrsk   q3   vss  vss  rppd w=0.5u l=633.9u
 

@@ -1,0 +1,153 @@
+Duilex wake-up
+==============
+
+1. Design
+---------
+
+When EN rises, the bias block brings up its mirrors, the bandgap reference
+and the VR buffer, and every loop downstream of VR starts from there: the
+x common-mode loop, the two replica servos and the constant-gm loop of each
+pre-VGA half, and the mapper's unit, VCTRL, centring and ratio servos. The
+tone at the output is within 1 dB of its final gain once the last of these
+loops has settled and the signal path (about 20 ns) has followed.
+
+A node is settled when its error is worth less than 0.2 dB of gain. At
+VCTRL 0 a move of 5 mV on vg1 moves k by about 0.010 and the gain by about
+0.7 dB, so vg1 must come within 1.5 mV. The budget of each node is given
+in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Node
+     - Tolerance
+     - Budget after the EN edge
+   * - VR, the bias sinks, xcm
+     - 2 mV (VR), 1.5 mV (xcm)
+     - 40 ns
+   * - mapper output vg1
+     - 1.5 mV
+     - 110 ns
+   * - pre-VGA servo gates vshn and vshp
+     - 1.5 mV
+     - 110 ns
+   * - tone within 1 dB, worst phase
+     - 1 dB
+     - 150 ns
+
+2. Benches
+----------
+
+The wake-up is read on the tone at the output at four phases of the tone
+against EN (0, 45, 90 and 135 deg), because a reading of half-period peaks
+depends on where the tone is at the edge. Every control setting and a
+re-enable are covered, and no run holds more than two transients, so that
+no run is longer than 120 s. The benches are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Bench
+     - Run
+     - Row
+   * - wake
+     - EN edge from a long disable, VCTRL 0 and 1.0 V, 2.7 us each
+     - wake_up (specification, phase 0), wake_margin (four phases)
+   * - wake_mid
+     - EN edge from a long disable, VCTRL 0.5 V and VDD, 1.7 us each
+     - wake_margin_mid (four phases)
+   * - wake_again
+     - EN low for 100 ns after 600 ns enabled, then high again, one
+       control a run (VCTRL 0 and 1.0 V)
+     - wake_margin_again (two controls, four phases)
+   * - wakenodes
+     - no tone, the node levels after the EN edge
+     - none, ``make wake-timeline``
+
+Each settled amplitude is the mean of the half-period peaks over the last
+microsecond of the record, and each figure is the start of the first half
+period from which every peak lies within 1 dB of it, so the figures step
+by 50 ns.
+
+3. Node timeline
+----------------
+
+The next table gives the settling time of each node after the 50% point
+of EN at the slow corners, from ``make wake-timeline`` (bench wakenodes,
+schematic of every block but the extracted attenuator, run on the circuit
+with the bandgap reference). vshn and vshp are the P half's servo gates (the
+N half's read the same), and the x and na levels (xp, oap) are given for
+reference with a 2 mV tolerance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Corner, VCTRL
+     - vr
+     - xcm
+     - vg1
+     - vshn
+     - vshp
+     - xp
+     - oap
+   * - ss_cold, 0
+     - 81.3
+     - 116.7
+     - 205.7
+     - 140.2
+     - 137.7
+     - 106.8
+     - 183.2
+   * - ss_cold, 0.5 V
+     - 81.8
+     - 121.3
+     - 220.3
+     - 140.3
+     - 137.8
+     - 114.8
+     - 184.8
+   * - ss_cold, 1.0 V
+     - 82.0
+     - 102.5
+     - 304.0
+     - 140.5
+     - 138.0
+     - 141.5
+     - 186.0
+   * - ss_hot, 0
+     - 50.4
+     - 67.7
+     - 220.2
+     - 164.7
+     - 155.2
+     - 86.2
+     - 194.7
+   * - ss_hot, 0.5 V
+     - 50.1
+     - 59.6
+     - 268.6
+     - 165.1
+     - 155.1
+     - 86.6
+     - 197.1
+   * - ss_hot, 1.0 V
+     - 50.5
+     - 59.5
+     - 264.2
+     - 164.2
+     - 155.2
+     - 86.7
+     - 198.2
+
+All times are in ns. The bias block alone brings VR, its sinks and xcm up
+within 24 to 37 ns of EN (bench bias, doc/bias.rst), but in the whole
+circuit VR takes 50 ns at ss_hot and 82 ns at ss_cold, because the pre-VGA
+halves push current into vr before their servos have settled. The mapper
+output vg1 (206 to 304 ns) and the pre-VGA servos (138 to 165 ns) are
+outside their 110 ns budgets. Because the tone's settling follows the
+slowest node, the wake-up at the worst phase stays at 200 to 250 ns, and
+the rows wake_margin, wake_margin_mid and wake_margin_again stand in
+``signoff/pending`` with their figures.
