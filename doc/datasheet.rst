@@ -22,7 +22,7 @@ replica mapper turns the ground-referred VCTRL into the gate voltage of
 every R1, so that k follows its law at every corner. Above VCTRL = 1.0 V the
 mapper holds k at its floor of 0.20, so the gain stays at its maximum up to
 VDD. The -3 dB bandwidth at maximum gain is at least 241 MHz, and the
-macro draws 1.201 mA at tt. When EN is low every branch carries only
+macro draws 1.173 mA at tt (CI run of commit c4e99b1). When EN is low every branch carries only
 leakage.
 
 The attenuator is drawn and every figure of this datasheet is simulated with
@@ -427,9 +427,9 @@ VCTRL setting of the wake bench.
      - 200
      - 150
 
-At the fast corners the floor of k is reached above VCTRL 1.0 V, because the
-mapper slope scales with 0.28 V/VR and VR follows VDD, so the gain still
-rises between 1.0 V and VDD there.
+The table above is that of the landed circuit, before the bandgap
+reference. The rows of the present circuit, the margin rows included, are
+in section 12.
 
 6. Typical curves
 -----------------
@@ -784,13 +784,6 @@ figures.
        of the drawn attenuator give 10.0 pA/rtHz alone and the rest of the
        circuit 16.4 pA/rtHz, so the goal needs a quieter output stage and a
        quieter gp battery source (section 7).
-   * - mapper VR slope
-     - k at VCTRL 0.5 V of 0.508 at 1.14 V and 0.539 at 1.26 V, against
-       0.525
-     - The mapper slope scales with 0.28 V/VR and VR follows VDD (0.266 to
-       0.293 V), so the floor k = 0.20 is reached at VCTRL 0.94 V at 1.14 V
-       and 1.05 V at 1.26 V. A VR that does not follow VDD is needed. The
-       mapper_law row is judged on the mapper block bench with VR at 0.28 V.
    * - wake-up margin
      - 200 ns at tt, ss_cold, ss_hot and ff_cold
      - The row is met, but at four corners the tone settles between 150
@@ -798,3 +791,181 @@ figures.
        margin. The mapper's start-up hold is timed by a ramp, so a bias
        block that settles later would release the VCTRL loop onto a VR that
        still moves.
+
+12. Margins beyond the specification
+------------------------------------
+
+The figures of this section come from the CI run of commit c4e99b1 (rows
+of ``signoff/duilex.toml``, read from the run folders of that run), except
+where a make target is named. The mapper law, read with the circuit's own VR
+at 1.14, 1.20 and 1.26 V at every corner, stays within 0.0075 of its law in
+the mapper bench. Rows that are not met stand in
+``signoff/pending`` and in section 11.
+
+12.1 Reference and supply rejection
+...................................
+
+VR comes from a current-mode bandgap reference on pnpMPA diodes with rppd
+ratios (``spice/bandgap.spice``), set to 0.280 V, and not from a divider of
+VDD. It is disabled with EN and started by the EN edge. On the bias block
+alone VR moves by at most 0.46% over 1.14 to 1.26 V and -20 to 85 C at each
+process, and VR, the sinks and xcm settle within 24 to 37 ns of EN (bias
+bench, section 5 of the document "Bias block"). The mapper law is now read
+with the circuit's own VR at 1.14, 1.20 and 1.26 V at every corner.
+
+The gain at VCTRL 0.5 V has the nominal value -10.35 dB, a constant of the
+design. The rows that hold the gain against its nominal, against the supply
+and under mismatch are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 12 12 12 12 12
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - gain at VCTRL 0.5 V (dB)
+     - nominal -10.35
+     - -10.33
+     - -11.25
+     - -8.47
+     - -12.08
+     - -8.77
+   * - gain_nominal (dB)
+     - at most 0.75
+     - 0.02
+     - 0.90
+     - 1.88
+     - 1.73
+     - 1.58
+   * - gain_supply (dB)
+     - at most 0.3
+     - 0.89
+     - 
+     - 
+     - 
+     -
+
+The gain still follows the supply through G0 = gm_pre R2, because the gate
+of R2 is VDD and the pre-VGA copies are biased from IBIAS, and it follows
+temperature and process for the same reason. A constant-gm bias of the
+copies from an xres chain gated like R2 has been simulated (0.55 dB between
+the supply ends at tt) but is not part of this circuit, because it cost the
+pre-VGA pole its budget (447.9 against 450 MHz at ss_hot).
+
+12.2 Matching
+.............
+
+Under the 20 fixed-seed mismatch samples at tt the gain range has a mean of
+30.70 dB and a standard deviation of 1.70 dB, so the mean less three
+sigma is 25.62 dB, and every sample is monotonic over 0 to VDD. The rows are
+given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 12
+
+   * - Row
+     - Limit
+     - Figure at tt, 20 samples
+   * - gain_range_mismatch (dB)
+     - at least 24
+     - 28.28 worst
+   * - gain_range_margin (dB)
+     - at least 27
+     - 28.28 worst
+   * - gain_monotonic_mismatch
+     - at least 1
+     - 1 in every sample
+   * - gain_mid_match (dB)
+     - at most 0.8 (sigma)
+     - 1.12
+   * - mapper_match
+     - at most 0.025 (sigma)
+     - 0.047 (mean k 0.858)
+
+12.3 Wake-up at any tone phase, AGC step and overload
+.....................................................
+
+The wake-up is read at four phases of the tone against EN, at every control
+and after a disable of 100 ns (document "Duilex wake-up"). The AGC step is a
+VCTRL step from 0.2 to 0.8 V and back in 10 ns through the bench's 10 kOhm,
+with a 2 uA tone on, read to the gain within 1 dB of final. The overload is a
+40 uA peak burst (differential, at the source) for 300 ns at maximum gain,
+read from its end to the gain of the 2 uA tone within 1 dB of final. Every
+figure reads whole half periods of the 10 MHz tone, so it steps by 50 ns.
+The rows are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 12 12 12 12 12
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - wake_margin, four phases (ns)
+     - at most 150
+     - 200
+     - 200
+     - 200
+     - 150
+     - 150
+   * - wake_margin_mid, four phases (ns)
+     - at most 150
+     - 150
+     - 200
+     - 200
+     - 150
+     - 200
+   * - wake_margin_again, four phases (ns)
+     - at most 150
+     - 200
+     - 200
+     - 200
+     - 150
+     - 200
+   * - agc_step (ns)
+     - at most 200
+     - 100
+     - 50
+     - 100
+     - 100
+     - 100
+   * - overload_recovery (ns)
+     - at most 100
+     - 50
+     - 50
+     - 50
+     - 50
+     - 50
+
+12.4 Supply by block
+....................
+
+The enabled supply current of each block at tt is given in the next table,
+from ``make supply-parts`` (bench supplyparts) on commit c4e99b1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Block
+     - Current (uA)
+   * - bias block with the bandgap reference
+     - 124.4
+   * - mapper
+     - 80.7
+   * - pre-VGA, two halves
+     - 532.4
+   * - attenuator, two halves
+     - 435.1
+   * - total
+     - 1172.5

@@ -37,42 +37,58 @@ the clamped one. The blocks are listed in the next table.
 | atten  | `spice/atten.spice`   | ota with R2 on na and R1 on nb, pair gates ina and inb as pins; drawn in `layout/atten.py` (`doc/layout.rst`) |
 | mapper | `spice/mapper.spice`  | ratio servo on triode replicas of R1 and R2, floor of k at 0.20 (`doc/mapper.rst`) |
 | bias   | `spice/bias.spice`    | IBIAS mirrors with power-down, VR buffer, x common-mode loop (`doc/bias.rst`) |
+| bandgap | `spice/bandgap.spice` | current-mode bandgap on pnpMPA that sets VR to 0.280 V |
 | duilex | `spice/duilex.spice`  | top level |
 
 ## 2. Results
 
-The table gives every row of the specification as the sign-off tool judged
-it in the CI run (`.ci/run`) of commit 5d37f93 on a clean clone on this
-machine, with the specification folder beside it and an empty HOME. The documents in doc/
-quote the CI run of commit eb50c94, whose figures are the same to every
-printed digit, because only scripts and documents changed between them. In every whole-circuit bench the attenuator is the netlist extracted
-from its layout and every other block is its schematic, so each figure is
-marked "extracted atten". The sign-off tool calls these figures schematic,
-because not every cell is drawn. The worst corner is named. The last line of
-both configurations in that run was SIGNOFF PASS.
+The table gives every row as the sign-off tool judged it in the CI run
+(`.ci/run`) of commit c4e99b1 on a clean clone on this machine, with the
+specification folder beside it and an empty HOME. In every whole-circuit
+bench the attenuator is the netlist extracted from its layout and every
+other block is its schematic, so each figure is marked "extracted atten".
+The sign-off tool calls these figures schematic, because not every cell is
+drawn. The worst corner is named. The datasheet's sections 5 to 11 still
+quote the earlier run of commit eb50c94 where section 12 does not replace
+them.
 
 | Row                  | Limit            | Worst            | Where         | Netlist          | Status |
 |----------------------|------------------|------------------|---------------|------------------|--------|
-| function_typical     | at least 24 dB   | 32.0 dB          | tt            | extracted atten  | met |
-| function             | at least 24 dB   | 30.1 dB          | ff_hot        | extracted atten  | met |
-| gain_range           | at least 24 dB   | 30.7 dB          | ss_hot        | extracted atten  | met |
-| gain_range_mismatch  | at least 24 dB   | 25.6 dB          | tt sample 8   | extracted atten  | met |
+| function             | at least 24 dB   | 31.7 dB          | every corner  | extracted atten  | met |
+| gain_range           | at least 24 dB   | 31.0 dB          | ss_hot        | extracted atten  | met |
+| gain_range_mismatch  | at least 24 dB   | 28.3 dB          | tt samples    | extracted atten  | met |
 | gain_monotonic       | 1                | 1                | all, 0 to VDD | extracted atten  | met |
-| gain_range_stretch   | at least 30 dB   | 30.7 dB          | ss_hot        | extracted atten  | met (stretch) |
-| bandwidth            | at least 150 MHz | 241.1 MHz        | ss_hot        | extracted atten  | met |
-| thd                  | at most 2 %      | 0.12 %           | ss_hot        | extracted atten  | met |
-| thd_mismatch         | at most 2 %      | 0.48 %           | tt sample 9   | extracted atten  | met |
-| noise_stretch        | at most 10 pA/rtHz | 19.2 pA/rtHz   | tt            | extracted atten  | missed (stretch) |
-| wake_up              | at most 200 ns   | 200 ns           | tt, ss_cold, ss_hot, ff_cold | extracted atten | met, no margin |
-| supply_enabled       | at most 1.25 mA  | 1.201 mA         | tt            | extracted atten  | met |
-| supply_disabled      | at most 1 uA     | 0.34 uA          | tt, 85 C      | extracted atten  | met |
-| stability            | at least 45 deg  | 54.3 deg         | ff_hot        | extracted atten  | met |
+| gain_range_stretch   | at least 30 dB   | 31.0 dB          | ss_hot        | extracted atten  | met (stretch) |
+| bandwidth            | at least 150 MHz | 238.0 MHz        | ss_hot        | extracted atten  | met |
+| thd                  | at most 2 %      | 0.20 %           |               | extracted atten  | met |
+| thd_mismatch         | at most 2 %      | 0.68 %           | tt samples    | extracted atten  | met |
+| noise_stretch        | at most 10 pA/rtHz | 19.1 pA/rtHz   | tt            | extracted atten  | missed (stretch) |
+| wake_up              | at most 200 ns   | 200 ns           | ss_cold, ss_hot | extracted atten | met, no margin |
+| supply_enabled       | at most 1.25 mA  | 1.173 mA         | tt            | extracted atten  | met |
+| supply_disabled      | at most 1 uA     | 0.35 uA          | tt, 85 C      | extracted atten  | met |
+| stability            | at least 45 deg  | 55.8 deg         |               | extracted atten  | met |
 | start_up             | at most 5 %      | 0 %              | all           | extracted atten  | met |
-| model_agreement      | at most 1 dB     | 0.85 dB          | ss_hot        | model against extracted atten | met |
-| mapper_law (project) | at most 0.01     | 0.0093           | ff_hot        | mapper schematic | met |
-| mapper_clamp (project) | at most 0.01   | 0.0030           | ff_hot        | mapper schematic | met |
-| pre_pole (project)   | at least 450 MHz | 473 MHz          | ss_hot        | model            | met |
-| loop_gain (project)  | at least 1       | 1.14             | ff_cold       | model            | met |
+| model_agreement      | at most 1 dB     | 0.82 dB          |               | model against extracted atten | met |
+| mapper_law (project) | at most 0.01     | 0.0074           | ff_hot, 1.26 V | mapper and bias schematic | met |
+| mapper_clamp (project) | at most 0.01   | 0.0031           | ff_hot        | mapper and bias schematic | met |
+| pre_pole (project)   | at least 450 MHz | 457.7 MHz        | ss_hot        | model            | met |
+| loop_gain (project)  | at least 1       | 1.12             | ff_cold       | model            | met |
+| supply_budget (project) | at most 1.20 mA | 1.173 mA       | tt            | extracted atten  | met |
+| vr_drift, bias_wake, bias_wake_again, bandgap_margin (project) | 1 %, 40 ns, 40 ns, 45 deg | met | every corner | bias schematic | met |
+| agc_step (project)   | at most 200 ns   | 100 ns           | four corners  | extracted atten  | met |
+| overload_recovery (project) | at most 100 ns | 50 ns       | every corner  | extracted atten  | met |
+| gain_range_margin (project) | at least 27 dB | 28.3 dB     | tt samples    | extracted atten  | met |
+| gain_monotonic_mismatch (project) | 1     | 1                | tt samples    | extracted atten  | met |
+| wake_margin, _mid, _again (project) | at most 150 ns | 200 ns | slow corners | extracted atten | missed, pending |
+| gain_nominal (project) | at most 0.75 dB | 1.88 dB         | ss_hot        | extracted atten  | missed, pending |
+| gain_supply (project) | at most 0.3 dB  | 0.89 dB          | tt            | extracted atten  | missed, pending |
+| gain_mid_match (project) | sigma at most 0.8 dB | 1.12 dB  | tt samples    | extracted atten  | missed, pending |
+| mapper_match (project) | sigma at most 0.025 | 0.047     | tt samples    | mapper and bias schematic | missed, pending |
+
+The gain range under the 20 samples has a mean of 30.70 dB and a sigma of
+1.70 dB (mean less three sigma 25.62 dB). VR comes from a bandgap reference
+(`spice/bandgap.spice`, `doc/bias.rst`). The wake-up at every tone phase,
+control and re-enable, and the node timeline, are in `doc/wake.rst`.
 
 The drawn attenuator is judged on its own in `signoff/atten.toml`, whose
 last line in the same run was SIGNOFF PASS. It is given in the next table.
@@ -140,8 +156,9 @@ benches at tt, `make acnodes` the node-by-node response at ss_hot,
 `make gmid` regenerates the gm/ID table. `make model-sweeps` runs the model
 bench at the five corners, the model's full control sweep from each corner's
 parameters and the thd bench at five input levels (`doc/model.rst`),
-`make plots` redraws the datasheet curves and `make noise-parts` splits the
-noise by contributor. CI runs `.ci/run`, which installs
+`make plots` redraws the datasheet curves, `make noise-parts` splits the
+noise by contributor, `make wake-timeline` gives the settling of each node
+after EN at the slow corners and `make supply-parts` the supply by block. CI runs `.ci/run`, which installs
 what it uses, calls `make check` and prints the pending list. The
 specification asks for no digital logic, because EN is a static level.
 
