@@ -106,9 +106,13 @@ The three planted circuit faults were caught in the same run:
 `tests/faults/mapper_floor_gate.patch` by mapper_clamp,
 `tests/faults/prevga_bypass_x.patch` by pre_pole and
 `tests/faults/ota_bias_half.patch` by loop_gain, the last two through
-figures of the model. The whole CI run took 615 s (10.3 minutes) of wall
-time on 8 cores, and its longest single run was the startup bench at
-ss_cold, 96 s.
+figures of the model. The last line was SIGNOFF PASS for the attenuator
+and SIGNOFF OPEN for duilex, whose only failing rows are those in
+`signoff/pending`. The whole CI run took 60.5 minutes of wall time and
+333 minutes of CPU on 8 cores, which were shared during that run with other
+simulations, so the 30-minute aim is missed. The new wake benches at four
+tone phases (80 runs) carry most of the added time, and the sign-off's
+spec check alone took 3102 s. No single run passed 120 s.
 
 At tt the gain runs from -27.0 dB at VCTRL 0 to +5.1 dB at VCTRL 1.0 V and
 +5.4 dB at VDD (gainlaw, same run). The attenuator's differential loop gain
