@@ -112,7 +112,7 @@ and SIGNOFF OPEN for duilex, whose only failing rows are those in
 333 minutes of CPU on 8 cores, which were shared during that run with other
 simulations, so the 30-minute aim is missed. The new wake benches at four
 tone phases (80 runs) carry most of the added time, and the sign-off's
-spec check alone took 3102 s. No single run passed 120 s.
+spec check alone took 3102 s. The longest single run was not recorded.
 
 At tt the gain runs from -27.0 dB at VCTRL 0 to +5.1 dB at VCTRL 1.0 V and
 +5.4 dB at VDD (gainlaw, same run). The attenuator's differential loop gain
