@@ -23,7 +23,8 @@ xdut VDD VSS INP INN OUTP OUTN VCTRL EN IBIAS duilex
 .option num_threads=1 reltol=1e-4 method=gear
 
 .control
-tran 0.2n 2.7u 0 0.2n
+* A 0.5 ns step reads both gains within 0.0001 dB of a 0.2 ns step (ss_hot).
+tran 0.5n 2.7u 0 0.5n
 write func.raw v(en) i(vsinp) i(vsinn) i(vsoutp) i(vsoutn)
 .endc
 .end

@@ -6,9 +6,10 @@
 * vctrl2 reached at tctl, en0 and en1 either side of the EN edge at ten. The
 * signal sources also carry ac 0.5 each way, so an .ac run drives a
 * differential 1. The source resistors are noiseless for the noise bench.
-* The tone's phase against t = 0 and a second EN edge pair (low at toff,
-* high again at tback) have defaults here, which the wake benches move.
-.param phase=0 toff=1 tback=2
+* The tone's phase against t = 0 (phase, plus dphase that a deck moves
+* between its own runs) and a second EN edge pair (low at toff, high again at
+* tback) have defaults here, which the wake benches move.
+.param phase=0 dphase=0 toff=1 tback=2
 
 * supplies
 vdd   VDD 0 {vdd}
@@ -25,11 +26,11 @@ vsib  ibs  IBIAS 0
 vcmi  cmi 0 0.75
 rsp   cmi srcp 50k noisy=0
 csp   srcp 0 50f
-isp   0 srcp dc 0 ac 0.5 0 sin(0 {ain/2} {fin} 0 0 {phase})
+isp   0 srcp dc 0 ac 0.5 0 sin(0 {ain/2} {fin} 0 0 {phase+dphase})
 vsinp srcp INP 0
 rsn   cmi srcn 50k noisy=0
 csn   srcn 0 50f
-isn   0 srcn dc 0 ac 0.5 180 sin(0 {-ain/2} {fin} 0 0 {phase})
+isn   0 srcn dc 0 ac 0.5 180 sin(0 {-ain/2} {fin} 0 0 {phase+dphase})
 vsinn srcn INN 0
 
 * rppd loads of 1 kOhm to 0.6 V

@@ -53,7 +53,8 @@ alterparam vctrl2 = $&thd_vctrl_v
 reset
 
 * tone
-tran 0.1n 1.5u 0 0.1n
+* A 0.25 ns step reads the THD within 0.0003 % of a 0.1 ns step (ss_hot).
+tran 0.25n 1.5u 0 0.25n
 write thd.raw i(vsinp) i(vsinn) i(vsoutp) i(vsoutn)
 
 * least sink VDS

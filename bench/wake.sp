@@ -1,7 +1,9 @@
-* wake: EN edge with a 2 uA tone on, at VCTRL 0 and 1.0 V
+* wake: EN edge with a 2 uA tone on, at VCTRL 0 and 1.0 V, two tone phases
 * ------------------------------------------------------------------------------
 * The circuit starts disabled with the tone already running; EN rises at
-* 100 ns. The last microsecond of the 2.7 us run gives the settled amplitude.
+* 100 ns. Each control is run at the tone phase given by the run and again
+* 90 deg later, so two runs at 0 and 45 deg cover four phases. The last half
+* microsecond of each 1.3 us record gives the settled amplitude.
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -22,14 +24,28 @@ xdut VDD VSS INP INN OUTP OUTN VCTRL EN IBIAS duilex
 .param vctrl=0 vctrl2=0 tctl=1
 .option num_threads=1 reltol=1e-4 method=gear
 
+* A 1 ns step puts 100 points on a period of the tone. Against a 0.5 ns step
+* the half-period peaks from 150 ns after EN on moved by 0.02 dB at most
+* (ss_hot, 45 deg).
 .control
-tran 0.5n 2.7u 0 0.5n
+tran 1n 1.3u 0 1n
 write wake_low.raw v(en) i(vsinp) i(vsinn) i(vsoutp) i(vsoutn)
+destroy all
+alterparam dphase = 90
+reset
+tran 1n 1.3u 0 1n
+write wake_low_q.raw v(en) i(vsinp) i(vsinn) i(vsoutp) i(vsoutn)
 destroy all
 alterparam vctrl = 1.0
 alterparam vctrl2 = 1.0
+alterparam dphase = 0
 reset
-tran 0.5n 2.7u 0 0.5n
+tran 1n 1.3u 0 1n
 write wake_high.raw v(en) i(vsinp) i(vsinn) i(vsoutp) i(vsoutn)
+destroy all
+alterparam dphase = 90
+reset
+tran 1n 1.3u 0 1n
+write wake_high_q.raw v(en) i(vsinp) i(vsinn) i(vsoutp) i(vsoutn)
 .endc
 .end

@@ -1,8 +1,9 @@
-* wake_mid: EN edge with a 2 uA tone on, at VCTRL 0.5 V and VDD
+* wake_mid: EN edge with a 2 uA tone on, at VCTRL 0.5 V and VDD, two tone phases
 * ------------------------------------------------------------------------------
-* As the wake bench, for the two controls that it leaves out. The last
-* microsecond of each 1.7 us run gives the settled amplitude, so a tone that
-* settles later than 600 ns after EN is not read.
+* As the wake bench, for the two controls that it leaves out. Each control is
+* run at the tone phase given by the run and again 90 deg later, so two runs
+* at 0 and 45 deg cover four phases. The last half microsecond of each 1.3 us
+* record gives the settled amplitude.
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -23,16 +24,30 @@ xdut VDD VSS INP INN OUTP OUTN VCTRL EN IBIAS duilex
 .param vctrl=0.5 vctrl2=0.5 tctl=1
 .option num_threads=1 reltol=1e-4 method=gear
 
+* A 1 ns step puts 100 points on a period of the tone. Against a 0.5 ns step
+* the half-period peaks from 150 ns after EN on moved by 0.02 dB at most
+* (ss_hot, 45 deg).
 .control
-tran 0.5n 1.7u 0 0.5n
+tran 1n 1.3u 0 1n
 write wake_mid.raw v(en) i(vsinp) i(vsinn) i(vsoutp) i(vsoutn)
+destroy all
+alterparam dphase = 90
+reset
+tran 1n 1.3u 0 1n
+write wake_mid_q.raw v(en) i(vsinp) i(vsinn) i(vsoutp) i(vsoutn)
 destroy all
 let top = @vdd[dc]
 set top = "$&top"
 alterparam vctrl = $top
 alterparam vctrl2 = $top
+alterparam dphase = 0
 reset
-tran 0.5n 1.7u 0 0.5n
+tran 1n 1.3u 0 1n
 write wake_top.raw v(en) i(vsinp) i(vsinn) i(vsoutp) i(vsoutn)
+destroy all
+alterparam dphase = 90
+reset
+tran 1n 1.3u 0 1n
+write wake_top_q.raw v(en) i(vsinp) i(vsinn) i(vsoutp) i(vsoutn)
 .endc
 .end

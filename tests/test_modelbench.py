@@ -197,3 +197,40 @@ def test_bench_with_a_missing_netlist_fails(tmp_path):
     assert process.returncode != 0
     assert process.stdout == ""
     assert "cells.spice does not exist" in process.stderr
+
+
+# ------------------------------------------------------------------------------
+# model decks
+
+def corner_files(tmp_path):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text(
+        "* cells\n.subckt xres a r g b\n.ends\n.SUBCKT mapper vdd vss\n.ends\n")
+    return modelbench.Corner("ss_hot", 1.14, tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+
+
+@pytest.mark.parametrize("name", ["law", "linear", "mapper", "prevga", "atten"])
+def test_every_model_deck_takes_the_corner(tmp_path, name):
+    corner = corner_files(tmp_path)
+    text = modelbench.deck_text(corner, name, {"vr": 0.29})
+    lines = text.splitlines()
+    assert lines[0].startswith(f"* model_{name}:")
+    assert lines[1:3] == [f".include {corner.header}", f".include {corner.netlist}"]
+    assert not [line for line in lines if line.startswith(".lib")]
+    assert ".include spice/xres.spice" not in lines
+    assert ".include spice/mapper.spice" not in lines
+    assert lines[-3:] == [".param vr=0.29", ".param vdd=1.14", ".end"]
+    assert lines.count(".end") == 1
+
+
+def test_cells_missing_from_the_netlist_stay_included(tmp_path):
+    corner = corner_files(tmp_path)
+    lines = modelbench.deck_text(corner, "law", {}).splitlines()
+    assert f".include {ROOT / 'spice' / 'duilex.spice'}" in lines
+    assert f".include {ROOT / 'spice' / 'ota.spice'}" in lines
+    assert f".include {ROOT / 'bench' / 'harness.spice'}" in lines
+
+
+def test_unknown_model_deck_fails(tmp_path):
+    with pytest.raises(modelbench.BenchError, match="model_nokit.sp"):
+        modelbench.deck_text(corner_files(tmp_path), "nokit", {})

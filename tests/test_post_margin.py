@@ -228,3 +228,40 @@ def test_reenable_one_record(post, tmp_path):
     result = post("reenable", "again.raw", "--f0", F0, vdd=1.2)
     assert result.code == 0, result.stderr
     assert result.figures == pytest.approx({"t_again_ns": 100, "t_low_ns": 100, "t_wake_ns": 100}, abs=0.5)
+
+
+# ------------------------------------------------------------------------------
+# wake-up on short records
+
+def short_wake_file(path, settle_s, phase_deg=0.0):
+    """EN at 100 ns in a 1.3 us record, tone at the given phase."""
+    from test_measure import wake_record
+    time, en, output = wake_record(settle_s, edge_s=100e-9, stop_s=1.3e-6)
+    source = 2e-6 * np.sin(2 * np.pi * F0 * time + np.radians(phase_deg))
+    return signals.transient(path, time, {"v(en)": en, **signals.antiphase(source, output)})
+
+
+def test_wake_four_records_five_final_periods(post, tmp_path):
+    names = {"wake_low.raw": 100, "wake_low_q.raw": 150, "wake_high.raw": 200, "wake_high_q.raw": 50}
+    for name, settle in names.items():
+        short_wake_file(tmp_path / name, settle * 1e-9)
+    result = post("wake", *names, "--f0", F0, "--final-periods", 5, vdd=1.2)
+    assert result.code == 0, result.stderr
+    for name, settle in names.items():
+        label = name[len("wake_"):-len(".raw")]
+        assert result.figures[f"t_wake_{label}_ns"] == pytest.approx(settle, abs=1e-6)
+    assert result.figures["t_wake_ns"] == pytest.approx(200, abs=1e-6)
+
+
+def test_wake_short_record_needs_fewer_final_periods(post, failed, tmp_path):
+    short_wake_file(tmp_path / "wake_low.raw", 400e-9)
+    failed(post("wake", "wake_low.raw", "--f0", F0, vdd=1.2))
+
+
+@pytest.mark.parametrize("count", ["0", "-2", "five", "2.5"])
+def test_wake_final_periods_must_be_whole(post, tmp_path, count):
+    short_wake_file(tmp_path / "wake_low.raw", 100e-9)
+    result = post("wake", "wake_low.raw", "--f0", F0, "--final-periods", count, vdd=1.2)
+    assert result.code != 0
+    assert result.stdout.strip() == ""
+    assert "whole number of periods" in result.stderr

@@ -16,12 +16,12 @@ import numpy as np
 from duilex import DuilexError, measure, model, post, print_figures, raw
 
 ROOT = Path(__file__).resolve().parents[2]
+BENCHES = ROOT / "bench"
 
 LAW_STEPS   = 48                      # VCTRL 0 to VDD, 49 points
 SPOT_HZ     = 1e6                     # low-frequency fits
 CAP_HZ      = (10 ** 7.5, 1e8, 10 ** 8.5)   # capacitance fits, on the ac grid
 NOISE_HZ    = 10e6
-LINEAR_SPAN = 10e-6                   # dc transfer, peak differential input
 LAW_MARGIN  = 0.1                     # k above its floor for the law fit
 
 
@@ -59,27 +59,59 @@ def corner_from_environment(environ=os.environ):
     return corner
 
 
-def deck_text(corner, title, body):
-    return "\n".join([
-        f"* {title}",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        ".option num_threads=1",
-        body.strip(),
-        ".end",
-        "",
-    ])
+def netlist_cells(path):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"{path}: {error.strerror}") from None
+    return {line.split()[1].lower() for line in lines
+            if line.lower().startswith(".subckt ") and len(line.split()) > 1}
 
 
-def simulate(corner, name, title, body):
-    """Write NAME.sp in the run folder and run ngspice on it, one thread."""
+def deck_text(corner, name, values):
+    """bench/model_NAME.sp with the corner's includes and values for its own.
+
+    The deck's model lines and the cells that the corner's netlist holds give
+    way to the corner's header and netlist, its other includes are made
+    absolute, and the values are stated after the deck's own parameters, so
+    that they take their place.
+    """
+    cells = netlist_cells(corner.netlist)
+    path = BENCHES / f"model_{name}.sp"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"{path}: {error.strerror}") from None
+    if not lines or not lines[0].startswith("*"):
+        raise BenchError(f"{path} does not begin with a title line")
+
+    body = []
+    for line in lines[1:]:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".lib" or keyword == ".end":
+            continue
+        if keyword == ".include":
+            if len(words) != 2:
+                raise BenchError(f"{path}: cannot read '{line}'")
+            if words[1] in {f"spice/{cell}.spice" for cell in cells}:
+                continue
+            line = f".include {ROOT / words[1]}"
+        body.append(line)
+    stated = [f".param {key}={text(value)}" for key, value in dict(values, vdd=corner.vdd).items()]
+    return "\n".join([lines[0], f".include {corner.header}", f".include {corner.netlist}",
+                      *body, *stated, ".end", ""])
+
+
+def simulate(corner, name, values=None):
+    """Write NAME.sp for the corner in the run folder and run ngspice on it."""
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
 
     # appendwrite adds to a file left by an earlier run
     for old in corner.folder.glob("*.raw"):
         old.unlink()
-    deck.write_text(deck_text(corner, title, body))
+    deck.write_text(deck_text(corner, name, values or {}))
     try:
         with open(log, "w") as output:
             process = subprocess.run(["ngspice", "-b", str(deck)], cwd=corner.folder,
@@ -265,211 +297,6 @@ def agreement(control, transistor_db, model_db, step_v):
 
 
 # ------------------------------------------------------------------------------
-# decks
-
-WHOLE = """
-.include {root}/spice/duilex.spice
-.include {root}/bench/harness.spice
-xdut VDD VSS INP INN OUTP OUTN VCTRL EN IBIAS duilex
-idiff srcn srcp dc 0
-.param ain=0 fin=1meg en0={{vdd}} en1={{vdd}} ten=0
-.param vctrl={vctrl} vctrl2={vctrl} tctl=1
-"""
-
-LAW = WHOLE + """
-.control
-set num_threads=1
-set appendwrite
-foreach step 1u -1u
-  alter idiff dc = $step
-  dc vctl 0 {top} {step}
-  let control = v(ctls)
-  settype notype control
-  write law.raw control i(vsinp) i(vsinn) i(vsoutp) i(vsoutn) v(xdut.vr)
-  destroy all
-end
-.endc
-"""
-
-LINEAR = WHOLE + """
-.control
-set num_threads=1
-dc idiff {low} {high} {step}
-write linear.raw i(vsinp) i(vsinn) i(vsoutp) i(vsoutn)
-.endc
-"""
-
-MAPPER = """
-vdd    vdd   0     {vdd}
-ven    en    0     {vdd}
-vr     vr    0     {vr}
-vc     vcs   0     0
-rc     vcs   vctrl 10k
-xmap   vdd 0 vctrl vr ib ena vg1 vg1 vg2 mapper
-{bias}
-
-* vg1 load, four R1 cells and wire
-xload1 vr    vr    vg1  0    xres
-xload2 vr    vr    vg1  0    xres
-xload3 vr    vr    vg1  0    xres
-xload4 vr    vr    vg1  0    xres
-cw_vg1 vg1   0     40f
-
-.control
-set num_threads=1
-save v(vcs) v(vg1) v(vg2) v(xmap.a1) v(xmap.a2) v(xmap.m) v(xmap.r1a) v(xmap.r1b) v(xmap.r2a) v(xmap.r2b) @n.xmap.xmi0.nsg13_lv_pmos[ids] @n.xmap.xmik.nsg13_lv_pmos[ids] @n.xmap.xmfl.nsg13_lv_pmos[ids]
-dc vc 0 {top} {step}
-let control = v(vcs)
-settype notype control
-let current_r2 = abs(@n.xmap.xmi0.nsg13_lv_pmos[ids])
-let current_r1 = abs(@n.xmap.xmik.nsg13_lv_pmos[ids]) + abs(@n.xmap.xmfl.nsg13_lv_pmos[ids])
-let drop_r2 = v(xmap.a2) - v(xmap.m)
-let drop_r1 = v(xmap.a1) - v(xmap.m)
-let cell_r2 = v(xmap.r2a) - v(xmap.r2b)
-let cell_r1 = v(xmap.r1a) - v(xmap.r1b)
-settype notype current_r1 current_r2 drop_r1 drop_r2 cell_r1 cell_r2
-write mapper.raw control v(vg1) v(vg2) current_r1 current_r2 drop_r1 drop_r2 cell_r1 cell_r2
-.endc
-"""
-
-# Output current of a block into a noiseless 1 Ohm, .noise at one frequency
-# after the block's own settings. Doubled braces are filled by the deck.
-NOISE = """
-fno    nout  0     {sense} 1
-rno    nout  0     1     noisy=0
-
-.control
-set num_threads=1
-{{settings}}
-noise v(nout) {source} lin 1 {{noise_hz}} {{noise_hz}}
-setplot noise1
-let onoise = onoise_spectrum
-write {raw} onoise"""
-
-PREVGA = """
-vdd    vdd   0     {vdd}
-ven    en    0     {vdd}
-vr     vr    0     {vr}
-vg1    vg1   0     {vg1_first}
-voa    oa    0     {vr} ac 0
-vob    ob    0     {vr}
-xpre   vdd 0 in vr vg1 ib ena oa ob xcm x vshn vshn vshp vshp prevga
-{bias}
-
-* x held at vr by a slow bench loop on xcm in place of the common-mode loop,
-* open above a few uHz so that it leaves the differential response alone. The
-* loop is bounded to the rails, because a linear one found a second operating
-* point with xcm at -277 V.
-bcm    cml   0     v = {vdd}/2*(1 + tanh(1000*(v(x) - v(vr))))
-rcm    cml   xcm   1meg
-ccm    xcm   0     1
-
-* gate of the common-mode pair on x, as in the bias block
-vct    ct    0     {ctail}
-vcd    cd    0     0.45
-xmcml  cd    x     ct   ct   sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* test current at x, off during the input runs
-ix     0     x     dc 0 ac 0
-
-* Norton input as in the harness
-vcmi   cmi   0     0.75
-rsp    cmi   srcp  50k  noisy=0
-csp    srcp  0     50f
-iin    0     srcp  dc 0 ac 1
-vsin   srcp  in    0
-
-""" + NOISE.format(sense="voa", source="iin", raw="prevga_noise.raw") + """
-.endc
-"""
-
-PREVGA_SETTING = """
-alter vg1 dc = {vg1}
-ac dec 4 1meg 1g
-write prevga_{index}.raw v(x) i(vsin) i(voa)
-destroy all
-alter @iin[acmag] = 0
-alter @ix[acmag] = 1
-ac dec 4 1meg 1g
-write node_{index}.raw v(x)
-destroy all
-alter @ix[acmag] = 0
-alter @voa[acmag] = 1
-ac dec 4 1meg 1g
-write copy_{index}.raw v(oa) i(voa)
-destroy all
-alter @voa[acmag] = 0
-alter @iin[acmag] = 1
-"""
-
-ATTEN = """
-vdd    vdd   0     {vdd}
-ven    en    0     {vdd}
-vr     vr    0     {vr}
-vg1    vg1   0     {vg1_first}
-vg2    vg2   0     {vdd}
-xdut   vdd 0 na nb na nb vr vg1 vg2 ib ena out atten
-{bias}
-
-* one equal current into na and into nb, Norton sources of 50 kOhm to vr
-vcm    cm    0     {vr}
-rsa    cm    sa    50k  noisy=0
-isa    0     sa    dc 0 ac 1
-vsna   sa    na    0
-rsb    cm    sb    50k  noisy=0
-isb    0     sb    dc 0 ac 1
-vsnb   sb    nb    0
-
-* rppd load of 1 kOhm to 0.6 V
-vload  load  0     0.6
-vsout  out   loadp 0
-xrl    loadp load  0 rppd w=0.5u l=1.7u
-
-""" + NOISE.format(sense="vsout", source="isa", raw="atten_noise.raw") + """
-destroy all
-
-* transresistors alone, OTA disabled, at two gate voltages
-alter ven dc = 0
-set appendwrite
-{cells}
-.endc
-"""
-
-# The block's reference current comes from the bias block, as in the whole
-# circuit, so that a fault in its line moves the parameters. The bias block's
-# own VR and x loop run on a node of their own, and its other sinks draw
-# from vdd.
-BIAS = """
-ibias  vdd   ibias 20u
-xbias  vdd 0 ibias en ena vrb vrb {pp} {pn} {op} {on} {map} vrb vrb xcmb bias
-"""
-
-
-def bias(pin):
-    sinks = dict(pp="vdd", pn="vdd", op="vdd", on="vdd", map="vdd")
-    if pin not in sinks:
-        raise BenchError(f"the bias block has no sink ib_{pin}")
-    sinks[pin] = "ib"
-    return BIAS.format(**sinks).strip()
-
-
-ATTEN_SETTING = """
-alter vg1 dc = {vg1}
-ac dec 4 1meg 1g
-write atten_{index}.raw v(na) v(nb) i(vsna) i(vsnb) i(vsout)
-destroy all
-"""
-
-ATTEN_CELLS = """
-alter vg1 dc = {gate}
-alter vg2 dc = {gate}
-ac lin 1 {spot} {spot}
-write cells.raw v(na) v(nb) i(vsna) i(vsnb)
-destroy all
-"""
-
-
-# ------------------------------------------------------------------------------
 # block runs
 
 class Law(NamedTuple):
@@ -481,8 +308,7 @@ class Law(NamedTuple):
 
 def run_law(corner):
     step = corner.vdd / LAW_STEPS
-    simulate(corner, "law", "gain law of the whole circuit by continuation",
-             LAW.format(root=ROOT, vctrl=0, top=text(corner.vdd), step=text(step)))
+    simulate(corner, "law")
     sweeps = plots(corner.folder / "law.raw", 2, "real")
     try:
         control, level = post.law_sweeps(sweeps, "law.raw")
@@ -497,11 +323,7 @@ def run_law(corner):
 
 def run_linear(corner, vctrl):
     """a3/a1 of the whole circuit's dc transfer at the 0 dB setting."""
-    # idiff moves each pin by its value, so the differential input is twice it
-    half = LINEAR_SPAN / 2
-    simulate(corner, "linear", "dc transfer of the whole circuit at 0 dB",
-             LINEAR.format(root=ROOT, vctrl=text(vctrl), low=text(-half), high=text(half),
-                           step=text(half / 20)))
+    simulate(corner, "linear", {"vctrl": vctrl, "vctrl2": vctrl})
     plot, = plots(corner.folder / "linear.raw", 1, "real")
     output, source = post.differential(plot)
     return cubic_fit(source, output)
@@ -517,9 +339,7 @@ class Mapper(NamedTuple):
 
 
 def run_mapper(corner, vr):
-    simulate(corner, "mapper", "mapper law with VR at the corner's VR",
-             MAPPER.format(vdd=text(corner.vdd), vr=text(vr), top=text(corner.vdd), bias=bias("map"),
-                           step=text(corner.vdd / LAW_STEPS)))
+    simulate(corner, "mapper", {"vr": vr})
     plot, = plots(corner.folder / "mapper.raw", 1, "real")
     drops = [plot.vector(name) for name in ("drop_r1", "drop_r2", "cell_r1", "cell_r2")]
     if any(np.any(drop <= 0) for drop in drops):
@@ -545,12 +365,7 @@ class Prevga(NamedTuple):
 
 
 def run_prevga(corner, vr, settings, r1):
-    blocks = "".join(PREVGA_SETTING.format(vg1=text(vg1), index=index)
-                     for index, vg1 in enumerate(settings))
-    simulate(corner, "prevga", "pre-VGA, one half, neighbours as sources",
-             PREVGA.format(vdd=text(corner.vdd), vr=text(vr), vg1_first=text(settings[0]), bias=bias("pp"),
-                           ctail=text(0.66 * corner.vdd), settings=blocks,
-                           noise_hz=text(NOISE_HZ)))
+    simulate(corner, "prevga", {"vr": vr, "vg1_low": settings[0], "vg1_high": settings[1]})
     admittance, transfer, node, copy = [], [], [], []
     for index in range(len(settings)):
         plot, = plots(corner.folder / f"prevga_{index}.raw", 1, "complex")
@@ -593,12 +408,7 @@ class Atten(NamedTuple):
 
 
 def run_atten(corner, vr, settings):
-    blocks = "".join(ATTEN_SETTING.format(vg1=text(vg1), index=index)
-                     for index, vg1 in enumerate(settings))
-    cells = "".join(ATTEN_CELLS.format(gate=text(gate), spot=text(SPOT_HZ)) for gate in settings)
-    simulate(corner, "atten", "attenuator, extracted, driven as by the pre-VGA copies",
-             ATTEN.format(vdd=text(corner.vdd), vr=text(vr), vg1_first=text(settings[0]), bias=bias("op"),
-                          settings=blocks, cells=cells, noise_hz=text(NOISE_HZ)))
+    simulate(corner, "atten", {"vr": vr, "vg1_low": settings[0], "vg1_high": settings[1]})
     responses = [plots(corner.folder / f"atten_{index}.raw", 1, "complex")[0]
                  for index in range(len(settings))]
 

@@ -198,7 +198,7 @@ def wake(args):
         plot = read_one(name)
         output, _ = differential(plot)
         figures[f"t_wake_{label(name, 'wake')}_ns"] = measure.wake_ns(
-            plot.vector("time"), plot.vector("v(en)"), output, args.f0, vdd)
+            plot.vector("time"), plot.vector("v(en)"), output, args.f0, vdd, args.final_periods)
     _, figures["t_wake_ns"] = measure.worst(figures)
     return figures
 
@@ -216,7 +216,8 @@ def reenable(args):
         fall = measure.falling_edge(time, en, vdd / 2, rise)
         again = time >= fall
         tag = f"_{label(name, 'again')}" if len(args.raws) > 1 else ""
-        figures[f"t_again{tag}_ns"] = measure.wake_ns(time[again], en[again], output[again], args.f0, vdd)
+        figures[f"t_again{tag}_ns"] = measure.wake_ns(
+            time[again], en[again], output[again], args.f0, vdd, args.final_periods)
         figures[f"t_low{tag}_ns"] = 1e9 * (measure.rising_edge(time[again], en[again], vdd / 2) - fall)
     settle = {name: value for name, value in figures.items() if name.startswith("t_again")}
     _, figures["t_wake_ns"] = measure.worst(settle)
@@ -279,6 +280,16 @@ def vddgain(args):
         "gain_supply_db":   float(level.max() - level.min()),
         "supply_slope_db_per_v": float(np.polyfit(supply_v, level, 1)[0]),
     }
+
+
+def periods(text):
+    try:
+        count = int(text)
+    except ValueError:
+        count = 0
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number of periods")
+    return count
 
 
 def tolerance(text):
@@ -347,12 +358,14 @@ def parser():
     command.add_argument("raws", nargs="+")
     command.add_argument("--f0", type=float, required=True)
     command.add_argument("--vdd", type=float)
+    command.add_argument("--final-periods", type=periods, default=10, help="periods of the tone that give its final amplitude")
     command.set_defaults(handler=wake)
 
     command = commands.add_parser("reenable", help="wake-up from a long disable and after a short one")
     command.add_argument("raws", nargs="+")
     command.add_argument("--f0", type=float, required=True)
     command.add_argument("--vdd", type=float)
+    command.add_argument("--final-periods", type=periods, default=10, help="periods of the tone that give its final amplitude")
     command.set_defaults(handler=reenable)
 
     command = commands.add_parser("step", help="settling of the gain after a control step")
