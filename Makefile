@@ -45,7 +45,7 @@ check: test signoff
 test: setup
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout logic
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
@@ -59,6 +59,29 @@ layout: setup
 
 layout-plot: layout
 	$(PLOT_PYTHON) layout/plot.py
+
+# trim decoder: synthesised on the kit's cells and written as SPICE for the
+# whole-circuit decks, its testbench, and its run through the OpenROAD flow
+.PHONY: logic logic-bench flow
+LOGIC   := build/logic
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+
+logic: $(LOGIC)/trimreg.spice
+
+$(LOGIC)/trimreg.spice: rtl/trimreg.sv tools/netlist_spice.py
+	@mkdir -p $(LOGIC)
+	@command -v yosys >/dev/null || { echo "yosys is not on PATH" >&2; exit 1; }
+	yosys -q -l $(LOGIC)/synth.log -p "read_verilog -sv rtl/trimreg.sv; \
+	  synth -top trimreg -flatten; abc -liberty $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib; \
+	  hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean -purge; \
+	  write_json $(LOGIC)/trimreg.json"
+	$(PYTHON) tools/netlist_spice.py $(LOGIC)/trimreg.json $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+logic-bench:
+	bash tb/trimreg.sh
+
+flow:
+	bash flow/trimreg.sh
 
 # node-by-node response at maximum gain, slow and hot
 .PHONY: acnodes

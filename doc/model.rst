@@ -29,10 +29,17 @@ output stays within 1 dB of its reference.
 
 The model bench (python/duilex/modelbench.py, bench ``model`` of
 signoff/duilex.toml) takes every parameter from block runs at the corner
-that signoff gives it. Its decks include the corner's header and cells from
-signoff, so the attenuator is the netlist extracted from its layout, and
-each deck runs on one thread. A corner takes about 16 s. The next table
-gives the source and the fit of each parameter.
+that signoff gives it. The runs are five plain ngspice decks in bench/
+(model_law.sp, model_mapper.sp, model_atten.sp, model_prevga.sp and
+model_linear.sp, in that order), which run from the project root on the
+typical models and schematics as they stand. For a corner, the bench
+replaces each deck's model lines and the includes of cells that signoff
+netlists with the corner's header and cells, so the attenuator is the
+netlist extracted from its layout, and states after the deck's own
+parameters the values that an earlier run found (VR, the two levels of VG1
+and the control of 0 dB gain). It then reads the raw files. Each deck runs
+on one thread, and a corner takes about 25 s. The next table gives the
+source and the fit of each parameter.
 
 .. list-table::
    :header-rows: 1

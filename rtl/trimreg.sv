@@ -1,0 +1,30 @@
+// -----------------------------------------------------------------------------
+// trimreg.sv
+// Gain trim decoder, combinational
+// -----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module trimreg (
+  input  logic       en,
+  input  logic [3:0] trim,
+  output logic [1:0] fine,
+  output logic [1:0] fine_n,
+  output logic [2:0] coarse,
+  output logic [2:0] coarse_n
+);
+
+  // 2 dB section: TRIM3:2 as a thermometer of three unit groups
+  logic [2:0] thermometer;
+
+  assign thermometer[0] = trim[3] | trim[2];
+  assign thermometer[1] = trim[3];
+  assign thermometer[2] = trim[3] & trim[2];
+
+  // EN low opens every switch of both polarities
+  assign fine     = trim[1:0] & {2{en}};
+  assign fine_n   = ~fine;
+  assign coarse   = thermometer & {3{en}};
+  assign coarse_n = ~coarse;
+
+endmodule
