@@ -68,16 +68,17 @@ def netlist_cells(path):
             if line.lower().startswith(".subckt ") and len(line.split()) > 1}
 
 
-def deck_text(corner, name, values):
-    """bench/model_NAME.sp with the corner's includes and values for its own.
+def deck_text(corner, name, values, path=None, after=()):
+    """bench/model_NAME.sp (or path) with the corner's includes and values.
 
     The deck's model lines and the cells that the corner's netlist holds give
     way to the corner's header and netlist, its other includes are made
     absolute, and the values are stated after the deck's own parameters, so
-    that they take their place.
+    that they take their place. Lines in after follow them, such as a .temp
+    that overrides the header's.
     """
     cells = netlist_cells(corner.netlist)
-    path = BENCHES / f"model_{name}.sp"
+    path = path or BENCHES / f"model_{name}.sp"
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
@@ -94,16 +95,16 @@ def deck_text(corner, name, values):
         if keyword == ".include":
             if len(words) != 2:
                 raise BenchError(f"{path}: cannot read '{line}'")
-            if words[1] in {f"spice/{cell}.spice" for cell in cells}:
+            if Path(words[1]).parent.name in ("spice", "logic") and Path(words[1]).stem in cells:
                 continue
             line = f".include {ROOT / words[1]}"
         body.append(line)
     stated = [f".param {key}={text(value)}" for key, value in dict(values, vdd=corner.vdd).items()]
     return "\n".join([lines[0], f".include {corner.header}", f".include {corner.netlist}",
-                      *body, *stated, ".end", ""])
+                      *body, *stated, *after, ".end", ""])
 
 
-def simulate(corner, name, values=None):
+def simulate(corner, name, values=None, path=None, after=()):
     """Write NAME.sp for the corner in the run folder and run ngspice on it."""
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
@@ -111,7 +112,7 @@ def simulate(corner, name, values=None):
     # appendwrite adds to a file left by an earlier run
     for old in corner.folder.glob("*.raw"):
         old.unlink()
-    deck.write_text(deck_text(corner, name, values or {}))
+    deck.write_text(deck_text(corner, name, values or {}, path, after))
     try:
         with open(log, "w") as output:
             process = subprocess.run(["ngspice", "-b", str(deck)], cwd=corner.folder,
