@@ -9,7 +9,6 @@ module trimreg (
   input  logic       en,
   input  logic [3:0] trim,
   output logic [1:0] fine,
-  output logic [1:0] fine_n,
   output logic [2:0] coarse,
   output logic [2:0] coarse_n
 );
@@ -21,9 +20,9 @@ module trimreg (
   assign thermometer[1] = trim[3];
   assign thermometer[2] = trim[3] & trim[2];
 
-  // EN low opens every switch of both polarities
+  // EN low opens every switch: the fine and coarse switches are NMOS, and
+  // the coarse switches of the other mirror side PMOS
   assign fine     = trim[1:0] & {2{en}};
-  assign fine_n   = ~fine;
   assign coarse   = thermometer & {3{en}};
   assign coarse_n = ~coarse;
 
