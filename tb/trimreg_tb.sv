@@ -9,7 +9,7 @@ module trimreg_tb;
 
   logic       en;
   logic [3:0] trim;
-  logic [1:0] fine;
+  logic [1:0] fine, fine_n;
   logic [2:0] coarse, coarse_n;
 
   int failures = 0;
@@ -19,6 +19,7 @@ module trimreg_tb;
     .en       (en),
     .trim     (trim),
     .fine     (fine),
+    .fine_n   (fine_n),
     .coarse   (coarse),
     .coarse_n (coarse_n)
   );
@@ -32,19 +33,21 @@ module trimreg_tb;
   endfunction
 
   task automatic check(input string label);
-    logic [1:0] want_fine;
+    logic [1:0] want_fine, want_fine_n;
     logic [2:0] want_coarse;
     want_fine   = en ? trim[1:0] : 2'b00;
+    want_fine_n = en ? ~trim[1:0] : 2'b00;
     want_coarse = en ? groups(trim[3:2]) : 3'b000;
     checks++;
     // a reduction XOR is x when any bit is x or z
-    if ((^{fine, coarse, coarse_n}) === 1'bx) begin
+    if ((^{fine, fine_n, coarse, coarse_n}) === 1'bx) begin
       failures++;
       $display("FAIL %s: en=%b trim=%b unknown output fine=%b coarse=%b", label, en, trim, fine, coarse);
-    end else if (fine !== want_fine || coarse !== want_coarse || coarse_n !== ~want_coarse) begin
+    end else if (fine !== want_fine || fine_n !== want_fine_n
+                 || coarse !== want_coarse || coarse_n !== ~want_coarse) begin
       failures++;
-      $display("FAIL %s: en=%b trim=%b fine=%b coarse=%b/%b, want %b and %b",
-               label, en, trim, fine, coarse, coarse_n, want_fine, want_coarse);
+      $display("FAIL %s: en=%b trim=%b fine=%b/%b coarse=%b/%b, want %b/%b and %b",
+               label, en, trim, fine, fine_n, coarse, coarse_n, want_fine, want_fine_n, want_coarse);
     end
   endtask
 
