@@ -1,0 +1,72 @@
+Trim units in the drawn attenuator cost bandwidth
+=================================================
+
+1. Failure
+----------
+
+The gain trim steps the gain by 0.5 dB a code over codes 0 to 15, in current
+ratios after the law, while the bandwidth rows hold at every code. The trim
+built in the OTA's output path meets its steps at every corner, but with the
+attenuator drawn and extracted the whole circuit's bandwidth at maximum gain
+and ss_hot falls from 239.9 MHz to 125.5 MHz at code 8 and 114.7 MHz at code
+15, against 150 MHz, and the attenuator's own -3 dB point at ss_hot from
+759 MHz to 160.6 MHz, against its 400 MHz row. The trim units have not
+landed.
+
+2. Design
+---------
+
+The fine section (TRIM1 and TRIM0) is in the OTA's output copies. Each copy
+is 13 fingers of 0.92 um, and the units are one and two more fingers that
+steer their current either into d1 or d2 or into a dump diode, so that the
+tail splits the same way at every code. A finger adds 7.7% of copy current
+but 5.9% of gain (0.5 dB), because the conductance of the mirrors takes a
+share of each step.
+
+The coarse section (TRIM3 and TRIM2, decoded to a thermometer) is in the
+NMOS output mirrors. The diode is 12 fingers, the output a base of 21 with
+groups of 6, 7 and 10 that are added in turn, so that code 8 has a mirror
+gain of 34/12. Each group is switched at its gate by a pass device to the
+diode and a hold device to vss, so that no switch sits in a drain. Groups
+of 5, 6 and 8 first gave 1.82, 1.72 and 1.78 dB a step, because the output
+conductance of the fingers already on takes a growing share of the current
+from the 1 kOhm load. A first try with the switches in the drains gave
+steps of 0.29 down to -0.29 dB, because the PMOS switches into p1 had too
+little gate drive and the drop across them moved every finger's VDS.
+
+On the schematic the trim search gives every step within 0.39 to 0.64 dB and
+monotonic at all five corners, with code 8 at -10.36 dB at tt against the
+nominal -10.35 dB.
+
+3. Attempts
+-----------
+
+The figures are the attenuator block testbench (atten_bandwidth) and the
+whole-circuit ac bench at ss_hot, both on the extracted attenuator.
+
+=============================================== ==========================================
+Change                                          Result
+=============================================== ==========================================
+1. output mirror fingers 0.5 um by 0.2 um,      block 116.5 MHz (schematic 341 MHz);
+   every trim island in one row of the          whole circuit 98.1 MHz at code 8 and
+   layout, 147 um long                          87.0 MHz at code 15; d1 carries 58.7 fF
+                                                of wiring
+2. output mirror fingers 0.3 um, the least      block 113.6 MHz (schematic 408 MHz)
+   width that takes a contact
+3. each side's mirror, groups and switches      block 160.6 MHz; whole circuit 125.5 MHz
+   together under its copies, 142 um long       at code 8 and 114.7 MHz at code 15; d1
+                                                carries 40.0 fF of wiring
+=============================================== ==========================================
+
+4. Result
+---------
+
+The trim stays unbuilt in the circuit. The 56 mirror fingers of a side at
+0.58 um pitch, with their switches, make each side's output nets 35 to
+50 um long in the one row that the layout has for NMOS devices, and the
+trim controls run the length of the cell beside them. A layout that keeps
+d1, d2, p1 and out within a few um, for example the switches in a row of
+their own with only the mirror fingers beside the copies, or a trim section
+outside the attenuator's output path, is needed before the trim can land.
+The decoder, its testbench, its flow run and the trim search stand on their
+own.
