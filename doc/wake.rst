@@ -41,9 +41,12 @@ in the next table.
 
 The wake-up is read on the tone at the output at four phases of the tone
 against EN (0, 45, 90 and 135 deg), because a reading of half-period peaks
-depends on where the tone is at the edge. Every control setting and a
-re-enable are covered, and no run holds more than two transients, so that
-no run is longer than 120 s. The benches are listed in the next table.
+depends on where the tone is at the edge. Each wake deck runs its controls at
+the run's phase and again 90 deg later, so a run at 0 deg and a run at
+45 deg cover the four phases. Every control setting and a re-enable are
+covered, and no run holds more than four transients of 1.3 to 1.8 us at a
+1 ns step, so that no run is longer than 120 s. The benches are listed in the
+next table.
 
 .. list-table::
    :header-rows: 1
@@ -53,23 +56,26 @@ no run is longer than 120 s. The benches are listed in the next table.
      - Run
      - Row
    * - wake
-     - EN edge from a long disable, VCTRL 0 and 1.0 V, 2.7 us each
-     - wake_up (specification, phase 0), wake_margin (four phases)
+     - EN edge from a long disable, VCTRL 0 and 1.0 V, 1.3 us each
+     - wake_up and wake_margin (0 and 90 deg), wake_margin_45 (45 and
+       135 deg)
    * - wake_mid
-     - EN edge from a long disable, VCTRL 0.5 V and VDD, 1.7 us each
-     - wake_margin_mid (four phases)
+     - EN edge from a long disable, VCTRL 0.5 V and VDD, 1.3 us each
+     - wake_margin_mid (0 and 90 deg), wake_margin_mid_45 (45 and 135 deg)
    * - wake_again
-     - EN low for 100 ns after 600 ns enabled, then high again, one
-       control a run (VCTRL 0 and 1.0 V)
+     - EN low for 100 ns after 400 ns enabled, then high again, one
+       control a run (VCTRL 0 and 1.0 V), 1.8 us each
      - wake_margin_again (two controls, four phases)
    * - wakenodes
      - no tone, the node levels after the EN edge
      - none, ``make wake-timeline``
 
 Each settled amplitude is the mean of the half-period peaks over the last
-microsecond of the record, and each figure is the start of the first half
-period from which every peak lies within 1 dB of it, so the figures step
-by 50 ns.
+half microsecond of the record, and each figure is the start of the first
+half period from which every peak lies within 1 dB of it, so the figures
+step by 50 ns. Against the earlier 2.7 us records at a 0.5 ns step, the
+half-period peaks from 150 ns after EN on moved by 0.02 dB at most (wake
+bench, ss_hot, 45 deg).
 
 3. Node timeline
 ----------------

@@ -146,6 +146,13 @@ DRC, LVS and extraction), GNU make and Python 3.11 with the packages in
 `requirements.txt` (gdstk draws the layout). `make layout-plot` also needs
 the klayout Python module of $PYTHON_EXE.
 
+The gain trim decoder trimreg (`rtl/trimreg.sv`) needs the logic tools of the
+machine's EDA set: Icarus Verilog (iverilog and vvp) for its testbench,
+Yosys for its netlist on the kit's standard cells, and OpenROAD with the
+OpenROAD flow scripts under $FLOW_HOME (platform ihp-sg13g2), whose KLayout
+DRC deck judges the routed block. `.ci/run` checks that each of them is
+there.
+
 ## 4. Use
 
 The following two commands set up and run the work on a fresh machine.
@@ -162,18 +169,24 @@ bench at the five corners, the model's full control sweep from each corner's
 parameters and the thd bench at five input levels (`doc/model.rst`),
 `make plots` redraws the datasheet curves, `make noise-parts` splits the
 noise by contributor, `make wake-timeline` gives the settling of each node
-after EN at the slow corners and `make supply-parts` the supply by block. CI runs `.ci/run`, which installs
-what it uses, calls `make check` and prints the pending list. The
-specification asks for no digital logic, because EN is a static level.
+after EN at the slow corners and `make supply-parts` the supply by block.
+`make logic` synthesises trimreg and writes it as SPICE on the kit's cells,
+`make logic-bench` runs its testbench and `make flow` takes it through the
+OpenROAD flow at the slow and fast corners. CI runs `.ci/run`, which
+installs what it uses, calls `make check` and prints the pending list.
+`tools/run_times.py build/signoff/duilex` lists the longest simulation runs
+of a sign-off.
 
 | Folder           | Contents |
 |------------------|----------|
 | `spice/`         | one subcircuit a block |
 | `bench/`         | ngspice decks, one a bench, and the shared bench harness |
 | `layout/`        | gdstk script of the attenuator and its picture |
+| `rtl/`, `tb/`    | the trim decoder in SystemVerilog and its Icarus testbench |
+| `flow/`          | the decoder's OpenROAD flow settings, constraints and run script |
 | `python/duilex/` | raw-file reader, the measurements that the benches call, the gain-law model and its bench |
 | `tests/`         | pytest cases, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/`       | configurations, locked limits and pending list |
 | `crossings/`     | configurations with the crossed corners, outside CI |
 | `doc/`           | design review, block notes, failure notes, gm/ID table |
-| `tools/`         | gm/ID table generator |
+| `tools/`         | gm/ID table generator, Yosys netlist to SPICE, run times of a sign-off |
