@@ -8,9 +8,9 @@ The gain trim steps the gain by 0.5 dB a code over codes 0 to 15, in current
 ratios after the law, while the bandwidth rows hold at every code. The trim
 built in the OTA's output path meets its steps at every corner, but with the
 attenuator drawn and extracted the whole circuit's bandwidth at maximum gain
-and ss_hot falls from 239.9 MHz to 125.5 MHz at code 8 and 114.7 MHz at code
-15, against 150 MHz, and the attenuator's own -3 dB point at ss_hot from
-759 MHz to 160.6 MHz, against its 400 MHz row. The trim units have not
+and ss_hot falls from 239.9 MHz to 138.0 MHz at code 8 and 127.9 MHz at code
+15 in the best layout tried, against 150 MHz, and the attenuator's own
+-3 dB point at ss_hot from 759 MHz to 183.9 MHz, against its 400 MHz row. The trim units have not
 landed.
 
 2. Design
@@ -56,15 +56,22 @@ Change                                          Result
 3. each side's mirror, groups and switches      block 160.6 MHz; whole circuit 125.5 MHz
    together under its copies, 142 um long       at code 8 and 114.7 MHz at code 15; d1
                                                 carries 40.0 fF of wiring
+4. 3 with the coarse gate switches moved into   block 183.9 MHz; whole circuit 138.0 MHz
+   the transresistor row on the lower channel,  at code 8 and 127.9 MHz at code 15; d1,
+   111 um long                                  d2, p1 and out carry 38.2, 36.6, 24.8 and
+                                                22.7 fF of wiring, against 6.9, 6.5,
+                                                11.4 and 6.0 fF in the landed layout
 =============================================== ==========================================
 
 4. Result
 ---------
 
 The trim stays unbuilt in the circuit. The 56 mirror fingers of a side at
-0.58 um pitch, with their switches, make each side's output nets 35 to
+0.58 um pitch, with their switches, make each side's output nets 30 to
 50 um long in the one row that the layout has for NMOS devices, and the
-trim controls run the length of the cell beside them. A layout that keeps
+trim controls run the length of the cell beside them. The fingers' own gates
+also put about three times the landed gate area on d1 and d2, so even the
+schematic reaches only 408 MHz on the block bench at ss_hot. A layout that keeps
 d1, d2, p1 and out within a few um, for example the switches in a row of
 their own with only the mirror fingers beside the copies, or a trim section
 outside the attenuator's output path, is needed before the trim can land.
