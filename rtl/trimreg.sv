@@ -21,11 +21,12 @@ module trimreg (
   assign thermometer[1] = trim[3];
   assign thermometer[2] = trim[3] & trim[2];
 
-  // The fine units steer their current to the output (fine) or away from it
-  // (fine_n), so both open while EN is low. The coarse units are switched at
-  // the gate, and coarse_n holds each gate low while its group is off.
+  // fine and coarse close the switches that put a trim unit into the signal
+  // path, so EN low opens all of them. Their complements park the units that
+  // are out: they hold a fine unit's gate low and steer a coarse group's
+  // current to the dump, and so are high while EN is low.
   assign fine     = trim[1:0] & {2{en}};
-  assign fine_n   = ~trim[1:0] & {2{en}};
+  assign fine_n   = ~fine;
   assign coarse   = thermometer & {3{en}};
   assign coarse_n = ~coarse;
 

@@ -36,7 +36,7 @@ module trimreg_tb;
     logic [1:0] want_fine, want_fine_n;
     logic [2:0] want_coarse;
     want_fine   = en ? trim[1:0] : 2'b00;
-    want_fine_n = en ? ~trim[1:0] : 2'b00;
+    want_fine_n = ~want_fine;
     want_coarse = en ? groups(trim[3:2]) : 3'b000;
     checks++;
     // a reduction XOR is x when any bit is x or z
