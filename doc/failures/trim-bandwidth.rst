@@ -63,6 +63,22 @@ Change                                          Result
                                                 11.4 and 6.0 fF in the landed layout
 =============================================== ==========================================
 
+A second design was then simulated on the schematic. The coarse section
+moved into the output copies: a base of 20 fingers of 0.34 um and groups of
+7, 9 and 12 that steer their current into d1 or d2 or into the dump diode,
+so every finger conducts at every code and no group's gate is switched. The
+fine section moved into the output mirrors: 4 diode fingers and 15 output
+fingers of 0.5 um, with units of one and two more fingers switched at the
+gate. Units of another width (0.63 and 1.17 um beside 2 um fingers) had
+given fine steps from 0.38 dB at ss_cold to 0.54 dB at ff_hot, and fingers
+of one width gave the same steps at every corner. With code 8 at -10.35 dB
+at tt, every step lies within 0.39 to 0.64 dB at all five corners, but the
+schematic alone already reaches only 199.3 MHz (code 8) and 187.9 MHz (code
+15) on the ac bench at ss_hot, against 239.9 MHz before, and 359.8 MHz on
+the attenuator block bench, against its 400 MHz row, because the copies now
+load ina and inb with 16.3 um of gate a side in place of 12 um and d1 and d2
+with 23 drains. It was not drawn.
+
 4. Result
 ---------
 
