@@ -279,7 +279,10 @@ belong to parts that are not built yet, and each stands in
      - Two multiplying sections (0.5 dB on TRIM1:0, 2 dB on TRIM3:2 by a
        thermometer decode), so each code multiplies the gain by
        10^(0.5/20).
-     - not built yet: pending item gain_trim.
+     - not built yet: pending item gain_trim. Two designs of the units
+       were simulated with the trim search on the schematic, every step
+       within 0.39 to 0.64 dB at all five corners, but neither held the
+       bandwidth row drawn (doc/failures/trim-bandwidth.rst).
    * - 22
      - A latch that holds the trim code from the EN edge never loads when
        the supply ramps with EN high, and holds an unknown code in every
@@ -287,7 +290,10 @@ belong to parts that are not built yet, and each stands in
      - fails start_up; every operating point reads an unknown code
      - The decoder is combinational with no storage, and EN low turns
        every trim switch off.
-     - not built yet: pending item gain_trim.
+     - the decoder trimreg is built: the trimreg_logic bench's reset test
+       (EN low with every code driven, no unknown output) and the row
+       trim_logic run in CI; the trim units and the startup bench with the
+       decoder in the circuit are not built yet (pending item gain_trim).
    * - 23
      - VR followed VDD (7/30 of it) and G0 = gm_pre R2 followed R2, whose
        gate is VDD. The gain at VCTRL 0.5 V moved 1.41 dB between 1.14 and
