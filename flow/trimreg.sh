@@ -15,7 +15,9 @@ done
 # stock flow to the routed GDS and the platform's DRC
 rm -rf "$work"
 mkdir -p "$work"
-flow=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/trimreg.mk" WORK_HOME="$work" TRIMREG_ROOT="$root")
+# two threads, since the flow runs beside the sign-off's simulations
+flow=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/trimreg.mk" WORK_HOME="$work" TRIMREG_ROOT="$root"
+      NUM_CORES="${NUM_CORES:-2}")
 "${flow[@]}" finish > "$work/flow.log" 2>&1 || { tail -30 "$work/flow.log" >&2; echo "trimreg.sh: the flow stopped, see $work/flow.log" >&2; exit 1; }
 "${flow[@]}" drc > "$work/drc.log" 2>&1 || { tail -30 "$work/drc.log" >&2; echo "trimreg.sh: DRC did not run, see $work/drc.log" >&2; exit 1; }
 
