@@ -25,11 +25,11 @@ xbias VDD VSS IBIAS EN ena retvr fwdvr ib_pp ib_pn ib_op ib_on ib_map xp xn retx
 xmap  VDD VSS VCTRL retvr ib_map ena retmap fwdmap vg2 mapper
 
 * P half, attenuator pair gates opened
-xprep VDD VSS INP retvr retmap ib_pp ena retatta retattb fwdxcm xp retshn fwdshn retshp fwdshp prevga
+xprep VDD VSS INP retvr retmap ib_pp ena retatta retattb fwdxcm xp retshn fwdshn retshp fwdshp retvtg fwdvtg prevga
 xattp VDD VSS retatta retattb fwdatta fwdattb retvr retmap vg2 ib_op ena OUTP atten
 
 * N half
-xpren VDD VSS INN retvr retmap ib_pn ena oan obn fwdxcm xn vshnn vshnn vshpn vshpn prevga
+xpren VDD VSS INN retvr retmap ib_pn ena oan obn fwdxcm xn vshnn vshnn vshpn vshpn vtgn vtgn prevga
 xattn VDD VSS oan obn oan obn retvr retmap vg2 ib_on ena OUTN atten
 
 * top-level wire loads
@@ -54,6 +54,8 @@ vbrkxcm fwdxcm retxcm dc 0 ac 0
 ibrkxcm 0 retxcm dc 0 ac 0
 vbrkvr  fwdvr  retvr  dc 0 ac 0
 ibrkvr  0 retvr  dc 0 ac 0
+vbrkvtg fwdvtg retvtg dc 0 ac 0
+ibrkvtg 0 retvtg dc 0 ac 0
 
 .param vdd=1.2 ain=0 fin=1meg en0={vdd} en1={vdd} ten=0
 .param vctrl=0 vctrl2=0 tctl=1
@@ -108,7 +110,7 @@ foreach setting 0 1
     let pm_min_deg = this_margin
   end
 
-  foreach loop shn shp map xcm vr
+  foreach loop shn shp map xcm vr vtg
 
 *   voltage injection
     alter vbrk$loop acmag = 1

@@ -28,9 +28,9 @@ vattp VDD dattp 0
 vattn VDD dattn 0
 xbias dbias VSS IBIAS EN ena vr vr ib_pp ib_pn ib_op ib_on ib_map xp xn xcm bias
 xmap  dmap  VSS VCTRL vr ib_map ena vg1 vg1 vg2 mapper
-xprep dprep VSS INP vr vg1 ib_pp ena oap obp xcm xp vshnp vshnp vshpp vshpp prevga
+xprep dprep VSS INP vr vg1 ib_pp ena oap obp xcm xp vshnp vshnp vshpp vshpp vtgp vtgp prevga
 xattp dattp VSS oap obp oap obp vr vg1 vg2 ib_op ena OUTP atten
-xpren dpren VSS INN vr vg1 ib_pn ena oan obn xcm xn vshnn vshnn vshpn vshpn prevga
+xpren dpren VSS INN vr vg1 ib_pn ena oan obn xcm xn vshnn vshnn vshpn vshpn vtgn vtgn prevga
 xattn dattn VSS oan obn oan obn vr vg1 vg2 ib_on ena OUTN atten
 cw_vr  vr  VSS 40f
 cw_vg1 vg1 VSS 30f

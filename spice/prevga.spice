@@ -8,12 +8,19 @@
 * so that both gates follow x above a few MHz. Each battery current is set by
 * a servo that holds a quarter-size replica copy, driven through a full-size
 * replica of the follower and batteries, at its reference current with its
-* drain at VR, so the copy currents follow IBIAS and not
-* VDD - VTHn - VTHp. The gp battery also has a fixed source, because the drop
+* drain at VR. The gp battery also has a fixed source, because the drop
 * changes sign across the corners (+0.27 V at ss_cold, -0.17 V at ff_hot).
 *
-* The level above ties vshnr to vshn and vshpr to vshp, which closes the two
-* servo loops, and brings x out to the common-mode loop in the bias block.
+* The reference current is the VGS of xmts across xmtr, a long triode replica
+* of R2 gated on en, so it follows VTH and 1/R2. At a fixed reference the
+* copies' gm R2 rose with temperature and VDD and fell at ff, while the
+* attenuator's share of the gain rose with temperature and at ff. The
+* reference runs about 40 % high at ff_cold and 30 % low at ss_hot, which
+* holds the gain at VCTRL 0.5 V against both.
+*
+* The level above ties vshnr to vshn, vshpr to vshp and vtgr to vtg, which
+* closes the three loops, and brings x out to the common-mode loop in the
+* bias block.
 *
 * The battery currents and their noise flow into the copy gates, where the
 * battery resistor and its bypass set the impedance at 10 MHz. The sinks are
@@ -30,17 +37,34 @@
 *   oa, ob          0.25, 0.24   0.25, 0.25
 *   copy currents   37, 40 uA    37, 40 uA
 
-.subckt prevga vdd vss in vr vg1 ib en oa ob xcm x vshn vshnr vshp vshpr
+.subckt prevga vdd vss in vr vg1 ib en oa ob xcm x vshn vshnr vshp vshpr vtg vtgr
 
 * ------------------------------------------------------------------------------
 * bias from ib, 10 uA
 xmib   ib   ib   vdd  vdd  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmpoff ib   en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* nmos reference, 10 uA
-xmnrf  nref ib   vdd  vdd  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmnd   nref nref vss  vss  sg13_lv_nmos w=2u   l=2u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmndof nref enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* ------------------------------------------------------------------------------
+* copy reference, about 4.3 uA a branch
+* xmtf drives vts until xmtr carries the VGS of xmts, and xmtc returns the
+* same current to xmts, so the loop biases itself. xmtr is 18 squares of the
+* xres device, for 4.3 uA at tt. Its gate tg sits 0.16 V below vdd (5 uA from
+* the xcm line in xrtg), which raises the current's supply slope to that of
+* R2. tg is not switched with en, since its edge kicked vts up and stalled the
+* loop for 60 ns. xmtb only starts the loop, and xctk returns the loop's pole
+* to en, which lifts vtg at the EN edge.
+xmtb   vtg  ib   vdd  vdd  sg13_lv_pmos w=0.15u l=1u         as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmtc   vtg  pref vdd  vdd  sg13_lv_pmos w=4u   l=1u          as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmts   vtg  vts  vss  vss  sg13_lv_nmos w=4.4u l=2u          as=1.5p ad=1.5p ps=9.48u pd=9.48u
+xmtf   pref vtgr vts  vss  sg13_lv_nmos w=12u  l=0.3u  ng=2  as=4.08p ad=4.08p ps=24.7u pd=24.7u
+xmtp   pref pref vdd  vdd  sg13_lv_pmos w=4u   l=1u          as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtr   vts  tg   vss  vss  sg13_lv_nmos w=0.5u l=9u          as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrtg   vdd  tg   vss  rppd w=0.5u l=60u
+xmtg   tg   xcm  vss  vss  sg13_lv_nmos w=1u   l=1u          as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xctk   vtg  en   cap_cmim w=7u l=7u
+xmtgof vtg  enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmtsof vts  enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmtpof pref en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ------------------------------------------------------------------------------
 * common-gate input, 20 uA
@@ -93,14 +117,14 @@ xrpr   sr   gpr  vss  rppd w=0.5u l=38u
 xmpur  gpr  ib   vdd  vdd  sg13_lv_pmos w=6u   l=0.5u        as=2.04p ad=2.04p ps=12.7u pd=12.7u
 xmspr  gpr  vshpr vss vss  sg13_lv_nmos w=4u   l=2u          as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* nmos replica copy against 10 uA from above
+* nmos replica copy against 10 uA from above, 2.4 times xmtp
 xmnr   rn   gnr  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmrn   rn   ib   vdd  vdd  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmrn   rn   pref vdd  vdd  sg13_lv_pmos w=9.6u l=1u    ng=2  as=3.26p ad=3.26p ps=19.9u pd=19.9u
 xrrn   rn   vr   vss  rppd w=0.5u l=38u
 
-* pmos replica copy against 10 uA to below
+* pmos replica copy against 10 uA to below, 2.3 times xmts
 xmpr   rp   gpr  vdd  vdd  sg13_lv_pmos w=2u   l=0.13u       as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmrp   rp   nref vss  vss  sg13_lv_nmos w=2u   l=2u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmrp   rp   vts  vss  vss  sg13_lv_nmos w=10u  l=2u    ng=2  as=3.4p ad=3.4p ps=20.7u pd=20.7u
 xrrp   rp   vr   vss  rppd w=0.5u l=38u
 
 * ------------------------------------------------------------------------------

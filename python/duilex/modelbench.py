@@ -353,7 +353,7 @@ vr     vr    0     {vr}
 vg1    vg1   0     {vg1_first}
 voa    oa    0     {vr} ac 0
 vob    ob    0     {vr}
-xpre   vdd 0 in vr vg1 ib ena oa ob xcm x vshn vshn vshp vshp prevga
+xpre   vdd 0 in vr vg1 ib ena oa ob xcm x vshn vshn vshp vshp vtg vtg prevga
 {bias}
 
 * x held at vr by a slow bench loop on xcm in place of the common-mode loop,
