@@ -66,6 +66,13 @@ xmtgof vtg  enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p p
 xmtsof vts  enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmtpof pref en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* nmos reference, 4.2 uA, a copy of xmtp
+* xmrp does not copy xmts itself, because xmts runs in weak inversion with
+* its drain at 0.37 to 0.77 V over the corners, and the copy error followed it.
+xmnrf  nref pref vdd  vdd  sg13_lv_pmos w=4u   l=1u          as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmnd   nref nref vss  vss  sg13_lv_nmos w=1u   l=2u          as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmndof nref enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * ------------------------------------------------------------------------------
 * common-gate input, 20 uA
 xmcs   in   ib   vdd  vdd  sg13_lv_pmos w=8u   l=0.5u  ng=2  as=2.72p ad=2.72p ps=16.7u pd=16.7u
@@ -117,14 +124,14 @@ xrpr   sr   gpr  vss  rppd w=0.5u l=38u
 xmpur  gpr  ib   vdd  vdd  sg13_lv_pmos w=6u   l=0.5u        as=2.04p ad=2.04p ps=12.7u pd=12.7u
 xmspr  gpr  vshpr vss vss  sg13_lv_nmos w=4u   l=2u          as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* nmos replica copy against 10 uA from above, 2.4 times xmtp
+* nmos replica copy against 10.4 uA from above, 2.45 times xmtp
 xmnr   rn   gnr  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmrn   rn   pref vdd  vdd  sg13_lv_pmos w=9.6u l=1u    ng=2  as=3.26p ad=3.26p ps=19.9u pd=19.9u
+xmrn   rn   pref vdd  vdd  sg13_lv_pmos w=9.8u l=1u    ng=2  as=3.33p ad=3.33p ps=20.3u pd=20.3u
 xrrn   rn   vr   vss  rppd w=0.5u l=38u
 
-* pmos replica copy against 10 uA to below, 2.3 times xmts
+* pmos replica copy against 10.4 uA to below, 2.5 times xmnd
 xmpr   rp   gpr  vdd  vdd  sg13_lv_pmos w=2u   l=0.13u       as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmrp   rp   vts  vss  vss  sg13_lv_nmos w=10u  l=2u    ng=2  as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xmrp   rp   nref vss  vss  sg13_lv_nmos w=2.5u l=2u          as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xrrp   rp   vr   vss  rppd w=0.5u l=38u
 
 * ------------------------------------------------------------------------------
