@@ -45,32 +45,37 @@ xmib   ib   ib   vdd  vdd  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p p
 xmpoff ib   en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ------------------------------------------------------------------------------
-* copy reference, about 4.3 uA a branch
+* copy reference, 2.3 uA a branch
 * xmtf drives vts until xmtr carries the VGS of xmts, and xmtc returns the
-* same current to xmts, so the loop biases itself. xmtr is 18 squares of the
-* xres device, for 4.3 uA at tt. Its gate tg sits 0.16 V below vdd (5 uA from
-* the xcm line in xrtg), which raises the current's supply slope to that of
-* R2. tg is not switched with en, since its edge kicked vts up and stalled the
-* loop for 60 ns. xmtb only starts the loop, and xctk returns the loop's pole
-* to en, which lifts vtg at the EN edge.
+* same current to xmts, so the loop biases itself. xmtr is 30 squares of the
+* xres device, for 2.3 uA at tt. Its gate tg sits 0.17 V below vdd (3 uA in
+* xrtg), which raises the current's supply slope to that of R2. tg is not
+* switched with en, since its edge kicked vts up and stalled the loop for
+* 60 ns. xmtb only starts the loop, and xctk returns the loop's pole to en,
+* which lifts vtg at the EN edge.
 xmtb   vtg  ib   vdd  vdd  sg13_lv_pmos w=0.15u l=1u         as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmtc   vtg  pref vdd  vdd  sg13_lv_pmos w=4u   l=1u          as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmts   vtg  vts  vss  vss  sg13_lv_nmos w=4.4u l=2u          as=1.5p ad=1.5p ps=9.48u pd=9.48u
-xmtf   pref vtgr vts  vss  sg13_lv_nmos w=12u  l=0.3u  ng=2  as=4.08p ad=4.08p ps=24.7u pd=24.7u
-xmtp   pref pref vdd  vdd  sg13_lv_pmos w=4u   l=1u          as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmtr   vts  tg   vss  vss  sg13_lv_nmos w=0.5u l=9u          as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrtg   vdd  tg   vss  rppd w=0.5u l=60u
-xmtg   tg   xcm  vss  vss  sg13_lv_nmos w=1u   l=1u          as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xctk   vtg  en   cap_cmim w=7u l=7u
+xmtc   vtg  pref vdd  vdd  sg13_lv_pmos w=2.4u l=1u          as=0.82p ad=0.82p ps=5.48u pd=5.48u
+xmts   vtg  vts  vss  vss  sg13_lv_nmos w=2.64u l=2u         as=0.9p ad=0.9p ps=5.96u pd=5.96u
+xmtf   pref vtgr vts  vss  sg13_lv_nmos w=7.2u l=0.3u  ng=2  as=2.45p ad=2.45p ps=15.1u pd=15.1u
+xmtp   pref pref vdd  vdd  sg13_lv_pmos w=2.4u l=1u          as=0.82p ad=0.82p ps=5.48u pd=5.48u
+xmtr   vts  tg   vss  vss  sg13_lv_nmos w=0.5u l=15u         as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xctk   vtg  en   cap_cmim w=5.5u l=5.5u
 xmtgof vtg  enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmtsof vts  enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmtpof pref en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* nmos reference, 4.2 uA, a copy of xmtp
+* gate of the replica, 3 uA from ib in 55 kOhm
+xrtg   vdd  tg   vss  rppd w=0.5u l=105u
+xmtg   tg   tgd  vss  vss  sg13_lv_nmos w=1u   l=2u          as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmtgb  tgd  ib   vdd  vdd  sg13_lv_pmos w=0.6u l=0.5u        as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xmtgd  tgd  tgd  vss  vss  sg13_lv_nmos w=0.5u l=2u          as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmtdof tgd  enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* nmos reference, 2.3 uA, a copy of xmtp
 * xmrp does not copy xmts itself, because xmts runs in weak inversion with
 * its drain at 0.37 to 0.77 V over the corners, and the copy error followed it.
-xmnrf  nref pref vdd  vdd  sg13_lv_pmos w=4u   l=1u          as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmnd   nref nref vss  vss  sg13_lv_nmos w=1u   l=2u          as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnrf  nref pref vdd  vdd  sg13_lv_pmos w=2.4u l=1u          as=0.82p ad=0.82p ps=5.48u pd=5.48u
+xmnd   nref nref vss  vss  sg13_lv_nmos w=0.55u l=2u         as=0.19p ad=0.19p ps=1.78u pd=1.78u
 xmndof nref enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ------------------------------------------------------------------------------
@@ -124,14 +129,14 @@ xrpr   sr   gpr  vss  rppd w=0.5u l=38u
 xmpur  gpr  ib   vdd  vdd  sg13_lv_pmos w=6u   l=0.5u        as=2.04p ad=2.04p ps=12.7u pd=12.7u
 xmspr  gpr  vshpr vss vss  sg13_lv_nmos w=4u   l=2u          as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* nmos replica copy against 10.4 uA from above, 2.45 times xmtp
+* nmos replica copy against 10.7 uA from above, 4.6 times xmtp
 xmnr   rn   gnr  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmrn   rn   pref vdd  vdd  sg13_lv_pmos w=9.8u l=1u    ng=2  as=3.33p ad=3.33p ps=20.3u pd=20.3u
+xmrn   rn   pref vdd  vdd  sg13_lv_pmos w=11.1u l=1u   ng=2  as=3.77p ad=3.77p ps=23u pd=23u
 xrrn   rn   vr   vss  rppd w=0.5u l=38u
 
-* pmos replica copy against 10.4 uA to below, 2.5 times xmnd
+* pmos replica copy against 10 uA to below, 4.3 times xmnd
 xmpr   rp   gpr  vdd  vdd  sg13_lv_pmos w=2u   l=0.13u       as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmrp   rp   nref vss  vss  sg13_lv_nmos w=2.5u l=2u          as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xmrp   rp   nref vss  vss  sg13_lv_nmos w=2.37u l=2u         as=0.81p ad=0.81p ps=5.48u pd=5.48u
 xrrp   rp   vr   vss  rppd w=0.5u l=38u
 
 * ------------------------------------------------------------------------------
