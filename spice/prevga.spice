@@ -71,11 +71,13 @@ xmtgb  tgd  ib   vdd  vdd  sg13_lv_pmos w=0.6u l=0.5u        as=0.2p ad=0.2p ps=
 xmtgd  tgd  tgd  vss  vss  sg13_lv_nmos w=0.5u l=2u          as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmtdof tgd  enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* nmos reference, 2.3 uA, a copy of xmtp
+* nmos reference, 2.5 uA, a copy of xmtp
 * xmrp does not copy xmts itself, because xmts runs in weak inversion with
 * its drain at 0.37 to 0.77 V over the corners, and the copy error followed it.
+* xmnd is one 1 um finger of xmrp, since a 0.55 um diode put the ratio 7 %
+* apart between ss_cold and ff_hot.
 xmnrf  nref pref vdd  vdd  sg13_lv_pmos w=2.4u l=1u          as=0.82p ad=0.82p ps=5.48u pd=5.48u
-xmnd   nref nref vss  vss  sg13_lv_nmos w=0.55u l=2u         as=0.19p ad=0.19p ps=1.78u pd=1.78u
+xmnd   nref nref vss  vss  sg13_lv_nmos w=1u   l=2u          as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmndof nref enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ------------------------------------------------------------------------------
@@ -129,14 +131,14 @@ xrpr   sr   gpr  vss  rppd w=0.5u l=38u
 xmpur  gpr  ib   vdd  vdd  sg13_lv_pmos w=6u   l=0.5u        as=2.04p ad=2.04p ps=12.7u pd=12.7u
 xmspr  gpr  vshpr vss vss  sg13_lv_nmos w=4u   l=2u          as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* nmos replica copy against 10.7 uA from above, 4.6 times xmtp
+* nmos replica copy against 10.7 uA from above, 4.45 times xmtp
 xmnr   rn   gnr  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmrn   rn   pref vdd  vdd  sg13_lv_pmos w=11.1u l=1u   ng=2  as=3.77p ad=3.77p ps=23u pd=23u
+xmrn   rn   pref vdd  vdd  sg13_lv_pmos w=10.7u l=1u   ng=2  as=3.64p ad=3.64p ps=22.1u pd=22.1u
 xrrn   rn   vr   vss  rppd w=0.5u l=38u
 
-* pmos replica copy against 10 uA to below, 4.3 times xmnd
+* pmos replica copy against 10 uA to below, four fingers of xmnd
 xmpr   rp   gpr  vdd  vdd  sg13_lv_pmos w=2u   l=0.13u       as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmrp   rp   nref vss  vss  sg13_lv_nmos w=2.37u l=2u         as=0.81p ad=0.81p ps=5.48u pd=5.48u
+xmrp   rp   nref vss  vss  sg13_lv_nmos w=4u   l=2u    ng=4  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrrp   rp   vr   vss  rppd w=0.5u l=38u
 
 * ------------------------------------------------------------------------------
