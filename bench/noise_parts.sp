@@ -84,13 +84,15 @@ foreach half xprep xpren
   foreach dev xmfrsw xmsnr xmspr xmnr xmrp xmsln xmson xmslp xmsop
     let battery_servos = battery_servos + onoise_n.xdut.{$half}.{$dev}.nsg13_lv_nmos^2
   end
-  foreach dev xmib xmnrf xmvr
+  foreach dev xmib xmnrf xmvr xmtb xmtc xmtp xmtgb
     let prevga_bias = prevga_bias + onoise_n.xdut.{$half}.{$dev}.nsg13_lv_pmos^2
   end
-  foreach dev xmnd xmvsw
+  foreach dev xmnd xmvsw xmts xmtf xmtr xmtg xmtgd
     let prevga_bias = prevga_bias + onoise_n.xdut.{$half}.{$dev}.nsg13_lv_nmos^2
   end
-  let prevga_bias = prevga_bias + onoise_n.xdut.{$half}.xrcg.nr1^2
+  foreach dev xrcg xrtg
+    let prevga_bias = prevga_bias + onoise_n.xdut.{$half}.{$dev}.nr1^2
+  end
 end
 
 * ------------------------------------------------------------------------------

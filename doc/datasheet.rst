@@ -830,32 +830,35 @@ and under mismatch are given in the next table.
      - ff_hot
    * - gain at VCTRL 0.5 V (dB)
      - nominal -10.35
-     - -10.33
-     - -11.25
-     - -8.47
-     - -12.08
-     - -8.77
+     - -10.42
+     - -10.98
+     - -10.65
+     - -10.49
+     - -10.35
    * - gain_nominal (dB)
      - at most 0.75
-     - 0.02
-     - 0.90
-     - 1.88
-     - 1.73
-     - 1.58
+     - 0.07
+     - 0.63
+     - 0.30
+     - 0.14
+     - 0.00
    * - gain_supply (dB)
      - at most 0.3
-     - 0.89
+     - 0.12
      - 
      - 
      - 
      -
 
-The gain still follows the supply through G0 = gm_pre R2, because the gate
-of R2 is VDD and the pre-VGA copies are biased from IBIAS, and it follows
-temperature and process for the same reason. A constant-gm bias of the
-copies from an xres chain gated like R2 has been simulated (0.55 dB between
-the supply ends at tt) but is not part of this circuit, because it cost the
-pre-VGA pole its budget (447.9 against 450 MHz at ss_hot).
+Both replica references of each pre-VGA half are copies of one current,
+the VGS of an NMOS over a triode replica of R2 whose gate sits 0.21 V below
+VDD, so the copy currents follow VTH and 1/R2. They run about 50 % above
+their tt value at ff_cold and 40 % below it at ss_hot, which offsets the
+copies' gm R2 and the attenuator's share of the gain over supply,
+temperature and process (the note "Gain at VCTRL 0.5 V followed the supply
+and the corner", section 4). The figures are from ``signoff sim`` of the
+gainlaw and vddgain benches with the extracted attenuator, not from a CI
+run. The smallest margin is at ss_cold (0.63 against 0.75 dB).
 
 12.2 Matching
 .............

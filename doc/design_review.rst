@@ -294,8 +294,10 @@ belong to parts that are not built yet, and each stands in
        1.26 V at tt and spread 3.6 dB over the corners.
      - degrades the gain's supply rejection and every trim
      - VR comes from a current-mode bandgap on pnpMPA (spice/bandgap.spice)
-       within 0.46% over supply and temperature, and the pre-VGA copies
-       are biased by a constant-gm loop on an xres chain gated like R2.
+       within 0.46% over supply and temperature, and the replica
+       references of the pre-VGA copies are the VGS of an NMOS over a
+       triode replica of R2, which offsets the copies' gm R2 and the
+       attenuator's share over supply, temperature and process.
      - the project's rows gain_supply (bench vddgain, tt), gain_nominal
        (every corner), vr_drift, bias_wake and bandgap_margin (bias bench,
        every corner), and start_up (CI).

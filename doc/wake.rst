@@ -6,8 +6,8 @@ Duilex wake-up
 
 When EN rises, the bias block brings up its mirrors, the bandgap reference
 and the VR buffer, and every loop downstream of VR starts from there: the
-x common-mode loop, the two replica servos and the constant-gm loop of each
-pre-VGA half, and the mapper's unit, VCTRL, centring and ratio servos. The
+x common-mode loop, the two replica servos and the copy reference loop of
+each pre-VGA half, and the mapper's unit, VCTRL, centring and ratio servos. The
 tone at the output is within 1 dB of its final gain once the last of these
 loops has settled and the signal path (about 20 ns) has followed.
 

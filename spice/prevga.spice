@@ -9,14 +9,14 @@
 * a servo that holds a quarter-size replica copy, driven through a full-size
 * replica of the follower and batteries, at its reference current with its
 * drain at VR. The gp battery also has a fixed source, because the drop
-* changes sign across the corners (+0.27 V at ss_cold, -0.17 V at ff_hot).
+* changes sign across the corners (+0.29 V at ss_cold, -0.21 V at ff_hot).
 *
-* The reference current is the VGS of xmts across xmtr, a long triode replica
-* of R2 gated on en, so it follows VTH and 1/R2. At a fixed reference the
-* copies' gm R2 rose with temperature and VDD and fell at ff, while the
-* attenuator's share of the gain rose with temperature and at ff. The
-* reference runs about 40 % high at ff_cold and 30 % low at ss_hot, which
-* holds the gain at VCTRL 0.5 V against both.
+* Both replica references are copies of one current, the VGS of xmts over
+* xmtr, a triode replica of R2 with its gate near vdd, so they follow VTH
+* and 1/R2. At a fixed reference the copies' gm R2 rose with temperature
+* and fell with VDD and at ff, while the attenuator's share of the gain rose
+* with temperature and at ff. The reference runs about 50 % high at ff_cold
+* and 40 % low at ss_hot, which holds the gain at VCTRL 0.5 V against both.
 *
 * The level above ties vshnr to vshn, vshpr to vshp and vtgr to vtg, which
 * closes the three loops, and brings x out to the common-mode loop in the
@@ -28,14 +28,19 @@
 *
 * node levels, whole circuit at VCTRL 1.0 V, signal off
 *                   ss_cold      ss_hot
-*   in              0.84         0.79
-*   vcg             0.29         0.30
-*   x, vr           0.26         0.26
-*   s               0.82         0.77
-*   gn              0.73         0.68
-*   gp              0.55         0.61
-*   oa, ob          0.25, 0.24   0.25, 0.25
-*   copy currents   37, 40 uA    37, 40 uA
+*   in              0.84         0.78
+*   vcg             0.29         0.29
+*   x, vr           0.28         0.28
+*   s               0.83         0.78
+*   gn              0.74         0.64
+*   gp              0.55         0.65
+*   oa, ob          0.26, 0.26   0.27, 0.26
+*   vts             0.38         0.29
+*   vtg             0.79         0.58
+*   pref            0.58         0.67
+*   nref            0.47         0.38
+*   tg              0.92         0.92
+*   copy currents   41, 46 uA    23, 25 uA
 
 .subckt prevga vdd vss in vr vg1 ib en oa ob xcm x vshn vshnr vshp vshpr vtg vtgr
 
@@ -45,13 +50,14 @@ xmib   ib   ib   vdd  vdd  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p p
 xmpoff ib   en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ------------------------------------------------------------------------------
-* copy reference, 2.3 uA a branch
-* xmtf drives vts until xmtr carries the VGS of xmts, and xmtc returns the
-* same current to xmts, so the loop biases itself. xmtr is 30 squares of the
-* xres device, for 2.3 uA at tt. Its gate tg sits 0.17 V below vdd (3 uA in
-* xrtg), which raises the current's supply slope to that of R2. tg is not
-* switched with en, since its edge kicked vts up and stalled the loop for
-* 60 ns. xmtb only starts the loop, and xctk returns the loop's pole to en,
+* copy reference, 2.5 uA a branch
+* xmtf drives vts until xmtr, as long as 60 xres devices in series, carries
+* the VGS of xmts, and xmtc returns the same current to xmts, so the loop
+* biases itself. tg sits 0.21 V below vdd, which lowers the replica's
+* overdrive toward that of R2 and, with the self-bias, raises the current's
+* rise over the supply from 13 to 20 %. tg is left high while en is low,
+* because its edge kicked vts up and stalled the loop for 60 ns in a cell
+* deck. xmtb only starts the loop, and xctk returns the loop's pole to en,
 * which lifts vtg at the EN edge.
 xmtb   vtg  ib   vdd  vdd  sg13_lv_pmos w=0.15u l=1u         as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmtc   vtg  pref vdd  vdd  sg13_lv_pmos w=2.4u l=1u          as=0.82p ad=0.82p ps=5.48u pd=5.48u
@@ -64,7 +70,7 @@ xmtgof vtg  enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p p
 xmtsof vts  enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmtpof pref en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* gate of the replica, 3 uA from ib in 55 kOhm
+* gate of the replica, 3.9 uA from ib in 55 kOhm
 xrtg   vdd  tg   vss  rppd w=0.5u l=105u
 xmtg   tg   tgd  vss  vss  sg13_lv_nmos w=1u   l=2u          as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmtgb  tgd  ib   vdd  vdd  sg13_lv_pmos w=0.6u l=0.5u        as=0.2p ad=0.2p ps=1.88u pd=1.88u
@@ -73,9 +79,9 @@ xmtdof tgd  enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p p
 
 * nmos reference, 2.5 uA, a copy of xmtp
 * xmrp does not copy xmts itself, because xmts runs in weak inversion with
-* its drain at 0.37 to 0.77 V over the corners, and the copy error followed it.
-* xmnd is one 1 um finger of xmrp, since a 0.55 um diode put the ratio 7 %
-* apart between ss_cold and ff_hot.
+* its drain at 0.40 to 0.79 V over the corners, and the copy error followed
+* it. xmnd is one 1 um finger of xmrp, because a 0.55 um diode moved their
+* ratio by 15 % between ss_cold and ff_hot.
 xmnrf  nref pref vdd  vdd  sg13_lv_pmos w=2.4u l=1u          as=0.82p ad=0.82p ps=5.48u pd=5.48u
 xmnd   nref nref vss  vss  sg13_lv_nmos w=1u   l=2u          as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmndof nref enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
