@@ -49,7 +49,8 @@ constant-gm bias left the spread near 3 dB.
 The share does not follow the OTA's bias. With 24 % more OTA current
 (ib_op and ib_on), Gm (R1 + R2) rose from 1.83 to 2.16 at tt, but the share
 stayed at 0.092 (and fell from 0.087 to 0.083 at ss_hot) while the supply
-current rose by 92 uA. It is set inside the drawn attenuator, which must not change.
+current rose by 92 uA. The share is set inside the drawn attenuator, which
+must not change.
 
 With both replica references 20 % up, the gain rose by 0.86 to 0.94 dB at
 every corner, and at 0.7 times (ss_hot, ff_hot) and 1.4 times (ss_cold,
@@ -62,8 +63,8 @@ ss_cold  ss_hot   ff_cold  ff_hot   1.14 V   1.26 V
 1.19     0.68     1.41     0.72     0.91     1.08
 ======== ======== ======== ======== ======== ========
 
-It falls by about 0.5 %/K, rises by about 19 % over the supply and is the same at
-ss and ff for one supply. VGS of an NMOS over a triode replica of R2 has
+It falls by about 0.5 %/K, rises by about 19 % over the supply and is the
+same at ss and ff for one supply. VGS of an NMOS over a triode replica of R2 has
 that shape, because VTH is high when slow and cold while 1/R2 rises with
 VDD and falls with temperature. On a cell deck with ideal mirrors, the
 current of such a cell stayed within 0.3 dB (in gain) of the table.
@@ -72,8 +73,8 @@ The gain also follows the ratio of the PMOS to the NMOS copy current, and
 not only their mean, because the difference flows into na and nb. At tt,
 with the PMOS copy at 43.1 uA and the NMOS one at 41.4 uA, the share was
 0.096. With the PMOS copy at 38.9 uA and the NMOS one at 41.2 uA it was
-0.092, and the gain 0.7 dB lower. Both references must therefore
-come from one line in ratios that hold at every corner.
+0.092, and the gain 0.7 dB lower. Both references must therefore come from
+one line in ratios that hold at every corner.
 
 3. Attempts
 -----------
