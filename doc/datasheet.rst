@@ -864,9 +864,16 @@ run. The smallest margin is at ss_cold (0.63 against 0.75 dB).
 .............
 
 Under the 20 fixed-seed mismatch samples at tt the gain range has a mean of
-30.70 dB and a standard deviation of 1.70 dB, so the mean less three
-sigma is 25.62 dB, and every sample is monotonic over 0 to VDD. The rows are
-given in the next table.
+30.13 dB and a standard deviation of 2.07 dB, so the mean less three
+sigma is 23.93 dB, and every sample is monotonic over 0 to VDD. The rows are
+given in the next table. The figures are from ``signoff sim`` of the
+gainlaw bench with the extracted attenuator. The worst sample misses
+gain_range_margin. The pre-VGA spreads the gain about as much as before the
+copy reference, when samples 1 to 20 gave 28.28 dB and a gain sigma of
+1.12 dB. The devices added ahead of the attenuators changed which draw
+falls on which device, and on 50 seeds both circuits have samples below
+27 dB (the note "Gain at VCTRL 0.5 V followed the supply and the corner",
+section 2).
 
 .. list-table::
    :header-rows: 1
@@ -877,16 +884,16 @@ given in the next table.
      - Figure at tt, 20 samples
    * - gain_range_mismatch (dB)
      - at least 24
-     - 28.28 worst
+     - 26.66 worst
    * - gain_range_margin (dB)
      - at least 27
-     - 28.28 worst
+     - 26.66 worst (missed)
    * - gain_monotonic_mismatch
      - at least 1
      - 1 in every sample
    * - gain_mid_match (dB)
      - at most 0.8 (sigma)
-     - 1.12
+     - 1.58
    * - mapper_match
      - at most 0.025 (sigma)
      - 0.047 (mean k 0.858)

@@ -60,10 +60,10 @@ xmpoff ib   en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u       as=0.17p ad=0.17p p
 * deck. xmtb only starts the loop, and xctk returns the loop's pole to en,
 * which lifts vtg at the EN edge.
 xmtb   vtg  ib   vdd  vdd  sg13_lv_pmos w=0.15u l=1u         as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmtc   vtg  pref vdd  vdd  sg13_lv_pmos w=2.4u l=2u          as=0.82p ad=0.82p ps=5.48u pd=5.48u
+xmtc   vtg  pref vdd  vdd  sg13_lv_pmos w=2.4u l=1u          as=0.82p ad=0.82p ps=5.48u pd=5.48u
 xmts   vtg  vts  vss  vss  sg13_lv_nmos w=2.64u l=2u         as=0.9p ad=0.9p ps=5.96u pd=5.96u
 xmtf   pref vtgr vts  vss  sg13_lv_nmos w=7.2u l=0.3u  ng=2  as=2.45p ad=2.45p ps=15.1u pd=15.1u
-xmtp   pref pref vdd  vdd  sg13_lv_pmos w=2.4u l=2u          as=0.82p ad=0.82p ps=5.48u pd=5.48u
+xmtp   pref pref vdd  vdd  sg13_lv_pmos w=2.4u l=1u          as=0.82p ad=0.82p ps=5.48u pd=5.48u
 xmtr   vts  tg   vss  vss  sg13_lv_nmos w=0.5u l=15u         as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xctk   vtg  en   cap_cmim w=5.5u l=5.5u
 xmtgof vtg  enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -82,8 +82,8 @@ xmtdof tgd  enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p p
 * its drain at 0.40 to 0.79 V over the corners, and the copy error followed
 * it. xmnd is one 1 um finger of xmrp, because a 0.55 um diode moved their
 * ratio by 15 % between ss_cold and ff_hot.
-xmnrf  nref pref vdd  vdd  sg13_lv_pmos w=2.4u l=2u          as=0.82p ad=0.82p ps=5.48u pd=5.48u
-xmnd   nref nref vss  vss  sg13_lv_nmos w=1u   l=4u          as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnrf  nref pref vdd  vdd  sg13_lv_pmos w=2.4u l=1u          as=0.82p ad=0.82p ps=5.48u pd=5.48u
+xmnd   nref nref vss  vss  sg13_lv_nmos w=1u   l=2u          as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmndof nref enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ------------------------------------------------------------------------------
@@ -139,12 +139,12 @@ xmspr  gpr  vshpr vss vss  sg13_lv_nmos w=4u   l=2u          as=1.36p ad=1.36p p
 
 * nmos replica copy against 10.7 uA from above, 4.45 times xmtp
 xmnr   rn   gnr  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmrn   rn   pref vdd  vdd  sg13_lv_pmos w=10.7u l=2u   ng=2  as=3.64p ad=3.64p ps=22.1u pd=22.1u
+xmrn   rn   pref vdd  vdd  sg13_lv_pmos w=10.7u l=1u   ng=2  as=3.64p ad=3.64p ps=22.1u pd=22.1u
 xrrn   rn   vr   vss  rppd w=0.5u l=38u
 
 * pmos replica copy against 10 uA to below, four fingers of xmnd
 xmpr   rp   gpr  vdd  vdd  sg13_lv_pmos w=2u   l=0.13u       as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmrp   rp   nref vss  vss  sg13_lv_nmos w=4u   l=4u    ng=4  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmrp   rp   nref vss  vss  sg13_lv_nmos w=4u   l=2u    ng=4  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrrp   rp   vr   vss  rppd w=0.5u l=38u
 
 * ------------------------------------------------------------------------------

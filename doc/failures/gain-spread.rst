@@ -17,6 +17,13 @@ vg2, had been simulated before. It brought the supply figure to 0.55 dB
 and the pre-VGA pole fell to 447.9 MHz at ss_hot against its 450 MHz
 budget, so it did not land.
 
+Candidate 5 of section 3 met both rows with every corner guard held, but
+under the 20 fixed-seed mismatch samples at tt (gainlaw bench) it missed
+gain_range_margin, which the landed circuit met. Its worst gain range was
+26.66 dB against 27 dB (28.28 dB before), and the sigma of the gain at
+VCTRL 0.5 V (gain_mid_match, at most 0.8 dB, not met before either) rose
+from 1.12 to 1.58 dB.
+
 2. Cause
 --------
 
@@ -76,6 +83,73 @@ with the PMOS copy at 43.1 uA and the NMOS one at 41.4 uA, the share was
 0.092, and the gain 0.7 dB lower. Both references must therefore come from
 one line in ratios that hold at every corner.
 
+The mismatch rows did not move because of the copy reference. The gain's
+shift for a one-sigma threshold offset of each device of one half (a
+source in series with its gate) was simulated at tt at VCTRL 0 and 0.5 V.
+The largest shifts of candidate 5, and those of the copy reference, are
+given in the next table.
+
+=========== ============================ ========= ========== ==========
+Device      Job                          Sigma     VCTRL 0    0.5 V
+                                         (mV)      (dB)       (dB)
+=========== ============================ ========= ========== ==========
+xmpb        pmos copy to nb              2.16      -0.47      -0.16
+xmpa        pmos copy to na              2.16      +0.37      +0.07
+xmna        nmos copy to na              7.65      -0.37      -0.10
+xmnb        nmos copy to nb              7.65      +0.30      +0.01
+xmpr        pmos replica copy            4.32      +0.17      +0.19
+xmsp, xmspr gp battery sinks             1.38      +0.15,     +0.18,
+                                                   -0.15      -0.17
+xmpu, xmpur gp battery sources           1.27      +0.15,     +0.17,
+                                                   -0.14      -0.16
+xmnr        nmos replica copy            15.3      +0.07      +0.14
+xmnd        nmos reference diode         2.76      -0.08      -0.09
+xmnrf       feed of xmnd                 1.42      -0.04      -0.05
+xmtp        pref diode                   1.42      +0.04      +0.04
+xmrp        pmos replica reference       1.38      +0.04      +0.05
+others      xmtc, xmts, xmtr, xmrn, tg   up to 4.0 below 0.03  below 0.03
+            chain
+=========== ============================ ========= ========== ==========
+
+Summed over both halves, the pre-VGA gives a sigma of 1.22 dB at VCTRL 0
+and 0.72 dB at 0.5 V in candidate 5, and 1.22 and 0.70 dB in the landed
+circuit. The copy reference gives 0.18 dB of it at 0.5 V, against 0.13 dB
+for the mirrors from ib that it replaced. At VCTRL 0 the a and b copies
+dominate with opposite signs, because R1 and R2 are nearly equal there and
+the output follows R1 times the b copy less R2 times the a copy.
+
+The figures of the rows moved because the draws moved. The deviations are
+drawn in netlist order (document "Gain range under mismatch", section 2),
+and the devices that candidate 5 added to each half shift every later
+draw, those of the attenuators and of the N half included. The gainlaw deck of
+each sample was run with ngspice on the seeds that signoff gives samples 1
+to 50, with the results in the next table. In the third run, candidate 5's
+added devices are present in the landed circuit but tied to vss. In the
+fourth, the kit's wrappers multiply every pre-VGA deviation by zero after
+the draw (by one, they give candidate 5's sample 13 to all printed digits).
+
+======================================== ======== =========== ======== ==========
+Run                                      Samples  Worst range Below    Sigma at
+                                                  (dB)        27 dB    0.5 V (dB)
+======================================== ======== =========== ======== ==========
+landed circuit                           1 to 20  28.28       0        1.12
+candidate 5                              1 to 20  26.66       1        1.58
+landed circuit, added devices tied off   1 to 20  26.78       1        1.58
+candidate 5, pre-VGA deviations zero     1 to 20  27.87       0        1.17
+landed circuit                           1 to 50  25.90       2        1.60
+candidate 5                              1 to 50  26.48       4        1.70
+======================================== ======== =========== ======== ==========
+
+With the added devices tied off, the landed circuit follows candidate 5 to
+within 0.63 dB in range and 0.36 dB in the gain at 0.5 V in every sample,
+while the landed circuit on its own draws differs from candidate 5 by up to
+2.2 dB at 0.5 V. The 28.28 dB and 1.12 dB of the landed circuit came from
+the draws of samples 1 to 20, and its worst sample over 50 seeds is
+25.90 dB (sample 36). Even with no pre-VGA mismatch, candidate 5's draws
+give a sigma of 1.17 dB, so no change of the pre-VGA alone can bring the
+gain sigma to 1.12 dB on them. The rest of the spread is set mainly by the
+mapper (document "Gain range under mismatch", sections 1 and 4).
+
 3. Attempts
 -----------
 
@@ -103,6 +177,9 @@ Change                                               Supply (dB) Nominal (dB)
    off ib in 105 um of rppd; diode 0.55 um wide
 5. diode one 1 um finger of xmrp, which has four;    0.12        0.63 (ss_cold)
    xmrn 10.7 um
+6. same ratios at twice the length and density:     0.12        0.56 (ss_cold)
+   xmtp, xmtc, xmnrf and xmrn 2 um long, xmnd and
+   xmrp 4 um long
 ==================================================== =========== ==============
 
 The gain at VCTRL 0.5 V of each candidate is given in the next table.
@@ -123,6 +200,8 @@ Candidate   tt       ss_cold  ss_hot   ff_cold  ff_hot   1.14 to
                                                          -9.82
 5           -10.42   -10.98   -10.65   -10.49   -10.35   -10.36 to
                                                          -10.48
+6           -10.47   -10.91   -10.70   -10.56   -10.53   -10.41 to
+                                                         -10.54
 =========== ======== ======== ======== ======== ======== ========
 
 Candidate 1 met gain_nominal but not gain_supply. A fixed current in the
@@ -133,19 +212,40 @@ to about 20 %, but xmrp copied a device in weak inversion whose drain moves
 from 0.37 V (ff_hot) to 0.78 V (ss_cold). The gain at ss_cold fell 0.62 dB
 below tt, and at ff_hot it rose 0.37 dB above. Candidate 3 copied pref into
 a diode instead, but the PMOS copies then ran 4 % above the NMOS ones, and
-the gain at tt was 0.7 dB above the nominal. The xcm line also gave the gate 4.1 uA at ss_cold
-and 6.7 uA at ff_hot, because the x sinks run with their drains at x.
+the gain at tt was 0.7 dB above the nominal. The xcm line also gave the
+gate 4.1 uA at ss_cold and 6.7 uA at ff_hot, because the x sinks run with
+their drains at x.
 Candidate 4 took the gate current from ib, but against the PMOS reference
 the 0.55 um diode and the 2.37 um xmrp put the NMOS reference 8 % higher at
 ss_cold and 6 % lower at ff_hot than at tt, so the PMOS to NMOS copy ratio
 moved with the corner.
 
+Candidate 6 kept the ratios of candidate 5 and doubled the length of the
+reference mirrors, which lowers their threshold spread by a factor of 1.4
+and also lowers their gm/ID. It changes no device count, so its samples take the same draws as
+those of candidate 5. The worst nominal error fell to 0.56 dB, but the
+mismatch figures stayed within 0.02 dB of candidate 5, as the table of
+section 2 predicts, and the wake-up at ss_hot rose from 200 to 250 ns
+(150 ns at tt and ff_cold, 200 ns at ss_cold), most likely because the
+loop now charges twice the gate area at pref and nref. The mismatch figures of the landed circuit and of both
+candidates are given in the next table (gainlaw bench, tt, samples 1 to 20).
+
+=========== ================== ============== ==============
+Candidate   Worst range (dB)   Sigma at       Sigma at
+                               0.5 V (dB)     VCTRL 0 (dB)
+=========== ================== ============== ==============
+0           28.28 (sample 20)  1.12           3.41
+5           26.66 (sample 13)  1.58           3.72
+6           26.68 (sample 13)  1.57           3.72
+=========== ================== ============== ==============
+
 4. Fix
 ------
 
-Candidate 5 is the circuit. In each pre-VGA half, xmtf drives vts until
-the triode replica xmtr (0.5 um by 15 um, gate tg) carries the VGS of xmts,
-and xmtc returns the same current to xmts, so the loop biases itself near
+Candidate 5 is the circuit, because candidate 6 slowed the wake-up at
+ss_hot past its limit. In each pre-VGA half, xmtf drives vts until the
+triode replica xmtr (0.5 um by 15 um, gate tg) carries the VGS of xmts, and
+xmtc returns the same current to xmts, so the loop biases itself near
 2.5 uA at tt. tg sits 0.21 V below vdd, from 3.9 uA off ib in xrtg. Both
 replica references are copies of this current: xmrn from pref, and xmrp
 from the diode xmnd, fed from pref, with equal 1 um fingers. The loop is
@@ -187,15 +287,13 @@ drain sits at its VGS and xmrp's at VR. The wake-up stays at 200 ns at
 ss_cold and ss_hot, as before, and the full-gain bandwidth at ss_hot is
 227.4 MHz against 238.0 MHz in the last CI run.
 
-Under the 20 fixed-seed mismatch samples at tt (gainlaw bench) the circuit
-misses a row that the landed one met. The worst gain range is 26.66 dB
-against 27 dB (gain_range_margin, 28.28 dB before), and the sigma of the
-gain at VCTRL 0.5 V is 1.58 dB against 1.12 dB before (gain_mid_match, at
-most 0.8 dB, not met before either). The gain at VCTRL 0 spreads with a
-sigma of 3.72 dB against 3.41 dB. The likely cause is the new reference
-mirrors of each half (xmtp, xmtc, xmnrf and xmnd), which run at 2.5 uA in
-moderate to weak inversion, where a threshold offset moves the current
-several times more than in the 10 uA mirrors from ib that they replace.
-The PMOS to NMOS copy ratio of each half then spreads more, and with it
-the law near VCTRL 0. Mirrors of the same ratios at a higher current
-density and a larger area have not been simulated.
+Under the 20 fixed-seed mismatch samples at tt the circuit misses
+gain_range_margin (26.66 dB against 27 dB) and gives a gain sigma at
+VCTRL 0.5 V of 1.58 dB. Its mismatch is that of the landed circuit, as
+section 2 shows, and on the seeds of samples 21 to 50 the landed circuit
+has two samples below 27 dB. The row is therefore decided by which draw falls on which device,
+and a change that adds a device ahead of the attenuators draws it anew.
+Reordering the netlist so that the landed devices take their old draws
+would pass the row without narrowing the spread, and was not done. The
+spread that remains is set by the mapper and by the a and b copies of
+each half, whose length is held by the pre-VGA pole at ss_hot.
