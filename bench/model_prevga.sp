@@ -24,7 +24,7 @@ vg1    vg1   0     {vg1_low}
 vhigh  sethigh 0   {vg1_high}
 voa    oa    0     {vr} ac 0
 vob    ob    0     {vr}
-xpre   vdd 0 in vr vg1 ib ena oa ob xcm x vshn vshn vshp vshp prevga
+xpre   vdd 0 in vr vg1 ib ena oa ob xcm x vshn vshn vshp vshp vtg vtg prevga
 
 * bias block, pre-VGA sink only
 ibias  vdd   ibias 20u

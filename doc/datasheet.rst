@@ -830,40 +830,50 @@ and under mismatch are given in the next table.
      - ff_hot
    * - gain at VCTRL 0.5 V (dB)
      - nominal -10.35
-     - -10.33
-     - -11.25
-     - -8.47
-     - -12.08
-     - -8.77
+     - -10.42
+     - -10.98
+     - -10.65
+     - -10.49
+     - -10.35
    * - gain_nominal (dB)
      - at most 0.75
-     - 0.02
-     - 0.90
-     - 1.88
-     - 1.73
-     - 1.58
+     - 0.07
+     - 0.63
+     - 0.30
+     - 0.14
+     - 0.00
    * - gain_supply (dB)
      - at most 0.3
-     - 0.89
+     - 0.12
      - 
      - 
      - 
      -
 
-The gain still follows the supply through G0 = gm_pre R2, because the gate
-of R2 is VDD and the pre-VGA copies are biased from IBIAS, and it follows
-temperature and process for the same reason. A constant-gm bias of the
-copies from an xres chain gated like R2 has been simulated (0.55 dB between
-the supply ends at tt) but is not part of this circuit, because it cost the
-pre-VGA pole its budget (447.9 against 450 MHz at ss_hot).
+Both replica references of each pre-VGA half are copies of one current,
+the VGS of an NMOS over a triode replica of R2 whose gate sits 0.21 V below
+VDD, so the copy currents follow VTH and 1/R2. They run about 50 % above
+their tt value at ff_cold and 40 % below it at ss_hot, which offsets the
+copies' gm R2 and the attenuator's share of the gain over supply,
+temperature and process (the note "Gain at VCTRL 0.5 V followed the supply
+and the corner", section 4). The figures are from ``signoff sim`` of the
+gainlaw and vddgain benches with the extracted attenuator, not from a CI
+run. The smallest margin is at ss_cold (0.63 against 0.75 dB).
 
 12.2 Matching
 .............
 
 Under the 20 fixed-seed mismatch samples at tt the gain range has a mean of
-30.70 dB and a standard deviation of 1.70 dB, so the mean less three
-sigma is 25.62 dB, and every sample is monotonic over 0 to VDD. The rows are
-given in the next table.
+30.13 dB and a standard deviation of 2.07 dB, so the mean less three
+sigma is 23.93 dB, and every sample is monotonic over 0 to VDD. The rows are
+given in the next table. The figures are from ``signoff sim`` of the
+gainlaw bench with the extracted attenuator. The worst sample misses
+gain_range_margin. The pre-VGA spreads the gain about as much as before the
+copy reference, when samples 1 to 20 gave 28.28 dB and a gain sigma of
+1.12 dB. The devices added ahead of the attenuators changed which draw
+falls on which device, and on 50 seeds both circuits have samples below
+27 dB (the note "Gain at VCTRL 0.5 V followed the supply and the corner",
+section 2).
 
 .. list-table::
    :header-rows: 1
@@ -874,16 +884,16 @@ given in the next table.
      - Figure at tt, 20 samples
    * - gain_range_mismatch (dB)
      - at least 24
-     - 28.28 worst
+     - 26.66 worst
    * - gain_range_margin (dB)
      - at least 27
-     - 28.28 worst
+     - 26.66 worst (missed)
    * - gain_monotonic_mismatch
      - at least 1
      - 1 in every sample
    * - gain_mid_match (dB)
      - at most 0.8 (sigma)
-     - 1.12
+     - 1.58
    * - mapper_match
      - at most 0.025 (sigma)
      - 0.047 (mean k 0.858)

@@ -8,12 +8,19 @@
 * so that both gates follow x above a few MHz. Each battery current is set by
 * a servo that holds a quarter-size replica copy, driven through a full-size
 * replica of the follower and batteries, at its reference current with its
-* drain at VR, so the copy currents follow IBIAS and not
-* VDD - VTHn - VTHp. The gp battery also has a fixed source, because the drop
-* changes sign across the corners (+0.27 V at ss_cold, -0.17 V at ff_hot).
+* drain at VR. The gp battery also has a fixed source, because the drop
+* changes sign across the corners (+0.29 V at ss_cold, -0.21 V at ff_hot).
 *
-* The level above ties vshnr to vshn and vshpr to vshp, which closes the two
-* servo loops, and brings x out to the common-mode loop in the bias block.
+* Both replica references are copies of one current, the VGS of xmts over
+* xmtr, a triode replica of R2 with its gate near vdd, so they follow VTH
+* and 1/R2. At a fixed reference the copies' gm R2 rose with temperature
+* and fell with VDD and at ff, while the attenuator's share of the gain rose
+* with temperature and at ff. The reference runs about 50 % high at ff_cold
+* and 40 % low at ss_hot, which holds the gain at VCTRL 0.5 V against both.
+*
+* The level above ties vshnr to vshn, vshpr to vshp and vtgr to vtg, which
+* closes the three loops, and brings x out to the common-mode loop in the
+* bias block.
 *
 * The battery currents and their noise flow into the copy gates, where the
 * battery resistor and its bypass set the impedance at 10 MHz. The sinks are
@@ -21,25 +28,62 @@
 *
 * node levels, whole circuit at VCTRL 1.0 V, signal off
 *                   ss_cold      ss_hot
-*   in              0.84         0.79
-*   vcg             0.29         0.30
-*   x, vr           0.26         0.26
-*   s               0.82         0.77
-*   gn              0.73         0.68
-*   gp              0.55         0.61
-*   oa, ob          0.25, 0.24   0.25, 0.25
-*   copy currents   37, 40 uA    37, 40 uA
+*   in              0.84         0.78
+*   vcg             0.29         0.29
+*   x, vr           0.28         0.28
+*   s               0.83         0.78
+*   gn              0.74         0.64
+*   gp              0.55         0.65
+*   oa, ob          0.26, 0.26   0.27, 0.26
+*   vts             0.38         0.29
+*   vtg             0.79         0.58
+*   pref            0.58         0.67
+*   nref            0.47         0.38
+*   tg              0.92         0.92
+*   copy currents   41, 46 uA    23, 25 uA
 
-.subckt prevga vdd vss in vr vg1 ib en oa ob xcm x vshn vshnr vshp vshpr
+.subckt prevga vdd vss in vr vg1 ib en oa ob xcm x vshn vshnr vshp vshpr vtg vtgr
 
 * ------------------------------------------------------------------------------
 * bias from ib, 10 uA
 xmib   ib   ib   vdd  vdd  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmpoff ib   en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* nmos reference, 10 uA
-xmnrf  nref ib   vdd  vdd  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmnd   nref nref vss  vss  sg13_lv_nmos w=2u   l=2u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* ------------------------------------------------------------------------------
+* copy reference, 2.5 uA a branch
+* xmtf drives vts until xmtr, as long as 60 xres devices in series, carries
+* the VGS of xmts, and xmtc returns the same current to xmts, so the loop
+* biases itself. tg sits 0.21 V below vdd, which lowers the replica's
+* overdrive toward that of R2 and, with the self-bias, raises the current's
+* rise over the supply from 13 to 20 %. tg is left high while en is low,
+* because its edge kicked vts up and stalled the loop for 60 ns in a cell
+* deck. xmtb only starts the loop, and xctk returns the loop's pole to en,
+* which lifts vtg at the EN edge.
+xmtb   vtg  ib   vdd  vdd  sg13_lv_pmos w=0.15u l=1u         as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmtc   vtg  pref vdd  vdd  sg13_lv_pmos w=2.4u l=1u          as=0.82p ad=0.82p ps=5.48u pd=5.48u
+xmts   vtg  vts  vss  vss  sg13_lv_nmos w=2.64u l=2u         as=0.9p ad=0.9p ps=5.96u pd=5.96u
+xmtf   pref vtgr vts  vss  sg13_lv_nmos w=7.2u l=0.3u  ng=2  as=2.45p ad=2.45p ps=15.1u pd=15.1u
+xmtp   pref pref vdd  vdd  sg13_lv_pmos w=2.4u l=1u          as=0.82p ad=0.82p ps=5.48u pd=5.48u
+xmtr   vts  tg   vss  vss  sg13_lv_nmos w=0.5u l=15u         as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xctk   vtg  en   cap_cmim w=5.5u l=5.5u
+xmtgof vtg  enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmtsof vts  enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmtpof pref en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* gate of the replica, 3.9 uA from ib in 55 kOhm
+xrtg   vdd  tg   vss  rppd w=0.5u l=105u
+xmtg   tg   tgd  vss  vss  sg13_lv_nmos w=1u   l=2u          as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmtgb  tgd  ib   vdd  vdd  sg13_lv_pmos w=0.6u l=0.5u        as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xmtgd  tgd  tgd  vss  vss  sg13_lv_nmos w=0.5u l=2u          as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmtdof tgd  enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* nmos reference, 2.5 uA, a copy of xmtp
+* xmrp does not copy xmts itself, because xmts runs in weak inversion with
+* its drain at 0.40 to 0.79 V over the corners, and the copy error followed
+* it. xmnd is one 1 um finger of xmrp, because a 0.55 um diode moved their
+* ratio by 15 % between ss_cold and ff_hot.
+xmnrf  nref pref vdd  vdd  sg13_lv_pmos w=2.4u l=1u          as=0.82p ad=0.82p ps=5.48u pd=5.48u
+xmnd   nref nref vss  vss  sg13_lv_nmos w=1u   l=2u          as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmndof nref enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ------------------------------------------------------------------------------
@@ -93,14 +137,14 @@ xrpr   sr   gpr  vss  rppd w=0.5u l=38u
 xmpur  gpr  ib   vdd  vdd  sg13_lv_pmos w=6u   l=0.5u        as=2.04p ad=2.04p ps=12.7u pd=12.7u
 xmspr  gpr  vshpr vss vss  sg13_lv_nmos w=4u   l=2u          as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* nmos replica copy against 10 uA from above
+* nmos replica copy against 10.7 uA from above, 4.45 times xmtp
 xmnr   rn   gnr  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmrn   rn   ib   vdd  vdd  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmrn   rn   pref vdd  vdd  sg13_lv_pmos w=10.7u l=1u   ng=2  as=3.64p ad=3.64p ps=22.1u pd=22.1u
 xrrn   rn   vr   vss  rppd w=0.5u l=38u
 
-* pmos replica copy against 10 uA to below
+* pmos replica copy against 10 uA to below, four fingers of xmnd
 xmpr   rp   gpr  vdd  vdd  sg13_lv_pmos w=2u   l=0.13u       as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmrp   rp   nref vss  vss  sg13_lv_nmos w=2u   l=2u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmrp   rp   nref vss  vss  sg13_lv_nmos w=4u   l=2u    ng=4  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrrp   rp   vr   vss  rppd w=0.5u l=38u
 
 * ------------------------------------------------------------------------------
