@@ -113,7 +113,8 @@ xmsan  san  vr   stn  stn  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p p
 xmsbn  vshn rn   stn  stn  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmsln  san  san  vss  vss  sg13_lv_nmos w=0.5u l=1u          as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmson  vshn san  vss  vss  sg13_lv_nmos w=0.5u l=1u          as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xccn   vshn vss  cap_cmim w=12.3u l=12.3u
+xccn   vshn vss  cap_cmim w=9.6u  l=9.6u
+xckn   vshn enk  cap_cmim w=7.7u  l=7.7u
 xmoffn vshn enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 xmstp  stp  ib   vdd  vdd  sg13_lv_pmos w=2u   l=0.5u        as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -121,12 +122,25 @@ xmsap  sap  vr   stp  stp  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p p
 xmsbp  vshp rp   stp  stp  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmslp  sap  sap  vss  vss  sg13_lv_nmos w=0.5u l=1u          as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmsop  vshp sap  vss  vss  sg13_lv_nmos w=0.5u l=1u          as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xccp   vshp vss  cap_cmim w=24.5u l=24.5u
+xccp   vshp vss  cap_cmim w=21.4u l=21.4u
+xckp   vshp enk  cap_cmim w=12u   l=12u
 xmoffp vshp enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* local enable inverter
-xmei_p enb  en   vdd  vdd  sg13_lv_pmos w=1u   l=0.13u       as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmei_n enb  en   vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* local enable inverters
+xmei_p enb  en   vdd  vdd  sg13_lv_pmos w=2u   l=0.13u       as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmei_n enb  en   vss  vss  sg13_lv_nmos w=1u   l=0.13u       as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmek_p enk  enb  vdd  vdd  sg13_lv_pmos w=4u   l=0.13u       as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmek_n enk  enb  vss  vss  sg13_lv_nmos w=2u   l=0.13u       as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* enable kicks
+* enb pulls the ib line most of the way down at the EN edge, which the 10 uA
+* sink alone takes about 20 ns to do, so the follower, the input stage and the
+* servo tails start at once. enk rises after enb has released the servo
+* outputs, and the parts of xccn and xccp returned to it lift vshn and vshp
+* to about 0.30 and 0.19 of VDD. That is just under their lowest levels
+* (ff_hot), because any excess on vshp drives the P copies far past their
+* current.
+xckib  ib   enb  cap_cmim w=11.5u l=11.5u
 
 * wire loads
 cw_x   x    vss  5f
