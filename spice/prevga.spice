@@ -49,6 +49,16 @@ xmcg   x    vcg  in   in   sg13_lv_pmos w=9u   l=0.13u ng=2  as=3.06p ad=3.06p p
 xmxs   x    xcm  vss  vss  sg13_lv_nmos w=4u   l=1u          as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xr1    x    vr   vg1  vss  xres
 
+* x clamp while R1 is off
+* Until vg1 passes vr + VTH, R1 is open and the common-mode loop sees two
+* integrators at x and xcm, which ring near 120 MHz. xmqc ties x to vr with
+* about 7 kOhm until the sense device, a copy of the R1 devices, takes more
+* than the 1.25 uA of xmqu. At the floor of k the sense overdrive is still
+* 70 mV or more, so the clamp is off at every operating point.
+xmqu   qc   ib   vdd  vdd  sg13_lv_pmos w=0.5u l=0.5u        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmqs   qc   vg1  vr   vss  sg13_lv_nmos w=2u   l=0.5u        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmqc   x    qc   vr   vss  sg13_lv_nmos w=0.3u l=0.3u        as=0.1p  ad=0.1p  ps=1.28u pd=1.28u
+
 * gate of the input stage, 10 uA into 27 kOhm
 xmvr   vcg  ib   vdd  vdd  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrcg   vcg  vcgs vss  rppd w=0.5u l=50u
