@@ -114,10 +114,13 @@ xmrp   rp   nref vss  vss  sg13_lv_nmos w=2u   l=2u          as=0.68p ad=0.68p p
 xrrp   rp   vr   vss  rppd w=0.5u l=38u
 
 * ------------------------------------------------------------------------------
-* servo amplifiers, 5 uA each
+* servo amplifiers, 5 uA (N) and 12 uA (P)
 * The mirror loads run at the current density of the sinks, so the servo
 * outputs sit near the mirror diode voltage. They are short to keep the mirror
 * pole above the loop crossover, and xccn and xccp scale with the sink gm.
+* The P servo slews vshp up over 0.3 V at the slow corners after its kick,
+* so it has 12 uA and a pair at gm/ID 7, which keeps the crossover and the
+* noise of the 5 uA pair at gm/ID 17.
 xmstn  stn  ib   vdd  vdd  sg13_lv_pmos w=2u   l=0.5u        as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmsan  san  vr   stn  stn  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmsbn  vshn rn   stn  stn  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -127,11 +130,11 @@ xccn   vshn vss  cap_cmim w=9.6u  l=9.6u
 xckn   vshn enk  cap_cmim w=7.7u  l=7.7u
 xmoffn vshn enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-xmstp  stp  ib   vdd  vdd  sg13_lv_pmos w=2u   l=0.5u        as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmsap  sap  vr   stp  stp  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmsbp  vshp rp   stp  stp  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmslp  sap  sap  vss  vss  sg13_lv_nmos w=0.5u l=1u          as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmsop  vshp sap  vss  vss  sg13_lv_nmos w=0.5u l=1u          as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmstp  stp  ib   vdd  vdd  sg13_lv_pmos w=4.8u l=0.5u        as=1.63p ad=1.63p ps=10.3u pd=10.3u
+xmsap  sap  vr   stp  stp  sg13_lv_pmos w=2u   l=1u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsbp  vshp rp   stp  stp  sg13_lv_pmos w=2u   l=1u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmslp  sap  sap  vss  vss  sg13_lv_nmos w=1.2u l=1u          as=0.41p ad=0.41p ps=3.08u pd=3.08u
+xmsop  vshp sap  vss  vss  sg13_lv_nmos w=1.2u l=1u          as=0.41p ad=0.41p ps=3.08u pd=3.08u
 xccp   vshp vss  cap_cmim w=21.4u l=21.4u
 xckp   vshp enk  cap_cmim w=12u   l=12u
 xmoffp vshp enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
