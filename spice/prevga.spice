@@ -126,8 +126,8 @@ xmsan  san  vr   stn  stn  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p p
 xmsbn  vshn rn   stn  stn  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmsln  san  san  vss  vss  sg13_lv_nmos w=0.5u l=1u          as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmson  vshn san  vss  vss  sg13_lv_nmos w=0.5u l=1u          as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xccn   vshn vss  cap_cmim w=9.6u  l=9.6u
-xckn   vshn enk  cap_cmim w=7.7u  l=7.7u
+xccn   vshn vss  cap_cmim w=9.85u l=9.85u
+xckn   vshn enk  cap_cmim w=7.4u  l=7.4u
 xmoffn vshn enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 xmstp  stp  ib   vdd  vdd  sg13_lv_pmos w=4.8u l=0.5u        as=1.63p ad=1.63p ps=10.3u pd=10.3u
@@ -135,8 +135,8 @@ xmsap  sap  vr   stp  stp  sg13_lv_pmos w=2u   l=1u          as=0.68p ad=0.68p p
 xmsbp  vshp rp   stp  stp  sg13_lv_pmos w=2u   l=1u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmslp  sap  sap  vss  vss  sg13_lv_nmos w=1.2u l=1u          as=0.41p ad=0.41p ps=3.08u pd=3.08u
 xmsop  vshp sap  vss  vss  sg13_lv_nmos w=1.2u l=1u          as=0.41p ad=0.41p ps=3.08u pd=3.08u
-xccp   vshp vss  cap_cmim w=15u   l=15u
-xckp   vshp enk  cap_cmim w=8.7u  l=8.7u
+xccp   vshp vss  cap_cmim w=15.4u l=15.4u
+xckp   vshp enk  cap_cmim w=8u    l=8u
 xmoffp vshp enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * local enable inverters
@@ -150,7 +150,7 @@ xmek_n enk  enb  vss  vss  sg13_lv_nmos w=2u   l=0.13u       as=0.68p ad=0.68p p
 * sink alone takes about 20 ns to do, so the follower, the input stage and the
 * servo tails start at once. enk rises after enb has released the servo
 * outputs, and the parts of xccn and xccp returned to it lift vshn and vshp
-* to about 0.30 and 0.19 of VDD. That is just under their lowest levels
+* to about 0.29 and 0.19 of VDD. That is just under their lowest levels
 * (ff_hot), because any excess on vshp drives the P copies far past their
 * current.
 xckib  ib   enb  cap_cmim w=11.5u l=11.5u
