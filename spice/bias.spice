@@ -132,6 +132,17 @@ xmfs6   vr     nbias  vss    vss   sg13_lv_nmos w=2.6u l=1u as=0.884p ad=0.884p 
 xmvoff  vr     enb    vss    vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 cw_vr   vr     vss    30f
 
+* wake sink on vr, about 120 uA at the EN edge, gone within 35 to 70 ns
+* Until the pre-VGA batteries have settled, the copies can push up to 100 uA
+* into vr (ff_hot), which the 60 uA of sinks cannot take. xcwk lifts wk with
+* ena and xrwk discharges it (tau 50 ns), so xmws sinks a current that the
+* follower's PMOS supplies and that fades without a step. xmwr clears wk while
+* EN is low, so a short disable gives the full sink again.
+xcwk    wk     ena    cap_cmim w=14u l=14u
+xrwk    wk     vss    vss    rppd w=0.5u l=315u
+xmwr    wk     enb    vss    vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmws    vr     wk     vss    vss   sg13_lv_nmos w=3.5u l=1u as=1.19p ad=1.19p ps=7.68u pd=7.68u
+
 * ------------------------------------------------------------------------------
 * x common-mode loop, 10 uA, pair gates add 7 fF to each x
 xmct    ctail  pbias  vdd    vdd   sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
