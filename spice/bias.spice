@@ -106,7 +106,7 @@ xmeoff  eout   enb    vss    vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p
 * second stage, 10 uA, Miller cap with rppd zero
 xmes    vgate  eout   vss    vss   sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmel    vgate  pbias  vdd    vdd   sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcmil   vgate  ezero  cap_cmim w=13u l=13u
+xcmil   vgate  ezero  cap_cmim w=10u l=10u
 xrzero  ezero  eout   vss    rppd w=0.5u l=28u
 xmgoff  vgate  enb    vss    vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
