@@ -93,6 +93,16 @@ xmcg   x    vcg  in   in   sg13_lv_pmos w=9u   l=0.13u ng=2  as=3.06p ad=3.06p p
 xmxs   x    xcm  vss  vss  sg13_lv_nmos w=4u   l=1u          as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xr1    x    vr   vg1  vss  xres
 
+* x clamp while R1 is off
+* Until vg1 passes vr + VTH, R1 is open and the common-mode loop sees two
+* integrators at x and xcm, which ring near 120 MHz. xmqc ties x to vr with
+* about 7 kOhm until the sense device, a copy of the R1 devices, takes more
+* than the 1.25 uA of xmqu. At the floor of k the sense overdrive is still
+* 70 mV or more, so the clamp is off at every operating point.
+xmqu   qc   ib   vdd  vdd  sg13_lv_pmos w=0.5u l=0.5u        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmqs   qc   vg1  vr   vss  sg13_lv_nmos w=2u   l=0.5u        as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmqc   x    qc   vr   vss  sg13_lv_nmos w=0.3u l=0.3u        as=0.1p  ad=0.1p  ps=1.28u pd=1.28u
+
 * gate of the input stage, 10 uA into 27 kOhm
 xmvr   vcg  ib   vdd  vdd  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrcg   vcg  vcgs vss  rppd w=0.5u l=50u
@@ -148,29 +158,46 @@ xmrp   rp   nref vss  vss  sg13_lv_nmos w=4u   l=2u    ng=4  as=1.36p ad=1.36p p
 xrrp   rp   vr   vss  rppd w=0.5u l=38u
 
 * ------------------------------------------------------------------------------
-* servo amplifiers, 5 uA each
+* servo amplifiers, 5 uA (N) and 12 uA (P)
 * The mirror loads run at the current density of the sinks, so the servo
 * outputs sit near the mirror diode voltage. They are short to keep the mirror
 * pole above the loop crossover, and xccn and xccp scale with the sink gm.
+* The P servo slews vshp up over 0.3 V at the slow corners after its kick,
+* so it has 12 uA and a pair at gm/ID 7, which keeps the crossover and the
+* noise of the 5 uA pair at gm/ID 17.
 xmstn  stn  ib   vdd  vdd  sg13_lv_pmos w=2u   l=0.5u        as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmsan  san  vr   stn  stn  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmsbn  vshn rn   stn  stn  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmsln  san  san  vss  vss  sg13_lv_nmos w=0.5u l=1u          as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmson  vshn san  vss  vss  sg13_lv_nmos w=0.5u l=1u          as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xccn   vshn vss  cap_cmim w=12.3u l=12.3u
+xccn   vshn vss  cap_cmim w=9.85u l=9.85u
+xckn   vshn enk  cap_cmim w=7.4u  l=7.4u
 xmoffn vshn enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-xmstp  stp  ib   vdd  vdd  sg13_lv_pmos w=2u   l=0.5u        as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmsap  sap  vr   stp  stp  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmsbp  vshp rp   stp  stp  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmslp  sap  sap  vss  vss  sg13_lv_nmos w=0.5u l=1u          as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmsop  vshp sap  vss  vss  sg13_lv_nmos w=0.5u l=1u          as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xccp   vshp vss  cap_cmim w=24.5u l=24.5u
+xmstp  stp  ib   vdd  vdd  sg13_lv_pmos w=4.8u l=0.5u        as=1.63p ad=1.63p ps=10.3u pd=10.3u
+xmsap  sap  vr   stp  stp  sg13_lv_pmos w=2u   l=1u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsbp  vshp rp   stp  stp  sg13_lv_pmos w=2u   l=1u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmslp  sap  sap  vss  vss  sg13_lv_nmos w=1.2u l=1u          as=0.41p ad=0.41p ps=3.08u pd=3.08u
+xmsop  vshp sap  vss  vss  sg13_lv_nmos w=1.2u l=1u          as=0.41p ad=0.41p ps=3.08u pd=3.08u
+xccp   vshp vss  cap_cmim w=15.4u l=15.4u
+xckp   vshp enk  cap_cmim w=8u    l=8u
 xmoffp vshp enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* local enable inverter
-xmei_p enb  en   vdd  vdd  sg13_lv_pmos w=1u   l=0.13u       as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmei_n enb  en   vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* local enable inverters
+xmei_p enb  en   vdd  vdd  sg13_lv_pmos w=2u   l=0.13u       as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmei_n enb  en   vss  vss  sg13_lv_nmos w=1u   l=0.13u       as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmek_p enk  enb  vdd  vdd  sg13_lv_pmos w=4u   l=0.13u       as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmek_n enk  enb  vss  vss  sg13_lv_nmos w=2u   l=0.13u       as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* enable kicks
+* enb pulls the ib line most of the way down at the EN edge, which the 10 uA
+* sink alone takes about 20 ns to do, so the follower, the input stage and the
+* servo tails start at once. enk rises after enb has released the servo
+* outputs, and the parts of xccn and xccp returned to it lift vshn and vshp
+* to about 0.29 and 0.19 of VDD. That is just under their lowest levels
+* (ff_hot), because any excess on vshp drives the P copies far past their
+* current.
+xckib  ib   enb  cap_cmim w=11.5u l=11.5u
 
 * wire loads
 cw_x   x    vss  5f
