@@ -34,7 +34,11 @@ A two-stage amplifier compares vref with vrs and drives a flipped voltage
 follower, whose local loop holds the output impedance low. The level above
 ties vrs to vr, and the port is kept separate so that a testbench can open the
 loop. The follower carries 15 uA in its NMOS and 45 uA in its PMOS, and its
-60 uA of sinks leave 45 uA for current flowing into vr.
+60 uA of sinks leave 45 uA for current flowing into vr. At the EN edge a wake
+sink adds about 120 uA on vr, which fades within 35 to 70 ns, because the
+pre-VGA copies can push up to 100 uA into vr before their gate batteries have
+settled (ff_hot). The sink's gate is lifted by ena through a capacitor and
+discharged by an rppd resistor (50 ns), and it is cleared while EN is low.
 
 The common-mode loop senses the mean of xp and xn with a PMOS pair whose one
 side holds two devices with gates on xp and xn and whose other side holds two
@@ -163,19 +167,24 @@ subcircuit. The table gives the margins and crossovers.
 ========= ================= ================= ==================
 Corner    VR loop           bandgap loop      follower loop
 ========= ================= ================= ==================
-tt        92 deg, 32 MHz    66 deg, 29 MHz    77 deg, 0.52 GHz
-ss_cold   99 deg, 31 MHz    64 deg, 30 MHz    68 deg, 0.46 GHz
-ss_hot    90 deg, 24 MHz    67 deg, 25 MHz    82 deg, 0.49 GHz
-ff_cold   94 deg, 43 MHz    66 deg, 33 MHz    69 deg, 0.56 GHz
-ff_hot    84 deg, 33 MHz    68 deg, 27 MHz    79 deg, 0.57 GHz
+tt        83 deg, 51 MHz    66 deg, 29 MHz    77 deg, 0.52 GHz
+ss_cold   91 deg, 50 MHz    64 deg, 30 MHz    68 deg, 0.46 GHz
+ss_hot    82 deg, 39 MHz    67 deg, 25 MHz    82 deg, 0.49 GHz
+ff_cold   84 deg, 67 MHz    66 deg, 33 MHz    69 deg, 0.56 GHz
+ff_hot    75 deg, 52 MHz    68 deg, 27 MHz    79 deg, 0.57 GHz
 ========= ================= ================= ==================
 
-The follower NMOS carries 15 uA, so that its PMOS keeps 45 uA, and the VR
-amplifier's Miller capacitor is 13 um square. With 20 uA in the NMOS the
-follower's margin was 60 to 75 deg, and a larger split capacitor cost the VR
-loop 6 deg in the whole circuit (``doc/failures/follower-margin.rst``). The
-follower margin falls as capacitance is added on vr, so a load above about
-150 fF more than the testbench's needs a new compensation.
+The follower NMOS carries 15 uA, so that its PMOS keeps 45 uA. With 20 uA in
+the NMOS the follower's margin was 60 to 75 deg, and a larger split capacitor
+cost the VR loop 6 deg in the whole circuit (note "VR follower margin at
+60 uA of sinks"). The follower margin falls as capacitance is added on vr, so
+a load above about 150 fF more than the testbench's needs a new compensation.
+The VR amplifier's Miller capacitor is 10 um square, which raises the VR loop
+crossover by about 1.6 times over the 13 um square of the follower work. In
+the whole circuit vr must stay within 2 mV while the pre-VGA copies settle,
+and the slower loop let it drift by 1.2 mV from 40 to 100 ns after EN
+(note "VR and the pre-VGA servos settle late after EN"). The follower loop is
+not changed by it.
 
 The whole-circuit loop testbench (all blocks) gives the margins in the next
 table, each pair at VCTRL 0 and VDD.
@@ -183,12 +192,12 @@ table, each pair at VCTRL 0 and VDD.
 ========= ================= ================= ==================
 Corner    VR loop           common-mode loop  least of all loops
 ========= ================= ================= ==================
-ss_cold   87.0, 88.0 deg    88.1, 68.4 deg    65.1 deg, servo shp
-ff_hot    69.3, 71.3 deg    88.6, 68.6 deg    57.7 deg, mapper
+ss_cold   74.3, 76.4 deg    88.1, 68.5 deg    51.3 deg, servo shp
+ff_hot    52.9, 56.7 deg    88.6, 69.1 deg    52.9 deg, VR loop
 ========= ================= ================= ==================
 
-The landed circuit gives 85.5 and 86.6 deg for the VR loop at ss_cold and
-69.3 and 71.1 deg at ff_hot.
+With the 13 um square Miller capacitor the VR loop had 87.0 and 88.0 deg at
+ss_cold and 69.3 and 71.3 deg at ff_hot.
 
 7. Enable and wake-up
 ---------------------
@@ -201,26 +210,31 @@ value. The table gives the worse of the two edges.
 ========= ========= ========= =========
 Corner    VR        sinks     xcm
 ========= ========= ========= =========
-tt        24.1 ns   12.5 ns   30.3 ns
-ss_cold   32.9 ns   12.8 ns   24.6 ns
-ss_hot    28.0 ns   17.1 ns   37.0 ns
-ff_cold   22.8 ns   9.0 ns    23.9 ns
-ff_hot    23.9 ns   14.1 ns   36.6 ns
+tt        22.2 ns   12.5 ns   29.8 ns
+ss_cold   22.3 ns   10.3 ns   22.4 ns
+ss_hot    31.1 ns   17.4 ns   35.8 ns
+ff_cold   19.2 ns   8.5 ns    23.5 ns
+ff_hot    22.5 ns   14.4 ns   36.2 ns
 ========= ========= ========= =========
 
 Every node is within the 40 ns budget at every corner in the block
-testbench. In the whole circuit vr and xcm settle later, because the pre-VGA
-drives current into vr through its replica nodes before the follower is up,
-which lifts vr to 0.55 V for a few ns, and x settles with the pre-VGA servos.
-The next table gives the whole circuit with no tone (supply testbench with an
-EN edge), against the landed circuit in brackets.
+testbench. In the whole circuit the pre-VGA and the attenuators load vr with
+up to 450 uA while their copies settle, and the pre-VGA x nodes settle with
+the x common-mode loop. The next table gives the whole circuit with no tone
+(wakenodes testbench, VCTRL 0), with xcm read to 1.5 mV, against the circuit
+before the wake sink, the 10 um square Miller capacitor and the pre-VGA
+changes of the note "VR and the pre-VGA servos settle late after EN" in
+brackets.
 
-========= ============== ============== ============== ==============
-Corner    VR, 2 mV       VR, 5 mV       sinks, 1%      xcm, 1%
-========= ============== ============== ============== ==============
-tt        79.7 (90.8) ns 56.5 (64.4) ns 33.1 (52.9) ns 62.8 (77.3) ns
-ss_hot    49.7 (62.0) ns 41.9 (54.6) ns 29.6 (53.1) ns 45.1 (58.6) ns
-========= ============== ============== ============== ==============
+========= ============== ==============
+Corner    VR, 2 mV       xcm, 1.5 mV
+========= ============== ==============
+tt        29.6 (72.0) ns 28.8 (75.5) ns
+ss_cold   23.1 (81.3) ns 22.6 (116.7) ns
+ss_hot    33.6 (50.4) ns 36.1 (67.7) ns
+ff_cold   26.5 (70.2) ns 23.4 (85.4) ns
+ff_hot    27.6 (56.2) ns 35.5 (54.7) ns
+========= ============== ==============
 
 The failures met on the way are recorded in ``doc/failures/bandgap-wake.rst``.
 

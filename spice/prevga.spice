@@ -162,9 +162,11 @@ xrrp   rp   vr   vss  rppd w=0.5u l=38u
 * The mirror loads run at the current density of the sinks, so the servo
 * outputs sit near the mirror diode voltage. They are short to keep the mirror
 * pole above the loop crossover, and xccn and xccp scale with the sink gm.
-* The P servo slews vshp up over 0.3 V at the slow corners after its kick,
-* so it has 12 uA and a pair at gm/ID 7, which keeps the crossover and the
-* noise of the 5 uA pair at gm/ID 17.
+* The P servo must lift vshp by 0.3 V after its kick at the slow corners, at
+* a rate of gm times the 0.16 V error of a starved replica over the
+* capacitance on vshp. It has 12 uA and a pair at gm/ID 7, with the gm and
+* noise of the former 5 uA pair, and 0.55 of the former capacitance, which
+* leaves 51 deg of margin at ss_cold.
 xmstn  stn  ib   vdd  vdd  sg13_lv_pmos w=2u   l=0.5u        as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmsan  san  vr   stn  stn  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmsbn  vshn rn   stn  stn  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
