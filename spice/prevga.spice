@@ -90,7 +90,8 @@ xmndof nref enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p p
 * common-gate input, 20 uA
 xmcs   in   ib   vdd  vdd  sg13_lv_pmos w=8u   l=0.5u  ng=2  as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmcg   x    vcg  in   in   sg13_lv_pmos w=9u   l=0.13u ng=2  as=3.06p ad=3.06p ps=18.7u pd=18.7u
-xmxs   x    xcm  vss  vss  sg13_lv_nmos w=4u   l=1u          as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* xmxs is short to keep the load on x small, which sets pre_pole
+xmxs   x    xcm  vss  vss  sg13_lv_nmos w=2u   l=0.5u        as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xr1    x    vr   vg1  vss  xres
 
 * x clamp while R1 is off
