@@ -100,60 +100,62 @@ reference with a 2 mV tolerance.
      - xp
      - oap
    * - ss_cold, 0
-     - 81.3
-     - 116.7
-     - 205.7
-     - 140.2
-     - 137.7
-     - 106.8
-     - 183.2
+     - 32.8
+     - 125.9
+     - 212.9
+     - 90.6
+     - 91.6
+     - 106.9
+     - 137.4
    * - ss_cold, 0.5 V
-     - 81.8
-     - 121.3
-     - 220.3
-     - 140.3
-     - 137.8
-     - 114.8
-     - 184.8
+     - 32.8
+     - 167.5
+     - 205.5
+     - 90.6
+     - 91.6
+     - 33.2
+     - 129.5
    * - ss_cold, 1.0 V
-     - 82.0
-     - 102.5
-     - 304.0
-     - 140.5
-     - 138.0
-     - 141.5
-     - 186.0
+     - 32.8
+     - 154.1
+     - 206.1
+     - 91.1
+     - 91.6
+     - 33.2
+     - 158.6
    * - ss_hot, 0
-     - 50.4
-     - 67.7
-     - 220.2
-     - 164.7
-     - 155.2
-     - 86.2
-     - 194.7
+     - 33.7
+     - 122.5
+     - 228.5
+     - 90.0
+     - 81.5
+     - 102.5
+     - 120.0
    * - ss_hot, 0.5 V
-     - 50.1
-     - 59.6
-     - 268.6
-     - 165.1
-     - 155.1
-     - 86.6
-     - 197.1
+     - 33.7
+     - 173.0
+     - 276.5
+     - 90.0
+     - 81.5
+     - 34.7
+     - 120.5
    * - ss_hot, 1.0 V
-     - 50.5
-     - 59.5
-     - 264.2
-     - 164.2
-     - 155.2
-     - 86.7
-     - 198.2
+     - 33.9
+     - 34.9
+     - 270.8
+     - 89.8
+     - 81.8
+     - 34.9
+     - 133.3
 
-All times are in ns. The bias block alone brings VR, its sinks and xcm up
-within 24 to 37 ns of EN (bench bias, doc/bias.rst), but in the whole
-circuit VR takes 50 ns at ss_hot and 82 ns at ss_cold, because the pre-VGA
-halves push current into vr before their servos have settled. The mapper
-output vg1 (206 to 304 ns) and the pre-VGA servos (138 to 165 ns) are
-outside their 110 ns budgets. Because the tone's settling follows the
-slowest node, the wake-up at the worst phase stays at 200 to 250 ns, and
-the rows wake_margin, wake_margin_mid and wake_margin_again stand in
-``signoff/pending`` with their figures.
+All times are in ns. VR and both servo gates of each pre-VGA half are within
+their budgets at both corners: VR in 33 to 34 ns, vshn and vshp in 82 to
+92 ns. The mapper output vg1 (205 to 277 ns) is outside its 110 ns budget,
+and xcm (35 to 173 ns against 40 ns) and the copy outputs follow it, because
+R1 is open until vg1 passes vr + VTH. The tone's settling follows vg1, so the wake-up at
+the worst phase stays at 200 ns at ss_cold and ss_hot, and the rows
+wake_margin, wake_margin_mid and wake_margin_again stand in
+``signoff/pending`` with their figures. The changes that brought VR and the
+servos into their budgets, and the mapper reworks tried for vg1, are
+recorded in the failure notes "VR and the pre-VGA servos settle late after
+EN" and "Mapper matching against its wake-up".

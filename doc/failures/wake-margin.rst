@@ -89,8 +89,8 @@ Change                                          Result
 2. x clamp: a 0.3 um by 0.3 um NMOS from x to   vr 30.9/29.9 ns, xcm 28.9/37.9 ns, vshn
    vr, on while a copy of the R1 devices on     74.6/90.9 ns, vshp 72.1/83.4 ns, N copy
    vg1 takes less than 1.25 uA                  119.8/123.9 ns, P copy 138.8/140.4 ns;
-                                                noise 19.01 pA/rtHz (tt); wake C2W ns,
-                                                wake_mid C2M ns
+                                                noise 19.01 pA/rtHz (tt); wake and
+                                                wake_mid not run
 3. P servo at 12 uA, pair 2 um by 1 um (gm/ID   vshn 58.6/80.2 ns, vshp 56.1/72.2 ns, N
    7, the former gm), loads 1.2 um by 1 um      copy 105.9/112.7 ns, P copy 121.4/129.2
                                                 ns; vshp rises at 5.2 against 4.5 mV/ns,
@@ -110,41 +110,78 @@ Change                                          Result
    discharged by 170 kOhm (100 ns), cleared     ss_hot vr lies 1.2 mV above its final value
    while EN is low                              from 40 to 100 ns, and a 5 uA step of the
                                                 mapper's vr current at 64 ns crosses 2 mV;
-                                                wake C5W ns, wake_mid C5M ns
+                                                wake and wake_mid not run
 6. 4 with the kicks cut to just under the       vr 30.3/30.0 ns, vshn 40.2/54.9 ns, vshp
-   ff_hot levels (xckn 7.4 um, xckp 8 um, xccn  40.7/46.4 ns, P copy C6P/111.7 ns; ff_hot
+   ff_hot levels (xckn 7.4 um, xckp 8 um, xccn  40.7/46.4 ns, P copy 111.7 ns at ss_hot; ff_hot
    9.85 um, xccp 15.4 um square), no wake sink  vr 56.1 ns, vshp 69.1 ns: vr at 0.32 V at
                                                 13 ns and 0.245 V at 48 ns, the amplifier
-                                                wound up; wake C6W ns, wake_mid C6M ns
+                                                wound up; wake and wake_mid not run
 7. 6 with the wake sink of 5 at 50 ns (0.3 pF)  ff_hot vr 27.7 ns, vshp 20.5 ns; vr 29.1/
                                                 65.0 ns, the same crossing at 64 ns at
-                                                ss_hot; P copy C7P/111.5 ns; wake 200/200
+                                                ss_hot; P copy 111.5 ns at ss_hot; wake 200/200
                                                 ns, wake_mid 200/200 ns
 8. 7 with the VR amplifier's Miller capacitor   vr 23.1/33.6 ns, xcm 22.6/36.1 ns, vshn
    10 um square (13 um before)                  39.6/53.6 ns, vshp 39.6/44.6 ns, P copy
-                                                C8P ns; vr 29.6, 26.5 and 27.6 ns at tt,
+                                                not read; vr 29.6, 26.5 and 27.6 ns at tt,
                                                 ff_cold and ff_hot; VR loop 52.9 deg at
-                                                ff_hot; wake C8W ns, wake_mid C8M ns
+                                                ff_hot; wake 200/200 ns, wake_mid 200/200
+                                                ns, read with the constant-gm copy
+                                                reference of the pre-VGA
 =============================================== ==========================================
 
 4. Result
 ---------
 
-Candidate 8 is the circuit. It keeps VR, xcm and both servo gates within
-their budgets at every corner, and the copy currents within 1% about 110 ns
-after EN at the slow corners, a few ns over their budget. The wake rows still
-read 200 ns at ss_cold and ss_hot, because vg1 settles 213 and 229 ns after
-EN. The figures before and after are given in the next table. Node times are
+Candidate 8 is the circuit. On its own it kept VR, xcm and both servo gates
+within their budgets at every corner (section 3), and the copy currents
+within 1% about 110 ns after EN at the slow corners, a few ns over their
+budget. With the constant-gm copy reference of the pre-VGA also in the
+circuit, xcm settles 122 to 126 ns after EN at VCTRL 0, after vg1 has closed
+R1. The wake rows still read 200 ns at ss_cold and ss_hot, because vg1
+settles 213 and 229 ns after EN. The figures before and after are given in the next table. Node times are
 at VCTRL 0.
 
-RESULTTABLE
+============== ============ ============ ==========
+Node           Before       Candidate 8  Budget
+============== ============ ============ ==========
+vr, 2 mV       81.3/50.4    32.8/33.7    40
+xcm, 1.5 mV    116.7/67.7   125.9/122.5  40
+vshn, 1.5 mV   140.2/164.7  90.6/90.0    110
+vshp, 1.5 mV   137.7/155.2  91.6/81.5    110
+vg1, 1.5 mV    206.7/220.7  212.9/228.5  110
+============== ============ ============ ==========
+
+Times are in ns at ss_cold/ss_hot. The candidate 8 figures are from ``make
+wake-timeline`` on the whole circuit with the pre-VGA's constant-gm copy
+reference and the shorter x sink (document "Duilex wake-up", section 3), and
+the copy currents were not read in that run.
 
 The guard rows hold, as the next table gives.
 
-GUARDTABLE
+==================== ============== ========================================
+Row                  Limit          Candidate 8
+==================== ============== ========================================
+stability            45 deg         50.1 deg (ss_cold)
+start_up             5 %            0 %
+supply_budget        1.20 mA        1.196 mA (tt)
+bias_wake            40 ns          36.2 ns (ff_hot)
+bandgap_margin       45 deg         64.4 deg (ss_cold)
+pre_pole             450 MHz        448.9 MHz (ss_hot), 483.5 MHz with
+                                    the x sink at 2 um by 0.5 um
+noise_stretch        10 pA/rtHz     19.12 pA/rtHz (tt), 19.22 with the
+                                    shorter x sink
+==================== ============== ========================================
 
-What is left is vg1. With the ideal vg1 of section 1 the circuit reads
-IVW ns at every phase at ss_cold and ss_hot (candidate 3 read 100 ns), so
+The figures are from one ``signoff run`` of the whole configuration with the
+constant-gm copy reference, except the two figures with the shorter x sink,
+which are from single runs of the model and noise benches. The x clamp added
+about 0.8 fF to x and took pre_pole below its row, so the x sink xmxs was
+made 2 um by 0.5 um in place of 4 um by 1 um, which takes 1.4 fF off x at
+the same current density.
+
+What is left is vg1. With the ideal vg1 of section 1, candidate 3 read
+100 ns at every phase at ss_cold and ss_hot (candidate 8 was not run with
+it), so
 the wake rows need vg1 within its 1.5 mV from about 110 ns after EN. In the
 present mapper vg1 stays below vr + VTH until 100 to 115 ns and then
 overshoots by about 33 mV (ss_cold, VCTRL 0), which moves the gain by 3.6 dB
