@@ -191,3 +191,36 @@ The x clamp hides the open R1 from the common-mode loop, but the drawn
 attenuator's R1 on nb is open too until vg1 is up, and its loop is not
 changed here. The copy currents are set by the battery time constant after
 vshp, which the bypass capacitors hold for the noise at 10 MHz.
+
+5. vg1 in the merged circuit
+----------------------------
+
+With VR up in 34 ns, the mapper's own sequence sets vg1. The node levels of
+the mapper were read from a copy of the wakenodes deck at ss_hot and VCTRL 0
+with the start-up hold's ramp capacitor xcrdd at 3 um square. The bias line
+(vbn) is up about 30 ns after EN and rdy falls then. The hold releases q3 at
+about 50 ns, which kicks a1 and a2 up to 1.14 and 1.01 V and holds vg1 near
+0.3 V until about 70 ns. The servo then drives vg1 from 0.34 V to 1.09 V in
+30 ns at the current limit of xmo (scl tripped), and vg1 overshoots its final
+1.065 V by 38 mV at 120 ns, because a1 crosses a2 at 100 ns while the servo
+is still slewing. The overshoot then decays with a time constant of about
+28 ns, the servo's own, and vg1 is within 1.5 mV at 207 ns. Three short
+trials from that circuit are given in the next table (wakenodes, ss_hot,
+VCTRL 0, vg1 within 1.5 mV).
+
+=============================================== ==============
+Change                                          vg1
+=============================================== ==============
+none (xcrdd 6 um square, the landed circuit)    228.5 ns
+xcrdd 3 um square, hold released 20 ns earlier  206.8 ns
+as above, trip of the anti-windup at 8 uA       219.2 ns
+(xmsen 3 um wide)
+as above the second row, servo capacitor xcs    201.2 ns
+7 um square
+=============================================== ==============
+
+None of them moves the wake rows, which read in 50 ns steps, so none has
+landed. A wake-up of 150 ns needs vg1 within 1.5 mV by about 130 ns, which
+takes both an earlier start of the servo's slew (vg1 near vr + VTH by about
+40 ns) and an overshoot of a few mV, or a servo two to three times faster
+at the same margin.
