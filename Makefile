@@ -35,7 +35,7 @@ characterise: setup layout
 
 # block benches at tt
 blocks: setup layout
-	@for bench in mapper prevga bias; do \
+	@for bench in mapper mapper_wake prevga bias; do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 --out build/blocks/$$bench | head -1 || exit 1; \
 	done
 

@@ -1,7 +1,7 @@
-mapper block testbench, k against VCTRL and wake-up of vg1
+mapper block testbench, k against VCTRL
 * ------------------------------------------------------------------------------
 * mapper.sp
-* Mapper law and vg1 wake-up
+* Mapper law and clamp
 * ------------------------------------------------------------------------------
 .option num_threads=1
 .include spice/xres.spice
@@ -101,25 +101,5 @@ let vg1_vctrl0_v = vg1v[0]
 let vg1_vctrl1_v = vg1v[2]
 let idd_ua = iddv[1] * 1e6
 print k_vctrl0 k_vctrl0p5 k_vctrl1 k_err_max vg1_vctrl0_v vg1_vctrl1_v idd_ua
-
-* ------------------------------------------------------------------------------
-* wake-up, en edge to vg1 within 5 mV of its value at 2.5 us
-* Each run's plot is destroyed before the next, so a failed measurement
-* leaves no old value behind and voids the run.
-foreach vctrl 0 1.0
-  alter vc dc = $vctrl
-  save v(vg1) v(en)
-  tran 0.2n 2.5u 0 0.5n
-  let vfinal = v(vg1)[length(v(vg1)) - 1]
-  let verr = abs(v(vg1) - vfinal)
-  meas tran ten when v(en)=0.6 rise=1
-  meas tran tout when verr=5m cross=last
-  let twake = (tout - ten) * 1e9
-  set twake_$vctrl = "$&twake"
-  destroy all
-end
-
-echo t_wake_vctrl0_ns = $twake_0
-echo t_wake_vctrl1_ns = $twake_1.0
 .endc
 .end

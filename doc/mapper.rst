@@ -436,4 +436,5 @@ The testbench prints the figures in the next table.
    * - idd_ua
      - current from VDD at VCTRL 0.5 V
    * - t_wake_vctrl0_ns, t_wake_vctrl1_ns
-     - wake-up of VG1 at VCTRL 0 and 1.0 V, -1 if not measured
+     - wake-up of VG1 at VCTRL 0 and 1.0 V, -1 if not measured (bench
+       mapper_wake)
