@@ -227,6 +227,47 @@ def test_bw_never_falls():
         measure.bw_hz(FREQUENCY, 1 / (1 + 1j * FREQUENCY / 1e11))
 
 
+def one_pole_db(frequency, pole):
+    return 10 * math.log10(1 + (frequency / pole) ** 2)
+
+
+def test_loss_one_pole():
+    gain = -10 / (1 + 1j * FREQUENCY / 200e6)
+    for at in (50e6, 150e6):
+        expected = one_pole_db(at, 200e6) - one_pole_db(1e6, 200e6)
+        assert measure.loss_db(FREQUENCY, gain, at, 1e6) == pytest.approx(expected, abs=0.002)
+    assert measure.level_db(FREQUENCY, gain, 1e6) == pytest.approx(20, abs=1e-3)
+    assert measure.peak_db(FREQUENCY, gain, 1e6) == 0
+
+
+def test_loss_shelf():
+    # a pole-zero doublet that settles 2 dB down by 1 GHz
+    zero, pole = 80e6, 80e6 * 10 ** (2 / 20)
+    gain = (1 + 1j * FREQUENCY / zero) / (1 + 1j * FREQUENCY / pole)
+    gain = 1 / gain
+    expected = one_pole_db(150e6, zero) - one_pole_db(150e6, pole)
+    assert measure.loss_db(FREQUENCY, gain, 150e6, 1e6) == pytest.approx(expected, abs=0.01)
+
+
+def test_peak_above_reference():
+    quality = 2.0
+    peak = 20 * math.log10(quality / math.sqrt(1 - 1 / (4 * quality ** 2)))
+    frequency = np.logspace(5, 10, 4001)
+    ratio = frequency / 800e6
+    # a low-frequency step up that the reference at 1 MHz must not count
+    gain = (1 + 1j * frequency / 1e4) / (1 + 1j * frequency / 2e4) / (1 - ratio ** 2 + 1j * ratio / quality)
+    assert measure.peak_db(frequency, gain, 1e6) == pytest.approx(peak, abs=0.02)
+    assert measure.loss_db(frequency, gain, 150e6, 1e6) < 0
+
+
+def test_level_outside_sweep():
+    gain = 1 / (1 + 1j * FREQUENCY / 200e6)
+    with pytest.raises(measure.MeasureError, match="outside the sweep"):
+        measure.level_db(FREQUENCY, gain, 50e3)
+    with pytest.raises(measure.MeasureError, match="outside the sweep"):
+        measure.loss_db(FREQUENCY[:100], gain[:100], 150e6, 1e6)
+
+
 # ------------------------------------------------------------------------------
 # wake-up
 

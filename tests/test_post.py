@@ -188,6 +188,37 @@ def test_ac_peaking(post, tmp_path):
 
 
 @pytest.mark.parametrize("binary", [True, False])
+def test_ac_flatness(post, tmp_path, binary):
+    frequency = np.logspace(5, 10, 201)
+    ratio = frequency / 800e6
+    ac_record(tmp_path / "high.raw", 10 / (1 + 1j * frequency / 200e6), frequency, binary)
+    ac_record(tmp_path / "low.raw", 0.05 / (1 - ratio ** 2 + 1j * ratio / 2), frequency, binary)
+    result = post("ac", "high.raw", "low.raw")
+    assert result.code == 0, result.stderr
+
+    def pole_db(at):
+        return 10 * math.log10(1 + (at / 200e6) ** 2)
+
+    assert result.figures["loss_50mhz_db"] == pytest.approx(pole_db(50e6) - pole_db(1e6), abs=0.005)
+    assert result.figures["loss_150mhz_db"] == pytest.approx(pole_db(150e6) - pole_db(1e6), abs=0.005)
+    assert result.figures["peak_max_db"] == 0
+    assert result.figures["peak_min_db"] == pytest.approx(20 * math.log10(2 / math.sqrt(1 - 1 / 16)), abs=0.05)
+
+
+def test_ac_flat_reference(post, tmp_path):
+    # a rise below 1 MHz is neither loss nor peaking
+    frequency = np.logspace(5, 10, 301)
+    gain = 4 * (1 + 1j * frequency / 1e4) / (1 + 1j * frequency / 3e4) / (1 + 1j * frequency / 2e9)
+    ac_record(tmp_path / "high.raw", gain, frequency)
+    ac_record(tmp_path / "low.raw", gain / 100, frequency)
+    result = post("ac", "high.raw", "low.raw")
+    assert result.code == 0, result.stderr
+    assert result.figures["loss_50mhz_db"] == pytest.approx(10 * math.log10(1 + (50 / 2000) ** 2), abs=5e-3)
+    assert result.figures["peak_max_db"] == pytest.approx(0, abs=5e-3)
+    assert result.figures["peak_min_db"] == pytest.approx(0, abs=5e-3)
+
+
+@pytest.mark.parametrize("binary", [True, False])
 def test_thd(post, tmp_path, binary):
     thd_record(tmp_path / "thd.raw", binary)
     result = post("thd", "thd.raw", "--f0", F0, "--window", "0.5e-6:1.5e-6")
@@ -317,6 +348,32 @@ def test_ac_never_falls(post, failed, tmp_path):
     frequency = np.logspace(5, 8, 31)
     ac_record(tmp_path / "high.raw", 10 / (1 + 1j * frequency / 200e6), frequency)
     ac_record(tmp_path / "low.raw", 0.1 / (1 + 1j * frequency / 10e6), frequency)
+    failed(post("ac", "high.raw", "low.raw"))
+
+
+def test_ac_short_sweep(post, failed, tmp_path):
+    frequency = np.logspace(5, 8, 61)
+    ac_record(tmp_path / "high.raw", 10 / (1 + 1j * frequency / 20e6), frequency)
+    ac_record(tmp_path / "low.raw", 0.1 / (1 + 1j * frequency / 10e6), frequency)
+    failed(post("ac", "high.raw", "low.raw"))
+
+
+@pytest.mark.parametrize("old, new", [(b"No. Points: ", b"No. Points: 9"),
+                                      (b"Flags: complex", b"Flags: real"),
+                                      (b"frequency", b"freq")])
+def test_ac_garbled(post, failed, tmp_path, old, new):
+    frequency = np.logspace(5, 10, 101)
+    ac_record(tmp_path / "high.raw", 10 / (1 + 1j * frequency / 200e6), frequency)
+    ac_record(tmp_path / "low.raw", 0.1 / (1 + 1j * frequency / 400e6), frequency)
+    garble(tmp_path / "low.raw", old, new)
+    failed(post("ac", "high.raw", "low.raw"))
+
+
+def test_ac_truncated(post, failed, tmp_path):
+    frequency = np.logspace(5, 10, 101)
+    ac_record(tmp_path / "high.raw", 10 / (1 + 1j * frequency / 200e6), frequency)
+    path = ac_record(tmp_path / "low.raw", 0.1 / (1 + 1j * frequency / 400e6), frequency)
+    path.write_bytes(path.read_bytes()[:-40])
     failed(post("ac", "high.raw", "low.raw"))
 
 

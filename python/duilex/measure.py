@@ -411,3 +411,24 @@ def peaking_db(frequency, gain_values):
     """Largest rise of |gain| over its lowest-frequency value, in dB."""
     _, level = _response(frequency, gain_values)
     return float(level.max() - level[0])
+
+
+def level_db(frequency, gain_values, at):
+    """|gain| in dB at one frequency inside the sweep, linear in dB against log f."""
+    frequency, level = _response(frequency, gain_values)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at:g} Hz is outside the sweep, {frequency[0]:g} to {frequency[-1]:g} Hz")
+    return float(np.interp(np.log(at), np.log(frequency), level))
+
+
+def loss_db(frequency, gain_values, at, reference):
+    """Drop of |gain| at one frequency below its value at the reference, in dB."""
+    return level_db(frequency, gain_values, reference) - level_db(frequency, gain_values, at)
+
+
+def peak_db(frequency, gain_values, reference):
+    """Largest rise of |gain| over its value at the reference, at or above it, in dB."""
+    base = level_db(frequency, gain_values, reference)
+    frequency, level = _response(frequency, gain_values)
+    above = level[frequency >= reference]
+    return float(max(above.max(initial=base) - base, 0.0))

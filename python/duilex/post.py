@@ -16,6 +16,9 @@ from duilex import DuilexError, measure, print_figures, raw
 # Sense sources in the benches: current into INP and INN, out of OUTP and OUTN.
 CURRENTS = ("i(vsoutp)", "i(vsoutn)", "i(vsinp)", "i(vsinn)")
 
+# Flatness and peaking are read against the gain at 1 MHz.
+FLAT_REFERENCE = 1e6
+
 
 class PostError(DuilexError):
     pass
@@ -163,6 +166,12 @@ def ac(args):
     figures["peaking_db"] = measure.peaking_db(*sweeps["max"])
     for label, (_, gain) in sweeps.items():
         figures[f"gain_{label}_db"] = float(measure.to_db(gain[0])[0])
+
+    # flatness, from 1 MHz
+    figures["loss_50mhz_db"] = measure.loss_db(*sweeps["max"], 50e6, FLAT_REFERENCE)
+    figures["loss_150mhz_db"] = measure.loss_db(*sweeps["max"], 150e6, FLAT_REFERENCE)
+    for label in ("max", "min"):
+        figures[f"peak_{label}_db"] = measure.peak_db(*sweeps[label], FLAT_REFERENCE)
     return figures
 
 
@@ -343,7 +352,7 @@ def parser():
     command.add_argument("--nominal", type=float, help="nominal gain at VCTRL 0.5 V, in dB")
     command.set_defaults(handler=gainlaw)
 
-    command = commands.add_parser("ac", help="bandwidth and peaking at both ends of the law")
+    command = commands.add_parser("ac", help="bandwidth, flatness and peaking at both ends of the law")
     command.add_argument("raw_high")
     command.add_argument("raw_low")
     command.set_defaults(handler=ac)
