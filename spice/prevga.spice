@@ -200,7 +200,11 @@ xmek_n enk  enb  vss  vss  sg13_lv_nmos w=2u   l=0.13u       as=0.68p ad=0.68p p
 * to about 0.29 and 0.19 of VDD. That is just under their lowest levels
 * (ff_hot), because any excess on vshp drives the P copies far past their
 * current.
-xckib  ib   enb  cap_cmim w=11.5u l=11.5u
+* xckib also holds ib still above 10 MHz. s reaches ib through the gate-drain
+* capacitance of xmfs and moves the current of xmcs into the input, which took
+* about 0.4 dB off the response at 50 MHz and ss_hot. A larger xckib kicks ib
+* past its level and slows the servos at the EN edge.
+xckib  ib   enb  cap_cmim w=20u   l=20u
 
 * wire loads
 cw_x   x    vss  5f
