@@ -203,8 +203,9 @@ xmek_n enk  enb  vss  vss  sg13_lv_nmos w=2u   l=0.13u       as=0.68p ad=0.68p p
 * xckib also holds ib still above 10 MHz. s reaches ib through the gate-drain
 * capacitance of xmfs and moves the current of xmcs into the input, which took
 * about 0.4 dB off the response at 50 MHz and ss_hot. A larger xckib kicks ib
-* past its level and slows the servos at the EN edge.
-xckib  ib   enb  cap_cmim w=20u   l=20u
+* past its level and slows the N servo at the EN edge (100 ns at ss_hot for
+* this one, 125 ns for 30 um).
+xckib  ib   enb  cap_cmim w=24u   l=24u
 
 * wire loads
 cw_x   x    vss  5f
