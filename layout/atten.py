@@ -417,20 +417,23 @@ def build():
     # PMOS row, right well on vdd
     vdd_right = [
         Island("mirror", "p", 3000, 300, ["out", "vdd", "p1", "vdd", "out"], ["p1"] * 4, rail="vdd"),  # xmp1, xmp1o
-        Island("inv_p",  "p", 1000, 130, ["enb", "vdd"], ["en"], rail="vdd"),                        # xmei_p
+        Island("inv_p",  "p", 4000, 130, ["enb", "vdd"], ["en"], rail="vdd"),                        # xmei_p
     ]
     row_p = Row("pmos", +1, upper, [("vdd", vdd_left), ("tail", tail_well), ("vdd", vdd_right)])
 
     # NMOS row, with xmna (A) and xmnb (B) in A B B A
     sinks_strips = ["na", "vss", "nb", "vss", "na"]
     row_n = Row("nmos", -1, upper, [("", [
-        Island("inv_n",   "n", 500,  130,  ["enb", "vss"], ["en"], rail="vss"),                    # xmei_n
+        Island("kick_n",  "n", 10000, 6000, ["nbias", "nbias", "nbias"], ["en", "en"]),            # xmkn
+        Island("inv_n",   "n", 2000, 130,  ["enb", "vss"], ["en"], rail="vss"),                    # xmei_n
         Island("soff",    "n", 500,  130,  ["nbias", "vss"], ["enb"], rail="vss"),                 # xmsoff
         Island("sref",    "n", 2000, 2000, ["nbias", "vss"], ["nbias"], rail="vss"),               # xmsd
         Island("sinks",   "n", 5000, 2000, sinks_strips, ["nbias"] * 4, rail="vss",
                channels={"na": both, "nb": both}),                                                 # xmna, xmnb
         Island("mirror1", "n", 2000, 200,  ["d1", "vss", "p1", "vss", "p1"], ["d1"] * 4, rail="vss"),     # xmn1, xmn1oa to xmn1oc
         Island("mirror2", "n", 2000, 200,  ["d2", "vss", "out", "vss", "out"], ["d2"] * 4, rail="vss"),   # xmn2, xmn2oa to xmn2oc
+        Island("d2_load", "n", 2000, 500,  ["vss", "vss"], ["d2"], rail="vss"),                    # xmd2
+        Island("kick_i",  "n", 10000, 6000, ["enb", "enb", "enb"], ["ib", "ib"]),                  # xmki
     ])], metal=METAL4)
 
     # transresistor row, xr2 (R2) and xr1 (R1) as R2a R1a R1b R2b, a on the left of each

@@ -62,8 +62,24 @@ xmn2ob out  d2   vss  vss  sg13_lv_nmos w=2u   l=0.2u as=0.68p ad=0.68p ps=4.68u
 xmn2oc out  d2   vss  vss  sg13_lv_nmos w=2u   l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp1off p1  en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* local enable inverter
-xmei_p enb  en   vdd  vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmei_n enb  en   vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* d2 load
+* out takes d1 through two mirrors and d2 through one, so the common-mode
+* current of the copies leaked to out near 700 MHz and the gain at VCTRL 0
+* peaked 5 dB at ss_hot. xmd2 slows d2 to match.
+xmd2   vss  d2   vss  vss  sg13_lv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* bias line holds
+* na and nb reach nbias through the sinks' gate-drain capacitance and the tail
+* reaches ib through xmt1 and xmt2, which put a shelf of about 0.7 dB at 50 MHz
+* and ss_hot into the response. Each line is held by a gate capacitor returned
+* to an enable node that moves it the right way at the EN edge (en lifts nbias,
+* enb pulls ib down). Plain capacitors to the rails delayed VR and every bias
+* line by about 200 ns.
+xmkn   nbias en   nbias vss  sg13_lv_nmos w=20u  l=6u ng=2 as=6.8p ad=6.8p ps=40.7u pd=40.7u
+xmki   enb  ib   enb  vss  sg13_lv_nmos w=20u  l=6u ng=2 as=6.8p ad=6.8p ps=40.7u pd=40.7u
+
+* local enable inverter, sized for xmki
+xmei_p enb  en   vdd  vdd  sg13_lv_pmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmei_n enb  en   vss  vss  sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .ends ota
