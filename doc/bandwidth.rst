@@ -68,7 +68,8 @@ The attenuator alone, driven as the copies drive it, has its -3 dB point at
 signoff/atten.toml``), so the rest of that step is the copies and the gates,
 whose droop is spread over x, the follower and the gn battery as before.
 The table is from the circuit before the wider OTA pair and the larger
-battery bypass capacitors, and was not run again.
+battery bypass capacitors. Section 4 gives the breakdown of the later
+circuits at ss_hot and ff_cold.
 
 3. Attempts
 -----------
@@ -111,3 +112,206 @@ with the ac bench's figure at ss_hot and VCTRL = VDD.
 The floor alone brought the bandwidth above the 180 MHz that the plan gives
 for ss_hot on the schematic, so no stage of the pre-VGA was widened. The
 figures of the final sign-off run are in the README.
+
+4. Flatness
+-----------
+
+A second stage doubles every dB of droop and peaking, so the ac bench also
+reads the shape of the response against the gain at 1 MHz. At maximum gain
+it gives the drop at 50 MHz and at 150 MHz and the largest rise above the
+1 MHz gain, and at VCTRL 0 the largest rise. The limits are given in the
+next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 20
+
+   * - Row
+     - Figure of the ac bench
+     - Limit (dB)
+   * - flat_loss_50
+     - loss_50mhz_db, maximum gain
+     - at most 0.5
+   * - flat_loss_150
+     - loss_150mhz_db, maximum gain
+     - at most 1.3
+   * - flat_peak_max
+     - peak_max_db, maximum gain
+     - at most 1.0
+   * - flat_peak_min
+     - peak_min_db, VCTRL 0
+     - at most 3.0
+
+The shelf from a few MHz up came from three bias lines that the signal
+reaches through gate-drain capacitance: ib of the pre-VGA, through the
+follower source xmfs, which then moves the input source xmcs, and nbias
+and ib of the OTA, through the na and nb sinks and the tail sources. The
+peaking at VCTRL 0 came from the OTA's output mirrors, which take d1
+through two stages and d2 through one, so that the common-mode current of
+the output copies leaked to out near 700 MHz. The analysis and every
+attempt are in the failure note Flatness of one stage.
+
+Two candidates were kept. The pre-VGA candidate (commit 04c2e08) enlarges
+the ib kick capacitor xckib from 11.5 um to 24 um square and changes
+nothing else. The attenuator candidate (commit 668d030) adds to it two NMOS
+gate capacitors in the OTA, which hold nbias and ib and are returned to en
+and enb so that they kick each line toward its level at the EN edge, a
+load xmd2 on d2, and a local enable inverter four times larger. The
+attenuator is drawn, and the cell grows from 1430.9 to 2025.7 um2.
+
+The four figures at every corner, from ``signoff sim signoff/duilex.toml
+ac`` with the attenuator extracted, are given in the next table for the
+circuit of commit f1ab54c and for both candidates. Each cell gives
+loss_50mhz_db, loss_150mhz_db, peak_max_db and peak_min_db.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - f1ab54c
+     - pre-VGA candidate
+     - attenuator candidate
+   * - tt
+     - 0.49, 1.45, 0.05, 3.74
+     - 0.36, 1.22, 0.02, 3.80
+     - 0.23, 0.65, 0.01, 0.82
+   * - ss_cold
+     - 0.10, 1.18, 0.23, 4.52
+     - -0.01, 0.92, 0.21, 4.59
+     - -0.04, 0.45, 0.12, 1.67
+   * - ss_hot
+     - 0.91, 2.00, 0.04, 4.97
+     - 0.72, 1.77, 0.02, 4.99
+     - 0.28, 0.90, 0.00, 2.01
+   * - ff_cold
+     - 0.39, 1.26, 0.01, 2.66
+     - 0.31, 1.04, 0.00, 2.73
+     - 0.28, 0.62, 0.00, 0.02
+   * - ff_hot
+     - 0.94, 1.81, 0.00, 3.16
+     - 0.78, 1.61, 0.00, 3.20
+     - 0.47, 0.87, 0.00, 0.16
+
+The pre-VGA candidate alone meets flat_peak_max everywhere and the loss
+rows only at ss_cold and ff_cold. The attenuator candidate meets all four
+rows at every corner. The node-by-node drop at ss_hot from the acnodes
+bench is given in the next table, as the drop at 50 MHz and at 150 MHz in
+dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Node
+     - f1ab54c
+     - pre-VGA candidate
+     - attenuator candidate
+   * - x
+     - 0.21, 0.38
+     - 0.11, 0.28
+     - 0.11, 0.28
+   * - s
+     - 0.37, 0.82
+     - 0.21, 0.60
+     - 0.21, 0.60
+   * - gn
+     - 0.32, 0.76
+     - 0.16, 0.54
+     - 0.16, 0.55
+   * - gp
+     - 0.07, 0.40
+     - -0.15, 0.17
+     - -0.15, 0.18
+   * - na
+     - 0.94, 2.04
+     - 0.75, 1.81
+     - 0.30, 0.78
+   * - nb
+     - 0.95, 2.08
+     - 0.76, 1.85
+     - 0.30, 0.80
+   * - output current
+     - 0.91, 2.00
+     - 0.72, 1.77
+     - 0.28, 0.90
+
+The same at ff_cold is given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Node
+     - f1ab54c
+     - pre-VGA candidate
+     - attenuator candidate
+   * - x
+     - 0.12, 0.20
+     - 0.07, 0.11
+     - 0.07, 0.11
+   * - s
+     - 0.22, 0.51
+     - 0.14, 0.32
+     - 0.14, 0.31
+   * - gn
+     - 0.25, 0.57
+     - 0.19, 0.38
+     - 0.19, 0.38
+   * - gp
+     - 0.22, 0.51
+     - 0.12, 0.27
+     - 0.12, 0.28
+   * - na
+     - 0.37, 1.14
+     - 0.29, 0.93
+     - 0.27, 0.47
+   * - nb
+     - 0.38, 1.18
+     - 0.30, 0.96
+     - 0.27, 0.49
+   * - output current
+     - 0.39, 1.26
+     - 0.31, 1.04
+     - 0.28, 0.61
+
+The cost of each candidate on the other benches is given in the next
+table. The pre-VGA is still a schematic with its 5 fF wire loads, so the
+flatness rows must be read again once it is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - f1ab54c
+     - pre-VGA candidate
+     - attenuator candidate
+   * - supply at tt (mA)
+     - 1.1962
+     - 1.1962
+     - 1.1963
+   * - input noise at tt (pA/rtHz)
+     - 19.22
+     - 18.97
+     - 18.92
+   * - THD at ss_cold (%)
+     - 0.124
+     - 0.121
+     - 0.112
+   * - wake-up at ss_hot (ns)
+     - 200
+     - 200
+     - 200
+   * - pre_pole at ss_hot (MHz)
+     - 483.5
+     - 480.4
+     - 480.4
+   * - lowest phase margin at ss_cold (deg)
+     - 50.2
+     - 50.2
+     - 50.1
+   * - atten_bandwidth at ss_hot (MHz)
+     - 759.3
+     - 759.3
+     - 549.7

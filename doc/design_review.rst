@@ -271,7 +271,10 @@ belong to parts that are not built yet, and each stands in
      - Budget each stage at 0.5 dB down at 50 MHz and 1.3 dB at 150 MHz,
        peaking 1 dB at maximum gain and 3 dB at VCTRL 0, with the pre-VGA
        drawn and extracted.
-     - not built yet: pending items flat_stage and prevga_layout.
+     - the project's rows flat_loss_50, flat_loss_150, flat_peak_max and
+       flat_peak_min on the ac bench at every corner, with the attenuator
+       extracted and the pre-VGA still a schematic; the drawn pre-VGA is
+       not built yet (pending item prevga_layout).
    * - 21
      - Binary-weighted linear trim units give steps of 1.32 dB at one end
        of the code and 0.42 dB at the other.

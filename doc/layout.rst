@@ -15,9 +15,10 @@ script in every CI run and is never committed.
 The picture is made by ``make layout-plot`` (layout/plot.py) from the GDS
 that the script writes.
 
-The cell is 45.39 um by 31.52 um, 1430.9 um2 (``make layout``, and
-atten.area_um2 of ``signoff run signoff/atten.toml``). The PMOS row, with
-the 13.6 um wide pair island, sets the width.
+The cell is 55.46 um by 36.52 um, 2025.7 um2 (``make layout``, and
+atten.area_um2 of ``signoff run signoff/atten.toml``). The NMOS row, with a
+gate capacitor of 12.8 um at each end, sets the width. Without the two
+capacitors the cell was 45.39 um by 31.52 um (1430.9 um2).
 
 2. Floorplan
 ------------
@@ -57,6 +58,10 @@ Matching sets the order within each row, as given in the next table.
    * - output mirrors
      - one row of 2 um units each, diode first
      - the gain of 3 comes from the count of equal units
+   * - gate capacitors xmkn (nbias to en) and xmki (ib to enb)
+     - two fingers of 10 um by 6 um each, at the two ends of the NMOS row,
+       with xmd2 beside the output mirrors
+     - they hold the bias lines and need no matching
 
 na and nb run side by side and have equal length. The extraction gives them
 19.9 fF and 18.1 fF of wiring capacitance, of which 5.2 fF lies between
@@ -108,5 +113,12 @@ attenuator bandwidth on the extracted cell is given in the next table.
      - 759.3
    * - ff_cold
      - 875.3
+
+With the gate capacitors, xmd2 and the larger enable inverter,
+``signoff run signoff/atten.toml --only drc,lvs`` passes with no DRC error
+and an LVS match of 38 devices, and the block bench gives 645.7 MHz at tt,
+702.8 MHz at ss_cold, 549.7 MHz at ss_hot and 712.0 MHz at ff_cold. Most of
+the fall is xmd2, which slows d2 to match the two-stage path through d1 and
+p1 (Bandwidth at maximum gain, section 4).
 
 The figures of the final CI run are in the README.
