@@ -202,11 +202,4 @@ xmek_n enk  enb  vss  vss  sg13_lv_nmos w=2u   l=0.13u       as=0.68p ad=0.68p p
 * current.
 xckib  ib   enb  cap_cmim w=11.5u l=11.5u
 
-* wire loads
-cw_x   x    vss  5f
-cw_s   s    vss  5f
-cw_gn  gn   vss  3f
-cw_gp  gp   vss  5f
-cw_oa  oa   vss  5f
-cw_ob  ob   vss  5f
 .ends prevga
