@@ -115,10 +115,10 @@ SIZES = {
 
 # rppd width, length of one segment and segment count; segments are joined in series
 RESISTORS = {
-    "xrn":  (500, 19000, 2),
-    "xrp":  (500, 19000, 2),
-    "xrnr": (500, 19000, 2),
-    "xrpr": (500, 19000, 2),
+    "xrn":  (500, 12665, 3),
+    "xrp":  (500, 12665, 3),
+    "xrnr": (500, 12665, 3),
+    "xrpr": (500, 12665, 3),
     "xrrn": (500, 19000, 2),
     "xrrp": (500, 19000, 2),
     "xrtg": (500, 17500, 6),
@@ -256,9 +256,10 @@ GATPOLY   = (5, 0)
 
 NARROW_PAD     = 300
 NARROW_GATE    = 140
-RES_PITCH      = 1100
+RES_PITCH      = 800
 RES_HEAD       = 430
-RES_REACH      = 6500
+RES_REACH      = 800
+RES_SLOT       = 900
 RES_SAL        = 200
 RES_PSD        = 180
 RES_PSD_END    = 610
@@ -271,6 +272,9 @@ TM1_MIN        = 1640
 TV1_M5         = 100
 CAP_GAP        = 6000
 TAB_RANGE      = 2000
+PAIR_GAP       = 2400
+STRAP_M5       = 1000
+BAND_GAP       = 1500
 TAB_REACH      = 1510
 TRIM_ROOM      = 4000
 REACH          = 500
@@ -396,14 +400,29 @@ class Resistors:
         assert len(widths) == 1 and len(lengths) == 1, f"{name}: segments must be equal"
         self.w, self.l = widths.pop(), lengths.pop()
         self.segments = [(one, index) for one in names for index in range(RESISTORS[one][2])]
-        self.width = self.l + 2 * (RES_HEAD + RES_REACH)
+        heads = {-1: 0, +1: 0}
+        for one in names:
+            for side in self.sides(one):
+                heads[side] += 1
+        self.reach = {side: RES_SLOT * count + RES_REACH if count else 0 for side, count in heads.items()}
+        self.width = self.l + 2 * RES_HEAD + self.reach[-1] + self.reach[+1]
         self.strips = []
+
+    def start(self, name, segment):
+        """Side, -1 left or +1 right, at which the segment begins along the resistor."""
+        direction = -1 if name in self.right else 1
+        return -direction if segment % 2 == 0 else direction
+
+    def sides(self, name):
+        """Sides of the plus and the minus head."""
+        count = RESISTORS[name][2]
+        return self.start(name, 0), -self.start(name, count - 1)
 
     def extent(self):
         return RES_PSD + (len(self.segments) - 1) * RES_PITCH + self.w + RES_PSD
 
     def draw(self, drawing, row, channel):
-        x0 = row.positions[self.name] + RES_HEAD + RES_REACH
+        x0 = row.positions[self.name] + RES_HEAD + self.reach[-1]
         x1 = x0 + self.l
         y = row.y
         top = RES_PSD
@@ -420,8 +439,7 @@ class Resistors:
             drawing.rect(HEATRES, x0, y(low), x1, y(high))
             count = RESISTORS[name][2]
             plus, minus = RES[name].split()
-            direction = -1 if name in self.right else 1
-            start = -direction if segment % 2 == 0 else direction
+            start = self.start(name, segment)
             for side, edge in ((-1, x0), (+1, x1)):
                 drawing.rect(GATPOLY, edge, y(low), edge + side * RES_HEAD, y(high))
                 centre = edge + side * 280
@@ -433,8 +451,9 @@ class Resistors:
                 elif segment == count - 1 and side == -start:
                     net = minus
                 if net:
-                    drawing.rect(METAL1, edge + side * 130, y(low + 20), edge + side * (430 + RES_REACH), y(high - 20))
-                    near, far = sorted((edge + side * 700, edge + side * (430 + RES_REACH - 300)))
+                    reach = self.reach[side]
+                    drawing.rect(METAL1, edge + side * 130, y(low + 20), edge + side * (430 + reach), y(high - 20))
+                    near, far = sorted((edge + side * 700, edge + side * (430 + reach - 300)))
                     heads.append((net, near, far, y((low + high) // 2)))
 
             # series turn to the previous segment
@@ -443,9 +462,13 @@ class Resistors:
                 edge = x1 if side > 0 else x0
                 drawing.rect(METAL1, edge + side * 130, y(low - RES_PITCH + 20), edge + side * 430, y(high - 20))
 
-        for net, near, far, head_y in sorted(heads, key=lambda head: -abs(head[3])):
-            x = drawing.stub(net, METAL1, near, far, head_y, [channel.y(net)], row.metal)
-            channel.reach(net, x)
+        # each head of a side gets its own slot, so that the stubs do not run alongside at the least space
+        for side in (-1, +1):
+            own = sorted((head for head in heads if (head[1] < x0) == (side < 0)), key=lambda head: abs(head[3]))
+            for index, (net, near, far, head_y) in enumerate(own):
+                slot = near + index * RES_SLOT if side > 0 else far - index * RES_SLOT
+                x = drawing.stub(net, METAL1, slot - STUB, slot + STUB, head_y, [channel.y(net)], row.metal)
+                channel.reach(net, x)
 
 
 # ------------------------------------------------------------------------------
@@ -472,11 +495,18 @@ def draw_mim(drawing, x0, y0, side):
 
 
 def find_drop(drawing, net, channel, low, high):
-    """The x in [low, high] nearest the middle where a via stack to the net's bus clears every stub, or None."""
+    """The x in [low, high] where a via stack to the net's bus clears every stub, or None.
+
+    The search starts from the point nearest the bus as drawn so far, to keep the bus short.
+    """
     bus_y = channel.y(net)
-    middle = snap((low + high) // 2)
-    for step in range(0, (high - low) // 2 // GRID + 1):
-        for x in (middle - step * GRID, middle + step * GRID):
+    span = channel.spans.get(net)
+    start = (span[0] + span[1]) // 2 if span else (low + high) // 2
+    start = snap(min(max(start, low), high))
+    for step in range(0, (high - low) // GRID + 1):
+        for x in (start - step * GRID, start + step * GRID):
+            if not low <= x <= high:
+                continue
             box = (x, PAD // 2, bus_y - PAD // 2, bus_y + PAD // 2)
             if drawing.clear(net, METAL3, *box) and drawing.clear(net, METAL4, *box):
                 return x
@@ -495,12 +525,55 @@ def drop(drawing, net, channel, x):
     return x, bus_y
 
 
+def place_bypass(drawing, channel, left, base):
+    """xcn and xcp side by side above the PMOS rail, over bare substrate.
+
+    Each bottom plate reaches its bus by a Metal5 strap, and each top plate
+    reaches the s bus by a TopMetal1 strap. Over
+    the channel the plates picked up three times the capacitance that they do
+    over the substrate, which slowed the copy gates.
+    """
+    names = ("xcn", "xcp")
+    top_net = CAPS[names[0]].split()[0]
+    assert all(CAPS[name].split()[0] == top_net for name in names)
+    sides = [CAPACITORS[name] for name in names]
+    starts = (snap(left), snap(left) + sides[0] + PAIR_GAP)
+
+    # bottom plates
+    plates, straps = [], []
+    for name, start, side in zip(names, starts, sides):
+        bottom_net = CAPS[name].split()[1]
+        x = find_drop(drawing, bottom_net, channel, start + STRAP_M5, start + side - STRAP_M5)
+        if x is None:
+            raise SystemExit(f"prevga.py: no room for the strap of {name}")
+        plates.append(draw_mim(drawing, start, base, side))
+        bus_x, bus_y = drop(drawing, bottom_net, channel, x)
+        drawing.rect(METAL5, x - STRAP_M5 // 2, bus_y - PAD // 2, x + STRAP_M5 // 2, base - MIM_M5)
+        straps.append(x)
+
+    # top plates, each by its own strap
+    clearance = STRAP_M5 // 2 + 600 + (TM1_VIA + 2 * TV1_M5 + 200) // 2
+    for plate, start, side, strap in zip(plates, starts, sides, straps):
+        x = None
+        for candidate in range(start + TM1_MIN, start + side - TM1_MIN, GRID * 20):
+            if abs(candidate - strap) >= clearance and find_drop(drawing, top_net, channel, candidate, candidate) is not None:
+                x = candidate
+                break
+        if x is None:
+            raise SystemExit("prevga.py: no room for the top plate strap of the bypass capacitors")
+        via_x, via_y = drop(drawing, top_net, channel, x)
+        drawing.square(TOPVIA1, via_x, via_y, TM1_VIA)
+        drawing.square(METAL5, via_x, via_y, TM1_VIA + 2 * TV1_M5 + 200)
+        drawing.rect(TOPMETAL1, via_x - TM1_MIN // 2, via_y - TM1_MIN // 2, via_x + TM1_MIN // 2, plate[1] + TM1_MIN)
+    return starts[1] + sides[1] + CAP_GAP
+
+
 def place_caps(drawing, channel, order, left):
     """Caps in one line over the channel from x = left, each centred on the bus of its bottom plate.
 
     The top plate leaves on a TopMetal1 tab to the right, which turns to the bus of its own net.
     """
-    x = left
+    x = snap(left)
     for name in order:
         side = CAPACITORS[name]
         top_net, bottom_net = CAPS[name].split()
@@ -539,12 +612,15 @@ class Shared(Channel):
 
     Spans are estimated from the islands before any stub is placed, and nets
     whose buses grow later (capacitor drops, rail links) keep a track of their own.
+    A guarded net has an empty track below it.
     """
 
-    def __init__(self, name, nets, spans, own):
+    def __init__(self, name, nets, spans, own, guarded=()):
         super().__init__(name, nets)
         self.track, used = {}, []
         for net in nets:
+            if used and used[-1] == "guard":
+                used[-1] = [(float("-inf"), float("inf"))]
             low, high = spans[net]
             for index, taken in enumerate(used):
                 if net not in own and all(high + SHARE_GAP <= left or low - SHARE_GAP >= right
@@ -555,6 +631,8 @@ class Shared(Channel):
             else:
                 self.track[net] = len(used)
                 used.append([(float("-inf"), float("inf"))] if net in own else [(low, high)])
+                if net in guarded:
+                    used.append("guard")
         self.count = len(used)
 
     def height(self):
@@ -604,6 +682,9 @@ def build():
             island(p, ["xmfsr"], rail="vdd"),
             island(p, ["xmsoff"], rail="vdd"),
             island(p, ["xmsroff"], rail="vdd"),
+        ]),
+        ("", [Resistors("batteries", ["xrnr", "xrn", "xrp", "xrpr"])]),
+        ("vdd", [
             island(p, ["xmpu", "xmpur"], rail="vdd"),
             copies(p, "xmpa", "xmpb", rail="vdd"),
             island(p, ["xmpr"], rail="vdd", gap=600),
@@ -630,14 +711,13 @@ def build():
 
     row_n_items = [
         island(n, ["xmfsw", "xmfrsw"], rail="vss"),
-        island(n, ["xmsn"], rail="vss"),
         island(n, ["xmsnr"], rail="vss"),
+        island(n, ["xmsn"], rail="vss"),
         island(n, ["xmsp"], rail="vss"),
         island(n, ["xmspr"], rail="vss"),
         copies(n, "xmna", "xmnb", rail="vss"),
         island(n, ["xmnr"], rail="vss", gap=600),
-        Resistors("batteries", ["xrn", "xrp", "xrrn", "xrnr", "xrpr", "xrrp"],
-                  right=("xrnr", "xrpr", "xrrp"), gap=TRIM_ROOM),
+        Resistors("loads", ["xrrn", "xrrp"], right=("xrrp",), gap=TRIM_ROOM),
         island(n, ["xmts"], rail="vss"),
         island(n, ["xmtf"], start="drain"),
         island(n, ["xmtr"], rail="vss"),
@@ -681,7 +761,8 @@ def channel_order(row_p_groups, row_n_items):
     upper.setdefault("vdd", 1)
     lower.setdefault("vss", 1)
     nets = set(upper) | set(lower)
-    return sorted(nets, key=lambda net: (lower.get(net, 0) / (upper.get(net, 0) + lower.get(net, 0) + 1e-9), net))
+    return sorted(nets, key=lambda net: (net != "x", net != "s", lower.get(net, 0) / (upper.get(net, 0) + lower.get(net, 0) + 1e-9),
+                                         net))
 
 
 def spans(row_p, row_p_groups, row_n):
@@ -719,17 +800,28 @@ class Placed(Row):
         self.width = self.right() - self.left()
 
 
+def SIZES_WIDTH(row, name):
+    return next(one.width for one in row.islands if one.name == name)
+
+
 def draw(drawing):
     row_p_groups, row_n_items = build()
     row_p = Placed("pmos", +1, None, row_p_groups)
     row_n = Placed("nmos", -1, None, [("", row_n_items)], metal=METAL4)
     row_n.align("fsw_frsw", row_p.positions["f"])
+    row_p.align("copies_p", row_n.positions["copies_n"])
     row_n.align("copies_n", row_p.positions["copies_p"])
+    row_n.align("snr", row_n.positions["copies_n"] - (row_n.positions["copies_n"] - row_n.positions["snr"]))
+    sinks = ["snr", "sn", "sp", "spr"]
+    room = row_n.positions["copies_n"] - (row_n.positions["spr"] + SIZES_WIDTH(row_n, "spr") + GAP_N)
+    if room > 0:
+        for name in sinks:
+            row_n.positions[name] += room
     known = spans(row_p, row_p_groups, row_n)
     own = {net for name in CAPS for net in CAPS[name].split()} | {"vdd", "vss"}
     for net in own:
         known.setdefault(net, (0, 0))
-    channel = Shared("middle", channel_order(row_p_groups, row_n_items), known, own)
+    channel = Shared("middle", channel_order(row_p_groups, row_n_items), known, own, guarded={"s"})
     row_p.channel = row_n.channel = channel
 
     # stacking, as in atten.py
@@ -792,8 +884,11 @@ def draw(drawing):
                      [channel.y("vss")], METAL4)
     channel.reach("vss", x)
 
-    # capacitors over the channel, the bypass pair over the batteries and copies
-    end = place_caps(drawing, channel, ["xcn", "xcp"], caps_left)
+    # capacitors, the bypass pair above the batteries and the rest over the channel
+    batteries = next(one for one in row_p.islands if one.name == "batteries")
+    middle = row_p.positions["batteries"] + batteries.width // 2
+    base = snap(vdd_box[3] + NWELL_TAP_OVER + BAND_GAP + MIM_M5)
+    end = place_bypass(drawing, channel, middle - CAPACITORS["xcn"] - PAIR_GAP // 2, base)
     place_caps(drawing, channel, ["xccp", "xckib", "xccn", "xckp", "xckn", "xctk"], end)
 
     # buses and pins
