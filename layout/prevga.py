@@ -245,6 +245,8 @@ MIM       = (36, 0)
 VMIM      = (129, 0)
 TOPVIA1   = (125, 0)
 TOPMETAL1 = (126, 0)
+TOPVIA2   = (133, 0)
+TOPMETAL2 = (134, 0)
 SALBLOCK  = (28, 0)
 POLYRES   = (128, 0)
 EXTBLOCK  = (111, 0)
@@ -274,6 +276,9 @@ CAP_GAP        = 6000
 TAB_RANGE      = 2000
 PAIR_GAP       = 2400
 STRAP_M5       = 1000
+TM2_VIA        = 900
+TM2_VIA_IN     = 1100
+TM2_MIN        = 2000
 BAND_GAP       = 1500
 TAB_REACH      = 1510
 TRIM_ROOM      = 4000
@@ -528,8 +533,9 @@ def drop(drawing, net, channel, x):
 def place_bypass(drawing, channel, left, base):
     """xcn and xcp side by side above the PMOS rail, over bare substrate.
 
-    Each bottom plate reaches its bus by a Metal5 strap, and each top plate
-    reaches the s bus by a TopMetal1 strap. Over
+    Each bottom plate reaches its bus by a Metal5 strap. The top plates are
+    joined on TopMetal2, because TopMetal1 may not cross the gap between two
+    MIMs (MIM.e), and reach the s bus by one TopMetal1 strap. Over
     the channel the plates picked up three times the capacitance that they do
     over the substrate, which slowed the copy gates.
     """
@@ -551,20 +557,25 @@ def place_bypass(drawing, channel, left, base):
         drawing.rect(METAL5, x - STRAP_M5 // 2, bus_y - PAD // 2, x + STRAP_M5 // 2, base - MIM_M5)
         straps.append(x)
 
-    # top plates, each by its own strap
+    # top plates, joined on TopMetal2, and led down from the first one
     clearance = STRAP_M5 // 2 + 600 + (TM1_VIA + 2 * TV1_M5 + 200) // 2
-    for plate, start, side, strap in zip(plates, starts, sides, straps):
-        x = None
-        for candidate in range(start + TM1_MIN, start + side - TM1_MIN, GRID * 20):
-            if abs(candidate - strap) >= clearance and find_drop(drawing, top_net, channel, candidate, candidate) is not None:
-                x = candidate
-                break
-        if x is None:
-            raise SystemExit("prevga.py: no room for the top plate strap of the bypass capacitors")
-        via_x, via_y = drop(drawing, top_net, channel, x)
-        drawing.square(TOPVIA1, via_x, via_y, TM1_VIA)
-        drawing.square(METAL5, via_x, via_y, TM1_VIA + 2 * TV1_M5 + 200)
-        drawing.rect(TOPMETAL1, via_x - TM1_MIN // 2, via_y - TM1_MIN // 2, via_x + TM1_MIN // 2, plate[1] + TM1_MIN)
+    x = None
+    for candidate in range(starts[0] + TM1_MIN, starts[0] + sides[0] - TM1_MIN, GRID * 20):
+        if abs(candidate - straps[0]) >= clearance and find_drop(drawing, top_net, channel, candidate, candidate) is not None:
+            x = candidate
+            break
+    if x is None:
+        raise SystemExit("prevga.py: no room for the top plate strap of the bypass capacitors")
+    via_x, via_y = drop(drawing, top_net, channel, x)
+    drawing.square(TOPVIA1, via_x, via_y, TM1_VIA)
+    drawing.square(METAL5, via_x, via_y, TM1_VIA + 2 * TV1_M5 + 200)
+    drawing.rect(TOPMETAL1, via_x - TM1_MIN // 2, via_y - TM1_MIN // 2, via_x + TM1_MIN // 2, plates[0][1] + TM1_MIN)
+    bridge_y = (max(plate[1] for plate in plates) + min(plate[3] for plate in plates)) // 2
+    for plate in plates:
+        for x in (plate[0] + TM2_VIA_IN, plate[2] - TM2_VIA_IN):
+            drawing.square(TOPVIA2, x, bridge_y, TM2_VIA)
+    drawing.rect(TOPMETAL2, plates[0][2] - 2 * TM2_VIA_IN, bridge_y - TM2_MIN // 2, plates[1][0] + 2 * TM2_VIA_IN,
+                 bridge_y + TM2_MIN // 2)
     return starts[1] + sides[1] + CAP_GAP
 
 
