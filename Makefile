@@ -50,12 +50,13 @@ signoff: layout logic
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-# drawn attenuator and its picture
+# drawn attenuator and pre-VGA, and their pictures
 .PHONY: layout layout-plot
 PLOT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 layout: setup
 	$(PYTHON) layout/atten.py
+	$(PYTHON) layout/prevga.py
 
 layout-plot: layout
 	$(PLOT_PYTHON) layout/plot.py

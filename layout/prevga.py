@@ -671,14 +671,14 @@ class Shared(Channel):
 # to right. Every device on x stands in the PMOS row at the left end, the
 # NMOS ones in a group of their own between the wells, so that x stays off
 # the long stubs of the NMOS row. Then come the follower, the batteries and
-# the copies, and the copy reference and the servos on the right. Each
-# replica stands beside the device it tracks.
+# the copies, the servos, and the copy reference on the right. Each replica
+# stands beside the device it tracks.
 
 
 def build():
     p, n = "p", "n"
     row_p_groups = [
-        ("vdd", [island(p, ["xmcs"], rail="vdd")]),
+        ("vdd", [island(p, ["xmcs"], rail="vdd"), island(p, ["xmqu"], rail="vdd")]),
         ("vss", [
             island(n, ["xmqs"]),
             island(n, ["xmqc"]),
@@ -699,24 +699,25 @@ def build():
             island(p, ["xmpu", "xmpur"], rail="vdd"),
             copies(p, "xmpa", "xmpb", rail="vdd"),
             island(p, ["xmpr"], rail="vdd", gap=600),
-            island(p, ["xmib"], rail="vdd", gap=TRIM_ROOM),
+            island(p, ["xmrn"], rail="vdd", gap=TRIM_ROOM),
+            island(p, ["xmstn"], rail="vdd"),
+            island(p, ["xmstp"], rail="vdd"),
+        ]),
+        ("stn", [island(p, ["xmsan", "xmsbn"])]),
+        ("stp", [island(p, ["xmsap", "xmsbp"])]),
+        ("vdd", [
+            island(p, ["xmib"], rail="vdd"),
             island(p, ["xmpoff"], rail="vdd"),
             island(p, ["xmvr"], rail="vdd"),
             island(p, ["xmvoff"], rail="vdd"),
-            island(p, ["xmqu"], rail="vdd"),
             island(p, ["xmtc", "xmtp"], rail="vdd"),
             narrow(p, "xmtb", rail="vdd"),
             island(p, ["xmnrf"], rail="vdd"),
             island(p, ["xmtpof"], rail="vdd"),
-            island(p, ["xmrn"], rail="vdd"),
             island(p, ["xmtgb"], rail="vdd"),
-            island(p, ["xmstn"], rail="vdd"),
-            island(p, ["xmstp"], rail="vdd"),
             island(p, ["xmei_p"], rail="vdd"),
             island(p, ["xmek_p"], rail="vdd"),
         ]),
-        ("stn", [island(p, ["xmsan", "xmsbn"])]),
-        ("stp", [island(p, ["xmsap", "xmsbp"])]),
         ("", [Resistors("tg", ["xrtg"]), Resistors("vcg", ["xrcg"])]),
     ]
 
@@ -729,18 +730,18 @@ def build():
         copies(n, "xmna", "xmnb", rail="vss"),
         island(n, ["xmnr"], rail="vss", gap=600),
         Resistors("loads", ["xrrn", "xrrp"], right=("xrrp",), gap=TRIM_ROOM),
+        island(n, ["xmrp"], rail="vss"),
+        island(n, ["xmsln", "xmson"], rail="vss"),
+        island(n, ["xmslp", "xmsop"], rail="vss"),
+        island(n, ["xmoffn", "xmoffp"], rail="vss"),
         island(n, ["xmts"], rail="vss"),
         island(n, ["xmtf"], start="drain"),
         island(n, ["xmtr"], rail="vss"),
         island(n, ["xmtgof", "xmtsof"], rail="vss"),
         island(n, ["xmtdof", "xmndof"], rail="vss"),
-        island(n, ["xmoffn", "xmoffp"], rail="vss"),
         island(n, ["xmtg"], rail="vss"),
         island(n, ["xmnd"], rail="vss"),
         island(n, ["xmtgd"], rail="vss"),
-        island(n, ["xmrp"], rail="vss"),
-        island(n, ["xmsln", "xmson"], rail="vss"),
-        island(n, ["xmslp", "xmsop"], rail="vss"),
         island(n, ["xmvsw"], rail="vss"),
         island(n, ["xmek_n"], rail="vss"),
         island(n, ["xmei_n"], rail="vss"),
@@ -832,7 +833,7 @@ def draw(drawing):
     own = {net for name in CAPS for net in CAPS[name].split()} | {"vdd", "vss"}
     for net in own:
         known.setdefault(net, (0, 0))
-    channel = Shared("middle", channel_order(row_p_groups, row_n_items), known, own, guarded={"s"})
+    channel = Shared("middle", channel_order(row_p_groups, row_n_items), known, own, guarded={"s", "vshn"})
     row_p.channel = row_n.channel = channel
 
     # stacking, as in atten.py
@@ -900,7 +901,7 @@ def draw(drawing):
     middle = row_p.positions["batteries"] + batteries.width // 2
     base = snap(vdd_box[3] + NWELL_TAP_OVER + BAND_GAP + MIM_M5)
     end = place_bypass(drawing, channel, middle - CAPACITORS["xcn"] - PAIR_GAP // 2, base)
-    place_caps(drawing, channel, ["xccp", "xckib", "xccn", "xckp", "xckn", "xctk"], end)
+    place_caps(drawing, channel, ["xccn", "xckn", "xccp", "xckp", "xckib", "xctk"], end)
 
     # buses and pins
     channel.draw(drawing, PINS)
