@@ -119,8 +119,8 @@ RESISTORS = {
     "xrp":  (500, 12665, 3),
     "xrnr": (500, 12665, 3),
     "xrpr": (500, 12665, 3),
-    "xrrn": (500, 19000, 2),
-    "xrrp": (500, 19000, 2),
+    "xrrn": (500, 12665, 3),
+    "xrrp": (500, 12665, 3),
     "xrtg": (500, 17500, 6),
     "xrcg": (500, 12500, 4),
 }
@@ -377,7 +377,7 @@ def narrow(kind, name, rail):
     return Narrow(name.removeprefix("xm"), kind, w, l, strips, gates, rail=rail)
 
 
-def copies(kind, first, second, rail):
+def copies(kind, first, second, rail, gap=None):
     """Two devices of four fingers in finger pairs A B B A, a dummy at each end, sources on the rail."""
     w, l, count = SIZES[first]
     assert SIZES[second] == (w, l, count) and count % 4 == 0, f"{first} and {second} must be equal, 4n fingers"
@@ -386,7 +386,7 @@ def copies(kind, first, second, rail):
     units = "ABBA" * (count // 4)
     strips = [source] + [net for unit in units for net in (source, drains[unit])] + [source, source]
     gates = ["tie"] + [gate for unit in units for _ in range(2)] + ["tie"]
-    return Island("copies_" + kind, kind, w, l, strips, gates, rail=rail)
+    return Island("copies_" + kind, kind, w, l, strips, gates, rail=rail, gap=gap or (ISLAND_GAP if kind == "p" else GAP_N))
 
 
 # ------------------------------------------------------------------------------
@@ -697,14 +697,14 @@ def build():
         ("", [Resistors("batteries", ["xrnr", "xrn", "xrp", "xrpr"])]),
         ("vdd", [
             island(p, ["xmpu", "xmpur"], rail="vdd"),
-            copies(p, "xmpa", "xmpb", rail="vdd"),
+            copies(p, "xmpa", "xmpb", rail="vdd", gap=TRIM_ROOM),
             island(p, ["xmpr"], rail="vdd", gap=600),
-            island(p, ["xmrn"], rail="vdd", gap=TRIM_ROOM),
-            island(p, ["xmstn"], rail="vdd"),
             island(p, ["xmstp"], rail="vdd"),
+            island(p, ["xmrn"], rail="vdd"),
+            island(p, ["xmstn"], rail="vdd"),
         ]),
-        ("stn", [island(p, ["xmsan", "xmsbn"])]),
         ("stp", [island(p, ["xmsap", "xmsbp"])]),
+        ("stn", [island(p, ["xmsan", "xmsbn"])]),
         ("vdd", [
             island(p, ["xmib"], rail="vdd"),
             island(p, ["xmpoff"], rail="vdd"),
@@ -727,13 +727,13 @@ def build():
         island(n, ["xmsn"], rail="vss"),
         island(n, ["xmsp"], rail="vss"),
         island(n, ["xmspr"], rail="vss"),
-        copies(n, "xmna", "xmnb", rail="vss"),
+        copies(n, "xmna", "xmnb", rail="vss", gap=TRIM_ROOM),
         island(n, ["xmnr"], rail="vss", gap=600),
-        Resistors("loads", ["xrrn", "xrrp"], right=("xrrp",), gap=TRIM_ROOM),
         island(n, ["xmrp"], rail="vss"),
-        island(n, ["xmsln", "xmson"], rail="vss"),
         island(n, ["xmslp", "xmsop"], rail="vss"),
+        island(n, ["xmsln", "xmson"], rail="vss"),
         island(n, ["xmoffn", "xmoffp"], rail="vss"),
+        Resistors("loads", ["xrrp", "xrrn"]),
         island(n, ["xmts"], rail="vss"),
         island(n, ["xmtf"], start="drain"),
         island(n, ["xmtr"], rail="vss"),
@@ -823,6 +823,9 @@ def draw(drawing):
     row_n.align("fsw_frsw", row_p.positions["f"])
     row_p.align("copies_p", row_n.positions["copies_n"])
     row_n.align("copies_n", row_p.positions["copies_p"])
+    row_n.align("slp_sop", row_p.positions["sap_sbp"])
+    row_p.align("sap_sbp", row_n.positions["slp_sop"])
+    row_n.align("sln_son", row_p.positions["san_sbn"])
     row_n.align("snr", row_n.positions["copies_n"] - (row_n.positions["copies_n"] - row_n.positions["snr"]))
     sinks = ["snr", "sn", "sp", "spr"]
     room = row_n.positions["copies_n"] - (row_n.positions["spr"] + SIZES_WIDTH(row_n, "spr") + GAP_N)
