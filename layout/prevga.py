@@ -233,6 +233,10 @@ CAPS = {
     "xckib": "ib   enb",
 }
 
+# nets on the top tracks, in this order: the pole of x, the copy gates and
+# the servo nodes, whose wire costs loop margin
+FIRST = ("x", "s", "gp", "gpr", "rp", "rn", "gnr")
+
 PINS = ["vdd", "vss", "in", "vr", "vg1", "ib", "en", "oa", "ob", "xcm", "x", "vshn", "vshnr", "vshp", "vshpr",
         "vtg", "vtgr"]
 
@@ -285,6 +289,10 @@ TRIM_ROOM      = 4000
 REACH          = 500
 SPAN_MARGIN    = 1500
 SHARE_GAP      = 600
+CAP_SLACK      = 20000
+RAIL_REACH     = 20000
+NUDGE          = 1000
+NUDGES         = 40
 REACH_N        = 1000
 GAP_N          = 1400
 ISLAND_GAP     = 1000
@@ -621,29 +629,27 @@ def place_caps(drawing, channel, order, left):
 class Shared(Channel):
     """A channel whose tracks hold several nets where their buses cannot meet.
 
-    Spans are estimated from the islands before any stub is placed, and nets
-    whose buses grow later (capacitor drops, rail links) keep a track of their own.
-    A guarded net has an empty track below it.
+    Spans are estimated before any stub is placed. Each net in the order given
+    takes the first track from the top whose nets it clears, so the PMOS
+    row's nets stay on top and the NMOS row's at the bottom. A guarded net has
+    an empty track below it.
     """
 
-    def __init__(self, name, nets, spans, own, guarded=()):
+    def __init__(self, name, nets, spans, guarded=()):
         super().__init__(name, nets)
         self.track, used = {}, []
         for net in nets:
-            if used and used[-1] == "guard":
-                used[-1] = [(float("-inf"), float("inf"))]
             low, high = spans[net]
             for index, taken in enumerate(used):
-                if net not in own and all(high + SHARE_GAP <= left or low - SHARE_GAP >= right
-                                          for left, right in taken):
+                if taken is not None and all(high + SHARE_GAP <= left or low - SHARE_GAP >= right for left, right in taken):
                     taken.append((low, high))
                     self.track[net] = index
                     break
             else:
                 self.track[net] = len(used)
-                used.append([(float("-inf"), float("inf"))] if net in own else [(low, high)])
+                used.append([(low, high)])
                 if net in guarded:
-                    used.append("guard")
+                    used.append(None)
         self.count = len(used)
 
     def height(self):
@@ -695,15 +701,23 @@ def build():
             island(p, ["xmsroff"], rail="vdd"),
         ]),
         ("", [Resistors("batteries", ["xrnr", "xrn", "xrp", "xrpr"])]),
+        ("vss", [
+            island(n, ["xmsnr"]),
+            island(n, ["xmsn"]),
+            island(n, ["xmsp"]),
+            island(n, ["xmspr"]),
+        ]),
         ("vdd", [
-            island(p, ["xmpu", "xmpur"], rail="vdd"),
-            copies(p, "xmpa", "xmpb", rail="vdd", gap=TRIM_ROOM),
-            island(p, ["xmpr"], rail="vdd", gap=600),
+            copies(p, "xmpa", "xmpb", rail="vdd"),
+            island(p, ["xmpu", "xmpur"], rail="vdd", gap=TRIM_ROOM),
+            island(p, ["xmpr"], rail="vdd"),
             island(p, ["xmstp"], rail="vdd"),
             island(p, ["xmrn"], rail="vdd"),
             island(p, ["xmstn"], rail="vdd"),
         ]),
         ("stp", [island(p, ["xmsap", "xmsbp"])]),
+        ("vss", [island(n, ["xmrp"])]),
+        ("", [Resistors("loads", ["xrrp", "xrrn"])]),
         ("stn", [island(p, ["xmsan", "xmsbn"])]),
         ("vdd", [
             island(p, ["xmib"], rail="vdd"),
@@ -718,22 +732,16 @@ def build():
             island(p, ["xmei_p"], rail="vdd"),
             island(p, ["xmek_p"], rail="vdd"),
         ]),
-        ("", [Resistors("tg", ["xrtg"]), Resistors("vcg", ["xrcg"])]),
     ]
 
     row_n_items = [
         island(n, ["xmfsw", "xmfrsw"], rail="vss"),
-        island(n, ["xmsnr"], rail="vss"),
-        island(n, ["xmsn"], rail="vss"),
-        island(n, ["xmsp"], rail="vss"),
-        island(n, ["xmspr"], rail="vss"),
-        copies(n, "xmna", "xmnb", rail="vss", gap=TRIM_ROOM),
-        island(n, ["xmnr"], rail="vss", gap=600),
-        island(n, ["xmrp"], rail="vss"),
+        island(n, ["xmvsw"], rail="vss"),
+        copies(n, "xmna", "xmnb", rail="vss"),
+        island(n, ["xmnr"], rail="vss", gap=TRIM_ROOM),
         island(n, ["xmslp", "xmsop"], rail="vss"),
         island(n, ["xmsln", "xmson"], rail="vss"),
         island(n, ["xmoffn", "xmoffp"], rail="vss"),
-        Resistors("loads", ["xrrp", "xrrn"]),
         island(n, ["xmts"], rail="vss"),
         island(n, ["xmtf"], start="drain"),
         island(n, ["xmtr"], rail="vss"),
@@ -742,9 +750,10 @@ def build():
         island(n, ["xmtg"], rail="vss"),
         island(n, ["xmnd"], rail="vss"),
         island(n, ["xmtgd"], rail="vss"),
-        island(n, ["xmvsw"], rail="vss"),
         island(n, ["xmek_n"], rail="vss"),
         island(n, ["xmei_n"], rail="vss"),
+        Resistors("xrtg", ["xrtg"]),
+        Resistors("xrcg", ["xrcg"]),
     ]
     return row_p_groups, row_n_items
 
@@ -773,7 +782,7 @@ def channel_order(row_p_groups, row_n_items):
     upper.setdefault("vdd", 1)
     lower.setdefault("vss", 1)
     nets = set(upper) | set(lower)
-    return sorted(nets, key=lambda net: (net != "x", net != "s", lower.get(net, 0) / (upper.get(net, 0) + lower.get(net, 0) + 1e-9),
+    return sorted(nets, key=lambda net: (FIRST.index(net) if net in FIRST else len(FIRST), lower.get(net, 0) / (upper.get(net, 0) + lower.get(net, 0) + 1e-9),
                                          net))
 
 
@@ -812,31 +821,42 @@ class Placed(Row):
         self.width = self.right() - self.left()
 
 
-def SIZES_WIDTH(row, name):
-    return next(one.width for one in row.islands if one.name == name)
+class Blocked(Exception):
+    """A terminal found no room for its stub; the island is moved right and the cell drawn again."""
+
+    def __init__(self, row, island, message):
+        super().__init__(message)
+        self.row, self.island = row, island
 
 
-def draw(drawing):
+def draw(drawing, nudges):
     row_p_groups, row_n_items = build()
     row_p = Placed("pmos", +1, None, row_p_groups)
     row_n = Placed("nmos", -1, None, [("", row_n_items)], metal=METAL4)
     row_n.align("fsw_frsw", row_p.positions["f"])
     row_p.align("copies_p", row_n.positions["copies_n"])
     row_n.align("copies_n", row_p.positions["copies_p"])
-    row_n.align("slp_sop", row_p.positions["sap_sbp"])
-    row_p.align("sap_sbp", row_n.positions["slp_sop"])
-    row_n.align("sln_son", row_p.positions["san_sbn"])
-    row_n.align("snr", row_n.positions["copies_n"] - (row_n.positions["copies_n"] - row_n.positions["snr"]))
-    sinks = ["snr", "sn", "sp", "spr"]
-    room = row_n.positions["copies_n"] - (row_n.positions["spr"] + SIZES_WIDTH(row_n, "spr") + GAP_N)
-    if room > 0:
-        for name in sinks:
-            row_n.positions[name] += room
+    for row in (row_p, row_n):
+        for one in row.islands:
+            if (row.name, one.name) in nudges:
+                row.align(one.name, row.positions[one.name] + nudges[row.name, one.name])
     known = spans(row_p, row_p_groups, row_n)
-    own = {net for name in CAPS for net in CAPS[name].split()} | {"vdd", "vss"}
-    for net in own:
-        known.setdefault(net, (0, 0))
-    channel = Shared("middle", channel_order(row_p_groups, row_n_items), known, own, guarded={"s", "vshn"})
+    batteries = next(one for one in row_p.islands if one.name == "batteries")
+    middle = row_p.positions["batteries"] + batteries.width // 2
+    pair = middle - CAPACITORS["xcn"] - PAIR_GAP // 2
+    end = pair + CAPACITORS["xcn"] + PAIR_GAP + CAPACITORS["xcp"] + CAP_GAP
+    rest = ["xccn", "xckn", "xccp", "xckp", "xckib", "xctk"]
+    regions = {"xcn": (pair, end), "xcp": (pair, end)}
+    regions.update({name: (end, end + sum(CAPACITORS[one] + CAP_GAP + 800 for one in rest) + CAP_SLACK) for name in rest})
+    for name, (low, high) in regions.items():
+        for net in CAPS[name].split():
+            left, right = known.get(net, (low, high))
+            known[net] = min(left, low), max(right, high)
+    tg = row_p.right() - RAIL_REACH
+    for net, (low, high) in (("vdd", (tg, tg + RAIL_REACH)), ("vss", (pair, pair + RAIL_REACH))):
+        left, right = known.get(net, (low, high))
+        known[net] = min(left, low), max(right, high)
+    channel = Shared("middle", channel_order(row_p_groups, row_n_items), known, guarded={"s", "gp", "gpr", "rp"})
     row_p.channel = row_n.channel = channel
 
     # stacking, as in atten.py
@@ -848,10 +868,13 @@ def draw(drawing):
     # devices
     for row in (row_p, row_n):
         for one in row.islands:
-            if isinstance(one, Resistors):
-                one.draw(drawing, row, channel)
-            else:
-                draw_island(drawing, row, one)
+            try:
+                if isinstance(one, Resistors):
+                    one.draw(drawing, row, channel)
+                else:
+                    draw_island(drawing, row, one)
+            except SystemExit as error:
+                raise Blocked(row.name, one.name, str(error))
             if isinstance(one, Narrow):
                 draw_narrow(drawing, row, one)
 
@@ -891,20 +914,16 @@ def draw(drawing):
     # supply rails and their buses
     vdd_box = draw_rail(drawing, row_p, [(low + 100, high - 100) for low, high in vdd_wells])
     vss_box = draw_rail(drawing, row_n, None)
-    tg = row_p.positions["tg"]
-    x = drawing.stub("vdd", METAL1, tg, tg + 20000, (vdd_box[1] + vdd_box[3]) // 2, [channel.y("vdd")])
+    x = drawing.stub("vdd", METAL1, tg, tg + RAIL_REACH, (vdd_box[1] + vdd_box[3]) // 2, [channel.y("vdd")])
     channel.reach("vdd", x)
-    caps_left = row_p.positions["fs"]
-    x = drawing.stub("vss", METAL1, caps_left, caps_left + 40000, (vss_box[1] + vss_box[3]) // 2,
+    x = drawing.stub("vss", METAL1, pair, pair + RAIL_REACH, (vss_box[1] + vss_box[3]) // 2,
                      [channel.y("vss")], METAL4)
     channel.reach("vss", x)
 
     # capacitors, the bypass pair above the batteries and the rest over the channel
-    batteries = next(one for one in row_p.islands if one.name == "batteries")
-    middle = row_p.positions["batteries"] + batteries.width // 2
     base = snap(vdd_box[3] + NWELL_TAP_OVER + BAND_GAP + MIM_M5)
-    end = place_bypass(drawing, channel, middle - CAPACITORS["xcn"] - PAIR_GAP // 2, base)
-    place_caps(drawing, channel, ["xccn", "xckn", "xccp", "xckp", "xckib", "xctk"], end)
+    end = place_bypass(drawing, channel, pair, base)
+    place_caps(drawing, channel, rest, end)
 
     # buses and pins
     channel.draw(drawing, PINS)
@@ -933,9 +952,21 @@ def main():
     except OSError as error:
         raise SystemExit(f"prevga.py: cannot make the folder {out.parent}: {error.strerror}")
 
-    drawing = Drawing()
-    drawing.cell = gdstk.Cell("prevga")
-    area, width, height = draw(drawing)
+    # an island whose stub is blocked moves right by one step, and the cell is drawn again
+    nudges = {}
+    for _ in range(NUDGES):
+        drawing = Drawing()
+        drawing.cell = gdstk.Cell("prevga")
+        try:
+            area, width, height = draw(drawing, nudges)
+            break
+        except Blocked as error:
+            blocked = error
+            key = blocked.row, blocked.island
+            nudges[key] = nudges.get(key, 0) + NUDGE
+            print(key, nudges[key], blocked)
+    else:
+        raise SystemExit(f"prevga.py: {blocked}")
     library = gdstk.Library("duilex", unit=1e-6, precision=1e-9)
     library.add(drawing.cell)
     try:
