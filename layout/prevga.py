@@ -715,10 +715,10 @@ def build():
             island(p, ["xmrn"], rail="vdd"),
             island(p, ["xmstn"], rail="vdd"),
         ]),
-        ("stp", [island(p, ["xmsap", "xmsbp"])]),
+        ("stp", [island(p, ["xmsbp", "xmsap"])]),
         ("vss", [island(n, ["xmrp"])]),
         ("", [Resistors("loads", ["xrrp", "xrrn"])]),
-        ("stn", [island(p, ["xmsan", "xmsbn"])]),
+        ("stn", [island(p, ["xmsbn", "xmsan"])]),
         ("vdd", [
             island(p, ["xmib"], rail="vdd"),
             island(p, ["xmpoff"], rail="vdd"),
@@ -964,7 +964,6 @@ def main():
             blocked = error
             key = blocked.row, blocked.island
             nudges[key] = nudges.get(key, 0) + NUDGE
-            print(key, nudges[key], blocked)
     else:
         raise SystemExit(f"prevga.py: {blocked}")
     library = gdstk.Library("duilex", unit=1e-6, precision=1e-9)
