@@ -3,11 +3,15 @@ prevga block testbench, pole of x at the clamped maximum gain
 * prevga_pole.sp
 * Impedance of x on one pre-VGA half
 * ------------------------------------------------------------------------------
-* The bias block with its bandgap sets VR and ib, and the mapper sets vg1
-* with VCTRL at VDD, where k sits on its floor and R1 is largest. A slow
+* The bias block with its bandgap sets ib, and the mapper sets the level of
+* vg1 with VCTRL at VDD, where k sits on its floor and R1 is largest. VR is
+* an ideal 0.28 V, because the copies return their current to it. A slow
 * bench loop on xcm holds x at VR in place of the common-mode loop, as in the
-* model bench. A test current into x gives its impedance, and x_pole_mhz is
-* the frequency at which that falls 3 dB below its value at 1 MHz.
+* model bench. A test current into x gives its admittance, and x_pole_mhz is
+* the conductance at 1 MHz over 2 pi C_x, with C_x fitted to the susceptance
+* at 31.6, 100 and 316 MHz, which is how the model reads pre_pole. The
+* impedance does not fall as one pole would, since it levels out near half
+* its low-frequency value above 300 MHz, so a -3 dB point would say little.
 .option num_threads=1
 .option method=gear reltol=1e-4
 .include spice/xres.spice
@@ -29,8 +33,13 @@ ven    en    0     {vdd}
 ibref  pref  0     20u
 xmbd   pref  pref  vbb  vbb  sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmbo   ibias pref  vbb  vbb  sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xbias  vdd 0 ibias en ena vr vr ib ibn ibo ibon ibm vr vr xcmb bias
-xmap   vdd 0 vdd vr ibm ena vg1 vg1 vg2 mapper
+xbias  vdd 0 ibias en ena vrb vrb ib vdd vdd vdd ibm vrb vrb xcmb bias
+vr     vr    0     0.28
+xmap   vdd 0 vdd vr ibm ena vg1m vg1m vg2 mapper
+
+* vg1 from a source set to the mapper's level, so that x sees it as the
+* four R1 cells and the wire of the macro hold it
+vg1    vg1   0     0.7
 
 * ------------------------------------------------------------------------------
 * pre-VGA half, copies returned to VR as the attenuator holds them
@@ -59,34 +68,28 @@ ix     0     x     dc 0 ac 1
 
 .control
 set num_threads=1
-ac dec 40 1meg 20g
-let zdb = db(v(x))
-let zx_kohm = mag(v(x)[0])/1e3
-let vx_v = real(v(x)[0])
-let vg1_v = real(v(vg1)[0])
+op
+let vg1_v = v(vg1m)
+set vg1_text = "$&vg1_v"
+alter vg1 dc = $vg1_text
+destroy all
+op
+let vx_v = v(x)
+set vx_text = "$&vx_v"
+destroy all
 
-* -3 dB point, first fall below the value at 1 MHz
-let index = 0
-let found = 0
-let count = length(zdb)
-while index < count - 1
-  if found = 0
-    if zdb[index + 1] < zdb[0] - 3
-      let below = zdb[index + 1] - (zdb[0] - 3)
-      let above = zdb[index] - (zdb[0] - 3)
-      let fa = log10(real(frequency[index]))
-      let fb = log10(real(frequency[index + 1]))
-      let x_pole_mhz = 10^(fa + (fb - fa)*above/(above - below))/1e6
-      let found = 1
-    end
-  end
-  let index = index + 1
-end
-if found = 0
-  echo prevga_pole: no -3 dB point below 20 GHz
-  quit 1
-end
+ac dec 40 1meg 1g
+let vx_v = $vx_text
+let vg1_v = $vg1_text
+let y = 1/v(x)
+let g_x_us = real(y[0])*1e6
 
-print vx_v vg1_v zx_kohm x_pole_mhz
+* capacitance through zero at 31.6, 100 and 316 MHz, 40 points a decade from 1 MHz
+let omega = 2*pi*real(frequency)
+let fit = omega[60]*imag(y[60]) + omega[80]*imag(y[80]) + omega[100]*imag(y[100])
+let norm = omega[60]^2 + omega[80]^2 + omega[100]^2
+let c_x_ff = fit/norm*1e15
+let x_pole_mhz = g_x_us/(2*pi*c_x_ff)*1e3
+print vx_v vg1_v g_x_us c_x_ff x_pole_mhz
 .endc
 .end

@@ -541,15 +541,13 @@ def drop(drawing, net, channel, x):
 def place_bypass(drawing, channel, left, base):
     """xcn and xcp side by side above the PMOS rail, over bare substrate.
 
-    Each bottom plate reaches its bus by a Metal5 strap. The top plates are
-    joined on TopMetal2, because TopMetal1 may not cross the gap between two
-    MIMs (MIM.e), and reach the s bus by one TopMetal1 strap. Over
-    the channel the plates picked up three times the capacitance that they do
-    over the substrate, which slowed the copy gates.
+    Each bottom plate reaches its bus by a Metal5 strap. Top plates on one net
+    are joined on TopMetal2, because TopMetal1 may not cross the gap between
+    two MIMs (MIM.e), and reach their bus by one TopMetal1 strap. Over the
+    channel the plates picked up three times the capacitance that they do over
+    the substrate, which slowed the copy gates.
     """
     names = ("xcn", "xcp")
-    top_net = CAPS[names[0]].split()[0]
-    assert all(CAPS[name].split()[0] == top_net for name in names)
     sides = [CAPACITORS[name] for name in names]
     starts = (snap(left), snap(left) + sides[0] + PAIR_GAP)
 
@@ -565,25 +563,36 @@ def place_bypass(drawing, channel, left, base):
         drawing.rect(METAL5, x - STRAP_M5 // 2, bus_y - PAD // 2, x + STRAP_M5 // 2, base - MIM_M5)
         straps.append(x)
 
-    # top plates, joined on TopMetal2, and led down from the first one
+    # top plates, led down from the first plate on each net
     clearance = STRAP_M5 // 2 + 600 + (TM1_VIA + 2 * TV1_M5 + 200) // 2
-    x = None
-    for candidate in range(starts[0] + TM1_MIN, starts[0] + sides[0] - TM1_MIN, GRID * 20):
-        if abs(candidate - straps[0]) >= clearance and find_drop(drawing, top_net, channel, candidate, candidate) is not None:
-            x = candidate
-            break
-    if x is None:
-        raise SystemExit("prevga.py: no room for the top plate strap of the bypass capacitors")
-    via_x, via_y = drop(drawing, top_net, channel, x)
-    drawing.square(TOPVIA1, via_x, via_y, TM1_VIA)
-    drawing.square(METAL5, via_x, via_y, TM1_VIA + 2 * TV1_M5 + 200)
-    drawing.rect(TOPMETAL1, via_x - TM1_MIN // 2, via_y - TM1_MIN // 2, via_x + TM1_MIN // 2, plates[0][1] + TM1_MIN)
-    bridge_y = (max(plate[1] for plate in plates) + min(plate[3] for plate in plates)) // 2
-    for plate in plates:
-        for x in (plate[0] + TM2_VIA_IN, plate[2] - TM2_VIA_IN):
+    tops = [CAPS[name].split()[0] for name in names]
+    for index, top_net in enumerate(tops):
+        if top_net in tops[:index]:
+            continue
+        x = None
+        for candidate in range(starts[index] + TM1_MIN, starts[index] + sides[index] - TM1_MIN, GRID * 20):
+            if abs(candidate - straps[index]) >= clearance and \
+                    find_drop(drawing, top_net, channel, candidate, candidate) is not None:
+                x = candidate
+                break
+        if x is None:
+            raise SystemExit(f"prevga.py: no room for the top plate strap of {names[index]}")
+        via_x, via_y = drop(drawing, top_net, channel, x)
+        drawing.square(TOPVIA1, via_x, via_y, TM1_VIA)
+        drawing.square(METAL5, via_x, via_y, TM1_VIA + 2 * TV1_M5 + 200)
+        drawing.rect(TOPMETAL1, via_x - TM1_MIN // 2, via_y - TM1_MIN // 2, via_x + TM1_MIN // 2,
+                     plates[index][1] + TM1_MIN)
+
+    # TopMetal2 bridge between neighbours on one net
+    for one, other in zip(range(len(names) - 1), range(1, len(names))):
+        if tops[one] != tops[other]:
+            continue
+        first, second = plates[one], plates[other]
+        bridge_y = (max(first[1], second[1]) + min(first[3], second[3])) // 2
+        for x in (first[2] - TM2_VIA_IN, second[0] + TM2_VIA_IN):
             drawing.square(TOPVIA2, x, bridge_y, TM2_VIA)
-    drawing.rect(TOPMETAL2, plates[0][2] - 2 * TM2_VIA_IN, bridge_y - TM2_MIN // 2, plates[1][0] + 2 * TM2_VIA_IN,
-                 bridge_y + TM2_MIN // 2)
+        drawing.rect(TOPMETAL2, first[2] - 2 * TM2_VIA_IN, bridge_y - TM2_MIN // 2, second[0] + 2 * TM2_VIA_IN,
+                     bridge_y + TM2_MIN // 2)
     return starts[1] + sides[1] + CAP_GAP
 
 
