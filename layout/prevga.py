@@ -234,8 +234,15 @@ CAPS = {
 }
 
 # nets on the top tracks, in this order: the pole of x, the copy gates and
-# the servo nodes, whose wire costs loop margin
-FIRST = ("x", "s", "gp", "gpr", "rp", "rn", "gnr")
+# the N servo nodes
+FIRST = ("x", "s", "gp", "gpr", "rn", "gnr")
+
+# P servo nodes, on a local track under the PMOS row; wire on them took 10
+# deg from the P servo's margin when they crossed the channel. They meet at
+# xmpr, whose gate takes gpr from the main channel, and xmpur joins the two
+# buses of gpr.
+LOCAL = ("rp", "gpr")
+JOINED = ("gpr",)
 
 PINS = ["vdd", "vss", "in", "vr", "vg1", "ib", "en", "oa", "ob", "xcm", "x", "vshn", "vshnr", "vshp", "vshpr",
         "vtg", "vtgr"]
@@ -291,6 +298,8 @@ SPAN_MARGIN    = 1500
 SHARE_GAP      = 600
 CAP_SLACK      = 20000
 RAIL_REACH     = 20000
+TAP_GAP        = 1000
+LOCAL_PITCH    = 600
 NUDGE          = 1000
 NUDGES         = 40
 REACH_N        = 1000
@@ -434,7 +443,7 @@ class Resistors:
     def extent(self):
         return RES_PSD + (len(self.segments) - 1) * RES_PITCH + self.w + RES_PSD
 
-    def draw(self, drawing, row, channel):
+    def draw(self, drawing, row, channels):
         x0 = row.positions[self.name] + RES_HEAD + self.reach[-1]
         x1 = x0 + self.l
         y = row.y
@@ -480,6 +489,7 @@ class Resistors:
             own = sorted((head for head in heads if (head[1] < x0) == (side < 0)), key=lambda head: abs(head[3]))
             for index, (net, near, far, head_y) in enumerate(own):
                 slot = near + index * RES_SLOT if side > 0 else far - index * RES_SLOT
+                channel = channels.get(net, [row.channel])[0]
                 x = drawing.stub(net, METAL1, slot - STUB, slot + STUB, head_y, [channel.y(net)], row.metal)
                 channel.reach(net, x)
 
@@ -680,6 +690,34 @@ class Shared(Channel):
         super().draw(drawing, pins)
 
 
+class Local(Channel):
+    """One Metal2 track between the PMOS row's gate bars and its well ties.
+
+    Nets with their terminals in the PMOS row run here, off the main channel,
+    so that their stubs are a few um long. They share the track and must not
+    meet on it.
+    """
+
+    def __init__(self, name, nets, y):
+        super().__init__(name, nets)
+        self.track_y = y
+
+    def y(self, net):
+        if net not in self.nets:
+            raise SystemExit(f"prevga.py: net {net} has no local track")
+        return self.track_y
+
+    def draw(self, drawing, pins):
+        for net in self.nets:
+            for other in self.nets:
+                if other <= net:
+                    continue
+                (low, high), (left, right) = self.spans[net], self.spans[other]
+                if not (high + 2 * 145 + SPACE <= left or right + 2 * 145 + SPACE <= low):
+                    raise SystemExit(f"prevga.py: the local buses of {net} and {other} meet")
+        super().draw(drawing, pins)
+
+
 # ------------------------------------------------------------------------------
 # floorplan
 # Each row lists its wells (PMOS) or its one substrate group (NMOS) from left
@@ -790,7 +828,7 @@ def channel_order(row_p_groups, row_n_items):
             upper.setdefault(net, 0)
     upper.setdefault("vdd", 1)
     lower.setdefault("vss", 1)
-    nets = set(upper) | set(lower)
+    nets = (set(upper) | set(lower)) - (set(LOCAL) - set(JOINED))
     return sorted(nets, key=lambda net: (FIRST.index(net) if net in FIRST else len(FIRST), lower.get(net, 0) / (upper.get(net, 0) + lower.get(net, 0) + 1e-9),
                                          net))
 
@@ -865,12 +903,18 @@ def draw(drawing, nudges):
     for net, (low, high) in (("vdd", (tg, tg + RAIL_REACH)), ("vss", (pair, pair + RAIL_REACH))):
         left, right = known.get(net, (low, high))
         known[net] = min(left, low), max(right, high)
-    channel = Shared("middle", channel_order(row_p_groups, row_n_items), known, guarded={"s", "gp", "gpr", "rp"})
+    channel = Shared("middle", channel_order(row_p_groups, row_n_items), known, guarded={"s", "gp", "gpr"})
     row_p.channel = row_n.channel = channel
 
     # stacking, as in atten.py
     row_p.base = 0
-    channel.top = -(BAR_GAP + BAR + 1000 + TAP + NWELL_TAP_OVER)
+    channel.top = -(BAR_GAP + BAR + TAP_GAP + TAP + NWELL_TAP_OVER)
+    local = Local("local", list(LOCAL), -(BAR_GAP + BAR // 2 + PAD // 2 + SPACE + BUS // 2))
+    routes = {net: [local] for net in LOCAL}
+    for one in row_p.islands:
+        one.channels = routes
+    row_p.islands[[one.name for one in row_p.islands].index("pr")].channels = {"rp": [local]}
+    row_p.islands[[one.name for one in row_p.islands].index("pu_pur")].channels = {"gpr": [local, channel]}
     row_n.base = channel.top - channel.height() - (BAR_GAP + BAR + PAD // 2 + 400)
     drawing.pinned = set()
 
@@ -879,7 +923,7 @@ def draw(drawing, nudges):
         for one in row.islands:
             try:
                 if isinstance(one, Resistors):
-                    one.draw(drawing, row, channel)
+                    one.draw(drawing, row, routes if row is row_p else {})
                 else:
                     draw_island(drawing, row, one)
             except SystemExit as error:
@@ -896,7 +940,7 @@ def draw(drawing, nudges):
         low = min(row_p.positions[one.name] for one in islands)
         high = max(row_p.positions[one.name] + one.width for one in islands)
         top_w = max(one.w for one in islands)
-        tap_top = -(BAR_GAP + BAR + 1000)
+        tap_top = -(BAR_GAP + BAR + TAP_GAP)
         tap_bottom = tap_top - TAP
         if bulk == "vss":
             # substrate tie for the NMOS devices in the PMOS row, which stand far from the NMOS rail
@@ -935,6 +979,7 @@ def draw(drawing, nudges):
     place_caps(drawing, channel, rest, end)
 
     # buses and pins
+    local.draw(drawing, PINS)
     channel.draw(drawing, PINS)
     drawing.label(METAL1P, METAL1L, "vdd", vdd_box[0], vdd_box[1], vdd_box[0] + 1000, vdd_box[3])
     drawing.label(METAL1P, METAL1L, "vss", vss_box[0], vss_box[1], vss_box[0] + 1000, vss_box[3])
