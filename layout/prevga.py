@@ -6,10 +6,11 @@
 """Write the layout of prevga (spice/prevga.spice) as build/layout/prevga.gds.
 
 The transistors are drawn with the islands, rows and channels of atten.py.
-The PMOS row is on top and the NMOS row, with the rppd blocks, below it, and
-every net runs on a Metal2 bus in the one channel between them. The MIM
-capacitors lie over the channel and drop to their buses through via stacks.
-Lengths are in nm.
+The PMOS row is on top, with groups of NMOS devices and rppd blocks between
+its wells, and the NMOS row is below it. Nets run on Metal2 buses in the
+channel between the rows, two servo nodes on a local track under the PMOS
+row. The bypass pair stands above the PMOS rail, and the other MIMs lie over
+the channel. Lengths are in nm.
 """
 
 import argparse
@@ -18,10 +19,10 @@ from pathlib import Path
 
 import gdstk
 
-from atten import (ACTIV, BAR, BAR_GAP, BUS, BUS_PITCH, CHANNEL_MARGIN, CONT, CONT_SIZE, GATE_END, GRID, METAL1, METAL1L, METAL1P, METAL2,
-                   METAL3, METAL4, NWELL, NWELL_OVER, NWELL_TAP_OVER, PAD, PSD, PSD_OVER, RAIL, SPACE, STUB, TAP,
-                   VIA, VIA1, VIA2, VIA3, ACTIV_CONT, BOUNDARY, WELL_GAP, Channel, Drawing, Island, Row,
-                   STRAP_MIN, draw_island, draw_rail, snap)
+from atten import (ACTIV, ACTIV_CONT, BAR, BAR_GAP, BOUNDARY, BUS, BUS_PITCH, CHANNEL_MARGIN, CONT, CONT_SIZE,
+                   GRID, METAL1, METAL1L, METAL1P, METAL3, METAL4, NWELL, NWELL_OVER, NWELL_TAP_OVER, PAD, PSD,
+                   PSD_OVER, RAIL, SPACE, STRAP_MIN, STUB, TAP, VIA, VIA2, VIA3, Channel, Drawing, Island, Row,
+                   draw_island, draw_rail, snap)
 
 # ------------------------------------------------------------------------------
 # device sizes
@@ -299,7 +300,6 @@ SHARE_GAP      = 600
 CAP_SLACK      = 20000
 RAIL_REACH     = 20000
 TAP_GAP        = 1000
-LOCAL_PITCH    = 600
 NUDGE          = 1000
 NUDGES         = 40
 REACH_N        = 1000
@@ -331,8 +331,7 @@ def island(kind, names, rail=None, start="source", far=None, **options):
     strips, gates = [], []
     for name in names:
         assert SIZES[name][:2] == (w, l), f"{name} differs in size from {names[0]}"
-        side = start
-        own, own_gates = fingers(name, side)
+        own, own_gates = fingers(name, start)
         if strips and own[-1] in strips[-1:]:
             own.reverse()
         if strips and strips[-1] != own[0] and strips[0] in own[::len(own) - 1]:
@@ -723,9 +722,10 @@ class Local(Channel):
 # Each row lists its wells (PMOS) or its one substrate group (NMOS) from left
 # to right. Every device on x stands in the PMOS row at the left end, the
 # NMOS ones in a group of their own between the wells, so that x stays off
-# the long stubs of the NMOS row. Then come the follower, the batteries and
-# the copies, the servos, and the copy reference on the right. Each replica
-# stands beside the device it tracks.
+# the long stubs of the NMOS row. The battery sinks and xmrp stand in the
+# PMOS row for the same reason. Then come the follower, the batteries, the
+# copies with room for trim fingers on their right, the servos, and the copy
+# reference. Each replica stands beside the device it tracks.
 
 
 def build():
@@ -877,6 +877,7 @@ class Blocked(Exception):
 
 
 def draw(drawing, nudges):
+    # placement, copies above one another
     row_p_groups, row_n_items = build()
     row_p = Placed("pmos", +1, None, row_p_groups)
     row_n = Placed("nmos", -1, None, [("", row_n_items)], metal=METAL4)
@@ -887,9 +888,11 @@ def draw(drawing, nudges):
         for one in row.islands:
             if (row.name, one.name) in nudges:
                 row.align(one.name, row.positions[one.name] + nudges[row.name, one.name])
+    upper = {one.name: one for one in row_p.islands}
+
+    # channel, with the spans that the capacitors and rail links will add
     known = spans(row_p, row_p_groups, row_n)
-    batteries = next(one for one in row_p.islands if one.name == "batteries")
-    middle = row_p.positions["batteries"] + batteries.width // 2
+    middle = row_p.positions["batteries"] + upper["batteries"].width // 2
     pair = middle - CAPACITORS["xcn"] - PAIR_GAP // 2
     end = pair + CAPACITORS["xcn"] + PAIR_GAP + CAPACITORS["xcp"] + CAP_GAP
     rest = ["xccn", "xckn", "xccp", "xckp", "xckib", "xctk"]
@@ -906,15 +909,17 @@ def draw(drawing, nudges):
     channel = Shared("middle", channel_order(row_p_groups, row_n_items), known, guarded={"s", "gp", "gpr"})
     row_p.channel = row_n.channel = channel
 
-    # stacking, as in atten.py
-    row_p.base = 0
-    channel.top = -(BAR_GAP + BAR + TAP_GAP + TAP + NWELL_TAP_OVER)
+    # local track under the gate bars of the PMOS row
     local = Local("local", list(LOCAL), -(BAR_GAP + BAR // 2 + PAD // 2 + SPACE + BUS // 2))
     routes = {net: [local] for net in LOCAL}
     for one in row_p.islands:
         one.channels = routes
-    row_p.islands[[one.name for one in row_p.islands].index("pr")].channels = {"rp": [local]}
-    row_p.islands[[one.name for one in row_p.islands].index("pu_pur")].channels = {"gpr": [local, channel]}
+    upper["pr"].channels = {"rp": [local]}
+    upper["pu_pur"].channels = {"gpr": [local, channel]}
+
+    # stacking
+    row_p.base = 0
+    channel.top = -(BAR_GAP + BAR + TAP_GAP + TAP + NWELL_TAP_OVER)
     row_n.base = channel.top - channel.height() - (BAR_GAP + BAR + PAD // 2 + 400)
     drawing.pinned = set()
 
