@@ -1,5 +1,5 @@
-Attenuator layout
-=================
+Attenuator and pre-VGA layout
+=============================
 
 1. Design
 ---------
@@ -110,3 +110,219 @@ attenuator bandwidth on the extracted cell is given in the next table.
      - 875.3
 
 The figures of the final CI run are in the README.
+
+5. Pre-VGA
+----------
+
+5.1 Design
+~~~~~~~~~~
+
+The pre-VGA half ``prevga`` is drawn by layout/prevga.py, which writes
+build/layout/prevga.gds (``make layout``) with the islands, rows and
+channels of layout/atten.py and draws its rppd resistors and MIM capacitors
+from the kit's layers. The GDS is never committed. Device sizes stand in one
+table at the top of the script, a line per instance of spice/prevga.spice,
+so that a sizing change is a one-line edit there. The cell has lost its
+cw_* wire loads, and signoff/duilex.toml names its GDS, so every
+whole-circuit bench simulates the extracted pre-VGA with the extracted
+attenuator.
+
+.. image:: prevga_layout.png
+
+The cell is 195.19 um by 56.80 um, 11086.1 um2 (``make layout``, and
+prevga.area_um2 of ``signoff run signoff/prevga.toml``). The bypass pair
+above the PMOS rail sets the height, and the two rows set the width.
+
+5.2 Floorplan
+~~~~~~~~~~~~~
+
+The PMOS row is on top, with one well for each bulk (vdd, in, s, sr, stn,
+stp). NMOS devices whose nets would otherwise cross the channel stand in
+the PMOS row as substrate groups between its wells, each with its own
+substrate tie: the devices on x (xmqs, xmqc, xr1, xmxs) beside xmcg and
+xmf, the battery sinks beside the batteries, and xmrp beside the P servo.
+The NMOS row below holds the followers' enable switches, the NMOS copies
+with xmnr, the servo mirrors, the copy reference and the long rppd blocks
+xrtg and xrcg. Nets run on Metal2
+buses in the channel between the rows, on tracks shared where their spans
+allow. The P servo nodes rp and gpr run on a local Metal2 track just under
+the gate bars of the PMOS row. The bypass pair xcn and xcp stands above the
+PMOS rail over bare substrate, its top plates joined on TopMetal2, and the
+other six MIMs lie over the channel.
+
+The arrangement of the matched devices is given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Devices
+     - Arrangement
+     - Reason
+   * - copies xmpa, xmpb and xmna, xmnb
+     - four fingers each in finger pairs A B B A A B B A, a dummy at each
+       end, the NMOS pair under the PMOS pair, 4 um of room on their right
+     - a copy difference is a DC error on na and nb, and trim fingers will
+       be added beside them
+   * - replica copies xmpr, xmnr
+     - one finger of the copies' width, beside the copies
+     - they set the battery servos' reference
+   * - follower xmf and xmfr, xmfs and xmfsr
+     - in neighbouring wells, and side by side in one well
+     - the battery drop is read on the replica
+   * - batteries xrn, xrp and replicas xrnr, xrpr
+     - one rppd block of three 12.665 um segments each, xrnr xrn xrp xrpr
+       from the channel out, the s and sr heads on the left and the gate
+       heads on the right
+     - any ratio error between battery and replica moves the copy gates
+   * - battery sinks xmsn, xmsp and xmsnr, xmspr
+     - one substrate group in the order xmsnr xmsn xmsp xmspr
+     - as the batteries
+
+A resistor of several segments keeps the schematic's length in sum, and
+netgen merges the segments. Each extra pair of heads adds 140 Ohm in the
+model, which is 1.4 % on a battery of three segments and the same on its
+replica, and at most 1.6 % on any resistor of the cell.
+
+5.3 Net capacitance
+~~~~~~~~~~~~~~~~~~~
+
+The wiring capacitance of the nets that set the signal path is given in the
+next table, from ``signoff extract signoff/prevga.toml prevga``, against the
+wire load that the schematic carried.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 25 30
+
+   * - Net
+     - Extracted (fF)
+     - Schematic load (fF)
+     - Largest share
+   * - x
+     - 8.7
+     - 5
+     - in, vss, s
+   * - s
+     - 19.8
+     - 5
+     - vss, ib
+   * - gn
+     - 20.7
+     - 3
+     - vss (xcn bottom plate)
+   * - gp
+     - 18.2
+     - 5
+     - vss (xcp bottom plate)
+   * - oa, ob
+     - 7.6, 7.6
+     - 5, 5
+     - each other, vss
+   * - rp, gpr
+     - 8.1, 8.4
+     - none
+     - vss
+
+The copy drains share strips in the layout, so oa, ob and x carry less
+junction capacitance than the schematic's areas give, which offsets part
+of their wire.
+
+5.4 Checks
+~~~~~~~~~~
+
+signoff/prevga.toml is a configuration of kind analog. It includes the
+locked signoff/prevga.limits.toml (corners tt, ss_cold, ss_hot and ff_cold,
+and the area), and runs the kit's KLayout DRC deck, netgen LVS against
+spice/prevga.spice and spice/xres.spice, capacitance-only extraction, the
+block bench bench/prevga_pole.sp and the planted layout fault. The block
+bench biases one extracted half from the bias block and sets vg1 to the
+mapper's level at VCTRL = VDD, where R1 is largest, with VR ideal. It reads
+the admittance of x and gives its pole as the conductance at 1 MHz over
+2 pi C_x, with C_x fitted to the susceptance at 31.6, 100 and 316 MHz, as
+the model reads pre_pole. The project's row x_pole holds it at 450 MHz or
+more at every corner.
+
+The planted fault tests/faults/prevga_copy_drain.patch straps the drain of
+xmpb to the oa bus, and LVS reports one PMOS device short on ob.
+tests/faults/prevga_bypass_x.patch, of signoff/duilex.toml, now returns
+xcn to x in the schematic and the layout alike, so that LVS still matches
+and the model's pre_pole falls.
+
+
+5.5 Results
+~~~~~~~~~~~
+
+``signoff run signoff/prevga.toml`` ended SIGNOFF PASS with no DRC error, an
+LVS match, 535.7 fF of extracted wiring in all, and the layout fault caught.
+The pole of x on the extracted cell is given in the next table. On the
+schematic, which has no wire load left, it is 567.8 MHz at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 25 20
+
+   * - Corner
+     - x_pole (MHz)
+     - C_x (fF)
+     - vg1 (V)
+   * - tt
+     - 839.1
+     - 33.2
+     - 0.742
+   * - ss_cold
+     - 838.4
+     - 31.5
+     - 0.799
+   * - ss_hot
+     - 576.9
+     - 31.8
+     - 0.736
+   * - ff_cold
+     - 1137.1
+     - 34.5
+     - 0.733
+
+The whole-circuit figures with both cells extracted are given in the next
+table against those with the pre-VGA schematic and its wire loads (commit
+f1ab54c), each from ``signoff sim signoff/duilex.toml BENCH --corner CORNER
+--samples 0``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 16 16 16
+
+   * - Bench, corner
+     - Figure
+     - Schematic
+     - Extracted
+     - Row
+   * - ac, ss_hot
+     - bandwidth at maximum gain (MHz)
+     - 265.8
+     - 225.4
+     - met
+   * - model, ss_hot
+     - pre_pole (MHz)
+     - 483.5
+     - 569.1
+     - met
+   * - gainlaw, tt
+     - range (dB), monotonic
+     - 31.83, 1
+     - 31.83, 1
+     - met
+   * - wake, ss_hot
+     - wake-up (ns)
+     - 200
+     - 200
+     - met, no margin
+   * - stab, ss_cold
+     - least phase margin (deg), P servo
+     - 50.2
+     - 43.7
+     - missed
+
+The bandwidth falls with the wire on s, gn and gp, and the P servo's margin
+with the wire on its input rp and replica gate gpr. The layouts tried are in
+doc/failures/prevga-layout.rst.
