@@ -143,9 +143,8 @@ substrate tie: the devices on x (xmqs, xmqc, xr1, xmxs) beside xmcg and
 xmf, the battery sinks beside the batteries, and xmrp beside the P servo.
 The NMOS row below holds the followers' enable switches, the NMOS copies
 with xmnr, the servo mirrors, the copy reference and the long rppd blocks
-xrtg and xrcg. Nets run on Metal2
-buses in the channel between the rows, on tracks shared where their spans
-allow. The P servo nodes rp and gpr run on a local Metal2 track just under
+xrtg and xrcg. Nets run on Metal2 buses in the channel between the rows, on
+tracks shared where their spans allow. The P servo nodes rp and gpr run on a local Metal2 track just under
 the gate bars of the PMOS row. The bypass pair xcn and xcp stands above the
 PMOS rail over bare substrate, its top plates joined on TopMetal2, and the
 other six MIMs lie over the channel.
@@ -165,8 +164,11 @@ The arrangement of the matched devices is given in the next table.
      - a copy difference is a DC error on na and nb, and trim fingers will
        be added beside them
    * - replica copies xmpr, xmnr
-     - one finger of the copies' width, beside the copies
-     - they set the battery servos' reference
+     - one finger of the copies' width; xmnr 4 um from the NMOS copies,
+       across the room for trim fingers, and xmpr past that room and xmpu,
+       7.1 um from the PMOS copies
+     - they set the battery servos' reference, and the gate of xmpr is
+       the drain of xmpur
    * - follower xmf and xmfr, xmfs and xmfsr
      - in neighbouring wells, and side by side in one well
      - the battery drop is read on the replica
@@ -218,7 +220,7 @@ wire load that the schematic carried.
    * - oa, ob
      - 7.6, 7.6
      - 5, 5
-     - each other, vss
+     - vss, each other
    * - rp, gpr
      - 8.1, 8.4
      - none

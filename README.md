@@ -32,7 +32,7 @@ the clamped one. The blocks are listed in the next table.
 | Block  | File                  | Job |
 |--------|-----------------------|-----|
 | xres   | `spice/xres.spice`    | two-MOSFET triode transresistor |
-| prevga | `spice/prevga.spice`  | common-gate input, R1 on x, follower and two gate batteries set by replica servos, two complementary copies |
+| prevga | `spice/prevga.spice`  | common-gate input, R1 on x, follower and two gate batteries set by replica servos, two complementary copies; drawn in `layout/prevga.py` (`doc/layout.rst`) |
 | ota    | `spice/ota.spice`     | PMOS pair whose own drains close the attenuator loop, output copy through mirrors of gain 3 |
 | atten  | `spice/atten.spice`   | ota with R2 on na and R1 on nb, pair gates ina and inb as pins; drawn in `layout/atten.py` (`doc/layout.rst`) |
 | mapper | `spice/mapper.spice`  | ratio servo on triode replicas of R1 and R2, floor of k at 0.20 (`doc/mapper.rst`) |
