@@ -72,6 +72,11 @@ Change                                          Result
 12. 11 with gpr on the same track up to         rp 8.1 fF, gpr 8.4 fF; stab 43.7 deg;
     xmpur, which joins it to a short bus on     ac 225.4 MHz; pre_pole 569.1 MHz;
     the channel for the gate of xmpr            landed
+13. 11 with xmrp before the P servo's well      rp 8.1 fF, sap 11.0 fF (from 7.1 fF);
+                                                dropped
+14. 12 with xmpur and xmpr left of the          rp 8.3 fF, gpr 7.6 fF, cell 202 um
+    copies and the N servo's tail and xmrn      wide; dropped
+    past its well
 =============================================== ==========================================
 
 Checks that failed on the way and were fixed before the figures above:
