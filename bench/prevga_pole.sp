@@ -9,9 +9,7 @@ prevga block testbench, pole of x at the clamped maximum gain
 * bench loop on xcm holds x at VR in place of the common-mode loop, as in the
 * model bench. A test current into x gives its admittance, and x_pole_mhz is
 * the conductance at 1 MHz over 2 pi C_x, with C_x fitted to the susceptance
-* at 31.6, 100 and 316 MHz, which is how the model reads pre_pole. The
-* impedance does not fall as one pole would, since it levels out near half
-* its low-frequency value above 300 MHz, so a -3 dB point would say little.
+* at 31.6, 100 and 316 MHz, which is how the model reads pre_pole.
 .option num_threads=1
 .option method=gear reltol=1e-4
 .include spice/xres.spice
