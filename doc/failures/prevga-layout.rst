@@ -92,10 +92,10 @@ Checks that failed on the way and were fixed before the figures above:
 - xmtb (0.15 um) was drawn 0.3 um wide under its gate. Its diffusion is now
   narrowed between the contact pads.
 - The first block bench read the -3 dB point of the impedance of x with VR
-  from the bias block. The copies return their current to VR, which moved
-  and fed back through R1, and the reading (130 MHz) meant nothing. The
-  bench holds VR ideal and fixes vg1 at the mapper's level, as the model
-  bench does.
+  from the bias block and vg1 from the mapper. The copies return their
+  current to VR, and the reading (130 MHz, with a fitted C_x of 9.6 fF)
+  meant nothing. With VR ideal and vg1 fixed at the mapper's level, as in
+  the model bench, the bench agrees with the model's pre_pole.
 
 4. Status
 ---------
