@@ -130,10 +130,10 @@ RESISTORS = {
 CAPACITORS = {
     "xcn":   20000,
     "xcp":   20000,
-    "xccp":  15400,
+    "xccp":  17500,
     "xckib": 24000,
     "xccn":  9850,
-    "xckp":  8000,
+    "xckp":  9100,
     "xckn":  7400,
     "xctk":  5500,
 }

@@ -166,8 +166,10 @@ xrrp   rp   vr   vss  rppd w=0.5u l=38u
 * The P servo must lift vshp by 0.3 V after its kick at the slow corners, at
 * a rate of gm times the 0.16 V error of a starved replica over the
 * capacitance on vshp. It has 12 uA and a pair at gm/ID 7, with the gm and
-* noise of the former 5 uA pair, and 0.55 of the former capacitance, which
-* leaves 51 deg of margin at ss_cold.
+* noise of the former 5 uA pair. The wiring of rp and gpr in the drawn cell
+* took its margin at ss_cold to 43.7 deg, so xccp and its kick part are 1.29
+* times the schematic's 15.4 and 8 um squares, which gives 49.9 deg and keeps
+* the kicked level.
 xmstn  stn  ib   vdd  vdd  sg13_lv_pmos w=2u   l=0.5u        as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmsan  san  vr   stn  stn  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmsbn  vshn rn   stn  stn  sg13_lv_pmos w=4u   l=0.5u        as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -182,8 +184,8 @@ xmsap  sap  vr   stp  stp  sg13_lv_pmos w=2u   l=1u          as=0.68p ad=0.68p p
 xmsbp  vshp rp   stp  stp  sg13_lv_pmos w=2u   l=1u          as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmslp  sap  sap  vss  vss  sg13_lv_nmos w=1.2u l=1u          as=0.41p ad=0.41p ps=3.08u pd=3.08u
 xmsop  vshp sap  vss  vss  sg13_lv_nmos w=1.2u l=1u          as=0.41p ad=0.41p ps=3.08u pd=3.08u
-xccp   vshp vss  cap_cmim w=15.4u l=15.4u
-xckp   vshp enk  cap_cmim w=8u    l=8u
+xccp   vshp vss  cap_cmim w=17.5u l=17.5u
+xckp   vshp enk  cap_cmim w=9.1u  l=9.1u
 xmoffp vshp enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * local enable inverters

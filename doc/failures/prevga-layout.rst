@@ -101,7 +101,19 @@ Checks that failed on the way and were fixed before the figures above:
 ---------
 
 The layout of attempt 12 has landed. It meets pre_pole and the bandwidth
-row with margin and misses stability at ss_cold (43.7 deg). Most of what is
-left on rp and gpr is their buses over the substrate and the wells of the
-servo pairs (3.9 fF and 2.8 fF to vss). A shorter route for the two nets
-inside the PMOS row, or more compensation on vshp, is needed.
+row with margin and, as drawn, missed stability at ss_cold (43.7 deg). Most
+of what is left on rp and gpr is their buses over the substrate and the
+wells of the servo pairs (3.9 fF and 2.8 fF to vss).
+
+5. Fix
+------
+
+The P servo's compensation xccp and its kick part xckp were made 1.29 times
+larger (17.5 and 9.1 um square against 15.4 and 8 um), so the kicked level
+of vshp is kept. The stab bench at ss_cold, on the extracted pre-VGA and
+attenuator, reads 49.9 deg for the P servo and 49.9 deg as the least margin
+of every loop. The cost is in the wake-up of the servo gates: on the
+wakenodes bench at ss_hot and VCTRL 0, vshp settles at 126 ns and vshn at
+134 ns, against 116 and 123 ns before the fix and 110 ns in the budget. The
+wake rows are set by vg1 (228 ns at the same run) and read 200 ns either
+way.
