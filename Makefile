@@ -132,7 +132,7 @@ PLOTS := build/plots
 # file that is missing.
 plots: setup layout
 	$(SIGNOFF) sim $(CONFIG) gainlaw --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --out $(PLOTS)/gainlaw
-	$(SIGNOFF) sim $(CONFIG) ac --corner tt,ss_hot --samples 0 -j 2 --out $(PLOTS)/ac
+	$(SIGNOFF) sim $(CONFIG) ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --out $(PLOTS)/ac
 	$(SIGNOFF) sim $(CONFIG) thd --corner tt --at ain=2u,4u,8u,12u,16u --samples 0 -j 2 --out $(PLOTS)/thd
 	-$(SIGNOFF) sim $(CONFIG) wake --corner tt --samples 0 -j 1 --out $(PLOTS)/wake
 	PYTHONPATH=python $(PYTHON) doc/plots.py $(PLOTS)

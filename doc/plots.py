@@ -17,7 +17,7 @@ from duilex import DuilexError, measure, raw
 from duilex.post import currents, law_sweeps
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-AC_CORNERS = ("tt", "ss_hot")
+AC_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 THD_LEVELS = ("2u", "4u", "8u", "12u", "16u")
 F0 = 10e6
 THD_WINDOW = (0.5e-6, 1.5e-6)
@@ -84,22 +84,20 @@ def gain_law(runs, out):
 # frequency response
 
 def frequency_response(runs, out):
-    figure, axes = plt.subplots(figsize=SIZE)
-    styles = {"tt": "-", "ss_hot": "--"}
-    for corner in AC_CORNERS:
-        for label, name in (("VCTRL = VDD", "ac_high.raw"), ("VCTRL = 0", "ac_low.raw")):
+    figure, panels = plt.subplots(1, 2, figsize=(SIZE[0] * 1.6, SIZE[1]), sharex=True)
+    for axes, (label, name) in zip(panels, (("VCTRL = VDD", "ac_high.raw"), ("VCTRL = 0", "ac_low.raw"))):
+        for corner in AC_CORNERS:
             plot = read_one(run_file(runs, "ac", corner, name))
             frequency = plot.vector("frequency").real
             gain = measure.gain(*currents(plot))
             bandwidth = measure.bw_hz(frequency, gain) / 1e6
-            axes.semilogx(frequency, measure.to_db(gain), styles[corner],
-                          label=f"{corner}, {label}, {bandwidth:.0f} MHz")
-    axes.set_xlim(1e5, 1e10)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("gain (dB)")
-    axes.set_title("Frequency response, -3 dB bandwidth in the legend")
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7)
+            axes.semilogx(frequency, measure.to_db(gain), label=f"{corner}, {bandwidth:.0f} MHz")
+        axes.set_xlim(1e5, 1e10)
+        axes.set_xlabel("frequency (Hz)")
+        axes.set_ylabel("gain (dB)")
+        axes.set_title(f"{label}, -3 dB bandwidth in the legend", fontsize=9)
+        axes.grid(True, which="both", linewidth=0.3)
+        axes.legend(fontsize=7)
     save(figure, out / "frequency_response.png")
 
 
