@@ -250,9 +250,9 @@ Once the specification was signed off, the circuit was run with the tone's
 phase against EN moved, with EN toggled, at both supply ends and under the
 20 mismatch samples, and the plan for the later work (gain trim, a flat
 stage, the cascade) was read against it. The cases found are given in the
-following table, numbered on from the table above. Cases 20, 21, 22 and 24
-belong to parts that are not built yet, and each stands in
-``signoff/pending`` until its part is built.
+following table, numbered on from the table above. Cases 21 and 24 belong
+to parts that are not built yet (the trim units and the cascade), and each
+stands in ``signoff/pending`` until its part is built.
 
 .. list-table::
    :header-rows: 1
@@ -273,8 +273,9 @@ belong to parts that are not built yet, and each stands in
        drawn and extracted.
      - the project's rows flat_loss_50, flat_loss_150, flat_peak_max and
        flat_peak_min on the ac bench at every corner, with the attenuator
-       extracted and the pre-VGA still a schematic; the drawn pre-VGA is
-       not built yet (pending item prevga_layout).
+       and the pre-VGA extracted (CI); signoff/prevga.toml with DRC, LVS,
+       extraction, the row x_pole and the layout fault
+       tests/faults/prevga_copy_drain.patch (CI).
    * - 21
      - Binary-weighted linear trim units give steps of 1.32 dB at one end
        of the code and 0.42 dB at the other.
