@@ -141,9 +141,13 @@ attenuator.
 
 .. image:: prevga_layout.png
 
-The cell is 195.19 um by 56.80 um, 11086.1 um2 (``make layout``, and
+The cell is 195.19 um by 59.29 um, 11573.1 um2 (``make layout``, and
 prevga.area_um2 of ``signoff run signoff/prevga.toml``). The bypass pair
-above the PMOS rail sets the height, and the two rows set the width.
+above the PMOS rail sets the height, and the two rows set the width. The
+figures of sections 5.3 to 5.5 were read on the first drawing, with xckib
+11.5 um, xccp 15.4 um and xckp 8 um square. The kick capacitor xckib is now
+24 um (the flat stage) and xccp and xckp 17.5 and 9.1 um (the P servo's
+margin on the drawn cell), which made the cell 2.49 um taller.
 
 5.2 Floorplan
 ~~~~~~~~~~~~~
