@@ -6,14 +6,19 @@ Trim units in the pre-VGA copies
 
 The gain trim was moved into the pre-VGA copies (xmpa, xmna, xmpb and xmnb
 to oa and ob), a schematic block, so that the drawn attenuator keeps its
-bandwidth. The best arrangement found puts the coarse section in the copies
-and the fine section in a split of the input current. It holds every step
-within 0.39 to 0.57 dB at four corners, but at ff_hot the steps from code
-3 to 4, 7 to 8 and 11 to 12 are 0.76 to 0.83 dB. Each coarse group moves the
-net dc into na and nb by an amount that depends on the corner, and the gain
-follows that dc. With that dc cancelled by an ideal source, the same steps
-still spread from 0.63 to 0.89 dB over the corners. No trim unit was added
-to the circuit.
+bandwidth. The coarse section was put in the copies and the fine section
+in a split of the input current. With copies of the present length
+(L 0.13 um), every step holds within 0.39 to 0.57 dB at four corners, but
+at ff_hot the steps from code 3 to 4, 7 to 8 and 11 to 12 are 0.76 to
+0.83 dB, because each coarse group moves the net dc into na and nb by an
+amount that depends on the corner, and the gain follows that dc. Longer
+copies (L 0.2 um) of 28 fingers, dc-only fingers in place of the groups
+that are off, and copies of the replica references for the top group bring
+every step within 0.45 to 0.55 dB at the five corners, with code 8 at its
+gain and within its supply budget at tt. Their gate load, however, takes the
+bandwidth at maximum gain at ss_hot from 265.8 MHz to 199.2 MHz at code 8
+and 156.8 MHz at code 15. That circuit was only run as one deck a code, with
+ideal sources for its bias steps. No trim unit was added to the circuit.
 
 2. Limits at code 8
 -------------------
@@ -90,6 +95,30 @@ Change                                          Result
 8. 7 at half that source                        the same steps at 0.59 to 0.63 dB (tt),
                                                 0.52 to 0.56 (ss_cold) and 0.78 to
                                                 0.86 dB (ff_hot)
+9. 5 with copies and replicas at L 0.2 um       codes 3 to 4, 7 to 8 and 11 to 12 at
+                                                0.48 (ss_cold) to 0.80 dB (ff_hot);
+                                                with the source of 7 at 0.71 to 0.86 dB,
+                                                each of the three within 0.08 dB over
+                                                the corners; code 8 1.1 dB lower (tt)
+10. copies at L 0.2 um of 18 fingers at code 8  every step 0.44 to 0.62 dB at the five
+    (references at 16/18), levels of 11, 14,    corners, monotonic, codes 0 and 15 at
+    18 and 23; below code 8 every group that    -3.95 to -4.04 and +3.37 to +3.51 dB;
+    is off is replaced on oa and ob by as many  code 8 at -12.15 dB and 1.206 mA at tt,
+    dc-only fingers (gates gnr and gpr), and    1.56 to 1.76 dB below row 0 over the
+    the top group has copies of the replica     corners
+    references (pref, nref) that take back its
+    P and N difference; copy bias up 7.8 %
+    (level 0), 5.4 % (level 1) and 6.4 %
+    (level 3) as in 3; input split as in 5
+11. 10 with 28 fingers at code 8 (references    every step 0.45 to 0.55 dB at the five
+    at 16/28, xmrn at 0.91 of that), levels of  corners, monotonic, codes 0 and 15 at
+    17, 22, 28 and 36, copy bias up 8.8 %       -3.92 to -4.01 and +3.38 to +3.42 dB;
+    (level 0), 2.0 % (level 1) and 4.2 %        code 8 at -10.60 dB and 1.189 mA at tt,
+    (level 3)                                   0.37 and 0.52 dB below row 0 at ss_cold
+                                                and ss_hot; ac at ss_hot: bandwidth at
+                                                maximum gain 192.2, 199.2 and
+                                                156.8 MHz at codes 0, 8 and 15,
+                                                against 265.8 MHz now
 =============================================== ==========================================
 
 The steps of attempt 5 are given in the next table, with codes 0 and 15
@@ -134,14 +163,17 @@ the input split gives.
 4. Result
 ---------
 
-The trim stays unbuilt. The input split is an exact fine section in front of
-the copies, and 20 narrower copy fingers at 0.8 of the reference win back
-its 1.5 dB at code 8 with 10 uA less supply current at tt. The coarse groups
-fail on two counts. The attenuator's gain follows the dc of na and nb, which
-every group moves by a corner-dependent amount, so a copy trim needs that dc
-held at every code, for example by a slow loop on the common level of na and
-nb of both halves. And with that dc cancelled by an ideal source, ff_hot still
-leaves 0.26 dB of spread in the coarse steps, against the 0.30 dB window of
-the step rows, so about 0.02 dB a side would remain for a real source,
-mismatch and the switches. Bandwidth,
-THD, noise and the pre-VGA pole of attempt 5 were not run.
+The trim stays unbuilt. Attempt 11 meets the step rows with room at every
+corner, holds the gain of code 8 at tt within 0.01 dB and draws 1.189 mA
+there, but the copies that it needs (28 fingers of L 0.2 um in place of 4
+of L 0.13 um) cost a quarter of the bandwidth at code 8 and leave 6.8 MHz
+above the row at code 15, and the gain of code 8 moves by -0.52 to
++0.25 dB at the other corners.
+Three of its parts carry over to the next design. The input split is an
+exact fine section in front of the copies. Longer copies narrow the corner
+spread of a coarse step, most of all with the dc held (0.26 dB in attempt 7
+against 0.15 dB in attempt 9). And the dc that every coarse group moves into
+na and nb must be held at every code, which dc-only fingers do below code 8
+and copies of the replica references do above it. THD, noise, the pre-VGA
+pole, the gate switches, the decoder and the trim search were not run on
+attempts 5 to 11.
