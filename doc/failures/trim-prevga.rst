@@ -12,13 +12,14 @@ in a split of the input current. With copies of the present length
 at ff_hot the steps from code 3 to 4, 7 to 8 and 11 to 12 are 0.76 to
 0.83 dB, because each coarse group moves the net dc into na and nb by an
 amount that depends on the corner, and the gain follows that dc. Longer
-copies (L 0.2 um) of 28 fingers, dc-only fingers in place of the groups
-that are off, and copies of the replica references for the top group bring
-every step within 0.45 to 0.55 dB at the five corners, with code 8 at its
-gain and within its supply budget at tt. Their gate load, however, takes the
-bandwidth at maximum gain at ss_hot from 265.8 MHz to 199.2 MHz at code 8
-and 156.8 MHz at code 15. That circuit was only run as one deck a code, with
-ideal sources for its bias steps. No trim unit was added to the circuit.
+copies, dc-only fingers in place of the groups that are off, and copies of
+the replica references for the top group bring every step within 0.43 to
+0.59 dB at the five corners, with code 8 at its gain and within its supply
+budget at tt. Their gate load, however, takes the bandwidth at maximum gain
+at ss_hot from 265.8 MHz to 226.4 MHz at code 8 and 184.8 MHz at code 15
+with copies of 24 fingers of L 0.16 um, and further with longer ones. That
+circuit was only run as one deck a code, with ideal sources for its bias
+steps. No trim unit was added to the circuit.
 
 2. Limits at code 8
 -------------------
@@ -119,6 +120,14 @@ Change                                          Result
                                                 maximum gain 192.2, 199.2 and
                                                 156.8 MHz at codes 0, 8 and 15,
                                                 against 265.8 MHz now
+12. 11 at L 0.16 um with 24 fingers at code 8   every step 0.43 to 0.59 dB at the five
+    (references at 16/24), levels of 15, 19,    corners, monotonic, codes 0 and 15 at
+    24 and 31, copy bias up 1.5 % (level 0),    -3.97 to -4.01 and +3.36 to +3.46 dB;
+    0.7 % (level 1) and 3.2 % (level 3)         code 8 at -10.54 dB and 1.188 mA at tt,
+                                                -0.28 to +0.24 dB from row 0 at the
+                                                other corners; ac at ss_hot: 214.1,
+                                                226.4 and 184.8 MHz at codes 0, 8 and
+                                                15
 =============================================== ==========================================
 
 The steps of attempt 5 are given in the next table, with codes 0 and 15
@@ -163,17 +172,19 @@ the input split gives.
 4. Result
 ---------
 
-The trim stays unbuilt. Attempt 11 meets the step rows with room at every
-corner, holds the gain of code 8 at tt within 0.01 dB and draws 1.189 mA
-there, but the copies that it needs (28 fingers of L 0.2 um in place of 4
-of L 0.13 um) cost a quarter of the bandwidth at code 8 and leave 6.8 MHz
-above the row at code 15, and the gain of code 8 moves by -0.52 to
-+0.25 dB at the other corners.
-Three of its parts carry over to the next design. The input split is an
-exact fine section in front of the copies. Longer copies narrow the corner
-spread of a coarse step, most of all with the dc held (0.26 dB in attempt 7
-against 0.15 dB in attempt 9). And the dc that every coarse group moves into
-na and nb must be held at every code, which dc-only fingers do below code 8
-and copies of the replica references do above it. THD, noise, the pre-VGA
-pole, the gate switches, the decoder and the trim search were not run on
-attempts 5 to 11.
+The trim stays unbuilt. Attempt 12 meets the step rows at every corner,
+holds the gain of code 8 at tt within 0.05 dB and draws 1.188 mA there, and
+keeps the bandwidth row at codes 0, 8 and 15. It is still not a trim that
+leaves code 8 as it was. Its copies (24 fingers of L 0.16 um in place of 4
+of L 0.13 um) take 39 MHz of bandwidth at code 8 at ss_hot, and the gain of
+code 8 moves by -0.28 to +0.24 dB at the other corners. Attempt 11 shows
+that longer copies trade more bandwidth for a smaller corner spread.
+
+Three parts carry over to the next design. The input split is an exact fine
+section in front of the copies. Longer copies narrow the corner spread of a
+coarse step, most of all with the dc held (0.26 dB in attempt 7 against
+0.15 dB in attempt 9). And the dc that every coarse group moves into na and
+nb must be held at every code, which dc-only fingers do below code 8 and
+copies of the replica references do above it. The bias steps must become
+gated units of the reference mirrors. THD, noise, the pre-VGA pole, the gate
+switches, the decoder and the trim search were not run on attempts 5 to 12.
