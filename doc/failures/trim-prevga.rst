@@ -33,6 +33,7 @@ Figure                               Bench, corner  Value
 ==================================== ============== ==================
 bandwidth at maximum gain            ac, ss_hot     265.8 MHz
 pre-VGA pole                         model, ss_hot  483.5 MHz
+model agreement                      model, ss_hot  0.80 dB
 supply current, VCTRL 0.5 V          supply, tt     1.196 mA
 gain at VCTRL 0.5 V                  dc, tt         -10.59 dB
 ==================================== ============== ==================
@@ -186,5 +187,12 @@ coarse step, most of all with the dc held (0.26 dB in attempt 7 against
 0.15 dB in attempt 9). And the dc that every coarse group moves into na and
 nb must be held at every code, which dc-only fingers do below code 8 and
 copies of the replica references do above it. The bias steps must become
-gated units of the reference mirrors. THD, noise, the pre-VGA pole, the gate
-switches, the decoder and the trim search were not run on attempts 5 to 12.
+gated units of the reference mirrors.
+
+The code 8 circuit of attempt 12 (no switches, and the junction areas of the
+new fingers estimated) was also run on the sign-off benches in place of the
+pre-VGA. The pre-VGA pole at ss_hot rose to 538.5 MHz, because three input
+fingers no longer load x, but model_agreement at ss_hot rose from 0.80 to
+1.07 dB, past its 1 dB row. The supply bench gave 1.188 mA at tt and the ac
+bench 226.4 MHz at ss_hot. THD, noise, the gate switches, the decoder and the
+trim search were not run on attempts 5 to 12.
