@@ -283,10 +283,13 @@ stands in ``signoff/pending`` until its part is built.
      - Two multiplying sections (0.5 dB on TRIM1:0, 2 dB on TRIM3:2 by a
        thermometer decode), so each code multiplies the gain by
        10^(0.5/20).
-     - not built yet: pending item gain_trim. Two designs of the units
-       were simulated with the trim search on the schematic, every step
-       within 0.39 to 0.64 dB at all five corners, but neither held the
-       bandwidth row drawn (doc/failures/trim-bandwidth.rst).
+     - not built yet: pending item gain_trim. Two designs in the
+       attenuator's output path gave every step within 0.39 to 0.64 dB at
+       all five corners on the schematic, but neither held the bandwidth
+       row drawn (doc/failures/trim-bandwidth.rst). A design in the
+       pre-VGA met the steps in one-deck-a-code runs but cost 39 MHz of
+       bandwidth and the model_agreement row
+       (doc/failures/trim-prevga.rst).
    * - 22
      - A latch that holds the trim code from the EN edge never loads when
        the supply ramps with EN high, and holds an unknown code in every
