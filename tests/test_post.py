@@ -392,3 +392,19 @@ def test_wake_without_supply(post, failed, tmp_path):
 def test_bad_window_argument(post, failed, tmp_path):
     func_record(tmp_path / "func.raw")
     failed(post("func", "func.raw", "--f0", F0, "--low", "0.5e-6", "--high", "2.5e-6:3.5e-6"))
+
+
+@pytest.mark.parametrize("shift, passes", [(2e-12, True), (1e-3, False)])
+def test_gainlaw_control_offset(post, failed, tmp_path, shift, passes):
+    path = tmp_path / "law.raw"
+    control = np.linspace(0, 1, 101)
+    source = 2 * SOURCE_A * np.ones(control.size)
+    level = 10 ** (np.linspace(-20, 10, 101) / 20)
+    first = {"control": control, **signals.antiphase(source, level * source)}
+    second = {"control": control + shift * (control == control[-1]), **signals.antiphase(-source, -level * source)}
+    signals.write_raw(path, [("DC transfer characteristic", first), ("DC transfer characteristic", second)])
+    result = post("gainlaw", "law.raw")
+    if passes:
+        assert result.code == 0, result.stderr
+    else:
+        failed(result)

@@ -19,6 +19,9 @@ CURRENTS = ("i(vsoutp)", "i(vsoutn)", "i(vsinp)", "i(vsinn)")
 # Flatness and peaking are read against the gain at 1 MHz.
 FLAT_REFERENCE = 1e6
 
+# Source stepping at a hard point leaves the swept node a few pV off.
+CONTROL_TOLERANCE_V = 1e-9
+
 
 class PostError(DuilexError):
     pass
@@ -105,7 +108,8 @@ def law_sweeps(plots, name):
         if plot.flags != "real":
             raise PostError(f"{name}: plot {index} is not a dc sweep")
     control = plots[0].vector("control").real
-    if not np.array_equal(control, plots[1].vector("control").real):
+    other = plots[1].vector("control").real
+    if control.shape != other.shape or not np.allclose(control, other, rtol=0, atol=CONTROL_TOLERANCE_V):
         raise PostError(f"{name}: the two sweeps differ in their control points")
     (out_a, in_a), (out_b, in_b) = (differential(plot) for plot in plots)
     step_in = in_a - in_b
