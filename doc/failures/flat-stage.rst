@@ -173,3 +173,43 @@ inverter is four times larger to drive the ib capacitor. The cell grows
 from 1430.9 to 2025.7 um2, and atten_bandwidth at ss_hot falls from 759.3 to
 549.7 MHz against its 400 MHz row. The figures of both candidates at every
 corner are in Bandwidth at maximum gain, section 4.
+
+5. With the pre-VGA drawn
+-------------------------
+
+With the drawn pre-VGA extracted in place of its schematic, a full
+``signoff run`` of the configuration on a clone of commit 33869cc (the
+drawn pre-VGA with the P servo capacitors of the fix in the document
+"Pre-VGA layout") gave the figures in the next table.
+
+======== =========== ============ =========== ===========
+Corner   loss 50 MHz loss 150 MHz peak, max   peak, VCTRL 0
+======== =========== ============ =========== ===========
+tt       0.43        0.90         0.00        0.03
+ss_cold  0.14        0.76         0.00        0.52
+ss_hot   0.47        1.19         0.00        0.81
+ff_cold  0.48        0.85         0.00        0.00
+ff_hot   0.64        1.10         0.00        0.00
+======== =========== ============ =========== ===========
+
+flat_loss_50 fails at ff_hot (0.64 against 0.5 dB). Two changes were tried
+on the drawn cell with ``signoff sim ... ac``, each with the layout redrawn
+and checked by ``signoff run signoff/prevga.toml``. The results are given
+in the next table.
+
+=============================================== ==========================================
+Change                                          Result
+=============================================== ==========================================
+bypass capacitors xcn and xcp turned over, so   ff_hot 0.62, 1.09 dB; ss_hot 0.46, 1.20 dB;
+the Metal5 bottom plates sit on s and not on    dropped
+the copy gates
+xckib 36 um square (24 um before)               ff_hot 0.55, 1.03 dB; the servo gates
+                                                settle in 155 and 174 ns at ss_hot
+                                                (wakenodes, VCTRL 0), against 116 and
+                                                123 ns; dropped
+=============================================== ==========================================
+
+The row stays open, with 0.64 dB at ff_hot on the landed circuit. The shelf
+on the drawn cell is larger than on the schematic with its 5 fF wire loads,
+so the wiring of the ib line beside the signal nets of the pre-VGA is the
+next place to look.

@@ -297,3 +297,15 @@ Reordering the netlist so that the landed devices take their old draws
 would pass the row without narrowing the spread, and was not done. The
 spread that remains is set by the mapper and by the a and b copies of
 each half, whose length is held by the pre-VGA pole at ss_hot.
+
+6. Nominal after the flat stage and the drawn pre-VGA
+-----------------------------------------------------
+
+The attenuator of the flat stage and the drawn pre-VGA moved the gain at
+VCTRL 0.5 V down by 0.2 to 0.3 dB at every corner. A full ``signoff run`` on
+a clone of commit 33869cc gave -10.62 dB at tt, -11.23 at ss_cold, -10.97 at
+ss_hot, -10.62 at ff_cold and -10.27 dB at ff_hot, a spread of 0.96 dB, and
+gain_nominal failed at ss_cold (0.88 against 0.75 dB) only because the
+nominal was still the -10.35 dB of the schematic circuit. The nominal is the
+design's gain at tt, so it is now -10.6 dB, which leaves 0.63 dB at ss_cold
+and 0.33 dB at ff_hot. The spread itself did not change.
