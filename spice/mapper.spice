@@ -119,6 +119,7 @@ xrsk   q3   vss  vss  rppd w=0.5u l=633.9u
 * Ips, 1.22 uA at VCTRL 0 down to zero at the floor, copied eight times into a1
 xmps   q3   pv   vdd  vdd  sg13_lv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpvoff pv  rdydb vdd vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xckpv  pv   rdyq cap_cmim w=2.7u l=2.7u
 
 * folded cascode holding q3 at vr, pair gm/ID 27 at 1 uA, 3 uA sinks
 xa3t   a3t  ib   vdd  vdd  sg13_lv_pmos w=0.8u l=0.5u as=0.27p ad=0.27p ps=2.28u pd=2.28u
@@ -164,7 +165,7 @@ xrddp  rdyd rdyb vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 xrddn  rdyd rdyb rdys vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * ramp current, 2 uA from vbn
 xrdds  rdys vbn  vss  vss  sg13_lv_nmos w=0.5u l=1u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xcrdd  rdyd vss  cap_cmim w=6u l=6u
+xcrdd  rdyd vss  cap_cmim w=1u l=1u
 xrdbp  rdydb rdyd vdd vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrdbn  rdydb rdyd vss vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrdqp  rdyq rdydb vdd vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -172,6 +173,7 @@ xrdqn  rdyq rdydb vss vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 * The en device keeps vr free of Rsk while the mapper is off.
 xmq3h1 q3   en   q3h  vss  sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmq3h2 q3h  rdyq vr   vss  sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmq3d  q3   rdydb q3  vss  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ------------------------------------------------------------------------------
 * replica, 1 um fingers so that the copies ratio exactly
@@ -220,6 +222,21 @@ xakk   akn  pv   vdd  vdd  sg13_lv_pmos w=4u   l=0.5u ng=4  as=1.36p ad=1.36p ps
 xakd   akn  akn  vss  vss  sg13_lv_nmos w=8u   l=4u   as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xaknoff akn enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* start-up boost of the servo tail and sinks
+xastb  ast  pg   bst1 vdd  sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xakb   akn  pg   bsk1 vdd  sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbst1  bst1 bsb  bst2 vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbst2  bst2 rdyq vdd  vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbsk1  bsk1 bsb  bsk2 vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbsk2  bsk2 rdyq vdd  vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* window ramp
+xbsrp  bsr  rdydb vdd vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbsrn  bsr  rdydb bsrs vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbsrs  bsrs vbn  vss  vss  sg13_lv_nmos w=0.5u l=1u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcbsr  bsr  vss  cap_cmim w=12u l=12u
+xbsbp  bsb  bsr  vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbsbn  bsb  bsr  vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * pair, load and sinks, 1 uA folded branch, long sinks and loads for offset
 xasp1  asf1 a2   ast  ast  sg13_lv_pmos w=8u   l=1u   as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xasp2  asf2 a1   ast  ast  sg13_lv_pmos w=8u   l=1u   as=2.72p ad=2.72p ps=16.7u pd=16.7u
@@ -240,7 +257,7 @@ xmso1off so1 en  vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 * start of the inner loops.
 xmo    vg1  so1  vdd  vdd  sg13_lv_pmos w=6u   l=0.5u as=2.04p ad=2.04p ps=12.7u pd=12.7u
 xmos   vg1  vbn  vss  vss  sg13_lv_nmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmvg1off vg1 enb vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmvg1on vg1  en   vdd  vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcs    vg1  asf2 cap_cmim w=8u l=8u
 
 * so1 anti-windup
