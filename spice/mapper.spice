@@ -223,12 +223,14 @@ xakd   akn  akn  vss  vss  sg13_lv_nmos w=8u   l=4u   as=2.72p ad=2.72p ps=16.7u
 xaknoff akn enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * start-up boost of the servo tail and sinks
-xastb  ast  pg   bst1 vdd  sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xakb   akn  pg   bsk1 vdd  sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbst1  bst1 bsb  bst2 vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbst2  bst2 rdyq vdd  vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbsk1  bsk1 bsb  bsk2 vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbsk2  bsk2 rdyq vdd  vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xastb  ast  bg   vdd  vdd  sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xakb   akn  bg   vdd  vdd  sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbgd   bg   bg   vdd  vdd  sg13_lv_pmos w=2u   l=0.5u ng=2  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbgw1  bg   rdydb bgn1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbgw2  bgn1 bsd  bgn2 vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbgs   bgn2 vbn  vss  vss  sg13_lv_nmos w=1.5u l=2u   as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xbgu1  bg   rdydb vdd vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbgu2  bg   bsd  vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * window ramp
 xbsrp  bsr  rdydb vdd vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xbsrn  bsr  rdydb bsrs vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -236,6 +238,8 @@ xbsrs  bsrs vbn  vss  vss  sg13_lv_nmos w=0.5u l=1u   as=0.17p ad=0.17p ps=1.68u
 xcbsr  bsr  vss  cap_cmim w=12u l=12u
 xbsbp  bsb  bsr  vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xbsbn  bsb  bsr  vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbsdp  bsd  bsb  vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbsdn  bsd  bsb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * pair, load and sinks, 1 uA folded branch, long sinks and loads for offset
 xasp1  asf1 a2   ast  ast  sg13_lv_pmos w=8u   l=1u   as=2.72p ad=2.72p ps=16.7u pd=16.7u
