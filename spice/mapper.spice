@@ -191,6 +191,7 @@ xrep1c r1b  m    vg1r vss  xres
 xma1cl a1   a1   a2   vss  sg13_lv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmm    m    nm   vss  vss  sg13_lv_nmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmnmoff nm  enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmmoff m    enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * centring loop, mean of a2 and m held at vr
 * Two pairs with their own tails, a2 against vr and m against vr. The odd
@@ -261,7 +262,7 @@ xmso1off so1 en  vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 * start of the inner loops.
 xmo    vg1  so1  vdd  vdd  sg13_lv_pmos w=6u   l=0.5u as=2.04p ad=2.04p ps=12.7u pd=12.7u
 xmos   vg1  vbn  vss  vss  sg13_lv_nmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmvg1on vg1  en   vdd  vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmvg1on vg1  rdydb vdd vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcs    vg1  asf2 cap_cmim w=8u l=8u
 
 * so1 anti-windup
