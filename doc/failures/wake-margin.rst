@@ -224,3 +224,120 @@ landed. A wake-up of 150 ns needs vg1 within 1.5 mV by about 130 ns, which
 takes both an earlier start of the servo's slew (vg1 near vr + VTH by about
 40 ns) and an overshoot of a few mV, or a servo two to three times faster
 at the same margin.
+
+6. vg1 start-up rework
+----------------------
+
+The candidates of this section change the mapper alone and build on the
+circuit of section 5 with xcrdd at 6 um square. Node figures are from
+copies of the wakenodes deck that also save the mapper's inner nodes, and
+give the time after EN from which vg1 stays within 1.5 mV and within 5 mV
+of its final value, as 1.5 mV/5 mV in ns, at ss_hot and VCTRL 0, 0.5 and
+1.0 V (listed in that order) unless a corner or control is named. The
+circuit of section 5 reads 228/210, 276/236 and 270/192 at ss_hot and
+213/194, 205/196 and 204/196 at ss_cold. Wake figures are the worst of the
+0 and 45 deg runs of a bench, and candidates build on the one before unless
+stated.
+
+At ss_hot the sequence that set the late vg1 was found to be longer than
+section 5 gives. The unit loop (u, pg) and the centring loop (m, nm) settle
+only 60 to 65 ns after EN, because I0 arrives before xmm sinks it, m rises to
+0.47 V and a2 to 1.0 V. While a1 and a2 are that high the servo pair has no
+tail headroom and vg1 stays put. pv then slews from VDD for 35 ns after the
+hold, at the 2 uA of the VCTRL amplifier's tail, and only then does the
+servo tail reach its operating current. At VCTRL 1.0 V the servo slews down
+at its 0.75 uA floor tail against xcs, about 3 mV/ns.
+
+=============================================== ==========================================
+Change                                          Result
+=============================================== ==========================================
+1. slew boost of the servo from a copy of the   292/223, 321/244 (VCTRL 0 and 1.0 V); the
+   a1 clamp current, mirrored into a sink on    boost fires while the centring loop lifts
+   asf2                                         m and drives vg1 to 1.10 V at VCTRL 1.0 V,
+                                                which the floor tail brings down at
+                                                7 mV/ns; dropped
+2. vg1 precharge during the hold, an NMOS       229/211, 270/187; vg1 only reaches
+   follower from VDD whose gate falls once a    0.54 V, the step couples through xcs,
+   sense device from vg1 to vr conducts         lifts asf2 and so1 to 1.0 V and turns
+   (vr + VTH)                                   xmo off, so vg1 falls back to 0.38 V
+                                                when the hold ends; dropped
+3. the sense node drives a 5 uA sink on asf2    final vg1 1.103 V in place of 1.065 V:
+   in place of the follower                     after the hold the sense device conducts
+                                                from vr into its drain, which then holds
+                                                the sink partly on; dropped
+4. 3 with the sense device's source switched,   200/173, 238/178 (VCTRL 0 and 1.0 V);
+   xcrdd 3 um square                            vg1 runs on to 1.10 V while m is high at
+                                                VCTRL 1.0 V, vr settles at 44.7 ns;
+                                                dropped
+5. local loop during the hold, the sense node   226/207, 270/219 (VCTRL 0 and 1.0 V); vg1
+   driving a sink on asf2 and a pull-up on so1  swings between 0.43 and 0.72 V during the
+                                                hold, vr settles at 65 ns; dropped
+6. kick capacitors from enb onto pg (7 and      229/215, 268/225 and 226/212, 271/213
+   4.5 um square) and from en onto nm (10 um    (VCTRL 0 and 1.0 V); pg is kicked to 0.46
+   square)                                      and 0.62 V before vbn is up, u overshoots
+                                                to 1.05 and 0.57 V, and the unit loop
+                                                settles no earlier; dropped
+7. the nm kick alone                            229/215, 272/214; the centring amplifier
+                                                pulls nm back before I0 arrives; dropped
+8. vg1 held at VDD while EN is low (a PMOS to   201/175, 246/206, 251/207; ss_cold VCTRL
+   VDD in place of the NMOS to VSS), xcrdd      0 177/138; a1 stays below a2 while the
+   3 um square                                  inner loops start, and R1 is closed from
+                                                the EN edge; kept
+9. servo tail and sinks raised by 3 uA (copies  250/185 at VCTRL 1.0 V; vg1 undershoots
+   of pg behind series switches) for a window   to 0.65 V, opens the R1 chain and rings to
+   after the hold (ramp on 8 um square)         0.92 V; dropped
+10. as 9 with 1.5 uA                            253/121 at VCTRL 1.0 V, 252/211 at 0.5 V;
+                                                vg1 within 5 mV at 1.0 V from 121 ns, the
+                                                rest is pv creeping to its rail; kept
+11. pv preset by a replica of xmps on a         pv pulled to 0.01 V during the a3f2 hold
+    switched current                            (the replica was wired as a gate, not a
+                                                diode, and the a3f2 hold pulls pv down
+                                                through xa3c2); dropped
+12. half-size dummy switch on q3 on the         q3 steps 2 mV in place of 9 mV at the
+    opposite phase (rdydb)                      release; 204/157, 254/213, 258/123;
+                                                ss_cold 177/135, 203/178, 162/153; kept
+13. tail and sinks of the VCTRL amplifier       208/196, 281/240 (VCTRL 0 and 0.5 V); q3
+    raised during the window                    overshoots by 30 mV; dropped
+14. xcrdd 1 um square, hold released 37 ns      192/135, 243/203, 241/124; ss_cold 0.5 V
+    after EN at ss_hot                          193/169; kept
+15. 14 without the servo boost                  188/148, 230/192, 255/208; dropped
+16. servo boost 0.75 uA, ramp on 12 um square   184/136, 232/191, 248/163; ss_cold 0.5 V
+                                                202/174; wake 150 and wake_mid 200 at
+                                                ss_hot (VCTRL 0.5 V, 90 deg); kept
+17. compensation capacitor xc3 7 um square      229/216, 309/246, 200/165; the q3 loop
+                                                rings; dropped
+18. pv soft-held by a wide PMOS diode in place  pv pulled to 0.06 V by the a3f2 hold;
+    of VDD                                      dropped
+19. pv kicked down from rdyq at the release,    5 um square: pv to 0.60 V, q3 rises
+    5 um and 2.7 um square                      36 mV, 208/171, 271/219, 370/189;
+                                                2.7 um square: 186/144, 199/155, 279/186;
+                                                wake, wake_mid and wake_again 150 at
+                                                ss_cold, ss_hot and ff_hot; stability
+                                                50.1 deg, pm_map 56.4 deg or more; but the
+                                                mapper bench's operating point at ss_cold
+                                                and 1.14 V (VCTRL 0.5 V) fails, falls back
+                                                to a transient one and lands in the off
+                                                state, so mapper_law reads 4.3e6; kept
+                                                with 21
+20. 19 without the servo boost                  188/125, 194/151, 285/188; wake 200 at
+                                                ss_cold and ss_hot (VCTRL 1.0 V); dropped
+21. boost starting when a first ramp ends and   225/182, 224/179, 281/210; dropped
+    ending with a second
+22. boost devices on a diode of their own (bg,  mapper operating point converges at
+    3 uA from vbn), switched at the gate        every corner and supply; 210/164,
+    (a series switch from rdydb and one from    273/131 (VCTRL 0.5 and 1.0 V); wake_mid
+    the ramp)                                   200 at ss_hot; kept
+23. the ramp through two inverters (bsd), so    213/154, 274/159 (VCTRL 0.5 and 1.0 V);
+    the window ends at VDD/2 of the ramp        wake and wake_mid 150 at ss_hot; wake 200
+                                                at ss_cold (VCTRL 0, 0 deg), where vg1
+                                                stays 25 mV high until 120 ns because m
+                                                stays above 0.48 V until 90 ns; kept
+24. vg1 held at VDD until the hold ends (gate   181/143 at VCTRL 0, ss_cold VCTRL 0
+    rdydb in place of en)                       185/176; vg1 no longer lifted to 1.33 V
+                                                by the R1 gates; kept
+25. nm kicked from en (8 um square)             ss_cold VCTRL 0 183/176; dropped
+26. m held at VSS while EN is low               ss_cold VCTRL 0 178/121; 179/143,
+                                                213/154, 269/158; m is no longer lifted to
+                                                0.45 V through the R1 chain while off;
+                                                kept
+=============================================== ==========================================
