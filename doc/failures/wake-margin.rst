@@ -341,3 +341,51 @@ Change                                          Result
                                                 0.45 V through the R1 chain while off;
                                                 kept
 =============================================== ==========================================
+
+Candidate 26 is the circuit. vg1 now starts at VDD with every R1 closed, the
+VCTRL loop is released about 37 ns after EN with pv kicked past the dead band
+of xmps, and the servo carries a boost for about 120 ns after the release.
+The settling of vg1 from the wakenodes bench (``make wake-timeline``) is
+given in the next table, in ns after EN, against the circuit of section 5.
+
+============== ============== ============== ============== ==============
+Corner, VCTRL  1.5 mV before  1.5 mV now     5 mV before    5 mV now
+============== ============== ============== ============== ==============
+ss_cold, 0     213.0          178.2          194.0          121.2
+ss_cold, 0.5   204.9          215.3          195.9          155.0
+ss_cold, 1.0   204.1          179.5          195.6          107.7
+ss_hot, 0      228.1          179.7          209.6          142.7
+ss_hot, 0.5    275.7          213.2          235.7          154.2
+ss_hot, 1.0    270.2          269.8          192.2          157.8
+============== ============== ============== ============== ==============
+
+vg1 does not reach its 1.5 mV budget of 110 ns at any point. The servo still
+settles with its own time constant of about 30 ns after the inner loops, and
+at ss_hot and VCTRL 1.0 V the last 2 mV come from pv creeping to the upper
+rail of the VCTRL amplifier (0.89 to 0.92 V), where Ips is a few nA. Within
+5 mV, which is about 0.7 dB of gain, vg1 is settled 108 to 158 ns after EN,
+and the wake rows are met. The rows read as follows at the three corners
+that were run, each figure the worst of the bench's controls and phases.
+
+==================== ======== ======== ======== ========
+Row                  Limit    ss_cold  ss_hot   ff_hot
+==================== ======== ======== ======== ========
+wake_up              200 ns   100      150      100
+wake_margin          150 ns   100      150      100
+wake_margin_45       150 ns   150      150      150
+wake_margin_mid      150 ns   100      150      150
+wake_margin_mid_45   150 ns   100      150      150
+wake_margin_again    150 ns   150      150      150
+==================== ======== ======== ======== ========
+
+The guard rows hold. stability reads 50.1 deg at ss_cold (the P servo of the
+pre-VGA, unchanged) with pm_map at 65.8 deg or more at ss_cold and 56.5 deg or
+more at ff_hot, start_up reads 0 % at ss_cold and ff_cold, and on the mapper
+bench at every corner and supply mapper_law reads 0.0074 (ff_hot, 1.26 V) and
+mapper_clamp 0.0031 (ff_hot, 1.14 V), the figures of the circuit before. The
+servo pair, the replica chains and the mirror units are unchanged, and the
+boost is off outside its window, so the matching of k is not touched. The
+mapper draws 80.7 uA at tt and 1.2 V, as before, since every added branch is
+off once the window has ended. VR
+settles in 23.5 and 35.0 ns at ss_cold and ss_hot. Every figure of 150 ns is
+at the limit, with no half period of margin.
