@@ -153,7 +153,7 @@ vshp in 70 to 103 ns. The mapper output vg1 starts at VDD, so R1 is closed
 from the EN edge, but vg1 reaches 1.5 mV only 178 to 270 ns after EN, outside
 its 110 ns budget. It is within 5 mV (about 0.7 dB of gain) 108 to 158 ns
 after EN, and the tone is within 1 dB by 150 ns at every phase and control at
-ss_cold, ss_hot and ff_hot, with no half period of margin. The changes that
+every corner, with no half period of margin. The changes that
 brought VR and the servos into their budgets, and the mapper reworks tried
 for vg1, are recorded in the failure notes "VR and the pre-VGA servos settle
 late after EN" and "Mapper matching against its wake-up".

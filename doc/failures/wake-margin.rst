@@ -364,19 +364,19 @@ settles with its own time constant of about 30 ns after the inner loops, and
 at ss_hot and VCTRL 1.0 V the last 2 mV come from pv creeping to the upper
 rail of the VCTRL amplifier (0.89 to 0.92 V), where Ips is a few nA. Within
 5 mV, which is about 0.7 dB of gain, vg1 is settled 108 to 158 ns after EN,
-and the wake rows are met. The rows read as follows at the three corners
-that were run, each figure the worst of the bench's controls and phases.
+and the wake rows are met at every corner. The rows read as follows, each
+figure the worst of the bench's controls and phases.
 
-==================== ======== ======== ======== ========
-Row                  Limit    ss_cold  ss_hot   ff_hot
-==================== ======== ======== ======== ========
-wake_up              200 ns   100      150      100
-wake_margin          150 ns   100      150      100
-wake_margin_45       150 ns   150      150      150
-wake_margin_mid      150 ns   100      150      150
-wake_margin_mid_45   150 ns   100      150      150
-wake_margin_again    150 ns   150      150      150
-==================== ======== ======== ======== ========
+==================== ======== ====== ======== ======== ======== ========
+Row                  Limit    tt     ss_cold  ss_hot   ff_cold  ff_hot
+==================== ======== ====== ======== ======== ======== ========
+wake_up              200 ns   150    100      150      100      100
+wake_margin          150 ns   150    100      150      100      100
+wake_margin_45       150 ns   150    150      150      150      150
+wake_margin_mid      150 ns   100    100      150      150      150
+wake_margin_mid_45   150 ns   150    100      150      150      150
+wake_margin_again    150 ns   150    150      150      150      150
+==================== ======== ====== ======== ======== ======== ========
 
 The guard rows hold. stability reads 50.1 deg at ss_cold (the P servo of the
 pre-VGA, unchanged) with pm_map at 65.8 deg or more at ss_cold and 56.5 deg or
@@ -384,8 +384,8 @@ more at ff_hot, start_up reads 0 % at ss_cold and ff_cold, and on the mapper
 bench at every corner and supply mapper_law reads 0.0074 (ff_hot, 1.26 V) and
 mapper_clamp 0.0031 (ff_hot, 1.14 V), the figures of the circuit before. The
 servo pair, the replica chains and the mirror units are unchanged, and the
-boost is off outside its window, so the matching of k is not touched. The
-mapper draws 80.7 uA at tt and 1.2 V, as before, since every added branch is
-off once the window has ended. VR
-settles in 23.5 and 35.0 ns at ss_cold and ss_hot. Every figure of 150 ns is
-at the limit, with no half period of margin.
+boost is off outside its window. The mismatch samples of k_vctrl0 were not
+run. The mapper draws 80.7 uA at tt and 1.2 V, as before, since every added
+branch is off once the window has ended. VR settles in 23.5 and 35.0 ns at
+ss_cold and ss_hot. Every figure of 150 ns is at the limit, with no half
+period of margin.
