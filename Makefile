@@ -21,8 +21,8 @@ setup:
 
 characterise: setup layout
 	@mkdir -p $(dir $(TABLE))
-	@echo "| Bench | Figure | Value at tt, attenuator extracted, other blocks schematic |" > $(TABLE).tmp
-	@echo "|-------|--------|-----------------------------------------------------------|" >> $(TABLE).tmp
+	@echo "| Bench | Figure | Value at tt, attenuator and pre-VGA extracted, other blocks schematic |" > $(TABLE).tmp
+	@echo "|-------|--------|------------------------------------------------------------------------|" >> $(TABLE).tmp
 	@for bench in gainlaw ac supply; do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 --out build/characterisation/$$bench \
 	    > build/characterisation/$$bench.log 2>&1 \

@@ -157,11 +157,12 @@ there.
 
 The following two commands set up and run the work on a fresh machine.
 
-    make          # installs the Python packages, draws the attenuator, runs gainlaw, ac and supply at tt, prints the table
+    make          # installs the Python packages, draws the attenuator and the pre-VGA, runs gainlaw, ac and supply at tt, prints the table
     make check    # pytest, then signoff run on every configuration in signoff/
 
-`make layout` writes build/layout/atten.gds and `make layout-plot` redraws
-doc/atten_layout.png. `make blocks` runs the mapper, pre-VGA and bias block
+`make layout` writes build/layout/atten.gds and build/layout/prevga.gds, and
+`make layout-plot` redraws doc/atten_layout.png and doc/prevga_layout.png.
+`make blocks` runs the mapper (law and wake-up), pre-VGA and bias block
 benches at tt, `make acnodes` the node-by-node response at ss_hot,
 `make crossings` every block bench at the crossings of the ranges, and
 `make gmid` regenerates the gm/ID table. `make model-sweeps` runs the model
@@ -181,7 +182,7 @@ of a sign-off.
 |------------------|----------|
 | `spice/`         | one subcircuit a block |
 | `bench/`         | ngspice decks, one a bench, and the shared bench harness |
-| `layout/`        | gdstk script of the attenuator and its picture |
+| `layout/`        | gdstk scripts of the attenuator and the pre-VGA, and their pictures |
 | `rtl/`, `tb/`    | the trim decoder in SystemVerilog and its Icarus testbench |
 | `flow/`          | the decoder's OpenROAD flow settings, constraints and run script |
 | `python/duilex/` | raw-file reader, the measurements that the benches call, the gain-law model and its bench |
