@@ -100,60 +100,62 @@ reference with a 2 mV tolerance.
      - xp
      - oap
    * - ss_cold, 0
-     - 23.5
-     - 64.2
-     - 178.2
-     - 91.2
-     - 70.2
-     - 39.7
-     - 120.7
+     - 32.8
+     - 125.9
+     - 212.9
+     - 90.6
+     - 91.6
+     - 106.9
+     - 137.4
    * - ss_cold, 0.5 V
-     - 23.5
-     - 111.0
-     - 215.3
-     - 91.5
-     - 70.0
-     - 67.0
-     - 124.5
+     - 32.8
+     - 167.5
+     - 205.5
+     - 90.6
+     - 91.6
+     - 33.2
+     - 129.5
    * - ss_cold, 1.0 V
-     - 23.5
-     - 90.2
-     - 179.5
-     - 91.2
-     - 70.2
-     - 39.7
-     - 124.2
+     - 32.8
+     - 154.1
+     - 206.1
+     - 91.1
+     - 91.6
+     - 33.2
+     - 158.6
    * - ss_hot, 0
-     - 34.9
-     - 84.0
-     - 179.7
+     - 33.7
+     - 122.5
+     - 228.5
+     - 90.0
+     - 81.5
      - 102.5
-     - 81.0
-     - 36.4
-     - 137.0
+     - 120.0
    * - ss_hot, 0.5 V
-     - 35.0
-     - 90.5
-     - 213.2
-     - 102.5
-     - 81.0
-     - 36.0
-     - 142.7
+     - 33.7
+     - 173.0
+     - 276.5
+     - 90.0
+     - 81.5
+     - 34.7
+     - 120.5
    * - ss_hot, 1.0 V
+     - 33.9
      - 34.9
-     - 64.0
-     - 269.8
-     - 102.5
-     - 81.0
-     - 35.9
-     - 139.6
+     - 270.8
+     - 89.8
+     - 81.8
+     - 34.9
+     - 133.3
 
-All times are in ns. VR settles in 24 to 35 ns and the servo gates vshn and
-vshp in 70 to 103 ns. The mapper output vg1 starts at VDD, so R1 is closed
-from the EN edge, but vg1 reaches 1.5 mV only 178 to 270 ns after EN, outside
-its 110 ns budget. It is within 5 mV (about 0.7 dB of gain) 108 to 158 ns
-after EN, and the tone is within 1 dB by 150 ns at every phase and control at
-every corner, with no half period of margin. The changes that
-brought VR and the servos into their budgets, and the mapper reworks tried
-for vg1, are recorded in the failure notes "VR and the pre-VGA servos settle
-late after EN" and "Mapper matching against its wake-up".
+All times are in ns. VR and both servo gates of each pre-VGA half are within
+their budgets at both corners: VR in 33 to 34 ns, vshn and vshp in 82 to
+92 ns. The mapper output vg1 (205 to 277 ns) is outside its 110 ns budget,
+and xcm (35 to 173 ns against 40 ns) and the copy outputs follow it, because
+R1 is open until vg1 passes vr + VTH. The tone's settling follows vg1, so the wake-up at
+the worst phase stays at 200 ns at ss_cold and ss_hot, and the rows
+wake_margin, wake_margin_mid and wake_margin_again stand in
+``signoff/pending`` with their figures. The changes that brought VR and the
+servos into their budgets, and the mapper reworks tried for vg1, are
+recorded in the failure notes "VR and the pre-VGA servos settle late after
+EN" and "Mapper matching against its wake-up".

@@ -23,15 +23,11 @@
 * gain follows 1/k. The unity-gain frequency then stays within 6 to 12 MHz
 * over the law, where a fixed tail gave 2 to 14 MHz.
 *
-* Start-up aids keep the wake-up short. a3f2 is held at vss until vbn is up,
-* and pv at vdd and q3 on vr until vr has settled, so the VCTRL loop starts
-* with Ips at zero and q3 at its final level. vg1 is held at vdd over the same
-* time, so every R1 is closed from the EN edge and the servo only has to bring
-* vg1 down, with a1 below a2 while the inner loops start. A sense copy of xmo
-* trips once xmo carries about three times its operating current and lifts so1
-* through a source follower, so the servo cannot wind up. For about 120 ns
-* after the hold the servo tail and sinks carry 0.75 uA more, which doubles
-* the slew of vg1 at the floor of k.
+* Two start-up aids keep the wake-up short. a3f2 is held at vss until vbn is
+* up, and pv at vdd and q3 on vr until vr has settled, so the VCTRL loop starts
+* with Ips at zero and q3 at its final level. A sense copy of xmo trips once xmo
+* carries about three times its operating current and lifts so1 through a
+* source follower, so the servo cannot wind up while the R1 chain is off.
 *
 * node levels       ss_cold          ss_hot
 *   u, q3, vr       0.280            0.280
@@ -123,10 +119,6 @@ xrsk   q3   vss  vss  rppd w=0.5u l=633.9u
 * Ips, 1.22 uA at VCTRL 0 down to zero at the floor, copied eight times into a1
 xmps   q3   pv   vdd  vdd  sg13_lv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpvoff pv  rdydb vdd vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* rdyq kicks pv down by about 0.3 V as the hold ends, which skips the stretch
-* above VDD - VTH where xmps is off. Without it q3 sagged 27 mV during the slew
-* of pv at VCTRL 0.5 V and Ips overshot. A 5 um square kick took pv to 0.6 V.
-xckpv  pv   rdyq cap_cmim w=2.7u l=2.7u
 
 * folded cascode holding q3 at vr, pair gm/ID 27 at 1 uA, 3 uA sinks
 xa3t   a3t  ib   vdd  vdd  sg13_lv_pmos w=0.8u l=0.5u as=0.27p ad=0.27p ps=2.28u pd=2.28u
@@ -163,9 +155,8 @@ xrdfn  rdyf rdyb vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 xmhold a3f2 rdyf vss  vss  sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * q3 preset
-* pv stays at vdd and q3 on vr until rdyd has ramped down, about 5 ns after
-* rdy and 37 ns after EN at ss_hot, by which time vr is within 2 mV. A longer
-* ramp (6 um square, 65 ns) left the servo waiting on Ips. Released from the
+* pv stays at vdd and q3 on vr until rdyd has ramped down, 20 to 40 ns after
+* rdy, by which time vr has recovered from its start-up dip. Released from the
 * divider of Rv and Rsk instead, q3 came out 0.1 V above vr at ff_cold and took
 * 60 ns to relax. rdyq opens the switch one gate after pv is released, so q3
 * is never left free while pv is still held.
@@ -173,7 +164,7 @@ xrddp  rdyd rdyb vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 xrddn  rdyd rdyb rdys vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * ramp current, 2 uA from vbn
 xrdds  rdys vbn  vss  vss  sg13_lv_nmos w=0.5u l=1u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xcrdd  rdyd vss  cap_cmim w=1u l=1u
+xcrdd  rdyd vss  cap_cmim w=6u l=6u
 xrdbp  rdydb rdyd vdd vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrdbn  rdydb rdyd vss vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrdqp  rdyq rdydb vdd vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -181,9 +172,6 @@ xrdqn  rdyq rdydb vss vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 * The en device keeps vr free of Rsk while the mapper is off.
 xmq3h1 q3   en   q3h  vss  sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmq3h2 q3h  rdyq vr   vss  sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* Half-size dummy on the opposite phase. The channel charge of xmq3h2 alone
-* pulled q3 9 mV below vr at release, and the loop answered with Ips.
-xmq3d  q3   rdydb q3  vss  sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ------------------------------------------------------------------------------
 * replica, 1 um fingers so that the copies ratio exactly
@@ -201,10 +189,6 @@ xrep1c r1b  m    vg1r vss  xres
 xma1cl a1   a1   a2   vss  sg13_lv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmm    m    nm   vss  vss  sg13_lv_nmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmnmoff nm  enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* m is held at vss while off. With vg1 at vdd the R1 chain joins m to a1, which
-* leakage lifts to 0.45 V, and the centring loop then took until 110 ns after
-* EN at ss_cold to pull m down.
-xmmoff m    enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * centring loop, mean of a2 and m held at vr
 * Two pairs with their own tails, a2 against vr and m against vr. The odd
@@ -236,28 +220,6 @@ xakk   akn  pv   vdd  vdd  sg13_lv_pmos w=4u   l=0.5u ng=4  as=1.36p ad=1.36p ps
 xakd   akn  akn  vss  vss  sg13_lv_nmos w=8u   l=4u   as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xaknoff akn enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* start-up boost of the servo tail and sinks
-* bg is a diode of its own fed from vbn, switched at its gate. Taken from pg
-* through series switches, the boost stopped the operating point converging
-* at ss_cold and 1.14 V.
-xastb  ast  bg   vdd  vdd  sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xakb   akn  bg   vdd  vdd  sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbgd   bg   bg   vdd  vdd  sg13_lv_pmos w=2u   l=0.5u ng=2  as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xbgw1  bg   rdydb bgn1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbgw2  bgn1 bsd  bgn2 vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbgs   bgn2 vbn  vss  vss  sg13_lv_nmos w=1.5u l=2u   as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xbgu1  bg   rdydb vdd vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbgu2  bg   bsd  vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* window ramp, 1 uA into 12 um square, about 120 ns at ss_cold
-xbsrp  bsr  rdydb vdd vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbsrn  bsr  rdydb bsrs vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbsrs  bsrs vbn  vss  vss  sg13_lv_nmos w=0.5u l=1u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xcbsr  bsr  vss  cap_cmim w=12u l=12u
-xbsbp  bsb  bsr  vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbsbn  bsb  bsr  vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbsdp  bsd  bsb  vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbsdn  bsd  bsb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
 * pair, load and sinks, 1 uA folded branch, long sinks and loads for offset
 xasp1  asf1 a2   ast  ast  sg13_lv_pmos w=8u   l=1u   as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xasp2  asf2 a1   ast  ast  sg13_lv_pmos w=8u   l=1u   as=2.72p ad=2.72p ps=16.7u pd=16.7u
@@ -278,9 +240,7 @@ xmso1off so1 en  vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 * start of the inner loops.
 xmo    vg1  so1  vdd  vdd  sg13_lv_pmos w=6u   l=0.5u as=2.04p ad=2.04p ps=12.7u pd=12.7u
 xmos   vg1  vbn  vss  vss  sg13_lv_nmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* vg1 preset, see the header. Released with pv, so vg1 cannot be lifted above
-* vdd by the R1 gates while the attenuator nodes come up.
-xmvg1on vg1  rdydb vdd vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmvg1off vg1 enb vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcs    vg1  asf2 cap_cmim w=8u l=8u
 
 * so1 anti-windup

@@ -389,3 +389,13 @@ run. The mapper draws 80.7 uA at tt and 1.2 V, as before, since every added
 branch is off once the window has ended. VR settles in 23.5 and 35.0 ns at
 ss_cold and ss_hot. Every figure of 150 ns is at the limit, with no half
 period of margin.
+
+The rework was merged with the drawn pre-VGA and run through a full
+``signoff run`` on a clone of commit b5222bf. There the wake rows at the
+0 and 90 deg phases were met, but wake_margin_45, wake_margin_mid_45 and
+wake_margin_again still read 200 ns at ss_cold (45 deg), and the new start-up
+aids broke operating points: the model bench's linear deck failed at
+ss_cold, 5 of the 20 mismatch samples of the gainlaw bench ended their dc
+sweep early, and with the planted floor-gate fault the mapper bench found no
+operating point at ss_cold and 1.14 V. The rework was therefore taken out
+again, and the mapper is that of section 5.
