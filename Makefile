@@ -127,12 +127,12 @@ crossings: setup layout
 .PHONY: plots
 PLOTS := build/plots
 
-# signoff sim exits 1 on a missed row. The wake run goes on regardless,
-# because its picture is what shows a miss, and plots.py fails on any raw
-# file that is missing.
+# signoff sim exits 1 on a missed row. The ac and wake runs go on regardless,
+# because their pictures are what show a miss (flat_loss_50 and the wake
+# rows are open), and plots.py fails on any raw file that is missing.
 plots: setup layout
 	$(SIGNOFF) sim $(CONFIG) gainlaw --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --out $(PLOTS)/gainlaw
-	$(SIGNOFF) sim $(CONFIG) ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --out $(PLOTS)/ac
+	-$(SIGNOFF) sim $(CONFIG) ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 --out $(PLOTS)/ac
 	$(SIGNOFF) sim $(CONFIG) thd --corner tt --at ain=2u,4u,8u,12u,16u --samples 0 -j 2 --out $(PLOTS)/thd
 	-$(SIGNOFF) sim $(CONFIG) wake --corner tt --samples 0 -j 1 --out $(PLOTS)/wake
 	PYTHONPATH=python $(PYTHON) doc/plots.py $(PLOTS)
