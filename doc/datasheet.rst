@@ -979,3 +979,53 @@ from ``make supply-parts`` (bench supplyparts) on commit c4e99b1.
      - 435.1
    * - total
      - 1172.5
+
+13. Gain trim decoder
+---------------------
+
+The gain trim (TRIM3 to TRIM0 in 0.5 dB steps) is not in the circuit yet,
+so the macro has no TRIM pins and section 3 lists every pin (section 11 and
+``signoff/pending``, item gain_trim). Its decoder trimreg stands on its own.
+It is combinational with no storage: TRIM1 and TRIM0 pass to the fine
+lines, TRIM3 and TRIM2 are decoded to a three-line thermometer code, every
+line has its complement, and EN low turns every line off. The block runs
+through the kit's OpenROAD flow at the slow and fast corners with a 4 ns
+budget from input to output on a virtual clock, 1 ns of input and output
+delay and a 5% derate. Its figures in the CI run of commit 0c594a8 are given
+in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - Value
+     - Row
+   * - testbench failures, 48 checks (every code, EN high and low, EN low
+       with the inputs driven)
+     - 0
+     - trim_logic, at most 0
+   * - setup slack, slow and fast corners (ns)
+     - 1.249, 1.687
+     - at least 0
+   * - hold slack, slow and fast corners (ns)
+     - 2.377, 2.157
+     - at least 0
+   * - routing violations
+     - 0
+     - trim_route, at most 0
+   * - DRC violations, kit KLayout deck, less the global density rules
+     - 0
+     - trim_drc, at most 0
+   * - standard-cell area (um2)
+     - 185.1
+     -
+   * - die area (um2)
+     - 10000
+     -
+
+The kit deck's 13 global density and coverage violations on the routed
+decoder judge a whole chip's fill and are left to the assembled macro
+(``signoff/pending``, item trimreg_density). The planted fault
+``tests/faults/trimreg_crossed.patch`` crosses two thermometer outputs and
+is caught by trim_logic.
