@@ -148,7 +148,8 @@ def gainlaw(args):
     }
     if args.check:
         check_control, check_level = law_checks(raw.read(raw_path(args.check)), args.check)
-        if np.any(check_control < control[0]) or np.any(check_control > control[-1]):
+        if np.any(check_control < control[0] - CONTROL_TOLERANCE_V) or \
+                np.any(check_control > control[-1] + CONTROL_TOLERANCE_V):
             raise PostError(f"{args.check}: a check point lies outside the sweep")
         error = check_level - np.interp(check_control, control, level)
         figures["check_err_db"] = float(np.max(np.abs(error)))
