@@ -43,97 +43,68 @@ the clamped one. The blocks are listed in the next table.
 ## 2. Results
 
 The table gives every row as the sign-off tool judged it in the CI run
-(`.ci/run`) of commit c4e99b1 on a clean clone on this machine, with the
+(`.ci/run`) of commit 0c594a8 on a clean clone on this machine, with the
 specification folder beside it and an empty HOME. In every whole-circuit
-bench the attenuator is the netlist extracted from its layout and every
-other block is its schematic, so each figure is marked "extracted atten".
-The sign-off tool calls these figures schematic, because not every cell is
-drawn. The worst corner is named. The datasheet's sections 5 to 11 still
-quote the earlier run of commit eb50c94 where section 12 does not replace
-them.
+bench the attenuator and the pre-VGA are the netlists extracted from their
+layouts and every other block is its schematic. The worst corner is named.
+That run ended SIGNOFF PASS for atten and prevga and SIGNOFF FAIL for
+duilex, only because one of the 20 mismatch samples of the gainlaw bench
+(sample 17) gave no value: its post compared the sweep's end, which source
+stepping left 1.2 pV under 1.2 V, exactly against the 1.2 V check point.
+Commit cbdc202 compares within 1 nV, and a second CI run was started on it;
+its result is in the closing record of this work, not here.
 
-| Row                  | Limit            | Worst            | Where         | Netlist          | Status |
-|----------------------|------------------|------------------|---------------|------------------|--------|
-| function             | at least 24 dB   | 31.7 dB          | every corner  | extracted atten  | met |
-| gain_range           | at least 24 dB   | 31.0 dB          | ss_hot        | extracted atten  | met |
-| gain_range_mismatch  | at least 24 dB   | 28.3 dB          | tt samples    | extracted atten  | met |
-| gain_monotonic       | 1                | 1                | all, 0 to VDD | extracted atten  | met |
-| gain_range_stretch   | at least 30 dB   | 31.0 dB          | ss_hot        | extracted atten  | met (stretch) |
-| bandwidth            | at least 150 MHz | 238.0 MHz        | ss_hot        | extracted atten  | met |
-| thd                  | at most 2 %      | 0.20 %           |               | extracted atten  | met |
-| thd_mismatch         | at most 2 %      | 0.68 %           | tt samples    | extracted atten  | met |
-| noise_stretch        | at most 10 pA/rtHz | 19.1 pA/rtHz   | tt            | extracted atten  | missed (stretch) |
-| wake_up              | at most 200 ns   | 200 ns           | ss_cold, ss_hot | extracted atten | met, no margin |
-| supply_enabled       | at most 1.25 mA  | 1.173 mA         | tt            | extracted atten  | met |
-| supply_disabled      | at most 1 uA     | 0.35 uA          | tt, 85 C      | extracted atten  | met |
-| stability            | at least 45 deg  | 55.8 deg         |               | extracted atten  | met |
-| start_up             | at most 5 %      | 0 %              | all           | extracted atten  | met |
-| model_agreement      | at most 1 dB     | 0.82 dB          |               | model against extracted atten | met |
-| mapper_law (project) | at most 0.01     | 0.0074           | ff_hot, 1.26 V | mapper and bias schematic | met |
-| mapper_clamp (project) | at most 0.01   | 0.0031           | ff_hot        | mapper and bias schematic | met |
-| pre_pole (project)   | at least 450 MHz | 457.7 MHz        | ss_hot        | model            | met |
-| loop_gain (project)  | at least 1       | 1.12             | ff_cold       | model            | met |
-| supply_budget (project) | at most 1.20 mA | 1.173 mA       | tt            | extracted atten  | met |
-| vr_drift, bias_wake, bias_wake_again, bandgap_margin (project) | 1 %, 40 ns, 40 ns, 45 deg | met | every corner | bias schematic | met |
-| agc_step (project)   | at most 200 ns   | 100 ns           | four corners  | extracted atten  | met |
-| overload_recovery (project) | at most 100 ns | 50 ns       | every corner  | extracted atten  | met |
-| gain_range_margin (project) | at least 27 dB | 28.3 dB     | tt samples    | extracted atten  | met |
-| gain_monotonic_mismatch (project) | 1     | 1                | tt samples    | extracted atten  | met |
-| wake_margin, _mid, _again (project) | at most 150 ns | 200 ns | slow corners | extracted atten | missed, pending |
-| gain_nominal (project) | at most 0.75 dB | 1.88 dB         | ss_hot        | extracted atten  | missed, pending |
-| gain_supply (project) | at most 0.3 dB  | 0.89 dB          | tt            | extracted atten  | missed, pending |
-| gain_mid_match (project) | sigma at most 0.8 dB | 1.12 dB  | tt samples    | extracted atten  | missed, pending |
-| mapper_match (project) | sigma at most 0.025 | 0.047     | tt samples    | mapper and bias schematic | missed, pending |
+| Row                  | Limit            | Worst            | Where         | Status |
+|----------------------|------------------|------------------|---------------|--------|
+| function             | at least 24 dB   | 31.6 dB          | ss_hot        | met |
+| gain_range           | at least 24 dB   | 30.95 dB         | ss_hot        | met |
+| gain_range_mismatch  | at least 24 dB   | 26.4 dB          | tt samples (19 of 20) | met |
+| gain_monotonic       | 1                | 1                | every corner  | met |
+| bandwidth            | at least 150 MHz | 279.3 MHz        | ss_hot        | met |
+| thd                  | at most 2 %      | 0.13 %           | ss_hot        | met |
+| thd_mismatch         | at most 2 %      | 0.63 %           | tt samples    | met |
+| noise_stretch        | at most 10 pA/rtHz | 19.1 pA/rtHz   | tt            | missed (stretch) |
+| wake_up              | at most 200 ns   | 200 ns           | tt, ss_cold, ss_hot | met, no margin |
+| supply_enabled       | at most 1.25 mA  | 1.195 mA         | tt            | met |
+| supply_disabled      | at most 1 uA     | 0.42 uA          | tt, 85 C      | met |
+| stability            | at least 45 deg  | 49.9 deg         | ss_cold       | met |
+| start_up             | at most 5 %      | 0 %              | every corner  | met |
+| model_agreement      | at most 1 dB     | 0.87 dB          | ss_cold       | met |
+| mapper_law, mapper_clamp (project) | at most 0.01 | 0.0074, 0.0031 | ff_hot | met |
+| pre_pole (project)   | at least 450 MHz | 565.5 MHz        | ss_hot        | met |
+| loop_gain (project)  | at least 1       | 1.12             | ff_cold       | met |
+| gain_nominal (project) | at most 0.75 dB from -10.6 dB | 0.63 dB | ss_cold | met |
+| gain_supply (project) | at most 0.3 dB  | 0.06 dB          | tt            | met |
+| supply_budget (project) | at most 1.20 mA | 1.195 mA       | tt            | met |
+| agc_step, overload_recovery (project) | 200 ns, 100 ns | 100 ns, 50 ns | every corner | met |
+| vr_drift, bias_wake, bias_wake_again, bandgap_margin (project) | 1 %, 40 ns, 40 ns, 45 deg | 0.46 %, 36.2 ns, 35.0 ns, 64.4 deg | every corner | met |
+| flat_loss_150, flat_peak_max, flat_peak_min (project) | 1.3, 1, 3 dB | 1.19, 0.04, 0.81 dB | ss_hot, ss_cold | met |
+| flat_loss_50 (project) | at most 0.5 dB | 0.64 dB        | ff_hot        | missed, pending |
+| wake_margin, _45, _mid, _mid_45, _again (project) | at most 150 ns | 200 ns | slow corners, tt | missed, pending |
+| gain_range_margin (project) | at least 27 dB | 26.4 dB      | tt samples    | missed, pending |
+| gain_mid_match (project) | sigma at most 0.8 dB | 1.69 dB  | tt samples    | missed, pending |
+| mapper_match (project) | sigma at most 0.025 | 0.0505     | tt samples    | missed, pending |
+| trim_logic, flow slack, routing and DRC (project) | 0 failures, slack at least 0, 0 violations | 0; setup 1.25 and 1.69 ns, hold 2.38 and 2.16 ns; 0; 0 | tt | met |
 
-The gain range under the 20 samples has a mean of 30.70 dB and a sigma of
-1.70 dB (mean less three sigma 25.62 dB). VR comes from a bandgap reference
-(`spice/bandgap.spice`, `doc/bias.rst`). The wake-up at every tone phase,
-control and re-enable, and the node timeline, are in `doc/wake.rst`.
+The gain range over the samples that gave a value has a mean of 30.62 dB
+and a sigma of 2.13 dB (mean less three sigma 24.2 dB). The drawn
+attenuator (2025.7 um2) and the drawn pre-VGA (11573.1 um2, row x_pole at
+least 450 MHz) each ended SIGNOFF PASS in their own configurations, with
+DRC clean, an LVS match and their layout faults caught; the four planted
+faults of duilex were caught.
 
-The drawn attenuator is judged on its own in `signoff/atten.toml`, whose
-last line in the same run was SIGNOFF PASS. It is given in the next table.
-
-| Item                      | Result |
-|---------------------------|--------|
-| area                      | 1430.9 um2 (45.39 um by 31.52 um) |
-| DRC, kit KLayout deck     | no error |
-| LVS, netgen               | match |
-| extracted wiring          | 124.9 fF, of which 19.9 fF on na and 18.1 fF on nb |
-| atten_bandwidth (project) | 759 MHz worst (ss_hot), at least 400 MHz, extracted |
-| planted layout fault      | caught by LVS |
-
-The three planted circuit faults were caught in the same run:
-`tests/faults/mapper_floor_gate.patch` by mapper_clamp,
-`tests/faults/prevga_bypass_x.patch` by pre_pole and
-`tests/faults/ota_bias_half.patch` by loop_gain, the last two through
-figures of the model. The last line was SIGNOFF PASS for the attenuator
-and SIGNOFF OPEN for duilex, whose only failing rows are those in
-`signoff/pending`. The whole CI run took 60.5 minutes of wall time and
-333 minutes of CPU on 8 cores, which were shared during that run with other
-simulations, so the 30-minute aim is missed. The new wake benches at four
-tone phases (80 runs) carry most of the added time, and the sign-off's
-spec check alone took 3102 s. The longest single run was not recorded.
-
-At tt the gain runs from -27.0 dB at VCTRL 0 to +5.1 dB at VCTRL 1.0 V and
-+5.4 dB at VDD (gainlaw, same run). The attenuator's differential loop gain
-on the stab bench is +1.4 dB at VCTRL 0 and +6.9 dB at VDD at tt, and
--0.35 dB at VCTRL 0 at ff_cold, where the output conductance on na and nb
-shunts R1 and R2. The lowest phase margin of any loop is the mapper servo's
-at VDD at ff_hot (54.3 deg). The wake-up reads 150 or 200 ns at every corner
-and both controls, and at four corners the tone settles between 150 and
-200 ns, so the row is met with no margin (`doc/failures/mapper-wake.rst`).
+The whole CI run took 1362 s (22.7 minutes) of wall time on 8 cores. Three
+runs of the startup bench took longer than 120 s under the run's full load
+(155.6 s at ff_cold, 142.5 s at tt, 141.5 s at ss_cold; 81 to 96 s on a
+lightly loaded machine), so the limit of 120 s a run is not met; the stab
+bench was brought from 114 to about 70 s by KLU. `tools/run_times.py
+build/signoff/duilex` lists the longest runs.
 
 Everything that is not met or not built yet is listed in `signoff/pending`,
 which CI prints. The design review and the test that covers each finding are
-in `doc/design_review.rst`, and each design failure met so far has a note in
-`doc/failures/`. The bandwidth breakdown is in `doc/bandwidth.rst`, the
-crossings of the ranges in `doc/crossings.rst` and the mismatch analysis of
-the gain range in `doc/mismatch.rst`.
-
-The datasheet, with the figures at every corner, the typical curves and the
-noise by contributor, is `doc/datasheet.rst`. The Python model of the gain
-law, its parameters from block runs and its agreement with the transistors
-are described in `doc/model.rst`.
+in `doc/design_review.rst`, and each design failure has a note in
+`doc/failures/`. The datasheet is `doc/datasheet.rst`; its sections 5 to 11
+still quote earlier runs where section 12 and 13 do not replace them.
 
 ## 3. Tools
 
