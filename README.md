@@ -51,8 +51,9 @@ That run ended SIGNOFF PASS for atten and prevga and SIGNOFF FAIL for
 duilex, only because one of the 20 mismatch samples of the gainlaw bench
 (sample 17) gave no value: its post compared the sweep's end, which source
 stepping left 1.2 pV under 1.2 V, exactly against the 1.2 V check point.
-Commit cbdc202 compares within 1 nV, and a second CI run was started on it;
-its result is in the closing record of this work, not here.
+Commit cbdc202 compares within 1 nV. A second clean-clone CI run of that
+commit ended exit 0: SIGNOFF PASS for atten and prevga and SIGNOFF OPEN for
+duilex, whose failing rows are all in `signoff/pending`, in 1335 s.
 
 | Row                  | Limit            | Worst            | Where         | Status |
 |----------------------|------------------|------------------|---------------|--------|
