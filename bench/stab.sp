@@ -60,7 +60,8 @@ ibrkvtg 0 retvtg dc 0 ac 0
 .param vdd=1.2 ain=0 fin=1meg en0={vdd} en1={vdd} ten=0
 .param vctrl=0 vctrl2=0 tctl=1
 * Every ac analysis recomputes the operating point from cold, which is most of
-* the run. KLU does it in two thirds of the time with the same figures.
+* the run. KLU does it in two thirds of the time, with the same figures to
+* every printed digit at ss_cold.
 .option num_threads=1 reltol=1e-4 method=gear klu
 
 .control

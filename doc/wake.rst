@@ -81,9 +81,9 @@ bench, ss_hot, 45 deg).
 ----------------
 
 The next table gives the settling time of each node after the 50% point
-of EN at the slow corners, from ``make wake-timeline`` (bench wakenodes,
-schematic of every block but the extracted attenuator, run on the circuit
-with the bandgap reference). vshn and vshp are the P half's servo gates (the
+of EN at the slow corners, from ``make wake-timeline`` (bench wakenodes)
+on commit 4adcf1a, with the pre-VGA still a schematic and the attenuator
+extracted, before the flat stage. vshn and vshp are the P half's servo gates (the
 N half's read the same), and the x and na levels (xp, oap) are given for
 reference with a 2 mV tolerance.
 
@@ -159,3 +159,10 @@ wake_margin, wake_margin_mid and wake_margin_again stand in
 servos into their budgets, and the mapper reworks tried for vg1, are
 recorded in the failure notes "VR and the pre-VGA servos settle late after
 EN" and "Mapper matching against its wake-up".
+
+With the flat stage and the drawn pre-VGA extracted, one wakenodes run at
+ss_hot and VCTRL 0 on the circuit that landed (the P servo capacitors of
+the document "Pre-VGA layout", section 5) gave VR at 34.0 ns, vshp at
+126.2 ns, vshn at 133.7 ns and vg1 at 227.7 ns, so the servo gates are now
+over their 110 ns budget as well. The other corners and controls were not
+rerun.
