@@ -21,8 +21,8 @@ negative-feedback attenuator around a differential-pair OTA gives
 replica mapper turns the ground-referred VCTRL into the gate voltage of
 every R1, so that k follows its law at every corner. Above VCTRL = 1.0 V the
 mapper holds k at its floor of 0.20, so the gain stays at its maximum up to
-VDD. The -3 dB bandwidth at maximum gain is at least 241 MHz, and the
-macro draws 1.173 mA at tt (CI run of commit c4e99b1). When EN is low every branch carries only
+VDD. The -3 dB bandwidth at maximum gain is at least 279 MHz, and the
+macro draws 1.195 mA at tt (CI run of commit 7888a15). When EN is low every branch carries only
 leakage.
 
 The attenuator is drawn and every figure of this datasheet is simulated with
@@ -137,16 +137,18 @@ best-case ones at the fast corners.
 5. Electrical characteristics
 -----------------------------
 
-The figures come from the CI run of commit eb50c94 on a clean clone, with
-every corner and the mismatch samples, as recorded in the sign-off tool's
-values.csv. Each figure was made by the bench named in its row at the corner
-of its column. The attenuator was the netlist extracted from its layout in
-every whole-circuit bench, and every other block was its schematic. The
-sign-off tool labels these figures schematic, because not every cell is
-drawn. The two mapper rows come from the mapper block bench, with the mapper
-schematic alone and VR from a bench source. model_agreement compares the
-model with the transistors, and pre_pole and loop_gain are figures of the
-model, whose parameters come from block runs at the same corner
+The figures come from the CI run of commit 7888a15 on a clean clone, with
+every corner and the mismatch samples, read from the run folders of that
+run. Each figure was made by the bench named in its row at the corner of its
+column, as the worst over the bench's runs at that corner. The attenuator
+and the pre-VGA were the netlists extracted from their layouts in every
+whole-circuit bench, and every other block was its schematic. The sign-off
+tool labels these figures schematic, because not every cell is drawn. The
+two mapper rows come from the mapper block bench with the bias block, at
+1.14, 1.20 and 1.26 V. model_agreement compares the model with the
+transistors, and pre_pole and loop_gain are figures of the model, whose
+parameters come from block runs at the same corner, the pre-VGA and the
+attenuator extracted
 (section 10). An empty cell is a corner at which the row is not judged.
 
 .. list-table::
@@ -164,40 +166,40 @@ model, whose parameters come from block runs at the same corner
      - Netlist
    * - function_typical (dB)
      - at least 24
-     - 32.00
+     - 31.88
      -
      -
      -
      -
      - func
-     - extracted atten
+     - extracted atten and pre-VGA
    * - function (dB)
      - at least 24
-     - 32.00
-     - 32.17
+     - 31.88
+     - 32.01
      - 31.58
-     - 30.70
-     - 30.13
+     - 32.14
+     - 31.73
      - func
-     - extracted atten
+     - extracted atten and pre-VGA
    * - gain_range (dB)
      - at least 24
-     - 32.37
-     - 31.78
-     - 30.74
-     - 32.73
-     - 32.17
+     - 31.83
+     - 31.17
+     - 30.95
+     - 32.53
+     - 32.40
      - gainlaw
-     - extracted atten
+     - extracted atten and pre-VGA
    * - gain_range_stretch (dB)
      - at least 30
-     - 32.37
-     - 31.78
-     - 30.74
-     - 32.73
-     - 32.17
+     - 31.83
+     - 31.17
+     - 30.95
+     - 32.53
+     - 32.40
      - gainlaw
-     - extracted atten
+     - extracted atten and pre-VGA
    * - gain_monotonic
      - 1
      - 1
@@ -206,70 +208,70 @@ model, whose parameters come from block runs at the same corner
      - 1
      - 1
      - gainlaw
-     - extracted atten
+     - extracted atten and pre-VGA
    * - bandwidth (MHz)
      - at least 150
-     - 344.3
-     - 362.5
-     - 241.1
-     - 420.5
-     - 298.3
+     - 352.6
+     - 347.0
+     - 279.3
+     - 414.4
+     - 334.5
      - ac
-     - extracted atten
+     - extracted atten and pre-VGA
    * - thd (%)
      - at most 2
-     - 0.098
-     - 0.116
-     - 0.116
-     - 0.031
-     - 0.097
+     - 0.091
+     - 0.108
+     - 0.127
+     - 0.044
+     - 0.075
      - thd
-     - extracted atten
+     - extracted atten and pre-VGA
    * - noise_stretch (pA/rtHz)
      - at most 10
-     - 19.16
+     - 19.10
      -
      -
      -
      -
      - noise
-     - extracted atten
+     - extracted atten and pre-VGA
    * - wake_up (ns)
      - at most 200
      - 200
      - 200
      - 200
-     - 200
+     - 150
      - 150
      - wake
-     - extracted atten
+     - extracted atten and pre-VGA
    * - supply_enabled (mA)
      - at most 1.25
-     - 1.201
+     - 1.195
      -
      -
      -
      -
      - supply
-     - extracted atten
+     - extracted atten and pre-VGA
    * - supply_disabled (uA)
      - at most 1
-     - 0.037 at 27 C, 0.342 at 85 C
+     - 0.050 at 27 C, 0.416 at 85 C
      -
      -
      -
      -
      - supply
-     - extracted atten
+     - extracted atten and pre-VGA
    * - stability (deg)
      - at least 45
-     - 64.1
-     - 65.3
-     - 62.0
-     - 61.8
-     - 54.3
+     - 62.1
+     - 49.9
+     - 54.4
+     - 58.6
+     - 55.8
      - stab
-     - extracted atten
+     - extracted atten and pre-VGA
    * - start_up (%)
      - at most 5
      - 0
@@ -278,58 +280,58 @@ model, whose parameters come from block runs at the same corner
      - 0
      - 0
      - startup
-     - extracted atten
+     - extracted atten and pre-VGA
    * - model_agreement (dB)
      - at most 1
-     - 0.39
-     - 0.60
-     - 0.85
-     - 0.32
-     - 0.55
+     - 0.71
+     - 0.87
+     - 0.79
+     - 0.78
+     - 0.35
      - model
-     - model against extracted atten
+     - model against extracted atten and pre-VGA
    * - mapper_law
      - at most 0.01
-     - 0.0046
+     - 0.0031
      - 0.0022
-     - 0.0051
-     - 0.0043
-     - 0.0093
+     - 0.0025
+     - 0.0028
+     - 0.0074
      - mapper
-     - mapper schematic
+     - mapper and bias schematic
    * - mapper_clamp
      - at most 0.01
-     - 0.0019
-     - 0.0016
+     - 0.0022
+     - 0.0015
      - 0.0027
-     - 0.0018
-     - 0.0030
+     - 0.0020
+     - 0.0031
      - mapper
-     - mapper schematic
+     - mapper and bias schematic
    * - pre_pole (MHz)
      - at least 450
-     - 695
-     - 704
-     - 473
-     - 954
-     - 623
+     - 821
+     - 822
+     - 566
+     - 1116
+     - 750
      - model
      - model
    * - loop_gain
      - at least 1
-     - 1.45
-     - 1.70
-     - 1.96
-     - 1.14
-     - 1.37
+     - 1.46
+     - 1.76
+     - 2.02
+     - 1.12
+     - 1.36
      - model
      - model
 
 Every row is met except the stretch row noise_stretch (section 11), and
 gain_range_stretch is met at every corner. wake_up is met with no margin at
-four corners, because the wake bench reads whole half periods of the 10 MHz
-tone, and at those corners the tone settles within 1 dB between 150 and
-200 ns.
+tt, ss_cold and ss_hot, because the wake bench reads whole half periods of
+the 10 MHz tone, and at those corners the tone settles within 1 dB between
+150 and 200 ns.
 
 The mismatch rows run 20 fixed-seed samples at tt in the same CI run. Their
 worst samples are given in the next table.
@@ -346,21 +348,21 @@ worst samples are given in the next table.
      - Netlist
    * - gain_range_mismatch (dB)
      - at least 24
-     - 25.62 (sample 8)
-     - 25.62 to 33.84
+     - 26.38 (sample 11)
+     - 26.38 to 34.48
      - gainlaw
-     - extracted atten
+     - extracted atten and pre-VGA
    * - thd_mismatch (%)
      - at most 2
-     - 0.476 (sample 9)
-     - 0.110 to 0.476
+     - 0.626 (sample 6)
+     - 0.093 to 0.626
      - thd
-     - extracted atten
+     - extracted atten and pre-VGA
 
 The same runs give the further figures of the next table, which hold no row.
 The gain is the 1 MHz gain of the gainlaw bench, the range window is the
-VCTRL span of the best line, and the wake-up times are those of each
-VCTRL setting of the wake bench.
+VCTRL span of the best line, and the wake-up times are the worst of each
+VCTRL setting of the wake bench over its four tone phases.
 
 .. list-table::
    :header-rows: 1
@@ -374,11 +376,11 @@ VCTRL setting of the wake bench.
      - ff_hot
    * - gain at VCTRL 0 (dB)
      - -27.02
-     - -28.56
-     - -25.88
-     - -28.35
-     - -24.90
-   * - gain at VCTRL 1.0 V (dB)
+     - -27.35
+     - -28.13
+     - -27.92
+     - -27.25
+     - -26.96
      - 5.10
      - 3.76
      - 5.94
@@ -386,11 +388,11 @@ VCTRL setting of the wake bench.
      - 5.22
    * - gain at VCTRL = VDD (dB)
      - 5.35
-     - 3.76
-     - 5.95
-     - 4.39
-     - 7.34
-   * - range window (V)
+     - 4.98
+     - 4.07
+     - 4.09
+     - 5.28
+     - 5.54
      - 0 to 1.05
      - 0.01 to 1.00
      - 0.02 to 0.99
@@ -398,11 +400,11 @@ VCTRL setting of the wake bench.
      - 0 to 1.12
    * - bandwidth at VCTRL 0 (MHz)
      - 2444
-     - 2473
-     - 2150
-     - 2670
-     - 2390
-   * - peaking at VCTRL = VDD (dB)
+     - 1589
+     - 1668
+     - 1467
+     - 1578
+     - 1483
      - 0.07
      - 0.27
      - 0.04
@@ -410,11 +412,11 @@ VCTRL setting of the wake bench.
      - 0.00
    * - THD output tone (uA peak)
      - 7.61
-     - 7.73
-     - 7.52
-     - 7.65
-     - 7.52
-   * - wake-up at VCTRL 0 (ns)
+     - 7.48
+     - 7.61
+     - 7.36
+     - 7.54
+     - 7.36
      - 200
      - 200
      - 200
@@ -422,14 +424,12 @@ VCTRL setting of the wake bench.
      - 150
    * - wake-up at VCTRL 1.0 V (ns)
      - 200
-     - 200
+     - 150
      - 200
      - 200
      - 150
-
-The table above is that of the landed circuit, before the bandgap
-reference. The rows of the present circuit, the margin rows included, are
-in section 12.
+     - 150
+The margin rows of the same run are in section 12.
 
 6. Typical curves
 -----------------
@@ -442,13 +442,13 @@ benches into build/plots and then the script.
 
 The gain law at the five corners, with the best-fit line of each corner
 dashed over its range window (gainlaw bench, two dc sweeps a corner). Made
-by ``make plots`` on commit eb50c94.
+by ``make plots`` on the circuit of commit 0c594a8.
 
 .. image:: frequency_response.png
 
 The frequency response at maximum gain (VCTRL = VDD) and minimum gain
-(VCTRL = 0) at tt and ss_hot (ac bench). Made by ``make plots`` on commit
-eb50c94.
+(VCTRL = 0) at every corner, the attenuator and pre-VGA extracted (ac
+bench). Made by ``make plots`` on the circuit of commit 0c594a8.
 
 .. image:: thd_level.png
 
@@ -456,22 +456,23 @@ THD against input level at tt, 10 MHz and 0 dB gain (thd bench at ain of 2,
 4, 8, 12 and 16 uA, each with its own search for 0 dB). The level is the
 current measured at the pins, which is below ain because part of the source
 current flows in the source impedance. THD runs from 0.006 % at 1.9 uA to
-0.41 % at 15.1 uA. The dotted line is the 2 % limit. Made by ``make plots``
-on commit eb50c94.
+0.38 % at 15.1 uA. The dotted line is the 2 % limit. Made by ``make plots``
+on the circuit of commit 0c594a8.
 
 .. image:: wake_up.png
 
 The differential output current after the EN edge at tt, at VCTRL 0 and
 1.0 V (wake bench). The dotted line is the 50 % point of EN and the dashed
 line the settling time that the wake_up row reads. Made by ``make plots`` on
-commit eb50c94.
+the circuit of commit 0c594a8.
 
 7. Noise
 --------
 
 The input-referred current noise at 10 MHz, maximum gain (VCTRL = VDD) and tt
-is 19.16 pA/rtHz with the attenuator extracted (noise bench, CI run of
-commit eb50c94). The noise_parts bench
+is 19.10 pA/rtHz with the attenuator and pre-VGA extracted (noise bench, CI
+run of commit 7888a15). The split by contributor below was made on commit
+eb50c94, before the drawn pre-VGA and the flat stage, and was not rerun. The noise_parts bench
 (``make noise-parts``) splits it by contributor. It runs .noise with one
 output vector for each device, sums the output noise across the two loads of
 each group in power, and divides it by the transimpedance from I_INP - I_INN
@@ -577,8 +578,8 @@ records the changes that were tried in the pre-VGA.
 
 When EN is low, every gate of the bias block is held at its off rail, the
 mapper opens its VCTRL switch and the IBIAS branch is switched off, so only
-leakage flows. The supply current is then 0.037 uA at 27 C and 0.342 uA at
-85 C (supply bench, tt, CI run of commit eb50c94).
+leakage flows. The supply current is then 0.050 uA at 27 C and 0.416 uA at
+85 C (supply bench, tt, CI run of commit 7888a15).
 
 After EN rises, the tone is within 1 dB of its final amplitude in 150 to
 200 ns at every corner at VCTRL 0 and 1.0 V (wake bench, same run, section
@@ -594,59 +595,73 @@ margin on the row.
 9. Layout and area
 ------------------
 
-The attenuator (the OTA and both transresistors of one half) is drawn by a
-gdstk script and placed twice. Its figures, from the CI run of commit
-eb50c94 of the attenuator configuration, are given in the next table.
+The attenuator (the OTA and both transresistors of one half) and the pre-VGA
+(one half) are each drawn by a gdstk script and placed twice. Their
+figures, from the CI run of commit 7888a15 of the two layout configurations
+(``signoff/atten.toml`` and ``signoff/prevga.toml``, both SIGNOFF PASS), are
+given in the next table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 60
+   :widths: 40 30 30
 
    * - Item
-     - Result
-   * - area of one attenuator
-     - 1430.9 um2 (45.39 um by 31.52 um)
-   * - area of the two attenuators
-     - 2861.8 um2
+     - Attenuator
+     - Pre-VGA
+   * - area of one cell
+     - 2025.7 um2 (55.46 um by 36.52 um)
+     - 11573.1 um2 (195.19 um by 59.29 um)
+   * - area of the two cells
+     - 4051.4 um2
+     - 23146.2 um2
    * - DRC, PDK KLayout deck
+     - no error
      - no error
    * - LVS, netgen
      - match
-   * - extracted wiring capacitance
-     - 124.9 fF, of which 19.9 fF on na and 18.1 fF on nb
+     - match
    * - planted layout fault
-     - caught by LVS
+     - caught by LVS (gate strap)
+     - caught by LVS (copy drain on the other output)
 
 .. image:: atten_layout.png
 
-The attenuator layout, made by ``make layout-plot`` from the GDS of the
-48 um pair (the document "Attenuator layout").
+.. image:: prevga_layout.png
+
+The attenuator and pre-VGA layouts, made by ``make layout-plot`` (the
+document "Layouts" gives the floorplans and the extracted net capacitance).
 
 The R1 and R2 devices stand in one row in common centroid (R2a R1a R1b R2b)
 with a dummy at each end, the OTA pair is interdigitated in finger pairs
-(A B B A) with dummies, and the na and nb sinks form a matched pair. The
-document "Attenuator layout", section 2, gives the floorplan. The attenuator
-bandwidth at k = 0.20 on the extracted cell, which the project's row
-atten_bandwidth holds at 400 MHz or more, is given in the next table (same
-run). The attenuator configuration has no ff_hot corner.
+(A B B A) with dummies, and the na and nb sinks form a matched pair. In the
+pre-VGA the two copies of each polarity are matched in common centroid with
+dummies, the replica copies sit beside them and the bypass capacitors above
+the PMOS rail. Each block's own row on the extracted cell is given in the
+next table (same run). The layout configurations have no ff_hot corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30
+   :widths: 30 35 35
 
    * - Corner
-     - Bandwidth (MHz)
+     - atten_bandwidth, k = 0.20 (MHz, at least 400)
+     - x_pole of the pre-VGA (MHz, at least 450)
    * - tt
-     - 838.6
+     - 645.7
+     - 833.1
    * - ss_cold
-     - 1115.9
+     - 702.8
+     - 832.6
    * - ss_hot
-     - 759.3
+     - 549.7
+     - 573.1
    * - ff_cold
-     - 875.3
+     - 712.0
+     - 1129.0
 
-The pre-VGA, mapper and bias blocks are not drawn, so the area of the whole
-macro is not given.
+The mapper, bias block and trim decoder are not drawn into the macro yet,
+so the area of the whole macro is not given (``signoff/pending``, item
+macro_views).
 
 10. Gain-law model
 ------------------
@@ -662,8 +677,11 @@ difference between the two over the transistor law's range window
 equations, the fits and every parameter.
 
 The model figures of the next table come from the CI run of commit
-eb50c94, and each is a model figure except gain_err_db, which compares the
-model with the transistors (attenuator extracted).
+eb50c94, before the flat stage and the drawn pre-VGA, and were not
+regenerated; each is a model figure except gain_err_db, which compares the
+model with the transistors (attenuator extracted). On the present circuit,
+with the pre-VGA and attenuator extracted, the CI run of commit 7888a15
+gives model_agreement, pre_pole and loop_gain as in section 5.
 
 .. list-table::
    :header-rows: 1
@@ -689,11 +707,11 @@ model with the transistors (attenuator extracted).
      - 32.1
    * - gain at VCTRL 0 (dB)
      - -26.6
-     - -27.9
-     - -24.9
-     - -28.3
-     - -24.8
-   * - gain at VCTRL = VDD (dB)
+     - -27.35
+     - -28.13
+     - -27.92
+     - -27.25
+     - -26.96
      - 5.5
      - 4.0
      - 6.2
@@ -795,7 +813,7 @@ figures.
 12. Margins beyond the specification
 ------------------------------------
 
-The figures of this section come from the CI run of commit c4e99b1 (rows
+The figures of this section come from the CI run of commit 7888a15 (rows
 of ``signoff/duilex.toml``, read from the run folders of that run), except
 where a make target is named. The mapper law, read with the circuit's own VR
 at 1.14, 1.20 and 1.26 V at every corner, stays within 0.0075 of its law in
@@ -813,8 +831,8 @@ process, and VR, the sinks and xcm settle within 24 to 37 ns of EN (bias
 bench, section 5 of the document "Bias block"). The mapper law is now read
 with the circuit's own VR at 1.14, 1.20 and 1.26 V at every corner.
 
-The gain at VCTRL 0.5 V has the nominal value -10.35 dB, a constant of the
-design. The rows that hold the gain against its nominal, against the supply
+The gain at VCTRL 0.5 V has the nominal value -10.6 dB, a constant of the
+design, which is the gain at tt of the circuit with its drawn blocks. The rows that hold the gain against its nominal, against the supply
 and under mismatch are given in the next table.
 
 .. list-table::
@@ -829,25 +847,25 @@ and under mismatch are given in the next table.
      - ff_cold
      - ff_hot
    * - gain at VCTRL 0.5 V (dB)
-     - nominal -10.35
-     - -10.42
-     - -10.98
-     - -10.65
-     - -10.49
-     - -10.35
+     - nominal -10.6
+     - -10.62
+     - -11.23
+     - -10.97
+     - -10.62
+     - -10.27
    * - gain_nominal (dB)
      - at most 0.75
-     - 0.07
+     - 0.02
      - 0.63
-     - 0.30
-     - 0.14
-     - 0.00
+     - 0.37
+     - 0.02
+     - 0.33
    * - gain_supply (dB)
      - at most 0.3
-     - 0.12
-     - 
-     - 
-     - 
+     - 0.06
+     -
+     -
+     -
      -
 
 Both replica references of each pre-VGA half are copies of one current,
@@ -856,22 +874,18 @@ VDD, so the copy currents follow VTH and 1/R2. They run about 50 % above
 their tt value at ff_cold and 40 % below it at ss_hot, which offsets the
 copies' gm R2 and the attenuator's share of the gain over supply,
 temperature and process (the note "Gain at VCTRL 0.5 V followed the supply
-and the corner", section 4). The figures are from ``signoff sim`` of the
-gainlaw and vddgain benches with the extracted attenuator, not from a CI
-run. The smallest margin is at ss_cold (0.63 against 0.75 dB).
+and the corner", section 4). The smallest margin is at ss_cold (0.63 against
+0.75 dB).
 
 12.2 Matching
 .............
 
 Under the 20 fixed-seed mismatch samples at tt the gain range has a mean of
-30.13 dB and a standard deviation of 2.07 dB, so the mean less three
-sigma is 23.93 dB, and every sample is monotonic over 0 to VDD. The rows are
-given in the next table. The figures are from ``signoff sim`` of the
-gainlaw bench with the extracted attenuator. The worst sample misses
-gain_range_margin. The pre-VGA spreads the gain about as much as before the
-copy reference, when samples 1 to 20 gave 28.28 dB and a gain sigma of
-1.12 dB. The devices added ahead of the attenuators changed which draw
-falls on which device, and on 50 seeds both circuits have samples below
+30.62 dB and a standard deviation of 2.07 dB, so the mean less three sigma
+is 24.40 dB, and every sample is monotonic over 0 to VDD. The rows are given
+in the next table. The worst samples (11 and 15) miss gain_range_margin.
+The range follows k at VCTRL 0, whose sigma is set by the mapper, and on 50
+seeds the circuit before the pre-VGA's copy reference also had samples below
 27 dB (the note "Gain at VCTRL 0.5 V followed the supply and the corner",
 section 2).
 
@@ -884,19 +898,19 @@ section 2).
      - Figure at tt, 20 samples
    * - gain_range_mismatch (dB)
      - at least 24
-     - 26.66 worst
+     - 26.38 worst
    * - gain_range_margin (dB)
      - at least 27
-     - 26.66 worst (missed)
+     - 26.38 worst (missed)
    * - gain_monotonic_mismatch
      - at least 1
      - 1 in every sample
    * - gain_mid_match (dB)
      - at most 0.8 (sigma)
-     - 1.58
+     - 1.65 (missed)
    * - mapper_match
      - at most 0.025 (sigma)
-     - 0.047 (mean k 0.858)
+     - 0.0505, mean k 0.841 (missed)
 
 12.3 Wake-up at any tone phase, AGC step and overload
 .....................................................
@@ -934,7 +948,7 @@ The rows are given in the next table.
      - 200
      - 200
      - 150
-     - 200
+     - 150
    * - wake_margin_again, four phases (ns)
      - at most 150
      - 200
@@ -961,7 +975,8 @@ The rows are given in the next table.
 ....................
 
 The enabled supply current of each block at tt is given in the next table,
-from ``make supply-parts`` (bench supplyparts) on commit c4e99b1.
+from ``make supply-parts`` (bench supplyparts) on commit 236401c, whose
+circuit is that of the CI run of commit 7888a15.
 
 .. list-table::
    :header-rows: 1
@@ -970,15 +985,15 @@ from ``make supply-parts`` (bench supplyparts) on commit c4e99b1.
    * - Block
      - Current (uA)
    * - bias block with the bandgap reference
-     - 124.4
+     - 130.8
    * - mapper
      - 80.7
    * - pre-VGA, two halves
-     - 532.4
+     - 549.9
    * - attenuator, two halves
-     - 435.1
+     - 433.8
    * - total
-     - 1172.5
+     - 1195.3
 
 13. Gain trim decoder
 ---------------------
@@ -991,7 +1006,7 @@ lines, TRIM3 and TRIM2 are decoded to a three-line thermometer code, every
 line has its complement, and EN low turns every line off. The block runs
 through the kit's OpenROAD flow at the slow and fast corners with a 4 ns
 budget from input to output on a virtual clock, 1 ns of input and output
-delay and a 5% derate. Its figures in the CI run of commit 0c594a8 are given
+delay and a 5% derate. Its figures in the CI run of commit 7888a15 are given
 in the next table.
 
 .. list-table::

@@ -43,69 +43,74 @@ the clamped one. The blocks are listed in the next table.
 ## 2. Results
 
 The table gives every row as the sign-off tool judged it in the CI run
-(`.ci/run`) of commit 0c594a8 on a clean clone on this machine, with the
-specification folder beside it and an empty HOME. In every whole-circuit
-bench the attenuator and the pre-VGA are the netlists extracted from their
-layouts and every other block is its schematic. The worst corner is named.
-That run ended SIGNOFF PASS for atten and prevga and SIGNOFF FAIL for
-duilex, only because one of the 20 mismatch samples of the gainlaw bench
-(sample 17) gave no value: its post compared the sweep's end, which source
-stepping left 1.2 pV under 1.2 V, exactly against the 1.2 V check point.
-Commit cbdc202 compares within 1 nV. A second clean-clone CI run of that
-commit ended exit 0: SIGNOFF PASS for atten and prevga and SIGNOFF OPEN for
-duilex, whose failing rows are all in `signoff/pending`, in 1335 s.
+(`.ci/run`) of commit 7888a15 on a clean clone on this machine, with the
+specification folder beside it and an empty HOME. It ended with exit 0:
+SIGNOFF PASS for `signoff/atten.toml` and `signoff/prevga.toml`, and
+SIGNOFF OPEN for `signoff/duilex.toml`, whose failing rows are all in
+`signoff/pending`; 211 pytest cases passed. In every whole-circuit bench the
+attenuator and the pre-VGA are the netlists extracted from their layouts
+(capacitance only) and the mapper, bias block and bandgap are schematics,
+which the Netlist column gives. The sign-off tool calls such figures
+schematic, because not every cell is drawn. The worst corner is named.
 
-| Row                  | Limit            | Worst            | Where         | Status |
-|----------------------|------------------|------------------|---------------|--------|
-| function             | at least 24 dB   | 31.6 dB          | ss_hot        | met |
-| gain_range           | at least 24 dB   | 30.95 dB         | ss_hot        | met |
-| gain_range_mismatch  | at least 24 dB   | 26.4 dB          | tt samples (19 of 20) | met |
-| gain_monotonic       | 1                | 1                | every corner  | met |
-| bandwidth            | at least 150 MHz | 279.3 MHz        | ss_hot        | met |
-| thd                  | at most 2 %      | 0.13 %           | ss_hot        | met |
-| thd_mismatch         | at most 2 %      | 0.63 %           | tt samples    | met |
-| noise_stretch        | at most 10 pA/rtHz | 19.1 pA/rtHz   | tt            | missed (stretch) |
-| wake_up              | at most 200 ns   | 200 ns           | tt, ss_cold, ss_hot | met, no margin |
-| supply_enabled       | at most 1.25 mA  | 1.195 mA         | tt            | met |
-| supply_disabled      | at most 1 uA     | 0.42 uA          | tt, 85 C      | met |
-| stability            | at least 45 deg  | 49.9 deg         | ss_cold       | met |
-| start_up             | at most 5 %      | 0 %              | every corner  | met |
-| model_agreement      | at most 1 dB     | 0.87 dB          | ss_cold       | met |
-| mapper_law, mapper_clamp (project) | at most 0.01 | 0.0074, 0.0031 | ff_hot | met |
-| pre_pole (project)   | at least 450 MHz | 565.5 MHz        | ss_hot        | met |
-| loop_gain (project)  | at least 1       | 1.12             | ff_cold       | met |
-| gain_nominal (project) | at most 0.75 dB from -10.6 dB | 0.63 dB | ss_cold | met |
-| gain_supply (project) | at most 0.3 dB  | 0.06 dB          | tt            | met |
-| supply_budget (project) | at most 1.20 mA | 1.195 mA       | tt            | met |
-| agc_step, overload_recovery (project) | 200 ns, 100 ns | 100 ns, 50 ns | every corner | met |
-| vr_drift, bias_wake, bias_wake_again, bandgap_margin (project) | 1 %, 40 ns, 40 ns, 45 deg | 0.46 %, 36.2 ns, 35.0 ns, 64.4 deg | every corner | met |
-| flat_loss_150, flat_peak_max, flat_peak_min (project) | 1.3, 1, 3 dB | 1.19, 0.04, 0.81 dB | ss_hot, ss_cold | met |
-| flat_loss_50 (project) | at most 0.5 dB | 0.64 dB        | ff_hot        | missed, pending |
-| wake_margin, _45, _mid, _mid_45, _again (project) | at most 150 ns | 200 ns | slow corners, tt | missed, pending |
-| gain_range_margin (project) | at least 27 dB | 26.4 dB      | tt samples    | missed, pending |
-| gain_mid_match (project) | sigma at most 0.8 dB | 1.69 dB  | tt samples    | missed, pending |
-| mapper_match (project) | sigma at most 0.025 | 0.0505     | tt samples    | missed, pending |
-| trim_logic, flow slack, routing and DRC (project) | 0 failures, slack at least 0, 0 violations | 0; setup 1.25 and 1.69 ns, hold 2.38 and 2.16 ns; 0; 0 | tt | met |
+| Row | Limit | Worst | Where | Netlist | Status |
+|-----|-------|-------|-------|---------|--------|
+| function | at least 24 dB | 31.6 dB | ss_hot | extracted atten and pre-VGA | met |
+| gain_range | at least 24 dB | 30.95 dB | ss_hot | extracted atten and pre-VGA | met |
+| gain_range_mismatch | at least 24 dB | 26.38 dB | tt, 20 samples | extracted atten and pre-VGA | met |
+| gain_monotonic | 1 | 1 | every corner and sample | extracted atten and pre-VGA | met |
+| gain_range_stretch | at least 30 dB | 30.95 dB | ss_hot | extracted atten and pre-VGA | met (stretch) |
+| bandwidth | at least 150 MHz | 279.3 MHz | ss_hot | extracted atten and pre-VGA | met |
+| thd | at most 2 % | 0.127 % | ss_hot | extracted atten and pre-VGA | met |
+| thd_mismatch | at most 2 % | 0.63 % | tt, 20 samples | extracted atten and pre-VGA | met |
+| noise_stretch | at most 10 pA/rtHz | 19.1 pA/rtHz | tt | extracted atten and pre-VGA | missed (stretch) |
+| wake_up | at most 200 ns | 200 ns | tt, ss_cold, ss_hot | extracted atten and pre-VGA | met, no margin |
+| supply_enabled | at most 1.25 mA | 1.195 mA | tt | extracted atten and pre-VGA | met |
+| supply_disabled | at most 1 uA | 0.42 uA | tt, 85 C | extracted atten and pre-VGA | met |
+| stability | at least 45 deg | 49.9 deg | ss_cold | extracted atten and pre-VGA | met |
+| start_up | at most 5 % | 0 % | every corner | extracted atten and pre-VGA | met |
+| model_agreement | at most 1 dB | 0.87 dB | ss_cold | model against extracted atten and pre-VGA | met |
+| mapper_law (project) | at most 0.01 | 0.0074 | ff_hot, 1.26 V | mapper and bias schematic | met |
+| mapper_clamp (project) | at most 0.01 | 0.0031 | ff_hot, 1.14 V | mapper and bias schematic | met |
+| pre_pole (project) | at least 450 MHz | 565.5 MHz | ss_hot | model, extracted pre-VGA | met |
+| loop_gain (project) | at least 1 | 1.12 | ff_cold | model, extracted atten | met |
+| gain_nominal (project) | within 0.75 dB of -10.6 dB | 0.63 dB | ss_cold | extracted atten and pre-VGA | met |
+| gain_supply (project) | at most 0.3 dB | 0.055 dB | tt | extracted atten and pre-VGA | met |
+| supply_budget (project) | at most 1.20 mA | 1.195 mA | tt | extracted atten and pre-VGA | met |
+| agc_step (project) | at most 200 ns | 100 ns | tt, ss_hot, ff_cold, ff_hot | extracted atten and pre-VGA | met |
+| overload_recovery (project) | at most 100 ns | 50 ns | every corner | extracted atten and pre-VGA | met |
+| vr_drift, bias_wake, bias_wake_again, bandgap_margin (project) | 1 %, 40 ns, 40 ns, 45 deg | 0.46 %, 36.2 ns, 35.0 ns, 64.4 deg | ff_cold, ff_hot, ff_hot, ss_cold | bias schematic | met |
+| flat_loss_150 (project) | at most 1.3 dB | 1.19 dB | ss_hot | extracted atten and pre-VGA | met |
+| flat_peak_max, flat_peak_min (project) | at most 1 dB, 3 dB | 0.04 dB, 0.81 dB | ss_cold, ss_hot | extracted atten and pre-VGA | met |
+| gain_monotonic_mismatch (project) | 1 | 1 | tt, 20 samples | extracted atten and pre-VGA | met |
+| trim_logic, trim_logic_checks (project) | 0 failures, 48 checks | 0, 48 | one run | decoder RTL, Icarus | met |
+| trim_setup/hold_slow/fast (project) | at least 0 ns | setup 1.25, 1.69 ns; hold 2.38, 2.16 ns | slow, fast | routed decoder, OpenROAD | met |
+| trim_route, trim_drc (project) | 0 | 0, 0 | one run | routed decoder | met |
+| flat_loss_50 (project) | at most 0.5 dB | 0.64 dB | ff_hot | extracted atten and pre-VGA | missed, pending |
+| wake_margin, _45, _mid, _mid_45, _again (project) | at most 150 ns | 200 ns | ss_cold, ss_hot, tt | extracted atten and pre-VGA | missed, pending |
+| gain_range_margin (project) | at least 27 dB | 26.38 dB | tt, 20 samples | extracted atten and pre-VGA | missed, pending |
+| gain_mid_match (project) | sigma at most 0.8 dB | 1.65 dB | tt, 20 samples | extracted atten and pre-VGA | missed, pending |
+| mapper_match (project) | sigma at most 0.025 | 0.0505 | tt, 20 samples | mapper and bias schematic | missed, pending |
 
-The gain range over the samples that gave a value has a mean of 30.62 dB
-and a sigma of 2.13 dB (mean less three sigma 24.2 dB). The drawn
-attenuator (2025.7 um2) and the drawn pre-VGA (11573.1 um2, row x_pole at
-least 450 MHz) each ended SIGNOFF PASS in their own configurations, with
-DRC clean, an LVS match and their layout faults caught; the four planted
+The gain range over the 20 samples has a mean of 30.62 dB and a sigma of
+2.07 dB (mean less three sigma 24.4 dB). The drawn attenuator (2025.7 um2,
+atten_bandwidth at least 400 MHz) and the drawn pre-VGA (11573.1 um2, row
+x_pole at least 450 MHz) each passed DRC with the kit's KLayout deck, netgen
+LVS and extraction, and each caught its layout fault. The four planted
 faults of duilex were caught.
 
-The whole CI run took 1362 s (22.7 minutes) of wall time on 8 cores. Three
-runs of the startup bench took longer than 120 s under the run's full load
-(155.6 s at ff_cold, 142.5 s at tt, 141.5 s at ss_cold; 81 to 96 s on a
-lightly loaded machine), so the limit of 120 s a run is not met; the stab
-bench was brought from 114 to about 70 s by KLU. `tools/run_times.py
+The whole CI run took 1416 s (23.6 minutes) of wall time on 8 cores. The
+longest single runs were a fault rerun of the model bench on the patched
+layout (149.8 s), and the startup bench at ss_cold (135.4 s), ff_cold
+(132.1 s) and tt (129.1 s) and one thd mismatch sample (133.0 s) under the
+run's full load, so the limit of 120 s a run is not met; the startup bench
+takes 81 to 96 s on a lightly loaded machine. `tools/run_times.py
 build/signoff/duilex` lists the longest runs.
 
 Everything that is not met or not built yet is listed in `signoff/pending`,
 which CI prints. The design review and the test that covers each finding are
 in `doc/design_review.rst`, and each design failure has a note in
-`doc/failures/`. The datasheet is `doc/datasheet.rst`; its sections 5 to 11
-still quote earlier runs where section 12 and 13 do not replace them.
+`doc/failures/`. The datasheet is `doc/datasheet.rst`.
 
 ## 3. Tools
 
