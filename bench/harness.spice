@@ -7,9 +7,9 @@
 * signal sources also carry ac 0.5 each way, so an .ac run drives a
 * differential 1. The source resistors are noiseless for the noise bench.
 * The tone's phase against t = 0 (phase, plus dphase that a deck moves
-* between its own runs) and a second EN edge pair (low at toff, high again at
-* tback) have defaults here, which the wake benches move.
-.param phase=0 dphase=0 toff=1 tback=2
+* between its own runs) and two disables (EN at 0 V from toff to tback and
+* from toff2 to tback2) have defaults here, which the wake benches move.
+.param phase=0 dphase=0 toff=1 tback=2 toff2=3 tback2=4
 
 * supplies
 vdd   VDD 0 {vdd}
@@ -45,5 +45,6 @@ vctl  ctls 0 dc {vctrl} pwl(0 {vctrl} {tctl} {vctrl} {tctl+10n} {vctrl2})
 rctl  ctls VCTRL 10k
 
 * enable through 500 Ohm, 200 ps edges
-ven   ens 0 dc {en1} pwl({ten} {en0} {ten+200p} {en1} {toff} {en1} {toff+200p} {en0} {tback} {en0} {tback+200p} {en1})
+ven   ens 0 dc {en1} pwl({ten} {en0} {ten+200p} {en1} {toff} {en1} {toff+200p} 0 {tback} 0 {tback+200p} {en1}
++                      {toff2} {en1} {toff2+200p} 0 {tback2} 0 {tback2+200p} {en1})
 ren   ens EN 500

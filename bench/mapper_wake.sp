@@ -33,7 +33,7 @@ xmbo   ibias pref  vbb  vbb  sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u p
 xbias  vdd 0 ibias en ena vr vr ib_pp ib_pn ib_op ib_on ib vr vr xcm bias
 
 vmap   vdd   vddm  0
-xmap   vddm 0 vctrl vr ib en vg1 vg1 vg2 mapper
+xmap   vddm 0 vctrl vr ib en vg1 vg1 vg2 pv pv pg pg nm nm mapper
 
 * ------------------------------------------------------------------------------
 * vg1 load, four R1 cells and wire

@@ -22,7 +22,7 @@ ven    en    0     {vdd}
 vr     vr    0     {vr}
 vc     vcs   0     0
 rc     vcs   vctrl 10k
-xmap   vdd 0 vctrl vr ib ena vg1 vg1 vg2 mapper
+xmap   vdd 0 vctrl vr ib ena vg1 vg1 vg2 pv pv pg pg nm nm mapper
 
 * bias block, mapper sink only
 ibias  vdd   ibias 20u

@@ -33,7 +33,7 @@ xmbd   pref  pref  vbb  vbb  sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u p
 xmbo   ibias pref  vbb  vbb  sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xbias  vdd 0 ibias en ena vrb vrb ib vdd vdd vdd ibm vrb vrb xcmb bias
 vr     vr    0     0.28
-xmap   vdd 0 vdd vr ibm ena vg1m vg1m vg2 mapper
+xmap   vdd 0 vdd vr ibm ena vg1m vg1m vg2 pv pv pg pg nm nm mapper
 
 * vg1 from a source set to the mapper's level, so that x sees it as the
 * four R1 cells and the wire of the macro hold it

@@ -7,6 +7,9 @@
 * opened at ina and inb of the P half together, with antiphase injections,
 * and its return ratio is taken on the differential quantities. The N half is
 * the mirror image of the P half and is left closed. Setting 1 is VCTRL = VDD.
+* The mapper's VCTRL, unit and centring loops open at its own loop pins, and
+* setting 2 reads the VCTRL loop again at VCTRL 0.5 V, where its crossover
+* lies closest to the pole at pv.
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -22,7 +25,7 @@
 
 * shared blocks
 xbias VDD VSS IBIAS EN ena retvr fwdvr ib_pp ib_pn ib_op ib_on ib_map xp xn retxcm bias
-xmap  VDD VSS VCTRL retvr ib_map ena retmap fwdmap vg2 mapper
+xmap  VDD VSS VCTRL retvr ib_map ena retmap fwdmap vg2 retpv fwdpv retpg fwdpg retnm fwdnm mapper
 
 * P half, attenuator pair gates opened
 xprep VDD VSS INP retvr retmap ib_pp ena retatta retattb fwdxcm xp retshn fwdshn retshp fwdshp retvtg fwdvtg prevga
@@ -56,6 +59,12 @@ vbrkvr  fwdvr  retvr  dc 0 ac 0
 ibrkvr  0 retvr  dc 0 ac 0
 vbrkvtg fwdvtg retvtg dc 0 ac 0
 ibrkvtg 0 retvtg dc 0 ac 0
+vbrkpv  fwdpv  retpv  dc 0 ac 0
+ibrkpv  0 retpv  dc 0 ac 0
+vbrkpg  fwdpg  retpg  dc 0 ac 0
+ibrkpg  0 retpg  dc 0 ac 0
+vbrknm  fwdnm  retnm  dc 0 ac 0
+ibrknm  0 retnm  dc 0 ac 0
 
 .param vdd=1.2 ain=0 fin=1meg en0={vdd} en1={vdd} ten=0
 .param vctrl=0 vctrl2=0 tctl=1
@@ -69,51 +78,58 @@ alter isp acmag = 0
 alter isn acmag = 0
 let top = @vdd[dc]
 let pm_min_deg = 360
-foreach setting 0 1
+foreach setting 0 1 2
   let vset = $setting * top
+  set loops = ( shn shp map xcm vr vtg pv pg nm )
+  if $setting = 2
+    let vset = 0.5
+    set loops = ( pv )
+  end
   alter vctl dc = $&vset
 
-* attenuator, differential voltage then current injection
-  alter vbrkatta acmag = 1
-  alter @vbrkattb[acphase] = 180
-  alter vbrkattb acmag = 1
-  ac dec 20 1k 20g
-  set voltage_plot = $curplot
-  let tv = -(v(retatta) - v(retattb))/(v(fwdatta) - v(fwdattb))
-  alter vbrkatta acmag = 0
-  alter vbrkattb acmag = 0
-  alter ibrkatta acmag = 1
-  alter @ibrkattb[acphase] = 180
-  alter ibrkattb acmag = 1
-  ac dec 20 1k 20g
-  let idiff = (i(vbrkatta) - i(vbrkattb))/2
-  let ti = (idiff + 1)/(-idiff)
-  alter ibrkatta acmag = 0
-  alter ibrkattb acmag = 0
-  set loop = att
-  let t = ({$voltage_plot}.tv*ti - 1)/({$voltage_plot}.tv + ti + 2)
-  let tmag = mag(t)
-  let tphase = cph(t)*180/pi
-  let dc_db = db(tmag[0])
-  let margin = 180
-  if tmag[0] > 1
-    meas ac crossing when tmag=1 fall=1
-    meas ac phase_crossing find tphase at=crossing
-    let margin = 180 + phase_crossing
-  end
-  set margin_value = "$&margin"
-  set dc_value = "$&dc_db"
-  setplot const
-  destroy all
-  let pm_att_$setting = $margin_value
-  let loop_db_att_$setting = $dc_value
-  print pm_att_$setting loop_db_att_$setting
-  let this_margin = $margin_value
-  if this_margin < pm_min_deg
-    let pm_min_deg = this_margin
+* attenuator at both ends, differential voltage then current injection
+  if $setting < 2
+    alter vbrkatta acmag = 1
+    alter @vbrkattb[acphase] = 180
+    alter vbrkattb acmag = 1
+    ac dec 20 1k 20g
+    set voltage_plot = $curplot
+    let tv = -(v(retatta) - v(retattb))/(v(fwdatta) - v(fwdattb))
+    alter vbrkatta acmag = 0
+    alter vbrkattb acmag = 0
+    alter ibrkatta acmag = 1
+    alter @ibrkattb[acphase] = 180
+    alter ibrkattb acmag = 1
+    ac dec 20 1k 20g
+    let idiff = (i(vbrkatta) - i(vbrkattb))/2
+    let ti = (idiff + 1)/(-idiff)
+    alter ibrkatta acmag = 0
+    alter ibrkattb acmag = 0
+    set loop = att
+    let t = ({$voltage_plot}.tv*ti - 1)/({$voltage_plot}.tv + ti + 2)
+    let tmag = mag(t)
+    let tphase = cph(t)*180/pi
+    let dc_db = db(tmag[0])
+    let margin = 180
+    if tmag[0] > 1
+      meas ac crossing when tmag=1 fall=1
+      meas ac phase_crossing find tphase at=crossing
+      let margin = 180 + phase_crossing
+    end
+    set margin_value = "$&margin"
+    set dc_value = "$&dc_db"
+    setplot const
+    destroy all
+    let pm_att_$setting = $margin_value
+    let loop_db_att_$setting = $dc_value
+    print pm_att_$setting loop_db_att_$setting
+    let this_margin = $margin_value
+    if this_margin < pm_min_deg
+      let pm_min_deg = this_margin
+    end
   end
 
-  foreach loop shn shp map xcm vr vtg
+  foreach loop $loops
 
 *   voltage injection
     alter vbrk$loop acmag = 1

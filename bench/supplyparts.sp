@@ -27,7 +27,7 @@ vpren VDD dpren 0
 vattp VDD dattp 0
 vattn VDD dattn 0
 xbias dbias VSS IBIAS EN ena vr vr ib_pp ib_pn ib_op ib_on ib_map xp xn xcm bias
-xmap  dmap  VSS VCTRL vr ib_map ena vg1 vg1 vg2 mapper
+xmap  dmap  VSS VCTRL vr ib_map ena vg1 vg1 vg2 mpv mpv mpg mpg mnm mnm mapper
 xprep dprep VSS INP vr vg1 ib_pp ena oap obp xcm xp vshnp vshnp vshpp vshpp vtgp vtgp prevga
 xattp dattp VSS oap obp oap obp vr vg1 vg2 ib_op ena OUTP atten
 xpren dpren VSS INN vr vg1 ib_pn ena oan obn xcm xn vshnn vshnn vshpn vshpn vtgn vtgn prevga

@@ -1,9 +1,9 @@
-* wake_again: wake-up, then EN low for 100 ns and high again, tone on
+* wake_again: wake-up after EN low for 20 ns and for 100 ns, tone on
 * ------------------------------------------------------------------------------
-* EN rises at 100 ns, falls at 500 ns and rises again 100 ns later. The
-* second wake-up is read at the tone phase given by the run and 90 deg later,
-* and the last half microsecond of each record gives its settled amplitude.
-* One control a run.
+* The circuit starts enabled with the tone running. EN is low from 300 to
+* 320 ns and from 900 to 1000 ns, and each return is read at the tone phase
+* given by the run and 90 deg later. The last half microsecond of the record
+* gives the settled amplitude. One control a run.
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -20,17 +20,18 @@
 
 xdut VDD VSS INP INN OUTP OUTN VCTRL EN IBIAS duilex
 
-.param vdd=1.2 ain=2u fin=10meg en0=0 en1={vdd} ten=100n toff=500n tback=600n
+.param vdd=1.2 ain=2u fin=10meg en0={vdd} en1={vdd} ten=0
+.param toff=300n tback=320n toff2=900n tback2=1000n
 .param vctrl=0 vctrl2=0 tctl=1
 .option num_threads=1 reltol=1e-4 method=gear
 
 .control
-tran 1n 1.8u 0 1n
+tran 1n 2.0u 0 1n
 write again_i.raw v(en) i(vsinp) i(vsinn) i(vsoutp) i(vsoutn)
 destroy all
 alterparam dphase = 90
 reset
-tran 1n 1.8u 0 1n
+tran 1n 2.0u 0 1n
 write again_q.raw v(en) i(vsinp) i(vsinn) i(vsoutp) i(vsoutn)
 .endc
 .end

@@ -9,7 +9,7 @@
 
 * shared bias, reference and control
 xbias VDD VSS IBIAS EN ena vr vr ib_pp ib_pn ib_op ib_on ib_map xp xn xcm bias
-xmap  VDD VSS VCTRL vr ib_map ena vg1 vg1 vg2 mapper
+xmap  VDD VSS VCTRL vr ib_map ena vg1 vg1 vg2 mpv mpv mpg mpg mnm mnm mapper
 
 * P half
 xprep VDD VSS INP vr vg1 ib_pp ena oap obp xcm xp vshnp vshnp vshpp vshpp vtgp vtgp prevga

@@ -46,7 +46,12 @@
 *   rdy, rdyq       0.04 0.00        0.05 0.00
 *   (ranges are VCTRL 0 to 1.0 V, VR 0.28 V)
 
-.subckt mapper vdd vss vctrl vr ib en vg1 vg1r vg2
+* Each inner loop leaves the block as a pair of pins that the top level ties
+* together, so a stability bench can open it: the servo at vg1 and vg1r, the
+* VCTRL loop at pv and pvs (gate of xmps), the unit loop at pg and pgu (gate
+* of xmu) and the centring loop at nm and nmg (gate of xmm and xcm).
+
+.subckt mapper vdd vss vctrl vr ib en vg1 vg1r vg2 pv pvs pg pgu nm nmg
 
 * ------------------------------------------------------------------------------
 * enable and vg2
@@ -80,7 +85,7 @@ xmcp   vcp  vcp  vdd  vdd  sg13_lv_pmos w=1u   l=4u   as=0.34p ad=0.34p ps=2.68u
 * unit current VR/R0, 3 uA, I0 is five times this
 * R0 is 1 percent longer than the law's nominal ratio, which centres k at
 * VCTRL 0 against the copy and servo errors of the chained replica.
-xmu    u    pg   vdd  vdd  sg13_lv_pmos w=2u   l=0.5u ng=2  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmu    u    pgu  vdd  vdd  sg13_lv_pmos w=2u   l=0.5u ng=2  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xr0    u    vss  vss  rppd w=0.5u l=185.3u
 xmpgoff pg  en   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -117,7 +122,7 @@ xmsw   t    en   q3   vss  sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68
 xrsk   q3   vss  vss  rppd w=0.5u l=633.9u
 
 * Ips, 1.22 uA at VCTRL 0 down to zero at the floor, copied eight times into a1
-xmps   q3   pv   vdd  vdd  sg13_lv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmps   q3   pvs  vdd  vdd  sg13_lv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpvoff pv  rdydb vdd vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * folded cascode holding q3 at vr, pair gm/ID 27 at 1 uA, 3 uA sinks
@@ -187,8 +192,8 @@ xrep1b r1a  r1b  vg1r vss  xres
 xrep1c r1b  m    vg1r vss  xres
 * a1 clamp, one VGS above a2 while the R1 chain is off, zero volts at balance
 xma1cl a1   a1   a2   vss  sg13_lv_nmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmm    m    nm   vss  vss  sg13_lv_nmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmnmoff nm  enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmm    m    nmg  vss  vss  sg13_lv_nmos w=4u   l=1u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmnmoff nmg enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * centring loop, mean of a2 and m held at vr
 * Two pairs with their own tails, a2 against vr and m against vr. The odd
@@ -208,7 +213,7 @@ xaml1  amg1 amh1 vdd  vdd  sg13_lv_pmos w=2u   l=1u   as=0.68p ad=0.68p ps=4.68u
 xaml2  amg2 amh1 vdd  vdd  sg13_lv_pmos w=2u   l=1u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xamk1  amh1 vcp  amg1 vdd  sg13_lv_pmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xamk2  nm   vcp  amg2 vdd  sg13_lv_pmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcm    m    nm   cap_cmim w=10u l=10u
+xcm    m    nmg  cap_cmim w=10u l=10u
 
 * ------------------------------------------------------------------------------
 * servo, a1 against a2

@@ -29,17 +29,30 @@ def reference_range(control, level, min_points=21, tolerance_db=1.5):
     return best
 
 
-def wake_record(settle_s, edge_s=200e-9, stop_s=2.2e-6, leak=0.0, seed=1):
+def wake_record(settle_s, edge_s=200e-9, stop_s=2.2e-6, leak=0.0, seed=1, phase_deg=0.0):
     """EN edge at edge_s and a tone whose envelope reaches -1 dB settle_s later.
 
-    The tone crosses zero on the half-period boundaries counted from the edge.
+    Steps of 0.3 to 1 ns, as the benches' 1 ns limit gives.
     """
-    time = signals.uneven_grid(stop_s, 0.3e-9, 2.5e-9, seed)
+    time = signals.uneven_grid(stop_s, 0.3e-9, 1e-9, seed)
     en = np.clip((time - edge_s + 10e-9) / 20e-9, 0, 1) * 1.2
     after = np.clip(time - edge_s, 0, None)
     envelope = 1 - (1 - leak) * np.exp(-after * SETTLE / settle_s)
-    output = 3e-6 * envelope * np.sin(2 * np.pi * F0 * (time - edge_s))
+    output = 3e-6 * envelope * np.sin(2 * np.pi * F0 * (time - edge_s) + np.radians(phase_deg))
     return time, en, output
+
+
+def wake_pair(settle_s, phase_deg=0.0, **options):
+    """Records at phase_deg and 90 deg later, on different time grids."""
+    first = wake_record(settle_s, seed=1, phase_deg=phase_deg, **options)
+    second = wake_record(settle_s, seed=2, phase_deg=phase_deg + 90, **options)
+    return first, second
+
+
+def wake_ns(records, vdd=1.2, **options):
+    tones = [(time, output) for time, _, output in records]
+    enables = [(time, en) for time, en, _ in records]
+    return measure.wake_ns(tones, enables, F0, vdd, **options)
 
 
 # ------------------------------------------------------------------------------
@@ -271,47 +284,101 @@ def test_level_outside_sweep():
 # ------------------------------------------------------------------------------
 # wake-up
 
-@pytest.mark.parametrize("settle_s", [100e-9, 300e-9, 450e-9])
-def test_wake_exponential(settle_s):
-    time, en, output = wake_record(settle_s)
-    assert measure.wake_ns(time, en, output, F0, 1.2) == pytest.approx(1e9 * settle_s, abs=1e-6)
+@pytest.mark.parametrize("settle_s", [100e-9, 203.7e-9, 450e-9])
+@pytest.mark.parametrize("phase_deg", [0, 45, 170])
+def test_wake_exponential(settle_s, phase_deg):
+    records = wake_pair(settle_s, phase_deg)
+    assert wake_ns(records) == pytest.approx(1e9 * settle_s, abs=1.0)
+
+
+def test_wake_quadrature_swapped():
+    first, second = wake_pair(203.7e-9)
+    assert wake_ns([second, first]) == pytest.approx(203.7, abs=1.0)
 
 
 def test_wake_leak_before_edge():
-    time, en, output = wake_record(200e-9, leak=0.05)
-    assert measure.wake_ns(time, en, output, F0, 1.2) == pytest.approx(200, abs=1e-6)
+    # The envelope starts at 0.05 and so reaches -1 dB a little sooner.
+    records = wake_pair(200e-9, leak=0.05)
+    expected = 200 * math.log(0.95 / (1 - 10 ** (-1 / 20))) / SETTLE
+    assert wake_ns(records) == pytest.approx(expected, abs=1.0)
 
 
 def test_wake_output_offset():
-    time, en, output = wake_record(200e-9)
-    shifted = output + 0.5 * np.abs(output).max()
-    assert measure.wake_ns(time, en, shifted, F0, 1.2) == pytest.approx(200, abs=1e-6)
+    records = [(time, en, output + 1.5e-6) for time, en, output in wake_pair(200e-9)]
+    assert wake_ns(records) == pytest.approx(200, abs=1.0)
+
+
+def test_wake_five_final_periods_on_short_record():
+    records = wake_pair(150e-9, edge_s=100e-9, stop_s=1.3e-6)
+    assert wake_ns(records, final_periods=5) == pytest.approx(150, abs=1.0)
+
+
+def test_wake_overshoot_read_between_peaks():
+    # The envelope rises 1.2 dB over its final value and falls back through
+    # the band 212 ns after the edge, between two half-period peaks.
+    records = []
+    for seed, phase in ((1, 0), (2, 90)):
+        time = signals.uneven_grid(1.3e-6, 0.3e-9, 1e-9, seed)
+        en = np.clip((time - 100e-9 + 10e-9) / 20e-9, 0, 1) * 1.2
+        after = np.clip(time - 100e-9, 0, None)
+        envelope = 1 + (10 ** (1.0 / 20) - 1) * np.exp(-(after - 212e-9) / 60e-9)
+        output = 3e-6 * envelope * np.sin(2 * np.pi * F0 * time + np.radians(phase))
+        records.append((time, en, output))
+    assert wake_ns(records, final_periods=5) == pytest.approx(212, abs=1.0)
 
 
 def test_wake_edge_threshold_from_vdd():
     # EN only reaches 1.2 V, so half of a 2.6 V supply is never crossed.
-    time, en, output = wake_record(200e-9)
     with pytest.raises(measure.MeasureError, match="never reaches"):
-        measure.wake_ns(time, en, output, F0, 2.6)
+        wake_ns(wake_pair(200e-9), vdd=2.6)
 
 
 def test_wake_falling_edge():
-    time, en, output = wake_record(200e-9)
+    records = [(time, 1.2 - en, output) for time, en, output in wake_pair(200e-9)]
     with pytest.raises(measure.MeasureError, match="no rising edge"):
-        measure.wake_ns(time, 1.2 - en, output, F0, 1.2)
+        wake_ns(records)
+
+
+def test_wake_edges_differ():
+    first, _ = wake_pair(200e-9)
+    second = wake_record(200e-9, edge_s=250e-9, seed=2, phase_deg=90)
+    with pytest.raises(measure.MeasureError, match="EN edges"):
+        wake_ns([first, second])
+
+
+def test_wake_same_phase_twice():
+    first = wake_record(200e-9, seed=1)
+    second = wake_record(200e-9, seed=2)
+    with pytest.raises(measure.MeasureError, match="not 90 deg"):
+        wake_ns([first, second])
 
 
 def test_wake_no_tone():
-    time, en, output = wake_record(200e-9)
+    records = [(time, en, 0 * output) for time, en, output in wake_pair(200e-9)]
     with pytest.raises(measure.MeasureError, match="no tone"):
-        measure.wake_ns(time, en, 0 * output, F0, 1.2)
+        wake_ns(records)
 
 
 def test_wake_never_settles():
-    time, en, output = wake_record(200e-9)
-    output = output * np.exp(time / 0.5e-6)
+    records = [(time, en, output * np.exp(time / 0.5e-6)) for time, en, output in wake_pair(200e-9)]
     with pytest.raises(measure.MeasureError, match="not within 1.0 dB"):
-        measure.wake_ns(time, en, output, F0, 1.2)
+        wake_ns(records)
+
+
+def test_wake_record_too_short():
+    records = wake_pair(100e-9, edge_s=100e-9, stop_s=0.5e-6)
+    with pytest.raises(measure.MeasureError, match="too short"):
+        wake_ns(records, final_periods=5)
+
+
+def test_wake_coarse_steps():
+    records = []
+    for seed, phase in ((1, 0), (2, 90)):
+        time = signals.uneven_grid(2.2e-6, 4e-9, 8e-9, seed)
+        en = np.clip((time - 200e-9 + 10e-9) / 20e-9, 0, 1) * 1.2
+        records.append((time, en, 3e-6 * np.sin(2 * np.pi * F0 * time + np.radians(phase))))
+    with pytest.raises(measure.MeasureError, match="too coarse"):
+        wake_ns(records)
 
 
 @pytest.mark.parametrize("values", [{"low": 120.0, "high": 80.0}, {"low": 80.0, "high": 120.0}])

@@ -93,11 +93,13 @@ def test_func_and_thd(post, tmp_path):
 
 
 def test_wake(post, tmp_path):
-    simulate(tmp_path, "rc_wake.cir")
-    shutil.move(tmp_path / "wake.raw", tmp_path / "wake_low.raw")
-    simulate(tmp_path, "rc_wake.cir", {"tau=45.07n": "tau=135.2n"})
-    shutil.move(tmp_path / "wake.raw", tmp_path / "wake_high.raw")
-    result = post("wake", "wake_low.raw", "wake_high.raw", "--f0", 10e6, vdd=1.2)
+    names = []
+    for label, tau in (("low", "45.07n"), ("high", "135.2n")):
+        for suffix, phase in (("", "0"), ("_q", "90")):
+            simulate(tmp_path, "rc_wake.cir", {"tau=45.07n phase=0": f"tau={tau} phase={phase}"})
+            names.append(f"wake_{label}{suffix}.raw")
+            shutil.move(tmp_path / "wake.raw", tmp_path / names[-1])
+    result = post("wake", *names, "--f0", 10e6, vdd=1.2)
     assert result.code == 0, result.stderr
     assert result.figures == pytest.approx({"t_wake_low_ns": 100, "t_wake_high_ns": 300,
-                                            "t_wake_ns": 300}, abs=1e-6)
+                                            "t_wake_ns": 300}, abs=0.5)

@@ -66,12 +66,20 @@ def thd_record(path, binary=True):
     return signals.transient(path, time, signals.antiphase(source, output), binary)
 
 
-def wake_file(path, settle_s, binary=True, falling=False):
-    time, en, output = wake_record(settle_s)
+def wake_file(path, settle_s, binary=True, falling=False, quadrature=False):
+    phase = 90 if quadrature else 0
+    time, en, output = wake_record(settle_s, seed=2 if quadrature else 1, phase_deg=phase)
     if falling:
         en = 1.2 - en
-    vectors = {"v(en)": en, **signals.antiphase(2e-6 * np.sin(2 * np.pi * F0 * time), output)}
+    source = 2e-6 * np.sin(2 * np.pi * F0 * time + np.radians(phase))
+    vectors = {"v(en)": en, **signals.antiphase(source, output)}
     return signals.transient(path, time, vectors, binary)
+
+
+def wake_pair_files(directory, name, settle_s, binary=True):
+    wake_file(directory / f"{name}.raw", settle_s, binary)
+    wake_file(directory / f"{name}_q.raw", settle_s, binary, quadrature=True)
+    return [f"{name}.raw", f"{name}_q.raw"]
 
 
 # ------------------------------------------------------------------------------
@@ -231,21 +239,27 @@ def test_thd(post, tmp_path, binary):
 @pytest.mark.parametrize("settle_ns", [(300, 100), (100, 300)])
 def test_wake_worst_in_both_orders(post, tmp_path, settle_ns):
     low, high = settle_ns
-    wake_file(tmp_path / "low.raw", low * 1e-9)
-    wake_file(tmp_path / "high.raw", high * 1e-9, binary=False)
-    result = post("wake", "low.raw", "high.raw", "--f0", F0, vdd=1.2)
+    names = wake_pair_files(tmp_path, "wake_low", low * 1e-9)
+    names += wake_pair_files(tmp_path, "wake_high", high * 1e-9, binary=False)
+    result = post("wake", *names, "--f0", F0, vdd=1.2)
     assert result.code == 0, result.stderr
-    assert result.figures["t_wake_low_ns"] == pytest.approx(low, abs=1e-6)
-    assert result.figures["t_wake_high_ns"] == pytest.approx(high, abs=1e-6)
-    assert result.figures["t_wake_ns"] == pytest.approx(300, abs=1e-6)
+    assert list(result.figures) == ["t_wake_low_ns", "t_wake_high_ns", "t_wake_ns"]
+    assert result.figures["t_wake_low_ns"] == pytest.approx(low, abs=1.0)
+    assert result.figures["t_wake_high_ns"] == pytest.approx(high, abs=1.0)
+    assert result.figures["t_wake_ns"] == pytest.approx(300, abs=1.0)
 
 
-def test_wake_swapped_files(post, tmp_path):
-    wake_file(tmp_path / "a.raw", 300e-9)
-    wake_file(tmp_path / "b.raw", 100e-9)
-    forward = post("wake", "a.raw", "b.raw", "--f0", F0, "--vdd", 1.2)
-    backward = post("wake", "b.raw", "a.raw", "--f0", F0, "--vdd", 1.2)
-    assert forward.figures["t_wake_ns"] == backward.figures["t_wake_ns"] == pytest.approx(300, abs=1e-6)
+def test_wake_swapped_pairs(post, tmp_path):
+    first = wake_pair_files(tmp_path, "a", 300e-9)
+    second = wake_pair_files(tmp_path, "b", 100e-9)
+    forward = post("wake", *first, *second, "--f0", F0, "--vdd", 1.2)
+    backward = post("wake", *second, *first, "--f0", F0, "--vdd", 1.2)
+    assert forward.figures["t_wake_ns"] == backward.figures["t_wake_ns"] == pytest.approx(300, abs=1.0)
+
+
+def test_wake_odd_record_count(post, failed, tmp_path):
+    names = wake_pair_files(tmp_path, "wake_low", 100e-9)
+    failed(post("wake", *names, names[0], "--f0", F0, vdd=1.2))
 
 
 # ------------------------------------------------------------------------------
@@ -378,15 +392,14 @@ def test_ac_truncated(post, failed, tmp_path):
 
 
 def test_wake_falling_edge(post, failed, tmp_path):
-    wake_file(tmp_path / "low.raw", 100e-9)
-    wake_file(tmp_path / "high.raw", 100e-9, falling=True)
-    failed(post("wake", "low.raw", "high.raw", "--f0", F0, vdd=1.2))
+    wake_file(tmp_path / "low.raw", 100e-9, falling=True)
+    wake_file(tmp_path / "low_q.raw", 100e-9, falling=True, quadrature=True)
+    failed(post("wake", "low.raw", "low_q.raw", "--f0", F0, vdd=1.2))
 
 
 def test_wake_without_supply(post, failed, tmp_path):
-    wake_file(tmp_path / "low.raw", 100e-9)
-    wake_file(tmp_path / "high.raw", 100e-9)
-    failed(post("wake", "low.raw", "high.raw", "--f0", F0))
+    names = wake_pair_files(tmp_path, "low", 100e-9)
+    failed(post("wake", *names, "--f0", F0))
 
 
 def test_bad_window_argument(post, failed, tmp_path):

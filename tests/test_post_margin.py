@@ -18,19 +18,31 @@ def envelope(time, start, settle_s, floor=0.0):
     return 1 - (1 - floor) * np.exp(-after * SETTLE / settle_s)
 
 
-def reenable_file(path, first_s, again_s, binary=True):
-    """EN rises at 200 ns, falls at 800 ns and rises again at 900 ns."""
-    time = signals.uneven_grid(2.3e-6, 0.3e-9, 2.5e-9)
-    rise, fall, back = 200e-9, 800e-9, 900e-9
-    en = 1.2 * (np.clip((time - rise + 0.1e-9) / 0.2e-9, 0, 1)
-                - np.clip((time - fall + 0.1e-9) / 0.2e-9, 0, 1)
-                + np.clip((time - back + 0.1e-9) / 0.2e-9, 0, 1))
-    level = np.where(time < fall, envelope(time, rise, first_s),
-                     np.where(time < back, 0.0, envelope(time, back, again_s)))
-    source = TONE_A * np.sin(2 * np.pi * F0 * time)
-    output = 1.5 * TONE_A * level * np.sin(2 * np.pi * F0 * (time - rise))
+def reenable_file(path, short_s, long_s, binary=True, quadrature=False, disables=None):
+    """EN starts high and is low from 300 to 320 ns and from 900 to 1000 ns.
+
+    The envelope reaches -1 dB short_s after the first return and long_s
+    after the second.
+    """
+    disables = disables or ((300e-9, 320e-9), (900e-9, 1000e-9))
+    time = signals.uneven_grid(2.0e-6, 0.3e-9, 1e-9, 2 if quadrature else 1)
+    en = np.full(time.size, 1.2)
+    level = np.ones(time.size)
+    for (fall, back), settle in zip(disables, (short_s, long_s)):
+        en -= 1.2 * (np.clip((time - fall + 0.1e-9) / 0.2e-9, 0, 1)
+                     - np.clip((time - back + 0.1e-9) / 0.2e-9, 0, 1))
+        level = np.where(time < fall, level, np.where(time < back, 0.0, envelope(time, back, settle)))
+    phase = np.pi / 2 if quadrature else 0.0
+    source = TONE_A * np.sin(2 * np.pi * F0 * time + phase)
+    output = 1.5 * TONE_A * level * np.sin(2 * np.pi * F0 * time + phase)
     vectors = {"v(en)": en, **signals.antiphase(source, output)}
     return signals.transient(path, time, vectors, binary)
+
+
+def reenable_pair(directory, name, short_s, long_s, **options):
+    reenable_file(directory / f"{name}.raw", short_s, long_s, **options)
+    reenable_file(directory / f"{name}_q.raw", short_s, long_s, quadrature=True, **options)
+    return [f"{name}.raw", f"{name}_q.raw"]
 
 
 def step_file(path, settle_s, before=0.2, after=0.8, binary=True):
@@ -80,23 +92,44 @@ def timeline_file(path, settle, binary=True):
 # ------------------------------------------------------------------------------
 # re-enable
 
-@pytest.mark.parametrize("settle", [(150, 250), (250, 150)])
-def test_reenable_worst_in_both_orders(post, tmp_path, settle):
-    low, high = settle
-    reenable_file(tmp_path / "again_low.raw", 300e-9, low * 1e-9)
-    reenable_file(tmp_path / "again_high.raw", 100e-9, high * 1e-9, binary=False)
-    result = post("reenable", "again_low.raw", "again_high.raw", "--f0", F0, vdd=1.2)
+@pytest.mark.parametrize("settle", [(120, 180), (180, 120)])
+def test_reenable_worst_of_both_disables(post, tmp_path, settle):
+    short, long = settle
+    names = reenable_pair(tmp_path, "again", short * 1e-9, long * 1e-9)
+    result = post("reenable", *names, "--f0", F0, vdd=1.2)
     assert result.code == 0, result.stderr
-    assert result.figures["t_again_low_ns"] == pytest.approx(low, abs=1e-6)
-    assert result.figures["t_again_high_ns"] == pytest.approx(high, abs=1e-6)
-    assert result.figures["t_low_low_ns"] == pytest.approx(100, abs=0.5)
-    assert result.figures["t_wake_ns"] == pytest.approx(250, abs=1e-6)
+    assert result.figures == pytest.approx({"t_again_1_ns": short, "t_low_1_ns": 20,
+                                            "t_again_2_ns": long, "t_low_2_ns": 100,
+                                            "t_wake_ns": 180}, abs=1.0)
+
+
+def test_reenable_two_pairs_named(post, tmp_path):
+    names = reenable_pair(tmp_path, "again_low", 150e-9, 100e-9)
+    names += reenable_pair(tmp_path, "again_high", 120e-9, 170e-9, binary=False)
+    result = post("reenable", *names, "--f0", F0, vdd=1.2)
+    assert result.code == 0, result.stderr
+    assert result.figures["t_again_low_1_ns"] == pytest.approx(150, abs=1.0)
+    assert result.figures["t_again_high_2_ns"] == pytest.approx(170, abs=1.0)
+    assert result.figures["t_wake_ns"] == pytest.approx(170, abs=1.0)
+
+
+def test_reenable_unsettled_before_second_disable(post, failed, tmp_path):
+    # The first return needs 700 ns, but EN falls again 580 ns after it.
+    names = reenable_pair(tmp_path, "again", 700e-9, 100e-9)
+    failed(post("reenable", *names, "--f0", F0, vdd=1.2))
 
 
 def test_reenable_without_second_edge(post, failed, tmp_path):
-    from test_post import wake_file
-    wake_file(tmp_path / "again_low.raw", 200e-9)
-    failed(post("reenable", "again_low.raw", "--f0", F0, vdd=1.2))
+    from test_post import wake_pair_files
+    names = wake_pair_files(tmp_path, "again", 200e-9)
+    failed(post("reenable", *names, "--f0", F0, vdd=1.2))
+
+
+def test_reenable_edges_differ(post, failed, tmp_path):
+    reenable_file(tmp_path / "again.raw", 100e-9, 100e-9)
+    reenable_file(tmp_path / "again_q.raw", 100e-9, 100e-9, quadrature=True,
+                  disables=((300e-9, 330e-9), (900e-9, 1000e-9)))
+    failed(post("reenable", "again.raw", "again_q.raw", "--f0", F0, vdd=1.2))
 
 
 # ------------------------------------------------------------------------------
@@ -223,45 +256,41 @@ def test_timeline_bad_tolerance(post, tmp_path):
     assert result.code == 2 and result.stdout == ""
 
 
-def test_reenable_one_record(post, tmp_path):
-    reenable_file(tmp_path / "again.raw", 150e-9, 100e-9)
-    result = post("reenable", "again.raw", "--f0", F0, vdd=1.2)
-    assert result.code == 0, result.stderr
-    assert result.figures == pytest.approx({"t_again_ns": 100, "t_low_ns": 100, "t_wake_ns": 100}, abs=0.5)
-
-
 # ------------------------------------------------------------------------------
 # wake-up on short records
 
-def short_wake_file(path, settle_s, phase_deg=0.0):
+def short_wake_file(path, settle_s, phase_deg=0.0, seed=1):
     """EN at 100 ns in a 1.3 us record, tone at the given phase."""
     from test_measure import wake_record
-    time, en, output = wake_record(settle_s, edge_s=100e-9, stop_s=1.3e-6)
+    time, en, output = wake_record(settle_s, edge_s=100e-9, stop_s=1.3e-6, seed=seed, phase_deg=phase_deg)
     source = 2e-6 * np.sin(2 * np.pi * F0 * time + np.radians(phase_deg))
     return signals.transient(path, time, {"v(en)": en, **signals.antiphase(source, output)})
 
 
-def test_wake_four_records_five_final_periods(post, tmp_path):
-    names = {"wake_low.raw": 100, "wake_low_q.raw": 150, "wake_high.raw": 200, "wake_high_q.raw": 50}
-    for name, settle in names.items():
-        short_wake_file(tmp_path / name, settle * 1e-9)
+def test_wake_two_pairs_five_final_periods(post, tmp_path):
+    settles = {"low": 100, "high": 200}
+    names = []
+    for label, settle in settles.items():
+        for suffix, phase, seed in (("", 45, 1), ("_q", 135, 2)):
+            name = f"wake_{label}{suffix}.raw"
+            short_wake_file(tmp_path / name, settle * 1e-9, phase, seed)
+            names.append(name)
     result = post("wake", *names, "--f0", F0, "--final-periods", 5, vdd=1.2)
     assert result.code == 0, result.stderr
-    for name, settle in names.items():
-        label = name[len("wake_"):-len(".raw")]
-        assert result.figures[f"t_wake_{label}_ns"] == pytest.approx(settle, abs=1e-6)
-    assert result.figures["t_wake_ns"] == pytest.approx(200, abs=1e-6)
+    assert result.figures == pytest.approx({"t_wake_low_ns": 100, "t_wake_high_ns": 200, "t_wake_ns": 200}, abs=1.0)
 
 
 def test_wake_short_record_needs_fewer_final_periods(post, failed, tmp_path):
     short_wake_file(tmp_path / "wake_low.raw", 400e-9)
-    failed(post("wake", "wake_low.raw", "--f0", F0, vdd=1.2))
+    short_wake_file(tmp_path / "wake_low_q.raw", 400e-9, 90, 2)
+    failed(post("wake", "wake_low.raw", "wake_low_q.raw", "--f0", F0, "--final-periods", 10, vdd=1.2))
 
 
 @pytest.mark.parametrize("count", ["0", "-2", "five", "2.5"])
 def test_wake_final_periods_must_be_whole(post, tmp_path, count):
     short_wake_file(tmp_path / "wake_low.raw", 100e-9)
-    result = post("wake", "wake_low.raw", "--f0", F0, "--final-periods", count, vdd=1.2)
+    short_wake_file(tmp_path / "wake_low_q.raw", 100e-9, 90, 2)
+    result = post("wake", "wake_low.raw", "wake_low_q.raw", "--f0", F0, "--final-periods", count, vdd=1.2)
     assert result.code != 0
     assert result.stdout.strip() == ""
     assert "whole number of periods" in result.stderr

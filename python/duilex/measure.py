@@ -329,11 +329,103 @@ def settle_ns(time, signal, frequency, start, final_periods=10, band_db=1.0):
     return first * half * 1e9
 
 
-def wake_ns(time, en, signal, frequency, vdd, final_periods=10, band_db=1.0):
-    """Time from the 50% point of the first rising EN edge to a settled tone."""
-    time, signal = _record(time, signal)
-    edge = rising_edge(time, en, vdd / 2)
-    return settle_ns(time, signal, frequency, edge, final_periods, band_db)
+def edges(time, level, threshold):
+    """Times of the rising and of the falling crossings of threshold."""
+    time = _array(time, "time")
+    level = _array(level, "en")
+    if time.size != level.size:
+        raise MeasureError("time and en differ in length")
+    above = level >= threshold
+    changed = np.flatnonzero(above[1:] != above[:-1])
+    rising, falling = [], []
+    for index in changed:
+        low, high = level[index], level[index + 1]
+        at = float(time[index] + (threshold - low) / (high - low) * (time[index + 1] - time[index]))
+        (rising if high > low else falling).append(at)
+    return rising, falling
+
+
+def quadrature_envelope(pair, frequency, start, final_periods):
+    """Envelope of a tone from two records whose tones lie 90 deg apart.
+
+    pair holds (time, signal) for each record. Each signal loses its settled
+    offset, and the envelope is sqrt(y0^2 + y90^2) on a grid of 200 points a
+    period from start. The final amplitude is the envelope's mean over the
+    last final_periods of the shorter record. Returns the grid, the envelope
+    and the final window's start and amplitude.
+    """
+    if len(pair) != 2:
+        raise MeasureError("the envelope needs two records")
+    records = [_record(time, signal) for time, signal in pair]
+    period = 1 / frequency
+    end = min(time[-1] for time, _ in records)
+    final_start = end - final_periods * period
+    if not records[0][0][0] <= start < final_start:
+        raise MeasureError(
+            f"record ends {1e9 * (end - start):.1f} ns after the event, too short "
+            f"for {final_periods} periods of final amplitude after it")
+
+    tones = []
+    for time, signal in records:
+        step = np.diff(time[max(np.searchsorted(time, start) - 1, 0):]).max()
+        if step > period / 20 * (1 + 1e-6):
+            raise MeasureError(f"time step {step:.3g} s after the event is too coarse for the envelope")
+        tones.append(tone(time, signal, frequency, final_start, end))
+    apart = abs(math.remainder(tones[1].phase - tones[0].phase, 2 * math.pi))
+    if abs(apart - math.pi / 2) > math.radians(10):
+        raise MeasureError(
+            f"the two tones lie {math.degrees(apart):.1f} deg apart in the final window, not 90 deg")
+
+    grid = np.arange(start, end, period / 200)
+    parts = [np.interp(grid, time, signal) - settled.offset
+             for (time, signal), settled in zip(records, tones)]
+    envelope = np.hypot(*parts)
+    final = float(envelope[grid >= final_start].mean())
+    if not final > 0:
+        raise MeasureError("final amplitude is zero")
+    return grid, envelope, final_start, final
+
+
+def envelope_settle_ns(pair, frequency, start, final_periods=5, band_db=1.0, stop=None):
+    """Time from start to the last instant at which the envelope lies outside band_db.
+
+    The envelope is read up to 10 ns before stop, or up to the final window
+    when stop is None, and must lie inside the band over the final window and
+    over the 50 ns before that end.
+    """
+    grid, envelope, final_start, final = quadrature_envelope(pair, frequency, start, final_periods)
+    with np.errstate(divide="ignore"):
+        error = np.abs(20 * np.log10(envelope / final)) - band_db
+    tail = grid >= final_start
+    if np.any(error[tail] > 0):
+        raise MeasureError(
+            f"tone is not within {band_db} dB of its final amplitude over the last {final_periods} periods")
+    if stop is not None:
+        end = stop - 10e-9
+        if not start < end - 50e-9 <= final_start:
+            raise MeasureError(f"EN falls {1e9 * (stop - start):.1f} ns after the event, too soon to read it")
+        if np.any(error[(grid >= end - 50e-9) & (grid < end)] > 0):
+            raise MeasureError(f"tone is not within {band_db} dB in the 50 ns before EN falls again")
+        error = error[grid < end]
+    outside = np.flatnonzero(error > 0)
+    if outside.size == 0:
+        return 0.0
+    index = outside[-1]
+    low, high = error[index], error[index + 1]
+    at = grid[index] + low / (low - high) * (grid[index + 1] - grid[index])
+    return float(at - start) * 1e9
+
+
+def wake_ns(pair, en_pair, frequency, vdd, final_periods=5, band_db=1.0):
+    """Time from the 50% point of the first rising EN edge to a settled envelope.
+
+    en_pair holds (time, en) for each record of the pair, whose edges must
+    agree within 1 ns.
+    """
+    edges_found = [rising_edge(time, en, vdd / 2) for time, en in en_pair]
+    if abs(edges_found[1] - edges_found[0]) > 1e-9:
+        raise MeasureError("the EN edges of the two records differ")
+    return envelope_settle_ns(pair, frequency, edges_found[0], final_periods, band_db)
 
 
 def crossing(time, level, threshold):

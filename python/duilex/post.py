@@ -205,34 +205,54 @@ def label(name, prefix):
     return stem
 
 
+def pairs(names):
+    """Records in pairs, the tone of the second 90 deg after the first."""
+    if len(names) % 2:
+        raise PostError(f"{len(names)} records do not make pairs of 0 and 90 deg")
+    return [names[index:index + 2] for index in range(0, len(names), 2)]
+
+
 def wake(args):
     vdd = supply(args)
     figures = {}
-    for name in args.raws:
-        plot = read_one(name)
-        output, _ = differential(plot)
-        figures[f"t_wake_{label(name, 'wake')}_ns"] = measure.wake_ns(
-            plot.vector("time"), plot.vector("v(en)"), output, args.f0, vdd, args.final_periods)
+    for first, second in pairs(args.raws):
+        plots = [read_one(first), read_one(second)]
+        tones = [(plot.vector("time").real, differential(plot)[0]) for plot in plots]
+        enables = [(plot.vector("time").real, plot.vector("v(en)").real) for plot in plots]
+        figures[f"t_wake_{label(first, 'wake')}_ns"] = measure.wake_ns(
+            tones, enables, args.f0, vdd, args.final_periods)
     _, figures["t_wake_ns"] = measure.worst(figures)
     return figures
 
 
 def reenable(args):
-    """Wake-up after EN has been low for a short while."""
+    """Wake-up at each EN edge that follows a disable, from records in pairs."""
     vdd = supply(args)
     figures = {}
-    for name in args.raws:
-        plot = read_one(name)
-        time = plot.vector("time").real
-        en = plot.vector("v(en)").real
-        output, _ = differential(plot)
-        rise = measure.rising_edge(time, en, vdd / 2)
-        fall = measure.falling_edge(time, en, vdd / 2, rise)
-        again = time >= fall
-        tag = f"_{label(name, 'again')}" if len(args.raws) > 1 else ""
-        figures[f"t_again{tag}_ns"] = measure.wake_ns(
-            time[again], en[again], output[again], args.f0, vdd, args.final_periods)
-        figures[f"t_low{tag}_ns"] = 1e9 * (measure.rising_edge(time[again], en[again], vdd / 2) - fall)
+    named = len(args.raws) > 2
+    for first, second in pairs(args.raws):
+        plots = [read_one(first), read_one(second)]
+        tones = [(plot.vector("time").real, differential(plot)[0]) for plot in plots]
+        found = [measure.edges(plot.vector("time").real, plot.vector("v(en)").real, vdd / 2)
+                 for plot in plots]
+        for rising, falling in found[1:]:
+            if len(rising) != len(found[0][0]) or not np.allclose(rising, found[0][0], atol=1e-9):
+                raise PostError(f"{first} and {second}: the EN edges of the two records differ")
+        rising, falling = found[0]
+        events = 0
+        prefix = f"_{label(first, 'again')}" if named else ""
+        for edge in rising:
+            before = [fall for fall in falling if fall < edge]
+            if not before:
+                continue
+            events += 1
+            after = [fall for fall in falling if fall > edge]
+            tag = f"{prefix}_{events}"
+            figures[f"t_again{tag}_ns"] = measure.envelope_settle_ns(
+                tones, args.f0, edge, args.final_periods, stop=after[0] if after else None)
+            figures[f"t_low{tag}_ns"] = 1e9 * (edge - before[-1])
+        if events == 0:
+            raise PostError(f"{first}: EN never rises again after falling")
     settle = {name: value for name, value in figures.items() if name.startswith("t_again")}
     _, figures["t_wake_ns"] = measure.worst(settle)
     return figures
@@ -368,18 +388,18 @@ def parser():
     command.add_argument("--window", type=window, required=True)
     command.set_defaults(handler=thd)
 
-    command = commands.add_parser("wake", help="settling of the tone after the EN edge")
+    command = commands.add_parser("wake", help="envelope of the tone after the EN edge, records in 0 and 90 deg pairs")
     command.add_argument("raws", nargs="+")
     command.add_argument("--f0", type=float, required=True)
     command.add_argument("--vdd", type=float)
-    command.add_argument("--final-periods", type=periods, default=10, help="periods of the tone that give its final amplitude")
+    command.add_argument("--final-periods", type=periods, default=5, help="periods of the tone that give its final amplitude")
     command.set_defaults(handler=wake)
 
-    command = commands.add_parser("reenable", help="wake-up from a long disable and after a short one")
+    command = commands.add_parser("reenable", help="envelope of the tone after each EN edge that ends a disable, records in pairs")
     command.add_argument("raws", nargs="+")
     command.add_argument("--f0", type=float, required=True)
     command.add_argument("--vdd", type=float)
-    command.add_argument("--final-periods", type=periods, default=10, help="periods of the tone that give its final amplitude")
+    command.add_argument("--final-periods", type=periods, default=5, help="periods of the tone that give its final amplitude")
     command.set_defaults(handler=reenable)
 
     command = commands.add_parser("step", help="settling of the gain after a control step")

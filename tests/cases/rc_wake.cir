@@ -1,9 +1,9 @@
 * tone under an rc envelope started by EN
-.param tau=45.07n
-iinp 0 a sin(0 1u 10meg)
+.param tau=45.07n phase=0
+iinp 0 a sin(0 1u 10meg 0 0 {phase})
 vsinp a np 0
 r1p np 0 1k
-iinn 0 b sin(0 -1u 10meg)
+iinn 0 b sin(0 -1u 10meg 0 0 {phase})
 vsinn b nn 0
 r1n nn 0 1k
 ven en 0 pwl(0 0 199.5n 0 200.5n 1.2)
