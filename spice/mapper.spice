@@ -11,7 +11,7 @@
 * cells in the amplifier. Every current that sets k is a PMOS copy from the
 * same 1 um finger.
 *
-* I0 = 5 VR/R0 and k I0 = VR/R0 + 8 Ips with Ips = VR/Rsk + (VR - VCTRL)/Rv,
+* I0 = 5 VR/R0 and k I0 = VR/R0 + 4 Ips with Ips = VR/Rsk + (VR - VCTRL)/Rv,
 * all three rppd, so k = 0.85 - 0.65 (VCTRL/1.0 V)(0.28 V/VR). Rppd spread
 * cancels. The slope scales with 1/VR and k at VCTRL 0 does not depend on VR.
 * Ips comes from one PMOS and cannot go negative, so k stops at the floor
@@ -20,12 +20,14 @@
 *
 * The servo tail and half of each servo sink copy k I0 (one finger of pg at
 * half width, four fingers of pv), so the servo gm follows k while the replica
-* gain follows 1/k. The unity-gain frequency then stays within 6 to 12 MHz
-* over the law, where a fixed tail gave 2 to 14 MHz.
+* gain follows 1/k. At the floor the pg finger alone sets the tail, and with
+* it the rate at which vg1 slews through xcs, about 8 mV/ns. A doubled finger
+* left the servo 31 deg at ss_hot, so the tail is raised only while pv is held.
 *
-* Two start-up aids keep the wake-up short. a3f2 is held at vss until vbn is
+* Three start-up aids keep the wake-up short. a3f2 is held at vss until vbn is
 * up, and pv at vdd and q3 on vr until vr has settled, so the VCTRL loop starts
-* with Ips at zero and q3 at its final level. A sense copy of xmo trips once xmo
+* with Ips at zero and q3 at its final level. While pv is held, 3 uA more in
+* the servo tail lets vg1 slew to its level at the floor of k. A sense copy of xmo trips once xmo
 * carries about three times its operating current and lifts so1 through a
 * source follower, so the servo cannot wind up while the R1 chain is off.
 *
@@ -108,21 +110,24 @@ xc1    u    a1f2 cap_cmim w=10u l=10u
 
 * ------------------------------------------------------------------------------
 * control input, VCTRL through Rv into q3 held at vr
-* Rv is 1.0056 MOhm on chip and the slope assumes the 10 kOhm VCTRL source of
-* the testbenches. A source of Rs moves k at 1.0 V by 0.46 (Rs - 10k)/1 MOhm.
+* Rv is 0.4978 MOhm on chip and the slope assumes the 10 kOhm VCTRL source of
+* the testbenches. A source of Rs moves k at 1.0 V by 0.46 (Rs - 10k)/0.51 MOhm.
 * The switch opens when en is low, so the pin then draws only leakage. Rv is
 * 1% below the law's nominal, because xmps leaves strong inversion near the
 * floor and left k 0.010 high at VCTRL 1.0 V at ff_hot with VR from the
 * bandgap.
-xrv1   vctrl rv1  vss rppd w=0.5u l=398.2u
-xrv2   rv1   rv2  vss rppd w=0.5u l=398.2u
-xrv3   rv2   rv3  vss rppd w=0.5u l=398.2u
-xrv4   rv3   t    vss rppd w=0.5u l=398.2u
+xrv1   vctrl rv1  vss rppd w=0.5u l=197.1u
+xrv2   rv1   rv2  vss rppd w=0.5u l=197.1u
+xrv3   rv2   rv3  vss rppd w=0.5u l=197.1u
+xrv4   rv3   t    vss rppd w=0.5u l=197.1u
 xmsw   t    en   q3   vss  sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrsk   q3   vss  vss  rppd w=0.5u l=633.9u
+xrsk   q3   vss  vss  rppd w=0.5u l=316.95u
 
-* Ips, 1.22 uA at VCTRL 0 down to zero at the floor, copied eight times into a1
-xmps   q3   pvs  vdd  vdd  sg13_lv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Ips, 2.44 uA at VCTRL 0 down to zero at the floor, copied four times into a1
+* Two fingers at twice the current of one put the pole at pv, which carries
+* 18 fingers of gate, well above the VCTRL loop's crossover. With one finger
+* the loop had 37 to 40 deg.
+xmps   q3   pvs  vdd  vdd  sg13_lv_pmos w=2u   l=0.5u ng=2  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmpvoff pv  rdydb vdd vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * folded cascode holding q3 at vr, pair gm/ID 27 at 1 uA, 3 uA sinks
@@ -160,8 +165,8 @@ xrdfn  rdyf rdyb vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 xmhold a3f2 rdyf vss  vss  sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * q3 preset
-* pv stays at vdd and q3 on vr until rdyd has ramped down, 20 to 40 ns after
-* rdy, by which time vr has recovered from its start-up dip. Released from the
+* pv stays at vdd and q3 on vr until rdyd has ramped down after rdy (47 ns
+* after en at ss_hot), by which time vr has recovered from its start-up dip. Released from the
 * divider of Rv and Rsk instead, q3 came out 0.1 V above vr at ff_cold and took
 * 60 ns to relax. rdyq opens the switch one gate after pv is released, so q3
 * is never left free while pv is still held.
@@ -169,7 +174,7 @@ xrddp  rdyd rdyb vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 xrddn  rdyd rdyb rdys vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * ramp current, 2 uA from vbn
 xrdds  rdys vbn  vss  vss  sg13_lv_nmos w=0.5u l=1u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xcrdd  rdyd vss  cap_cmim w=6u l=6u
+xcrdd  rdyd vss  cap_cmim w=3.5u l=3.5u
 xrdbp  rdydb rdyd vdd vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrdbn  rdydb rdyd vss vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrdqp  rdyq rdydb vdd vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -217,13 +222,20 @@ xcm    m    nmg  cap_cmim w=10u l=10u
 
 * ------------------------------------------------------------------------------
 * servo, a1 against a2
-* tail and half sinks from k I0 copies, 0.75 uA plus four Ips
+* tail and half sinks from k I0 copies, 0.75 uA plus two Ips
 xastf  ast  pg   vdd  vdd  sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xastk  ast  pv   vdd  vdd  sg13_lv_pmos w=4u   l=0.5u ng=4  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xakf   akn  pg   vdd  vdd  sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xakk   akn  pv   vdd  vdd  sg13_lv_pmos w=4u   l=0.5u ng=4  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xakd   akn  akn  vss  vss  sg13_lv_nmos w=8u   l=4u   as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xaknoff akn enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* slew boost, 3 uA more in the tail and the sinks from en until pv is
+* released
+xastb  astb pg   vdd  vdd  sg13_lv_pmos w=2u   l=0.5u ng=2  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xastw  ast  rdydb astb vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xakb   akb  pg   vdd  vdd  sg13_lv_pmos w=2u   l=0.5u ng=2  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xakw   akn  rdydb akb vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * pair, load and sinks, 1 uA folded branch, long sinks and loads for offset
 xasp1  asf1 a2   ast  ast  sg13_lv_pmos w=8u   l=1u   as=2.72p ad=2.72p ps=16.7u pd=16.7u
