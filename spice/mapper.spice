@@ -253,9 +253,12 @@ xask2  so1  vcp  asg2 vdd  sg13_lv_pmos w=8u   l=0.5u as=2.72p ad=2.72p ps=16.7u
 xmso1off so1 en  vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * output stage, 4 uA
-* A small gate on so1 recovers faster after vg1 has run up to vdd during the
-* start of the inner loops.
-xmo    vg1  so1  vdd  vdd  sg13_lv_pmos w=6u   l=0.5u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+* At VCTRL 0 vg1 sits 64 to 75 mV below vdd and xmo is in triode, so after
+* the start so1 climbs back to its level on the servo's small-signal current
+* alone. Every gate and source on so1 is kept small for that reason: xmo at
+* 6 um, xmsen at 2 um and xmcl at 4 um left vg1 37 mV high for 60 ns at
+* ss_hot.
+xmo    vg1  so1  vdd  vdd  sg13_lv_pmos w=3u   l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmos   vg1  vbn  vss  vss  sg13_lv_nmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmvg1off vg1 enb vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcs    vg1  asf2 cap_cmim w=8u l=8u
@@ -265,9 +268,9 @@ xcs    vg1  asf2 cap_cmim w=8u l=8u
 * xmo at every corner. The follower's gate then sits 0.6 V below so1 at the
 * operating point. A diode from scl into so1 sat at zero VGS with 0.8 V across
 * it and its leakage moved k by 0.012 at ff_hot.
-xmsen  scl  so1  vdd  vdd  sg13_lv_pmos w=2u   l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsen  scl  so1  vdd  vdd  sg13_lv_pmos w=1u   l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsnk  scl  vbn  vss  vss  sg13_lv_nmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmcl   vdd  scl  so1  vss  sg13_lv_nmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmcl   vdd  scl  so1  vss  sg13_lv_nmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * wire loads
 cw_a1  a1   vss  5f
