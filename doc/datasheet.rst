@@ -22,7 +22,8 @@ replica mapper turns the ground-referred VCTRL into the gate voltage of
 every R1, so that k follows its law at every corner. Above VCTRL = 1.0 V the
 mapper holds k at its floor of 0.20, so the gain stays at its maximum up to
 VDD. The -3 dB bandwidth at maximum gain is at least 279 MHz, and the
-macro draws 1.195 mA at tt (CI run of commit 7888a15). When EN is low every branch carries only
+macro draws 1.196 mA at tt (run of ``make check`` on commit 846fabc). When EN
+is low every branch carries only
 leakage.
 
 The attenuator is drawn and every figure of this datasheet is simulated with
@@ -83,7 +84,7 @@ I_INP - I_INN.
    * - VCTRL
      - input
      - gain control from 0 to VDD, law on 0 to 1.0 V and maximum gain
-       above it, about 1 MOhm to VR on chip
+       above it, about 0.41 MOhm to VR on chip
    * - EN
      - input
      - CMOS level, high enables the macro and low leaves leakage only
@@ -124,7 +125,7 @@ table, which are those of the testbenches.
      -
    * - VCTRL source resistance
      - 10 kOhm
-     - a source of Rs moves k at 1.0 V by 0.46 (Rs - 10 kOhm)/1 MOhm
+     - a source of Rs moves k at 1.0 V by 0.47 (Rs - 10 kOhm)/0.42 MOhm
    * - EN drive
      - 500 Ohm, 200 ps edges
      -
@@ -137,9 +138,9 @@ best-case ones at the fast corners.
 5. Electrical characteristics
 -----------------------------
 
-The figures come from the CI run of commit 7888a15 on a clean clone, with
-every corner and the mismatch samples, read from the run folders of that
-run. Each figure was made by the bench named in its row at the corner of its
+The figures come from a run of ``make check`` on a clean clone of commit
+846fabc, with every corner and the mismatch samples, read from the run
+folders of that run. Each figure was made by the bench named in its row at the corner of its
 column, as the worst over the bench's runs at that corner. The attenuator
 and the pre-VGA were the netlists extracted from their layouts in every
 whole-circuit bench, and every other block was its schematic. The sign-off
@@ -166,7 +167,7 @@ attenuator extracted
      - Netlist
    * - function_typical (dB)
      - at least 24
-     - 31.88
+     - 31.66
      -
      -
      -
@@ -175,29 +176,29 @@ attenuator extracted
      - extracted atten and pre-VGA
    * - function (dB)
      - at least 24
-     - 31.88
-     - 32.01
-     - 31.58
-     - 32.14
-     - 31.73
+     - 31.66
+     - 31.85
+     - 31.37
+     - 31.91
+     - 31.50
      - func
      - extracted atten and pre-VGA
    * - gain_range (dB)
      - at least 24
-     - 31.83
-     - 31.17
-     - 30.95
-     - 32.53
-     - 32.40
+     - 32.19
+     - 31.55
+     - 30.85
+     - 32.39
+     - 32.27
      - gainlaw
      - extracted atten and pre-VGA
    * - gain_range_stretch (dB)
      - at least 30
-     - 31.83
-     - 31.17
-     - 30.95
-     - 32.53
-     - 32.40
+     - 32.19
+     - 31.55
+     - 30.85
+     - 32.39
+     - 32.27
      - gainlaw
      - extracted atten and pre-VGA
    * - gain_monotonic
@@ -211,25 +212,25 @@ attenuator extracted
      - extracted atten and pre-VGA
    * - bandwidth (MHz)
      - at least 150
-     - 352.6
-     - 347.0
-     - 279.3
-     - 414.4
-     - 334.5
+     - 351.9
+     - 346.8
+     - 278.8
+     - 413.9
+     - 333.8
      - ac
      - extracted atten and pre-VGA
    * - thd (%)
      - at most 2
-     - 0.091
-     - 0.108
-     - 0.127
-     - 0.044
-     - 0.075
+     - 0.082
+     - 0.089
+     - 0.128
+     - 0.034
+     - 0.073
      - thd
      - extracted atten and pre-VGA
    * - noise_stretch (pA/rtHz)
      - at most 10
-     - 19.10
+     - 18.98
      -
      -
      -
@@ -238,16 +239,16 @@ attenuator extracted
      - extracted atten and pre-VGA
    * - wake_up (ns)
      - at most 200
-     - 200
-     - 200
-     - 200
-     - 150
-     - 150
+     - 152.0
+     - 182.4
+     - 176.8
+     - 118.4
+     - 129.2
      - wake
      - extracted atten and pre-VGA
    * - supply_enabled (mA)
      - at most 1.25
-     - 1.195
+     - 1.196
      -
      -
      -
@@ -265,11 +266,11 @@ attenuator extracted
      - extracted atten and pre-VGA
    * - stability (deg)
      - at least 45
-     - 62.1
+     - 52.0
      - 49.9
-     - 54.4
-     - 58.6
-     - 55.8
+     - 54.5
+     - 48.6
+     - 52.6
      - stab
      - extracted atten and pre-VGA
    * - start_up (%)
@@ -283,57 +284,55 @@ attenuator extracted
      - extracted atten and pre-VGA
    * - model_agreement (dB)
      - at most 1
-     - 0.71
-     - 0.87
-     - 0.79
-     - 0.78
-     - 0.35
+     - 0.67
+     - 0.86
+     - 0.77
+     - 0.74
+     - 0.29
      - model
      - model against extracted atten and pre-VGA
    * - mapper_law
      - at most 0.01
-     - 0.0031
-     - 0.0022
-     - 0.0025
-     - 0.0028
-     - 0.0074
+     - 0.0029
+     - 0.0027
+     - 0.0032
+     - 0.0037
+     - 0.0073
      - mapper
      - mapper and bias schematic
    * - mapper_clamp
      - at most 0.01
-     - 0.0022
-     - 0.0015
-     - 0.0027
+     - 0.0032
      - 0.0020
-     - 0.0031
+     - 0.0038
+     - 0.0030
+     - 0.0044
      - mapper
      - mapper and bias schematic
    * - pre_pole (MHz)
      - at least 450
-     - 821
-     - 822
-     - 566
-     - 1116
-     - 750
+     - 816
+     - 820
+     - 562
+     - 1108
+     - 744
      - model
      - model
    * - loop_gain
      - at least 1
      - 1.46
-     - 1.76
-     - 2.02
-     - 1.12
+     - 1.77
+     - 2.03
+     - 1.13
      - 1.36
      - model
      - model
 
 Every row is met except the stretch row noise_stretch (section 11), and
-gain_range_stretch is met at every corner. wake_up is met with no margin at
-tt, ss_cold and ss_hot, because the wake bench reads whole half periods of
-the 10 MHz tone, and at those corners the tone settles within 1 dB between
-150 and 200 ns.
+gain_range_stretch is met at every corner. The wake-up is read on the
+tone's envelope (section 8).
 
-The mismatch rows run 20 fixed-seed samples at tt in the same CI run. Their
+The mismatch rows run 20 fixed-seed samples at tt in the same run. Their
 worst samples are given in the next table.
 
 .. list-table::
@@ -348,14 +347,14 @@ worst samples are given in the next table.
      - Netlist
    * - gain_range_mismatch (dB)
      - at least 24
-     - 26.38 (sample 11)
-     - 26.38 to 34.48
+     - 27.62 (sample 10)
+     - 27.62 to 33.52
      - gainlaw
      - extracted atten and pre-VGA
    * - thd_mismatch (%)
      - at most 2
-     - 0.626 (sample 6)
-     - 0.093 to 0.626
+     - 0.506 (sample 1)
+     - 0.077 to 0.506
      - thd
      - extracted atten and pre-VGA
 
@@ -375,60 +374,48 @@ VCTRL setting of the wake bench over its four tone phases.
      - ff_cold
      - ff_hot
    * - gain at VCTRL 0 (dB)
-     - -27.02
-     - -27.35
-     - -28.13
-     - -27.92
-     - -27.25
-     - -26.96
-     - 5.10
-     - 3.76
-     - 5.94
-     - 2.38
-     - 5.22
+     - -27.14
+     - -27.96
+     - -27.70
+     - -27.03
+     - -26.72
    * - gain at VCTRL = VDD (dB)
-     - 5.35
-     - 4.98
-     - 4.07
+     - 5.06
      - 4.09
-     - 5.28
-     - 5.54
-     - 0 to 1.05
-     - 0.01 to 1.00
-     - 0.02 to 0.99
-     - 0 to 1.13
-     - 0 to 1.12
+     - 4.16
+     - 5.36
+     - 5.63
+   * - range window (V)
+     - 0 to 1.06
+     - 0.01 to 1.05
+     - 0.02 to 1.06
+     - 0 to 1.08
+     - 0 to 1.08
    * - bandwidth at VCTRL 0 (MHz)
-     - 2444
-     - 1589
-     - 1668
-     - 1467
-     - 1578
-     - 1483
-     - 0.07
-     - 0.27
-     - 0.04
-     - 0.05
-     - 0.00
+     - 1549
+     - 1643
+     - 1441
+     - 1524
+     - 1440
    * - THD output tone (uA peak)
-     - 7.61
      - 7.48
      - 7.61
      - 7.36
      - 7.54
-     - 7.36
-     - 200
-     - 200
-     - 200
-     - 150
-     - 150
+     - 7.37
+   * - wake-up at VCTRL 0 (ns)
+     - 152.0
+     - 175.0
+     - 176.8
+     - 118.4
+     - 106.3
    * - wake-up at VCTRL 1.0 V (ns)
-     - 200
-     - 150
-     - 200
-     - 200
-     - 150
-     - 150
+     - 128.5
+     - 182.4
+     - 166.0
+     - 115.4
+     - 129.2
+
 The margin rows of the same run are in section 12.
 
 6. Typical curves
@@ -581,16 +568,18 @@ mapper opens its VCTRL switch and the IBIAS branch is switched off, so only
 leakage flows. The supply current is then 0.050 uA at 27 C and 0.416 uA at
 85 C (supply bench, tt, CI run of commit 7888a15).
 
-After EN rises, the tone is within 1 dB of its final amplitude in 150 to
-200 ns at every corner at VCTRL 0 and 1.0 V (wake bench, same run, section
-5). The mapper sets the pace. Its replica chains start with the R1 chain
-off, so the servo would wind vg1 up to VDD. A sense copy of the servo output
-device limits that device's current, and the VCTRL loop starts with its
-input node held on VR until a start-up ramp runs out, 52 to 76 ns after EN.
-The document "Duilex control mapper" describes both, and the failure note
-"Mapper wake-up is too slow at low gain" records every attempt. The wake
-bench reads whole half periods of the tone, so the 200 ns figures leave no
-margin on the row.
+After EN rises, the envelope of a 10 MHz tone is within 1 dB of its final
+amplitude in 118 to 183 ns at every corner, control and tone phase, and in
+134 to 200 ns after EN has been low for 20 or 100 ns (wake, wake_mid and
+wake_again benches, section 12.3). At ss with 1.26 V and 85 C the return
+after 20 ns low fails wake_up by 0.3 ns (section 12.3). The mapper sets the pace. Its replica
+chains start with the R1 chain off, so the servo would wind vg1 up to VDD.
+A sense copy of the servo output device limits that device's current, the
+VCTRL loop starts with its input node held on VR until a start-up ramp runs
+out (47 ns after EN at ss_hot), and the servo's tail carries 3 uA more while
+the loop is held. The document "Duilex control mapper" describes them, and
+the failure notes "Mapper wake-up is too slow at low gain" and "Mapper
+VCTRL loop margin and the wake-up between peaks" record the attempts.
 
 9. Layout and area
 ------------------
@@ -797,27 +786,29 @@ figures.
      - Best figure
      - Limitation
    * - noise_stretch
-     - 19.16 pA/rtHz at tt
+     - 18.98 pA/rtHz at tt
      - The stretch goal is 10 pA/rtHz. It gates nothing. The output mirrors
        of the drawn attenuator give 10.0 pA/rtHz alone and the rest of the
        circuit 16.4 pA/rtHz, so the goal needs a quieter output stage and a
        quieter gp battery source (section 7).
    * - wake-up margin
-     - 200 ns at tt, ss_cold, ss_hot and ff_cold
-     - The row is met, but at four corners the tone settles between 150
-       and 200 ns and the bench reads whole half periods, so there is no
-       margin. The mapper's start-up hold is timed by a ramp, so a bias
-       block that settles later would release the VCTRL loop onto a VR that
-       still moves.
+     - 182.4 ns at ss_cold from a long disable, 199.4 ns at ss_hot after
+       20 ns low
+     - wake_up is met at the five corners, with 0.6 ns to spare after a
+       short disable at ss_hot, and fails by 0.3 ns there at ss, 1.26 V and
+       85 C (section 12.3). The wake_margin rows (150 ns) are missed. The
+       mapper's start-up hold is timed by a ramp, so a bias block that
+       settles later would release the VCTRL loop onto a VR that still
+       moves.
 
 12. Margins beyond the specification
 ------------------------------------
 
-The figures of this section come from the CI run of commit 7888a15 (rows
-of ``signoff/duilex.toml``, read from the run folders of that run), except
-where a make target is named. The mapper law, read with the circuit's own VR
-at 1.14, 1.20 and 1.26 V at every corner, stays within 0.0075 of its law in
-the mapper bench. Rows that are not met stand in
+The figures of this section come from the run of ``make check`` on a clean
+clone of commit 846fabc (rows of ``signoff/duilex.toml``, read from the run
+folders of that run), except where a make target or another run is named.
+The mapper law, read with the circuit's own VR at 1.14, 1.20 and 1.26 V at
+every corner, stays within 0.0073 of its law in the mapper bench. Rows that are not met stand in
 ``signoff/pending`` and in section 11.
 
 12.1 Reference and supply rejection
@@ -855,14 +846,14 @@ and under mismatch are given in the next table.
      - -10.27
    * - gain_nominal (dB)
      - at most 0.75
-     - 0.02
-     - 0.63
-     - 0.37
-     - 0.02
+     - 0.03
+     - 0.61
      - 0.33
+     - 0.01
+     - 0.37
    * - gain_supply (dB)
      - at most 0.3
-     - 0.06
+     - 0.04
      -
      -
      -
@@ -874,20 +865,21 @@ VDD, so the copy currents follow VTH and 1/R2. They run about 50 % above
 their tt value at ff_cold and 40 % below it at ss_hot, which offsets the
 copies' gm R2 and the attenuator's share of the gain over supply,
 temperature and process (the note "Gain at VCTRL 0.5 V followed the supply
-and the corner", section 4). The smallest margin is at ss_cold (0.63 against
+and the corner", section 4). The smallest margin is at ss_cold (0.61 against
 0.75 dB).
 
 12.2 Matching
 .............
 
 Under the 20 fixed-seed mismatch samples at tt the gain range has a mean of
-30.62 dB and a standard deviation of 2.07 dB, so the mean less three sigma
-is 24.40 dB, and every sample is monotonic over 0 to VDD. The rows are given
-in the next table. The worst samples (11 and 15) miss gain_range_margin.
-The range follows k at VCTRL 0, whose sigma is set by the mapper, and on 50
-seeds the circuit before the pre-VGA's copy reference also had samples below
-27 dB (the note "Gain at VCTRL 0.5 V followed the supply and the corner",
-section 2).
+30.77 dB and a standard deviation of 1.78 dB, so the mean less three sigma
+is 25.43 dB, and every sample is monotonic over 0 to VDD. The rows are given
+in the next table. The range follows k at VCTRL 0, whose sigma is set by the
+mapper. Its worst sample (sample 10) meets gain_range_margin by 0.62 dB, but
+the mean less three sigma lies below 27 dB, and on 50 seeds an earlier
+circuit had samples below 27 dB (the note "Gain at VCTRL 0.5 V followed the
+supply and the corner", section 2), so the row's pass on these 20 samples
+rests on their draws.
 
 .. list-table::
    :header-rows: 1
@@ -898,31 +890,33 @@ section 2).
      - Figure at tt, 20 samples
    * - gain_range_mismatch (dB)
      - at least 24
-     - 26.38 worst
+     - 27.62 worst
    * - gain_range_margin (dB)
      - at least 27
-     - 26.38 worst (missed)
+     - 27.62 worst
    * - gain_monotonic_mismatch
      - at least 1
      - 1 in every sample
    * - gain_mid_match (dB)
      - at most 0.8 (sigma)
-     - 1.65 (missed)
+     - 1.19 (missed)
    * - mapper_match
      - at most 0.025 (sigma)
-     - 0.0505, mean k 0.841 (missed)
+     - 0.0401, mean k 0.824 (missed)
 
 12.3 Wake-up at any tone phase, AGC step and overload
 .....................................................
 
-The wake-up is read at four phases of the tone against EN, at every control
-and after a disable of 100 ns (document "Duilex wake-up"). The AGC step is a
-VCTRL step from 0.2 to 0.8 V and back in 10 ns through the bench's 10 kOhm,
-with a 2 uA tone on, read to the gain within 1 dB of final. The overload is a
-40 uA peak burst (differential, at the source) for 300 ns at maximum gain,
-read from its end to the gain of the 2 uA tone within 1 dB of final. Every
-figure reads whole half periods of the 10 MHz tone, so it steps by 50 ns.
-The rows are given in the next table.
+The wake-up is read on the envelope of the tone from a pair of runs 90 deg
+apart, at four phases of the tone against EN, at every control, and after
+EN has been low for 20 ns and for 100 ns (document "Duilex wake-up"). The
+AGC step is a VCTRL step from 0.2 to 0.8 V and back in 10 ns through the
+bench's 10 kOhm, with a 2 uA tone on, read to the gain within 1 dB of final.
+The overload is a 40 uA peak burst (differential, at the source) for 300 ns
+at maximum gain, read from its end to the gain of the 2 uA tone within 1 dB
+of final. The AGC step and the overload read whole half periods of the
+10 MHz tone, so they step by 50 ns. The rows are given in the next table,
+each as the worst of its runs at the corner.
 
 .. list-table::
    :header-rows: 1
@@ -935,27 +929,69 @@ The rows are given in the next table.
      - ss_hot
      - ff_cold
      - ff_hot
-   * - wake_margin, four phases (ns)
+   * - wake_up_45 (ns)
+     - at most 200
+     - 152.0
+     - 182.4
+     - 176.8
+     - 118.4
+     - 129.2
+   * - wake_up_mid, 0 and 90 deg (ns)
+     - at most 200
+     - 138.9
+     - 182.4
+     - 163.6
+     - 123.2
+     - 132.7
+   * - wake_up_mid_45 (ns)
+     - at most 200
+     - 139.0
+     - 182.5
+     - 163.6
+     - 123.2
+     - 132.7
+   * - wake_up_again, four phases (ns)
+     - at most 200
+     - 177.0
+     - 186.9
+     - 199.4
+     - 155.6
+     - 173.6
+   * - wake_margin, 0 and 90 deg (ns)
      - at most 150
-     - 200
-     - 200
-     - 200
-     - 150
-     - 150
-   * - wake_margin_mid, four phases (ns)
+     - 152.0
+     - 182.4
+     - 176.8
+     - 118.4
+     - 129.2
+   * - wake_margin_45 (ns)
      - at most 150
-     - 150
-     - 200
-     - 200
-     - 150
-     - 150
+     - 152.0
+     - 182.4
+     - 176.8
+     - 118.4
+     - 129.2
+   * - wake_margin_mid, 0 and 90 deg (ns)
+     - at most 150
+     - 138.9
+     - 182.4
+     - 163.6
+     - 123.2
+     - 132.7
+   * - wake_margin_mid_45 (ns)
+     - at most 150
+     - 139.0
+     - 182.5
+     - 163.6
+     - 123.2
+     - 132.7
    * - wake_margin_again, four phases (ns)
      - at most 150
-     - 200
-     - 200
-     - 200
-     - 150
-     - 200
+     - 177.0
+     - 186.9
+     - 199.4
+     - 155.6
+     - 173.6
    * - agc_step (ns)
      - at most 200
      - 100
@@ -970,6 +1006,15 @@ The rows are given in the next table.
      - 50
      - 50
      - 50
+
+Every wake_up row is met at the five corners, with 0.6 ns to spare after
+EN has been low for 20 ns at ss_hot and VCTRL 1.0 V. One run of the three
+wake benches outside CI at two more points of the supply and temperature
+range (``signoff sim`` with ``--at``, same commit) gave 176.2 ns worst at tt,
+1.14 V and 85 C, which meets wake_up, and 200.3 ns at ss, 1.26 V and 85 C
+after 20 ns low at VCTRL 1.0 V, which fails it by 0.3 ns (182.3 ns from a
+long disable there). The wake_margin rows at 150 ns are missed at ss_cold and
+ss_hot, and at tt for wake_margin and wake_margin_again.
 
 12.4 Supply by block
 ....................

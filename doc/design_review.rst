@@ -322,10 +322,16 @@ stands in ``signoff/pending`` until its part is built.
      - A differential DC loop at stage 2's x nodes, and the cascade's rows
        under the 20 mismatch samples.
      - not built yet: pending item cascade_48db.
+   * - 25
+     - Mapper VCTRL loop at 37 to 40 deg; wake-up read in 50 ns steps.
+     - fails stability, hides wake_up
+     - xmps doubled, faster servo start; envelope reading.
+     - stab opens the mapper loops; rows wake_up_45, _mid, _mid_45, _again (CI).
 
 The runs that read the wake-up at other tone phases and after a short
 disable became the benches wake_mid and wake_again, held with the wake
 bench by the project's rows wake_margin, wake_margin_mid and
-wake_margin_again at four tone phases (CI). The two AGC figures that held
+wake_margin_again at four tone phases, and by wake_up_45, wake_up_mid,
+wake_up_mid_45 and wake_up_again at 200 ns (CI). The two AGC figures that held
 became the benches agcstep and overload, held by the rows agc_step and
 overload_recovery (CI).

@@ -25,18 +25,19 @@ and m against VR, whose odd transfer puts the mean exactly on VR. A single
 pair with both terminals on one side weights the lower gate more, and at the
 drop of a chain of four cells it held the mean 19 mV above VR.
 
-VCTRL enters through an on-chip rppd resistor Rv of 0.82 MOhm and an NMOS
+VCTRL enters through an on-chip rppd resistor Rv of 0.41 MOhm and an NMOS
 switch into a node q3, which a third loop holds at VR. A resistor Rsk from q3
 to VSS and a PMOS source xmps complete the node, so xmps carries
-Ips = VR/Rsk + (VR - VCTRL)/Rv. Eight times this current feeds the R1
-replica, together with a fixed floor source xmfl of VR/R0. The unit current
+Ips = VR/Rsk + (VR - VCTRL)/Rv. xmps has two 1 um fingers, and four times
+its current (eight fingers) feeds the R1 replica, together with a fixed
+floor source xmfl of VR/R0. The unit current
 I0/5 is VR/R0, forced by a fourth loop across a resistor R0 of the same rppd
 type. Hence
 
-    k = 0.20 + (8 R0/(5 VR)) Ips
-      = 0.20 + (8 R0/5) (1/Rsk + 1/Rv) - 0.65 (VCTRL/1.0 V)(0.28 V/VR)
+    k = 0.20 + (4 R0/(5 VR)) Ips
+      = 0.20 + (4 R0/5) (1/Rsk + 1/Rv) - 0.65 (VCTRL/1.0 V)(0.28 V/VR)
 
-with Rv/Rsk = 2.57 and R0/Rv = 0.114, which gives 0.85 at VCTRL 0 and puts
+with Rv/Rsk = 2.57 and R0/Rv = 0.228, which gives 0.85 at VCTRL 0 and puts
 Ips at zero at VCTRL 1.0 V. R0 is drawn 1 percent longer than this ratio
 (185.3 um), which centres k at VCTRL 0 against the small errors of the
 chained replica and the servo. Rv in this expression includes the 10 kOhm VCTRL
@@ -44,7 +45,7 @@ source and the switch. The spread of rppd cancels in every term. The slope is
 referenced to VR, so it scales with 0.28 V/VR, while k at VCTRL 0 does not
 depend on VR.
 
-Ips comes from one PMOS and cannot go negative. Above the end of the law
+Ips comes from a PMOS and cannot go negative. Above the end of the law
 xmps turns off, the VCTRL loop saturates with q3 above VR, and the R1 replica
 carries the floor source alone, so k stays at 0.20 up to VCTRL = VDD. Any
 slope that is left there (xmps in weak inversion near the knee) lowers k,
@@ -69,12 +70,14 @@ sg13_lv_nmos at 0.28 V drain changes its current by 0.5 to 0.9 percent for
 The gain of the replica seen from VG1 is the drop over the overdrive of the
 R1 cells, about five times higher at k = 0.20 than at k = 0.85. The servo's
 tail and half of each of its folded sinks are therefore copies of k I0 (half
-a pg finger and four pv fingers, 0.75 uA plus 4 Ips), so its gm follows k and
-its unity-gain frequency stays within 6 to 12 MHz over the law. The fixed
-part of the folded branch is 1 uA, and the sinks (2 um by 8 um) and loads
-(4 um by 2 um) are long because they set most of the servo offset at the low
-tail current of the floor. The output device xmo is 6 um by 0.5 um so that
-so1 recovers quickly when VG1 has run up to VDD.
+a pg finger and four pv fingers, 0.75 uA plus 2 Ips), so its gm follows k.
+The fixed part of the folded branch is 1 uA, and the sinks (2 um by 8 um)
+and loads (4 um by 2 um) are long because they set most of the servo offset
+at the low tail current of the floor. At VCTRL 0 VG1 sits 64 to 75 mV below
+VDD and the output device xmo is in triode, so after the start so1 returns to
+its level on the servo's small-signal current alone. xmo (3 um by 0.5 um),
+its sense copy and the clamp follower on so1 are kept small for that
+reason.
 
 The four loops use folded-cascode amplifiers with PMOS inputs near 0.28 V.
 The sinks of the unit and VCTRL amplifiers carry 3 uA against their 2 uA
@@ -88,7 +91,7 @@ inside the loop. The centring loop
 keeps a plain Miller capacitor, because its output device carries about 20 uA
 and the same capacitor on the folded node left it with 14 deg.
 
-Two start-up aids keep the wake-up within 200 ns. While the inner loops start,
+Three start-up aids keep the wake-up short. While the inner loops start,
 the R1 chain is off, a1 runs to VDD and the servo would drive so1 down to
 about 0.1 V, from where it took 120 to 150 ns to recover. A sense copy of the
 output device xmo, a third of its width, works against a 4 uA sink, so its
@@ -102,20 +105,24 @@ The VCTRL loop is held at start-up. A node rdy is precharged while en is low
 and falls once a copy of vbn beats a weak pull-up, 30 to 40 ns after en. Until
 then the folded node a3f2 is held at VSS, because the amplifier tail reaches it
 before its sinks and q3 would follow it through the compensation capacitor.
-rdy also starts a 2 uA ramp on a 6 um square capacitor, and pv is held at VDD
-and q3 switched to vr until the ramp has fallen, 52 to 76 ns after en, by
-which time VR has recovered from the dip of the bias start-up. q3 is therefore
+rdy also starts a 2 uA ramp on a 3.5 um square capacitor, and pv is held at
+VDD and q3 switched to vr until the ramp has fallen (47 ns after en at
+ss_hot), by which time VR has recovered from the dip of the bias start-up. q3 is therefore
 released at VR with Ips at zero, and the loop only has to pull it up. The
 switch on q3 opens one inverter after pv is released, so q3 is never free
 while pv is held. Every hold device is driven from an inverter, so its gate
 sits at VSS after start-up. A second NMOS in the switch, gated by en, keeps vr
-free of Rsk while the mapper is off.
+free of Rsk while the mapper is off. While pv is held, k sits on its floor
+and two more pg fingers add 3 uA to the servo's tail and to its sinks, so
+VG1 slews to its level at the floor about five times faster than on the
+0.75 uA tail. The boost ends with the hold, because a faster servo at the
+floor rings (31 deg with a tail of 1.5 uA at ss_hot).
 
 2. Ports
 --------
 
-The subcircuit is ``mapper vdd vss vctrl vr ib en vg1 vg1r vg2``. The ports
-are listed in the following table.
+The subcircuit is ``mapper vdd vss vctrl vr ib en vg1 vg1r vg2 pv pvs pg pgu
+nm nmg``. The ports are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -127,9 +134,9 @@ are listed in the following table.
      - Supply, 1.14 to 1.26 V.
    * - vctrl
      - Control input, 0 to VDD (the law on 0 to 1.0 V). It is a resistive
-       input of about 0.82 MOhm to a node at VR, opened by a switch when en
-       is low. The pin current is about (VCTRL - VR)/0.82 MOhm, from -0.34
-       to +0.88 uA at 1.0 V, and slightly less above the end of the law,
+       input of about 0.41 MOhm to a node at VR, opened by a switch when en
+       is low. The pin current is about (VCTRL - VR)/0.41 MOhm, from -0.68
+       to +1.76 uA at 1.0 V, and slightly less above the end of the law,
        where q3 rises.
    * - vr
      - VR reference, 0.28 V. It feeds only amplifier gates and carries no
@@ -146,10 +153,19 @@ are listed in the following table.
        testbench breaks the servo loop here.
    * - vg2
      - Gate of every R2, VDD when enabled and VSS when disabled.
+   * - pv, pvs
+     - Output of the VCTRL amplifier and gate of xmps. The level above ties
+       them, and the stability testbench opens the VCTRL loop here.
+   * - pg, pgu
+     - Output of the unit amplifier and gate of xmu, tied above, where the
+       unit loop is opened.
+   * - nm, nmg
+     - Output of the centring amplifier and gate of xmm with its Miller
+       capacitor, tied above, where the centring loop is opened.
 
 The slope assumes the 10 kOhm VCTRL source of the Duilex testbenches, which
 adds to Rv, so a source of another resistance moves the slope and the knee by
-its difference over 0.82 MOhm (1.2 percent for 0 Ohm).
+its difference over 0.41 MOhm (2.4 percent for 0 Ohm).
 
 3. Supply current
 -----------------
@@ -160,6 +176,8 @@ raised I0 from 12 to 15 uA and added the 3 uA floor source, and the mapper
 then drew 73.9 uA at tt. The replica chains, the servo whose tail follows k
 and the stronger inner amplifiers raise this to 77.9 uA, and the start-up aids
 (the sense copy of xmo and the pull-up of rdy) to 80.7 uA (mapper testbench).
+xmps in two fingers doubles Ips, and the mapper now draws 81.3 uA at tt
+(mapper testbench, run of ``make check`` on commit 846fabc).
 The whole circuit draws 1.203 mA at tt (supply testbench). The branch
 currents other than the bias line and the total are from the circuit before
 the bias line was doubled. The copies of ib with a length other than that of the ib
@@ -224,96 +242,88 @@ the worst resistors and capacitors at ss and the best at ff), from
      -
      -
    * - tt
-     - 0.8492
-     - 0.5248
-     - 0.2046
-     - 0.1981
-     - 0.0046
-     - 1.108
+     - 0.8483
+     - 0.5236
+     - 0.2029
+     - 0.1969
+     - 0.0029
+     - 1.107
      - 0.746
    * - ss_cold
-     - 0.8497
-     - 0.5246
-     - 0.2022
-     - 0.1984
-     - 0.0022
+     - 0.8495
+     - 0.5226
+     - 0.1991
+     - 0.1980
+     - 0.0024
      - 1.076
-     - 0.800
+     - 0.799
    * - ss_hot
-     - 0.8496
-     - 0.5250
-     - 0.2051
-     - 0.1973
-     - 0.0051
-     - 1.065
-     - 0.741
+     - 0.8487
+     - 0.5218
+     - 0.2005
+     - 0.1962
+     - 0.0032
+     - 1.064
+     - 0.738
    * - ff_cold
-     - 0.8486
-     - 0.5245
-     - 0.2043
-     - 0.1982
-     - 0.0043
+     - 0.8476
+     - 0.5232
+     - 0.2027
+     - 0.1970
+     - 0.0027
      - 1.142
      - 0.737
    * - ff_hot
-     - 0.8492
-     - 0.5248
-     - 0.2093
-     - 0.1970
-     - 0.0093
-     - 1.134
-     - 0.681
+     - 0.8479
+     - 0.5231
+     - 0.2073
+     - 0.1956
+     - 0.0073
+     - 1.133
+     - 0.680
 
-k_clamp_err is 0.0016 to 0.0030. k at VCTRL 1.0 V lies 0.002 to 0.009 above
-the floor, because xmps carries a few nA in weak inversion at the knee, where
-the VCTRL loop has little gain. k on the floor lies 0.002 to 0.003 below 0.20,
+The figures come from the run of ``make check`` on a clean clone of commit
+846fabc, each at the corner's own supply. k_clamp_err is 0.0020 to 0.0044.
+k at VCTRL 1.0 V lies up to 0.007 above the floor, because xmps carries a few nA in weak inversion at the knee, where
+the VCTRL loop has little gain. k on the floor lies 0.002 to 0.004 below 0.20,
 which is the chord error of the three-cell chain at the floor.
 
-The servo loop was taken by voltage injection at vg1r, which draws no
-current, with a dummy xres gate on vg1 in place of the replica chain, the four
-R1 loads and 40 fF on vg1. The unit and VCTRL loops were broken at the gate of
-the amplifier input on u and q3, and the centring loop at the gates on a2 and
-m together. The lowest phase margin at ss_cold and ss_hot is given in the next
-table. The other corners were not run, and the unit, VCTRL and centring loops
-were taken on the circuit before the start-up aids were added, which leave
-those loops with one switch or hold device in the off state.
+Each loop of the mapper is opened in the whole-circuit stability testbench
+(stab, every corner) at its pin pair by Tian's double injection: the servo
+at vg1 and vg1r, the VCTRL loop at the gate of xmps, which every return path
+passes, the unit loop at the gate of xmu and the centring loop at the
+centring amplifier's output. The lowest phase margin over the five corners
+is given in the next table, from the same run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 18 18 18 24
+   :widths: 28 24 24 24
 
    * - Loop
-     - PM at 0 V (deg)
+     - PM at VCTRL 0 (deg)
      - PM at 0.5 V (deg)
-     - PM at 1.0 V (deg)
-     - Unity gain (MHz)
+     - PM at VDD (deg)
    * - servo, vg1
-     - 69.8 (ss_hot)
-     - 54.6 (ss_hot)
-     - 56.4 (ss_hot)
-     - 5.9 to 12.2
-   * - unit current, u
-     - 71.0
+     - 68.4 (ff_hot)
      - not taken
-     - 71.0
-     - 14 to 19
-   * - VCTRL, q3
-     - 51.2
+     - 54.5 (ss_hot)
+   * - VCTRL, pv
+     - 51.5 (ff_cold)
+     - 48.6 (ff_cold)
+     - no loop gain, xmps is off
+   * - unit current, pg
+     - 59.5 (ss_cold)
      - not taken
-     - 59.1
-     - 2.0 to 16
-   * - centring, m
-     - 58.4
+     - 61.3 (ff_cold)
+   * - centring, nm
+     - 53.9 (ff_cold)
      - not taken
-     - 56.1
-     - 14 to 21
+     - 50.4 (ff_cold)
 
-In the whole circuit the stability testbench gives the servo 75.3 and
-70.9 deg at ss_cold and 72.0 and 62.0 deg at ss_hot, at VCTRL 0 and VDD.
-
-The wake-up is the time from the 50 percent point of the en edge until VG1
-stays within 5 mV of its value at 2.5 us, which is about 0.01 in k and 0.8 dB
-of gain at VCTRL 0. En rises through 500 Ohm with 200 ps edges. The results
+The block wake-up is the time from the 50 percent point of the en edge until
+VG1 stays within 5 mV of its value at 2.5 us, which is about 0.01 in k and
+0.8 dB of gain at VCTRL 0. En rises through 500 Ohm with 200 ps edges. The
+results of the mapper_wake testbench (``signoff sim`` on commit 846fabc)
 are given in the next table.
 
 .. list-table::
@@ -324,33 +334,31 @@ are given in the next table.
      - At VCTRL 0 (ns)
      - At VCTRL 1.0 V (ns)
    * - tt
-     - 176
-     - 206
+     - 160.6
+     - 134.1
    * - ss_cold
-     - 189
-     - 190
+     - 165.8
+     - 183.4
    * - ss_hot
-     - 205
-     - 228
+     - 175.8
+     - 164.3
    * - ff_cold
-     - 154
-     - 128
+     - 123.5
+     - 122.4
    * - ff_hot
-     - 178
-     - 167
+     - 143.3
+     - 132.1
 
 These block figures are not the wake_up row, which the whole-circuit
-testbench measures on the gain (section 5). Because pv is held until 52 to
-76 ns after en, vg1 settles later at ss_cold and ss_hot than it did without
-the start-up aids (137 and 122 ns at VCTRL 0). With a single replica cell and a fixed servo tail they were 504 to 618 ns at
-VCTRL 0 and 190 to 288 ns at VCTRL 1.0 V.
+testbenches measure on the envelope of the tone (section 5).
 
 5. Limitations
 --------------
 
-The wake_up row is met at every corner. The whole-circuit wake testbench gives
-the figures in the next table, which are quantised to 50 ns half periods of
-the 10 MHz tone.
+The whole-circuit wake benches read the envelope of the tone to within 1 dB
+of its final amplitude. From a long disable they give the figures in the
+next table, the worst of four tone phases, from the run of ``make check`` on
+a clean clone of commit 846fabc.
 
 .. list-table::
    :header-rows: 1
@@ -360,34 +368,34 @@ the 10 MHz tone.
      - At VCTRL 0 (ns)
      - At VCTRL 1.0 V (ns)
    * - tt
-     - 150
-     - 200
+     - 152.0
+     - 128.5
    * - ss_cold
-     - 200
-     - 200
+     - 175.0
+     - 182.4
    * - ss_hot
-     - 200
-     - 200
+     - 176.8
+     - 166.0
    * - ff_cold
-     - 150
-     - 150
+     - 118.4
+     - 115.4
    * - ff_hot
-     - 150
-     - 200
+     - 106.3
+     - 129.2
 
-The row allows 200 ns. In the readings of 200 ns the tone is outside 1 dB
-between 150 and 200 ns, so the margin is less than one half period at tt,
-ss_cold, ss_hot and ff_hot. Without the start-up aids of section 1 the row
-read 150 to 250 ns, and before the rework 450 to 650 ns at VCTRL 0. The
-attempts are recorded in the failure report on the mapper wake-up.
+The row allows 200 ns. After EN has been low for 20 ns at VCTRL 1.0 V the
+tone takes 199.4 ns at ss_hot, because vg1 slews on the 0.75 uA servo tail of
+the floor of k once so1 has come down from VDD, and at ss with 1.26 V and
+85 C it takes 200.3 ns, which fails the row by 0.3 ns. A larger tail at the
+floor rang (31 and 42 deg), so the boost of the tail ends with the hold of
+pv. The attempts are recorded in the failure notes "Mapper wake-up is too
+slow at low gain" and "Mapper VCTRL loop margin and the wake-up between
+peaks".
 
 The hold of the VCTRL loop is timed by a ramp and not by VR itself. It
-releases q3 52 to 76 ns after en, after the dip of VR during the bias
+releases q3 47 ns after en at ss_hot, after the dip of VR during the bias
 start-up in the whole circuit. A bias block that settles later would release
 q3 onto a VR that is still moving.
-
-The VCTRL loop has 51 deg at VCTRL 0, with its capacitor at 10 um square and
-3 uA sinks.
 
 The floor of k is built as in section 1. The upper clamp at 0.90 is not
 reached for VCTRL at or above 0 V.
@@ -397,13 +405,11 @@ VCTRL onto a resistor node, and at 1.0 V on a 1.14 V supply its PMOS driver
 has 0.14 V and cannot be copied to better than a few percent.
 
 Under mismatch, 20 seeded samples of the mapper testbench at tt put k at
-VCTRL 0 between 0.771 and 0.970 (sigma 0.052) and k at VCTRL 1.0 V between
-0.175 and 0.254 (sigma 0.022). The single-cell replica with a fixed servo tail
-gave 0.676 to 0.997 (sigma 0.107) and 0.155 to 0.301 (sigma 0.041) on the same
-seeds. These k figures were taken before the start-up aids were added. With
-them, the gain_range_mismatch row reads 26.83 dB in its worst sample (27.24 dB
-before), and the gain law is monotonic in all 20 samples (Gain range under
-mismatch, section 1).
+VCTRL 0 between 0.759 and 0.908 (sigma 0.040) and k at VCTRL 1.0 V between
+0.175 and 0.255 (sigma 0.021), from the same run. The single-cell replica
+with a fixed servo tail gave 0.676 to 0.997 (sigma 0.107) and 0.155 to 0.301
+(sigma 0.041) on the same seeds. The gain_range_mismatch row reads 27.62 dB
+in its worst sample, and the gain law is monotonic in all 20 samples.
 
 6. Testbench
 ------------

@@ -39,14 +39,14 @@ in the next table.
 2. Benches
 ----------
 
-The wake-up is read on the tone at the output at four phases of the tone
-against EN (0, 45, 90 and 135 deg), because a reading of half-period peaks
-depends on where the tone is at the edge. Each wake deck runs its controls at
-the run's phase and again 90 deg later, so a run at 0 deg and a run at
-45 deg cover the four phases. Every control setting and a re-enable are
-covered, and no run holds more than four transients of 1.3 to 1.8 us at a
-1 ns step, so that no run is longer than 120 s. The benches are listed in the
-next table.
+The wake-up is read on the envelope of the tone at the output. Each wake deck
+runs every control twice, with the tone at the run's phase and 90 deg later,
+and the post reads sqrt(y0^2 + y90^2) of the differential output pair, each
+less its settled offset, on a grid of 0.5 ns. The final amplitude is the
+envelope's mean over the last five periods of the record, and the figure is
+the last instant at which the envelope lies outside 1 dB of it, counted from
+the 50 % point of EN. A run at 0 deg and a run at 45 deg cover four phases of
+the tone against the edge. The benches are listed in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -57,25 +57,24 @@ next table.
      - Row
    * - wake
      - EN edge from a long disable, VCTRL 0 and 1.0 V, 1.3 us each
-     - wake_up and wake_margin (0 and 90 deg), wake_margin_45 (45 and
-       135 deg)
+     - wake_up and wake_margin (0 and 90 deg), wake_up_45 and
+       wake_margin_45 (45 and 135 deg)
    * - wake_mid
      - EN edge from a long disable, VCTRL 0.5 V and VDD, 1.3 us each
-     - wake_margin_mid (0 and 90 deg), wake_margin_mid_45 (45 and 135 deg)
+     - wake_up_mid and wake_margin_mid (0 and 90 deg), wake_up_mid_45 and
+       wake_margin_mid_45 (45 and 135 deg)
    * - wake_again
-     - EN low for 100 ns after 400 ns enabled, then high again, one
-       control a run (VCTRL 0 and 1.0 V), 1.8 us each
-     - wake_margin_again (two controls, four phases)
+     - enabled from the start, EN low from 300 to 320 ns and from 900 to
+       1000 ns, each return read up to 10 ns before the next fall, one
+       control a run (VCTRL 0 and 1.0 V), 2.0 us each
+     - wake_up_again and wake_margin_again (two controls, four phases)
    * - wakenodes
      - no tone, the node levels after the EN edge
      - none, ``make wake-timeline``
 
-Each settled amplitude is the mean of the half-period peaks over the last
-half microsecond of the record, and each figure is the start of the first
-half period from which every peak lies within 1 dB of it, so the figures
-step by 50 ns. Against the earlier 2.7 us records at a 0.5 ns step, the
-half-period peaks from 150 ns after EN on moved by 0.02 dB at most (wake
-bench, ss_hot, 45 deg).
+The two records of a pair must lie 90 +- 10 deg apart in the final window,
+and a return that is not within 1 dB over the 50 ns before EN falls again is
+an error.
 
 3. Node timeline
 ----------------
@@ -148,21 +147,10 @@ reference with a 2 mV tolerance.
      - 34.9
      - 133.3
 
-All times are in ns. VR and both servo gates of each pre-VGA half are within
-their budgets at both corners: VR in 33 to 34 ns, vshn and vshp in 82 to
-92 ns. The mapper output vg1 (205 to 277 ns) is outside its 110 ns budget,
-and xcm (35 to 173 ns against 40 ns) and the copy outputs follow it, because
-R1 is open until vg1 passes vr + VTH. The tone's settling follows vg1, so the wake-up at
-the worst phase stays at 200 ns at ss_cold and ss_hot, and the rows
-wake_margin, wake_margin_mid and wake_margin_again stand in
-``signoff/pending`` with their figures. The changes that brought VR and the
-servos into their budgets, and the mapper reworks tried for vg1, are
-recorded in the failure notes "VR and the pre-VGA servos settle late after
-EN" and "Mapper matching against its wake-up".
-
-With the flat stage and the drawn pre-VGA extracted, one wakenodes run at
-ss_hot and VCTRL 0 on the circuit that landed (the P servo capacitors of
-the document "Pre-VGA layout", section 5) gave VR at 34.0 ns, vshp at
-126.2 ns, vshn at 133.7 ns and vg1 at 227.7 ns, so the servo gates are now
-over their 110 ns budget as well. The other corners and controls were not
-rerun.
+All times are in ns, on the circuit of that commit. The mapper output vg1
+was outside its 110 ns budget, and xcm and the copy outputs followed it,
+because R1 is open until vg1 passes vr + VTH. The mapper has since been
+reworked for its VCTRL loop and its servo's start (failure note "Mapper
+VCTRL loop margin and the wake-up between peaks"), and the timeline has not
+been rerun on it. The tone's figures on the current circuit are given in
+the datasheet, section 8.

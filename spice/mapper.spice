@@ -110,8 +110,9 @@ xc1    u    a1f2 cap_cmim w=10u l=10u
 
 * ------------------------------------------------------------------------------
 * control input, VCTRL through Rv into q3 held at vr
-* Rv is 0.4978 MOhm on chip and the slope assumes the 10 kOhm VCTRL source of
-* the testbenches. A source of Rs moves k at 1.0 V by 0.46 (Rs - 10k)/0.51 MOhm.
+* Rv is about 0.41 MOhm on chip and the slope assumes the 10 kOhm VCTRL source
+* of the testbenches. A source of Rs moves the slope by (Rs - 10k)/0.42 MOhm of
+* itself.
 * The switch opens when en is low, so the pin then draws only leakage. Rv is
 * 1% below the law's nominal, because xmps leaves strong inversion near the
 * floor and left k 0.010 high at VCTRL 1.0 V at ff_hot with VR from the
