@@ -43,11 +43,11 @@ the clamped one. The blocks are listed in the next table.
 ## 2. Results
 
 The table gives every row as the sign-off tool judged it in the CI run
-(`.ci/run`) of commit 7888a15 on a clean clone on this machine, with the
+(`.ci/run`) of commit 5aa4b24 on a clean clone on this machine, with the
 specification folder beside it and an empty HOME. It ended with exit 0:
 SIGNOFF PASS for `signoff/atten.toml` and `signoff/prevga.toml`, and
 SIGNOFF OPEN for `signoff/duilex.toml`, whose failing rows are all in
-`signoff/pending`; 211 pytest cases passed. In every whole-circuit bench the
+`signoff/pending`; 227 pytest cases passed. In every whole-circuit bench the
 attenuator and the pre-VGA are the netlists extracted from their layouts
 (capacitance only) and the mapper, bias block and bandgap are schematics,
 which the Netlist column gives. The sign-off tool calls such figures
@@ -55,57 +55,63 @@ schematic, because not every cell is drawn. The worst corner is named.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |-----|-------|-------|-------|---------|--------|
-| function | at least 24 dB | 31.6 dB | ss_hot | extracted atten and pre-VGA | met |
-| gain_range | at least 24 dB | 30.95 dB | ss_hot | extracted atten and pre-VGA | met |
-| gain_range_mismatch | at least 24 dB | 26.38 dB | tt, 20 samples | extracted atten and pre-VGA | met |
+| function | at least 24 dB | 31.37 dB | ss_hot | extracted atten and pre-VGA | met |
+| gain_range | at least 24 dB | 30.85 dB | ss_hot | extracted atten and pre-VGA | met |
+| gain_range_mismatch | at least 24 dB | 27.62 dB | tt, 20 samples | extracted atten and pre-VGA | met |
 | gain_monotonic | 1 | 1 | every corner and sample | extracted atten and pre-VGA | met |
-| gain_range_stretch | at least 30 dB | 30.95 dB | ss_hot | extracted atten and pre-VGA | met (stretch) |
-| bandwidth | at least 150 MHz | 279.3 MHz | ss_hot | extracted atten and pre-VGA | met |
-| thd | at most 2 % | 0.127 % | ss_hot | extracted atten and pre-VGA | met |
-| thd_mismatch | at most 2 % | 0.63 % | tt, 20 samples | extracted atten and pre-VGA | met |
-| noise_stretch | at most 10 pA/rtHz | 19.1 pA/rtHz | tt | extracted atten and pre-VGA | missed (stretch) |
-| wake_up | at most 200 ns | 200 ns | tt, ss_cold, ss_hot | extracted atten and pre-VGA | met, no margin |
-| supply_enabled | at most 1.25 mA | 1.195 mA | tt | extracted atten and pre-VGA | met |
+| gain_range_stretch | at least 30 dB | 30.85 dB | ss_hot | extracted atten and pre-VGA | met (stretch) |
+| bandwidth | at least 150 MHz | 278.8 MHz | ss_hot | extracted atten and pre-VGA | met |
+| thd | at most 2 % | 0.128 % | ss_hot | extracted atten and pre-VGA | met |
+| thd_mismatch | at most 2 % | 0.51 % | tt, 20 samples | extracted atten and pre-VGA | met |
+| noise_stretch | at most 10 pA/rtHz | 19.0 pA/rtHz | tt | extracted atten and pre-VGA | missed (stretch) |
+| wake_up | at most 200 ns | 182.4 ns | ss_cold | extracted atten and pre-VGA | met |
+| supply_enabled | at most 1.25 mA | 1.196 mA | tt | extracted atten and pre-VGA | met |
 | supply_disabled | at most 1 uA | 0.42 uA | tt, 85 C | extracted atten and pre-VGA | met |
-| stability | at least 45 deg | 49.9 deg | ss_cold | extracted atten and pre-VGA | met |
+| stability | at least 45 deg | 48.6 deg | ff_cold (mapper VCTRL loop at 0.5 V) | extracted atten and pre-VGA | met |
 | start_up | at most 5 % | 0 % | every corner | extracted atten and pre-VGA | met |
-| model_agreement | at most 1 dB | 0.87 dB | ss_cold | model against extracted atten and pre-VGA | met |
-| mapper_law (project) | at most 0.01 | 0.0074 | ff_hot, 1.26 V | mapper and bias schematic | met |
-| mapper_clamp (project) | at most 0.01 | 0.0031 | ff_hot, 1.14 V | mapper and bias schematic | met |
-| pre_pole (project) | at least 450 MHz | 565.5 MHz | ss_hot | model, extracted pre-VGA | met |
-| loop_gain (project) | at least 1 | 1.12 | ff_cold | model, extracted atten | met |
-| gain_nominal (project) | within 0.75 dB of -10.6 dB | 0.63 dB | ss_cold | extracted atten and pre-VGA | met |
-| gain_supply (project) | at most 0.3 dB | 0.055 dB | tt | extracted atten and pre-VGA | met |
-| supply_budget (project) | at most 1.20 mA | 1.195 mA | tt | extracted atten and pre-VGA | met |
+| model_agreement | at most 1 dB | 0.86 dB | ss_cold | model against extracted atten and pre-VGA | met |
+| mapper_law (project) | at most 0.01 | 0.0073 | ff_hot, 1.26 V | mapper and bias schematic | met |
+| mapper_clamp (project) | at most 0.01 | 0.0044 | ff_hot, 1.26 V | mapper and bias schematic | met |
+| pre_pole (project) | at least 450 MHz | 561.9 MHz | ss_hot | model, extracted pre-VGA | met |
+| loop_gain (project) | at least 1 | 1.13 | ff_cold | model, extracted atten | met |
+| gain_nominal (project) | within 0.75 dB of -10.6 dB | 0.61 dB | ss_cold | extracted atten and pre-VGA | met |
+| gain_supply (project) | at most 0.3 dB | 0.042 dB | tt | extracted atten and pre-VGA | met |
+| supply_budget (project) | at most 1.20 mA | 1.196 mA | tt | extracted atten and pre-VGA | met |
+| wake_up_45, wake_up_mid, wake_up_mid_45, wake_up_again (project) | at most 200 ns | 182.4, 182.4, 182.5, 199.4 ns | ss_cold, ss_cold, ss_cold, ss_hot | extracted atten and pre-VGA | met |
 | agc_step (project) | at most 200 ns | 100 ns | tt, ss_hot, ff_cold, ff_hot | extracted atten and pre-VGA | met |
 | overload_recovery (project) | at most 100 ns | 50 ns | every corner | extracted atten and pre-VGA | met |
 | vr_drift, bias_wake, bias_wake_again, bandgap_margin (project) | 1 %, 40 ns, 40 ns, 45 deg | 0.46 %, 36.2 ns, 35.0 ns, 64.4 deg | ff_cold, ff_hot, ff_hot, ss_cold | bias schematic | met |
 | flat_loss_150 (project) | at most 1.3 dB | 1.19 dB | ss_hot | extracted atten and pre-VGA | met |
-| flat_peak_max, flat_peak_min (project) | at most 1 dB, 3 dB | 0.04 dB, 0.81 dB | ss_cold, ss_hot | extracted atten and pre-VGA | met |
+| flat_peak_max, flat_peak_min (project) | at most 1 dB, 3 dB | 0.04 dB, 0.70 dB | ss_cold, ss_hot | extracted atten and pre-VGA | met |
+| gain_range_margin (project) | at least 27 dB | 27.62 dB | tt, 20 samples | extracted atten and pre-VGA | met |
 | gain_monotonic_mismatch (project) | 1 | 1 | tt, 20 samples | extracted atten and pre-VGA | met |
 | trim_logic, trim_logic_checks (project) | 0 failures, 48 checks | 0, 48 | one run | decoder RTL, Icarus | met |
 | trim_setup/hold_slow/fast (project) | at least 0 ns | setup 1.25, 1.69 ns; hold 2.38, 2.16 ns | slow, fast | routed decoder, OpenROAD | met |
 | trim_route, trim_drc (project) | 0 | 0, 0 | one run | routed decoder | met |
 | flat_loss_50 (project) | at most 0.5 dB | 0.64 dB | ff_hot | extracted atten and pre-VGA | missed, pending |
-| wake_margin, _45, _mid, _mid_45, _again (project) | at most 150 ns | 200 ns | ss_cold, ss_hot, tt | extracted atten and pre-VGA | missed, pending |
-| gain_range_margin (project) | at least 27 dB | 26.38 dB | tt, 20 samples | extracted atten and pre-VGA | missed, pending |
-| gain_mid_match (project) | sigma at most 0.8 dB | 1.65 dB | tt, 20 samples | extracted atten and pre-VGA | missed, pending |
-| mapper_match (project) | sigma at most 0.025 | 0.0505 | tt, 20 samples | mapper and bias schematic | missed, pending |
+| wake_margin, _45, _mid, _mid_45, _again (project) | at most 150 ns | 182.4, 182.4, 182.4, 182.5, 199.4 ns | ss_cold, ss_hot | extracted atten and pre-VGA | missed, pending |
+| gain_mid_match (project) | sigma at most 0.8 dB | 1.19 dB | tt, 20 samples | extracted atten and pre-VGA | missed, pending |
+| mapper_match (project) | sigma at most 0.025 | 0.0401 | tt, 20 samples | mapper and bias schematic | missed, pending |
 
-The gain range over the 20 samples has a mean of 30.62 dB and a sigma of
-2.07 dB (mean less three sigma 24.4 dB). The drawn attenuator (2025.7 um2,
+The gain range over the 20 samples has a mean of 30.77 dB and a sigma of
+1.78 dB (mean less three sigma 25.4 dB). The wake-up is read on the
+envelope of the tone from two runs 90 deg apart (`doc/wake.rst`). One run
+of the three wake benches outside CI, at tt with 1.14 V and 85 C and at ss
+with 1.26 V and 85 C, gave 176.2 ns and 200.3 ns worst; the second fails
+wake_up by 0.3 ns after a 20 ns disable and stands in `signoff/pending`
+(wake_up_supply_ends). The drawn attenuator (2025.7 um2,
 atten_bandwidth at least 400 MHz) and the drawn pre-VGA (11573.1 um2, row
 x_pole at least 450 MHz) each passed DRC with the kit's KLayout deck, netgen
 LVS and extraction, and each caught its layout fault. The four planted
 faults of duilex were caught.
 
-The whole CI run took 1416 s (23.6 minutes) of wall time on 8 cores. The
-longest single runs were a fault rerun of the model bench on the patched
-layout (149.8 s), and the startup bench at ss_cold (135.4 s), ff_cold
-(132.1 s) and tt (129.1 s) and one thd mismatch sample (133.0 s) under the
-run's full load, so the limit of 120 s a run is not met; the startup bench
-takes 81 to 96 s on a lightly loaded machine. `tools/run_times.py
-build/signoff/duilex` lists the longest runs.
+The whole CI run took 3093 s (51.5 minutes) of wall time on 8 cores, and
+more than 60 single runs took over 120 s, so the limit of 120 s a run is not
+met. The stab bench, which now opens the mapper's loops (42 ac analyses a
+corner, 28 before), took 257 to 369 s. Benches that did not change ran about
+twice as long as in the CI run of commit 7888a15 (startup 243 to 269 s
+against 129 to 135 s), so the machine was more heavily loaded than then.
+`tools/run_times.py build/signoff/duilex` lists the longest runs.
 
 Everything that is not met or not built yet is listed in `signoff/pending`,
 which CI prints. The design review and the test that covers each finding are
