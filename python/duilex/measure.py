@@ -329,20 +329,25 @@ def settle_ns(time, signal, frequency, start, final_periods=10, band_db=1.0):
     return first * half * 1e9
 
 
-def edges(time, level, threshold):
-    """Times of the rising and of the falling crossings of threshold."""
+def _crossings(time, level, threshold, name):
+    """Each crossing of threshold as (time, rising), interpolated."""
     time = _array(time, "time")
-    level = _array(level, "en")
+    level = _array(level, name)
     if time.size != level.size:
-        raise MeasureError("time and en differ in length")
+        raise MeasureError(f"time and {name} differ in length")
     above = level >= threshold
-    changed = np.flatnonzero(above[1:] != above[:-1])
-    rising, falling = [], []
-    for index in changed:
+    found = []
+    for index in np.flatnonzero(above[1:] != above[:-1]):
         low, high = level[index], level[index + 1]
         at = float(time[index] + (threshold - low) / (high - low) * (time[index + 1] - time[index]))
-        (rising if high > low else falling).append(at)
-    return rising, falling
+        found.append((at, high > low))
+    return found
+
+
+def edges(time, level, threshold):
+    """Times of the rising and of the falling crossings of threshold."""
+    found = _crossings(time, level, threshold, "en")
+    return [at for at, up in found if up], [at for at, up in found if not up]
 
 
 def quadrature_envelope(pair, frequency, start, final_periods):
@@ -430,17 +435,10 @@ def wake_ns(pair, en_pair, frequency, vdd, final_periods=5, band_db=1.0):
 
 def crossing(time, level, threshold):
     """Time of the first crossing of threshold, either way, after the start."""
-    time = _array(time, "time")
-    level = _array(level, "level")
-    if time.size != level.size:
-        raise MeasureError("time and level differ in length")
-    side = level >= threshold
-    changed = np.flatnonzero(side[1:] != side[:-1])
-    if changed.size == 0:
+    found = _crossings(time, level, threshold, "level")
+    if not found:
         raise MeasureError(f"the level never crosses {threshold:.4g}")
-    index = changed[0]
-    low, high = level[index], level[index + 1]
-    return float(time[index] + (threshold - low) / (high - low) * (time[index + 1] - time[index]))
+    return found[0][0]
 
 
 def node_settle_ns(time, level, start, tolerance, final_window):
