@@ -8,8 +8,8 @@
 * and its return ratio is taken on the differential quantities. The N half is
 * the mirror image of the P half and is left closed. Setting 1 is VCTRL = VDD.
 * The mapper's VCTRL, unit and centring loops open at its own loop pins, and
-* setting 2 reads the VCTRL loop again at VCTRL 0.5 V, where its crossover
-* lies closest to the pole at pv.
+* setting 2 reads the VCTRL loop again at VCTRL 0.5 V, where its margin is
+* lowest.
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ

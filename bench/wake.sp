@@ -24,9 +24,9 @@ xdut VDD VSS INP INN OUTP OUTN VCTRL EN IBIAS duilex
 .param vctrl=0 vctrl2=0 tctl=1
 .option num_threads=1 reltol=1e-4 method=gear
 
-* A 1 ns step puts 100 points on a period of the tone. Against a 0.5 ns step
-* the half-period peaks from 150 ns after EN on moved by 0.02 dB at most
-* (ss_hot, 45 deg).
+* A 1 ns step puts 100 points on a period of the tone. At ss_hot and VCTRL 0
+* the envelope's settling time read 176.8 ns here and 176.9 ns from the same
+* circuit and sources at a 0.5 ns step.
 .control
 tran 1n 1.3u 0 1n
 write wake_low.raw v(en) i(vsinp) i(vsinn) i(vsoutp) i(vsoutn)

@@ -449,9 +449,10 @@ on the circuit of commit 0c594a8.
 .. image:: wake_up.png
 
 The differential output current after the EN edge at tt, at VCTRL 0 and
-1.0 V (wake bench). The dotted line is the 50 % point of EN and the dashed
-line the settling time that the wake_up row reads. Made by ``make plots`` on
-the circuit of commit 0c594a8.
+1.0 V (wake bench, the 0 deg run of each pair). The dotted line is the 50 %
+point of EN and the dashed line the settling time that the wake_up row reads
+from the envelope of the pair. Made by ``doc/plots.py`` from the wake runs
+at tt of the run of ``make check`` on commit 846fabc.
 
 7. Noise
 --------

@@ -131,15 +131,18 @@ def thd_level(runs, out):
 
 def wake_up(runs, out):
     figure, rows = plt.subplots(2, 1, figsize=(SIZE[0], 4.4), sharex=True)
-    for axes, (label, name) in zip(rows, (("VCTRL = 0", "wake_low.raw"),
-                                          ("VCTRL = 1.0 V", "wake_high.raw"))):
-        plot = read_one(run_file(runs, "wake", "tt", name))
+    for axes, (label, name) in zip(rows, (("VCTRL = 0", "wake_low"),
+                                          ("VCTRL = 1.0 V", "wake_high"))):
+        plots = [read_one(run_file(runs, "wake", "tt", f"{name}{suffix}.raw")) for suffix in ("", "_q")]
+        plot = plots[0]
         time = plot.vector("time")
         enable = plot.vector("v(en)")
         output, _ = differential(plot)
         vdd = float(enable.max())
         edge = measure.rising_edge(time, enable, vdd / 2)
-        settled = measure.wake_ns(time, enable, output, F0, vdd)
+        pair = [(each.vector("time"), differential(each)[0]) for each in plots]
+        enables = [(each.vector("time"), each.vector("v(en)")) for each in plots]
+        settled = measure.wake_ns(pair, enables, F0, vdd)
 
         final = measure.tone(time, output, F0, time[-1] - 1e-6, time[-1])
 

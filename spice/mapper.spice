@@ -127,7 +127,7 @@ xrsk   q3   vss  vss  rppd w=0.5u l=316.95u
 * Ips, 2.44 uA at VCTRL 0 down to zero at the floor, copied four times into a1
 * Two fingers at twice the current of one put the pole at pv, which carries
 * 18 fingers of gate, well above the VCTRL loop's crossover. With one finger
-* the loop had 37 to 40 deg.
+* the loop had 36.9 to 38.9 deg at ff_cold.
 xmps   q3   pvs  vdd  vdd  sg13_lv_pmos w=2u   l=0.5u ng=2  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmpvoff pv  rdydb vdd vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -256,9 +256,9 @@ xmso1off so1 en  vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 * output stage, 4 uA
 * At VCTRL 0 vg1 sits 64 to 75 mV below vdd and xmo is in triode, so after
 * the start so1 climbs back to its level on the servo's small-signal current
-* alone. Every gate and source on so1 is kept small for that reason: xmo at
-* 6 um, xmsen at 2 um and xmcl at 4 um left vg1 37 mV high for 60 ns at
-* ss_hot.
+* alone. Every gate and source on so1 is kept small for that reason: with xmo
+* at 6 um, xmsen at 2 um and xmcl at 4 um, vg1 rose 37 mV past its level at
+* ss_hot and took about 100 ns to return.
 xmo    vg1  so1  vdd  vdd  sg13_lv_pmos w=3u   l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmos   vg1  vbn  vss  vss  sg13_lv_nmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmvg1off vg1 enb vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

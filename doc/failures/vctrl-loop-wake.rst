@@ -24,7 +24,7 @@ up to 250 ns.
 
 pv carries the gates of xmps, of the eight-finger copy into a1 and of the
 eight fingers of the servo's tail and sinks. With xmps a single finger at
-1.22 uA, the pole at pv lay close to the loop's 13 to 26 MHz crossover.
+1.22 uA, the pole at pv lay close to the loop's crossover.
 
 The wake-up has two limits, both in the servo that drives vg1. At VCTRL 0 vg1
 sits 64 to 75 mV below VDD, so the output device xmo is in triode. During the
