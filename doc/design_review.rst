@@ -231,8 +231,8 @@ the following table, numbered on from the table above.
      - blocks wake_up
      - A sense copy of the servo output device limits its current, and
        the VCTRL loop starts with q3 on VR until a start-up ramp runs out.
-     - wake_up row at every corner (CI), met at 200 ns or less with no
-       margin at four corners; doc/failures/mapper-wake.rst.
+     - wake_up row at every corner (CI), 182.4 ns worst in the run of
+       make check on commit 846fabc; doc/failures/mapper-wake.rst.
    * - 19
      - The mapper's replica drop of about 15 mV let a servo offset of a
        few mV move k at VCTRL 0 over 0.67 to 1.01 under mismatch, so one

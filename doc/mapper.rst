@@ -114,8 +114,7 @@ while pv is held. Every hold device is driven from an inverter, so its gate
 sits at VSS after start-up. A second NMOS in the switch, gated by en, keeps vr
 free of Rsk while the mapper is off. While pv is held, k sits on its floor
 and two more pg fingers add 3 uA to the servo's tail and to its sinks, so
-VG1 slews to its level at the floor about five times faster than on the
-0.75 uA tail. The boost ends with the hold, because a faster servo at the
+VG1 slews to its level at the floor on five times the 0.75 uA tail. The boost ends with the hold, because a faster servo at the
 floor rings (31 deg with a tail of 1.5 uA at ss_hot).
 
 2. Ports

@@ -149,8 +149,7 @@ reference with a 2 mV tolerance.
 
 All times are in ns, on the circuit of that commit. The mapper output vg1
 was outside its 110 ns budget, and xcm and the copy outputs followed it,
-because R1 is open until vg1 passes vr + VTH. The mapper has since been
-reworked for its VCTRL loop and its servo's start (failure note "Mapper
-VCTRL loop margin and the wake-up between peaks"), and the timeline has not
-been rerun on it. The tone's figures on the current circuit are given in
-the datasheet, section 8.
+because R1 is open until vg1 passes vr + VTH. The timeline has not been
+rerun on the current mapper, whose servo start is described in the document
+"Duilex control mapper", section 1. The tone's figures on the current
+circuit are given in the datasheet, section 8.
