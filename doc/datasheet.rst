@@ -59,7 +59,9 @@ harmonics of the two halves cancel at the differential output.
 
 The pins of the top-level subcircuit ``duilex`` are given in the next table.
 Gain is (I_OUTP - I_OUTN)/(I_INP - I_INN), and an amplitude is the peak of
-I_INP - I_INN.
+I_INP - I_INN. The pin levels are the operating point that the agcstep
+bench prints at the start of its two runs (tone at zero, VCTRL 0.2 V and
+0.8 V, equal within 0.1 mV) in the CI run of commit 299a546.
 
 .. list-table::
    :header-rows: 1
@@ -76,8 +78,10 @@ I_INP - I_INN.
      - ground
    * - INP, INN
      - input
-     - differential signal current into a low input impedance, at about
-       0.8 V (0.79 to 0.84 V over ss_hot and ss_cold)
+     - differential signal current into a low input impedance; with the
+       source of section 4 the pins sit at 0.737 V at tt, 0.784 V at ss_hot,
+       0.840 V at ss_cold, 0.625 V at ff_hot and 0.688 V at ff_cold (0.62 to
+       0.84 V)
    * - OUTP, OUTN
      - output
      - differential signal current into the next stage, held at 0.6 V
@@ -90,7 +94,9 @@ I_INP - I_INN.
      - CMOS level, high enables the macro and low leaves leakage only
    * - IBIAS
      - input
-     - 20 uA bias current into the pin, at 0.44 to 0.47 V
+     - 20 uA bias current into the pin, which sits at 0.643 V at tt,
+       0.687 V at ss_hot, 0.710 V at ss_cold, 0.571 V at ff_hot and 0.599 V
+       at ff_cold, so the source needs compliance to 0.71 V
 
 4. Operating conditions
 -----------------------
@@ -697,11 +703,11 @@ gives model_agreement, pre_pole and loop_gain as in section 5.
      - 32.1
    * - gain at VCTRL 0 (dB)
      - -26.6
-     - -27.35
-     - -28.13
-     - -27.92
-     - -27.25
-     - -26.96
+     - -27.9
+     - -24.9
+     - -28.3
+     - -24.8
+   * - gain at VCTRL = VDD (dB)
      - 5.5
      - 4.0
      - 6.2
