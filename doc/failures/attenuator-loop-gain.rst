@@ -27,16 +27,16 @@ cell. The atten column is the atten_bandwidth row at ss_hot, ac is
 bw_max_gain_mhz at ss_hot, and noise is in_pa_rthz at tt. The first row's
 ac and supply figures are those of the last CI run.
 
-========================================= ======= ===== ========= ========= ========= ============
-Change                                    ff_cold tt    atten     ac        supply    noise
-                                                        (MHz)     (MHz)     (mA)      (pA/rtHz)
-========================================= ======= ===== ========= ========= ========= ============
-first cut, pair 16 um, copies 4 um        0.85    1.08  481.3     197.8     1.196     21.85
-pair 32 um, copies 8 um                   1.03 s  1.32 s not run  not run   not run   not run
-pair 48 um, copies 12 um                  1.14 s  1.45 s not run  215.6 s   not run   21.22 s
-the same, drawn                           1.14    1.45  759.3     214.3     1.195     21.22
-and NMOS output mirrors at L 0.4 um       not run not run not run 179.8 s   not run   20.88 s
-========================================= ======= ===== ========= ========= ========= ============
+========================================= ======= ======= ========= ========= ========= ============
+Change                                    ff_cold tt      atten     ac        supply    noise
+                                                          (MHz)     (MHz)     (mA)      (pA/rtHz)
+========================================= ======= ======= ========= ========= ========= ============
+first cut, pair 16 um, copies 4 um        0.85    1.08    481.3     197.8     1.196     21.85
+pair 32 um, copies 8 um                   1.03 s  1.32 s  not run   not run   not run   not run
+pair 48 um, copies 12 um                  1.14 s  1.45 s  not run   215.6 s   not run   21.22 s
+the same, drawn                           1.14    1.45    759.3     214.3     1.195     21.22
+and NMOS output mirrors at L 0.4 um       not run not run not run   179.8 s   not run   20.88 s
+========================================= ======= ======= ========= ========= ========= ============
 
 The last change was for the noise stretch goal. It lowered the output
 mirror group from 10.6 to 9.9 pA/rtHz but took 36 MHz off the full-gain

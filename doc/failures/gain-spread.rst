@@ -177,7 +177,7 @@ Change                                               Supply (dB) Nominal (dB)
    off ib in 105 um of rppd; diode 0.55 um wide
 5. diode one 1 um finger of xmrp, which has four;    0.12        0.63 (ss_cold)
    xmrn 10.7 um
-6. same ratios at twice the length and density:     0.12        0.56 (ss_cold)
+6. same ratios at twice the length and density:      0.12        0.56 (ss_cold)
    xmtp, xmtc, xmnrf and xmrn 2 um long, xmnd and
    xmrp 4 um long
 ==================================================== =========== ==============

@@ -56,7 +56,7 @@ Change                                          Result
 5. 4 with the servos beside the replica         vshn 23.1 fF, vshp 23.8 fF (about 40 fF
    copies and an empty track under vshn         before); stab 39.8 deg
 6. 5 with each servo pair over its mirror       rp 12.5 fF, gpr 7.5 fF; stab 41.6 deg
-7. servo NMOS devices, loads and battery       rp 15.1 fF, gpr 12.9 fF, cell 191 um
+7. servo NMOS devices, loads and battery        rp 15.1 fF, gpr 12.9 fF, cell 191 um
    sinks in the PMOS row                        wide; dropped
 8. 6 with the battery sinks and xmrp in the     rp 12.9 fF, gpr 9.0 fF; ac 226.9 MHz;
    PMOS row, x, s, gp, gpr, rp and rn on the    pre_pole 569.2 MHz; stab 41.3 deg
