@@ -61,7 +61,8 @@ The pins of the top-level subcircuit ``duilex`` are given in the next table.
 Gain is (I_OUTP - I_OUTN)/(I_INP - I_INN), and an amplitude is the peak of
 I_INP - I_INN. The pin levels are the operating point that the agcstep
 bench prints at the start of its two runs (tone at zero, VCTRL 0.2 V and
-0.8 V, equal within 0.1 mV) in the CI run of commit 299a546.
+0.8 V, equal within 0.1 mV) in the CI run of commit 299a546; the CI run of
+commit 2812238 printed the same.
 
 .. list-table::
    :header-rows: 1
