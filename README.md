@@ -43,10 +43,9 @@ the clamped one. The blocks are listed in the next table.
 ## 2. Results
 
 The table gives every row as the sign-off tool judged it in the CI run
-(`.ci/run`) of commit 2812238 on a clean clone on this machine, with the
-specification folder beside it and an empty HOME. Its log holds no make
-error and no SIGNOFF FAIL or ERROR line (the exit status itself was not
-recorded): SIGNOFF PASS for `signoff/atten.toml` and `signoff/prevga.toml`, and
+(`.ci/run`) of commit 9aa8593 on a clean clone on this machine, with the
+specification folder beside it and an empty HOME. It ended with exit 0:
+SIGNOFF PASS for `signoff/atten.toml` and `signoff/prevga.toml`, and
 SIGNOFF OPEN for `signoff/duilex.toml`, whose failing rows are all in
 `signoff/pending`; 227 pytest cases passed. In every whole-circuit bench the
 attenuator and the pre-VGA are the netlists extracted from their layouts
@@ -106,9 +105,9 @@ x_pole at least 450 MHz) each passed DRC with the kit's KLayout deck, netgen
 LVS and extraction, and each caught its layout fault. The four planted
 faults of duilex were caught.
 
-The whole CI run took about 2610 s (43.5 minutes) of wall time on 8 cores,
-and 82 single runs took over 120 s, so the limit of 120 s a run is not met.
-The longest single run was the stab bench at tt (315.3 s); the stab bench
+The whole CI run took 2666 s (44.4 minutes) of wall time on 8 cores, and
+84 single runs took over 120 s, so the limit of 120 s a run is not met.
+The longest single run was the stab bench at tt (330.7 s); the stab bench
 opens the mapper's loops (42 ac analyses a corner).
 Benches that did not change ran about twice as long as in the CI run of
 commit 7888a15 (startup 129 to 135 s then), so the machine was more heavily
